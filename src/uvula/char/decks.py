@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# decks.py: deck templates filled per job and point
+# ---------------------------------------------------------------------------
+
+import re
+from functools import lru_cache
+from pathlib import Path
+
+DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
+_FIELD = re.compile(r"\{\{(\w+)\}\}")
+BEGIN, END = "* begin point", "* end point"
+
+
+class DeckError(Exception):
+    pass
+
+
+def template(name):
+    path = DECK_FOLDER / f"{name}.sp"
+    if not path.is_file():
+        raise DeckError(f"deck template missing: {path}")
+    return path.read_text()
+
+
+def fill(text, values, where):
+    def swap(match):
+        key = match[1]
+        if key not in values:
+            raise DeckError(f"{where}: no value for {{{{{key}}}}}")
+        return str(values[key])
+    return _FIELD.sub(swap, text)
+
+
+def expand(text, common, points, where):
+    """The deck with its point block repeated once per point."""
+    lines = text.split("\n")
+    try:
+        first, last = lines.index(BEGIN), lines.index(END)
+    except ValueError:
+        raise DeckError(f"{where}: template has no point block") from None
+    block = "\n".join(lines[first + 1:last])
+    body = [fill(block, {**common, **point}, where) for point in points]
+    head = fill("\n".join(lines[:first]), common, where)
+    tail = fill("\n".join(lines[last + 1:]), common, where)
+    return "\n".join([head, *body, tail]) + "\n"
+
+
+@lru_cache(maxsize=4)
+def _subckts(netlist):
+    ports = {}
+    for line in Path(netlist).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            ports[words[1]] = words[2:]
+    return ports
+
+
+def subckt_ports(netlist, cell):
+    ports = _subckts(str(netlist)).get(cell)
+    if ports is None:
+        raise DeckError(f"{netlist}: no subcircuit {cell}")
+    return ports
+
+
+def node(pin):
+    return pin.lower()
+
+
+def pwl(points):
+    """Flattened time-value pairs for alter @v[pwl]; times strictly increase."""
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise DeckError(f"pwl times not increasing: {times}")
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)

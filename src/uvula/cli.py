@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# cli.py: uvula command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from .char.build import characterise, copy_committed, merge
+from .char.decks import DeckError
+from .char.spec import SpecError
+from .kit.paths import KitError
+from .spice.session import SpiceError
+
+# the CI sample: cell specification and corner
+SAMPLE = (("cells/dfrtp_2.toml", "tt_025C_1v80"), ("cells/dlclkp_1.toml", "tt_025C_1v80"))
+LIBRARY = {"tt_025C_1v80": ("cells/dfrtp_2.toml", "cells/dlclkp_1.toml")}
+
+
+def _build(groups, build, workers, base_from_build):
+    for corner_name, specs in groups.items():
+        print(f"characterising {len(specs)} cell(s) at {corner_name}", flush=True)
+        fragments, kitlib, corner = characterise(specs, corner_name, build, workers)
+        base = Path(build) / "lib" / corner_name / f"uvula_ladder__{corner_name}.lib" if base_from_build else None
+        target = merge(corner, kitlib, fragments, build, base)
+        print(f"wrote {target}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="uvula", description="sky130 clock-tree cell characterisation")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("library", help="characterise every cell at every corner into build/lib")
+    commands.add_parser("sample", help="copy lib/ to build/lib and characterise the CI sample afresh")
+    one = commands.add_parser("cell", help="characterise given cell specifications at one corner")
+    one.add_argument("corner")
+    one.add_argument("specs", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "library":
+            _build({c: list(s) for c, s in LIBRARY.items()}, args.build, args.jobs, False)
+        elif args.command == "sample":
+            copy_committed("lib", args.build)
+            groups = {}
+            for spec, corner_name in SAMPLE:
+                groups.setdefault(corner_name, []).append(spec)
+            _build(groups, args.build, args.jobs, True)
+        else:
+            _build({args.corner: args.specs}, args.build, args.jobs, True)
+    except (KitError, SpecError, SpiceError, DeckError, ValueError) as error:
+        print(f"uvula: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* uvula-ladder clock_gate_delay: clock to gated clock with the enable held on
+* {{cell}} {{related}} to {{out}} at {{corner}}
+.lib "{{models}}" {{process}}
+.include "{{netlist}}"
+.temp {{temp}}
+.param vdd={{vdd}}
+
+vvpwr vpwr 0 {{vdd}}
+vvgnd vgnd 0 0
+v{{related}} {{related}} 0 pwl(0 0 1 0)
+{{side_sources}}
+xdut {{connections}} {{cell}}
+cload {{out}} 0 1f
+
+* the latch is open while the clock is low, so the enable is stored before edge 1
+.control
+* begin point
+alter @v{{related}}[pwl] = [ {{related_pwl}} ]
+alter cload {{cload}}
+tran {{tmax}} {{tstop}} 0 {{tmax}}
+meas tran {{p}}_cell_rise trig v({{related}}) val={{vin_rise}} rise=1 td={{t1}} targ v({{out}}) val={{vout_rise}} rise=1 td={{t1}}
+meas tran {{p}}_rise_transition trig v({{out}}) val={{vlow_rise}} rise=1 td={{t1}} targ v({{out}}) val={{vhigh_rise}} rise=1 td={{t1}}
+meas tran {{p}}_cell_fall trig v({{related}}) val={{vin_fall}} fall=1 td={{t2}} targ v({{out}}) val={{vout_fall}} fall=1 td={{t2}}
+meas tran {{p}}_fall_transition trig v({{out}}) val={{vhigh_fall}} fall=1 td={{t2}} targ v({{out}}) val={{vlow_fall}} fall=1 td={{t2}}
+meas tran {{p}}_at_rise when v({{out}})={{vout_rise}} rise=1 td={{t1}}
+meas tran {{p}}_at_fall when v({{out}})={{vout_fall}} fall=1 td={{t2}}
+meas tran {{p}}_back_rise min v({{out}}) from=$&{{p}}_at_rise to={{end1}}
+meas tran {{p}}_back_fall max v({{out}}) from=$&{{p}}_at_fall to={{end2}}
+meas tran {{p}}_before_rise find v({{out}}) at={{t1}}
+meas tran {{p}}_after_rise find v({{out}}) at={{end1}}
+meas tran {{p}}_before_fall find v({{out}}) at={{t2}}
+meas tran {{p}}_after_fall find v({{out}}) at={{end2}}
+destroy all
+* end point
+.endc
+.end

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# paths.py: kit file locations under PDK_ROOT
+# ---------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+KITS = {"sky130A": "sky130_fd_sc_hd"}
+
+
+class KitError(Exception):
+    pass
+
+
+class Kit:
+    """The kit's files for one standard-cell library, read in place."""
+
+    def __init__(self, name="sky130A", library="sky130_fd_sc_hd", root=None):
+        if name not in KITS or KITS[name] != library:
+            raise KitError(f"unknown kit {name}/{library}: this project knows only "
+                           + ", ".join(f"{k}/{v}" for k, v in KITS.items()))
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.name = name
+        self.library = library
+        self.root = Path(root)
+        self.top = self.root / name
+
+    def _file(self, relative):
+        path = self.top / relative
+        if not path.is_file():
+            raise KitError(f"kit file missing: {path}")
+        return path
+
+    @property
+    def models(self):
+        return self._file("libs.tech/combined/sky130.lib.spice")
+
+    @property
+    def netlist(self):
+        return self._file(f"libs.ref/{self.library}/spice/{self.library}.spice")
+
+    @property
+    def lef(self):
+        return self._file(f"libs.ref/{self.library}/lef/{self.library}.lef")
+
+    def liberty(self, corner_name):
+        return self._file(f"libs.ref/{self.library}/lib/{self.library}__{corner_name}.lib")
+
+    def techlef(self, variant="nom"):
+        return self._file(f"libs.ref/{self.library}/techlef/{self.library}__{variant}.tlef")
+
+    @property
+    def resistor_models(self):
+        return self._file("libs.tech/combined/continuous/models_resistors.spice")
