@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# Makefile: set-up, characterisation, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3.11
+VENV     := build/venv
+PY       := $(VENV)/bin/python
+JOBS     ?=
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
+
+JOBFLAG  := $(if $(JOBS),-j $(JOBS),)
+
+.PHONY: all setup sample library test signoff clean
+
+all: sample
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# lib/ copied to build/lib, then the CI sample characterised afresh into it
+sample: setup
+	$(PY) -m uvula $(JOBFLAG) sample
+
+# every cell at every corner; lib/ takes the result
+library: setup
+	$(PY) -m uvula $(JOBFLAG) library
+	rm -rf lib && mkdir -p lib && cp -r build/lib/* lib/
+
+test: setup
+	$(PY) -m pytest -q
+
+signoff:
+	signoff run signoff/uvula.toml
+
+clean:
+	rm -rf build
