@@ -42,7 +42,8 @@ def _value(value):
 
 def generator_comment(what):
     """First lines of every generated file: generator, command and commit."""
-    command = " ".join([Path(sys.argv[0]).name, *sys.argv[1:]]) if sys.argv else "?"
+    program = "python -m uvula" if sys.argv and sys.argv[0].endswith("__main__.py") else Path(sys.argv[0]).name
+    command = " ".join([program, *sys.argv[1:]])
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
                                 cwd=Path(__file__).resolve().parent, check=True).stdout.strip()

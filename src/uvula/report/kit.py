@@ -69,15 +69,17 @@ def kit_report(signoff_folder, corner, command, commit):
                      f"{statistics.median(values):.1f} | {max(values):.1f} |")
     lines += ["", "## 2. Tables against fresh ngspice runs", "",
               "The table below lists signoff's arcs items: each compares one table entry, on the grid or between "
-              "points, with its own ngspice run (bound 5% or 2 ps).", "",
+              "points, with its own ngspice runs in every side state the arc allows (bound 5% or 2 ps). The error "
+              "is taken against the slowest state, which the table must hold.", "",
               "| item | table (ps) | ngspice (ps) | error (ps) | error (%) |", "|---|---:|---:|---:|---:|"]
     for name, item in sorted(arcs.items()):
         if "table_ps" not in item:
             continue
         table_ps = item["table_ps"]
-        worst = max(item["ngspice_ps"], key=lambda v: abs(v - table_ps))
-        lines.append(f"| {name} | {table_ps:.2f} | {worst:.2f} | {table_ps - worst:+.2f} | "
-                     f"{(table_ps - worst) / worst * 100:+.2f} |")
+        low, slowest = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        shown = f"{slowest:.2f}" if low == slowest else f"{low:.2f} to {slowest:.2f}"
+        lines.append(f"| {name} | {table_ps:.2f} | {shown} | {table_ps - slowest:+.2f} | "
+                     f"{(table_ps - slowest) / slowest * 100:+.2f} |")
     return "\n".join(lines) + "\n"
 
 

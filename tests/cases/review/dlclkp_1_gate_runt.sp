@@ -1,6 +1,6 @@
 * dlclkp_1 disable-edge runt probe
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib {models} tt
+.include {netlist}
 .temp 25
 
 * supplies

@@ -1,0 +1,133 @@
+=======================
+Design review findings
+=======================
+
+1. Findings R1 to R9
+====================
+
+*Design review of the architecture*, section 1, gives nine findings, R1 to R9. Table 1 gives the failing case of each in brief, its severity, the fix and the test or run that covers it. Where that test belongs to a part that is not built yet, the last column says so and names the key under which signoff/pending lists it. Equation numbers are those of On-Chip Inductance Cons and Pros.
+
+.. list-table:: Table 1. Findings of the design review
+   :header-rows: 1
+   :widths: 5 22 7 24 20 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - The setup of dfrtp_2 D bends strongly between the CLK slews of the kit's 3 by 3 constraint grid, so interpolation between grid points misses the off-grid bound by a wide margin. D hold and minimum pulse width miss in the same way.
+     - high
+     - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
+     - The off-grid constraint bench (one point off grid in both axes per table), run as a signoff spec row at both corners.
+     - Not built yet. Listed as constraints:offgrid_bench and method:grid_refinement.
+   * - R2
+     - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
+     - high
+     - One job per constraint table, a secant search warm-started from the neighbouring point (about 6 transients per point, at most 12), budgets restated from counts, and a fixed CI sample (dfrtp_2 at tt_025C_1v80, dlclkp_1 at tt_125C_1v80).
+     - The CI time and full-build time that each run records in reports/, against the budgets.
+     - Partly built. Each job's CPU time is written to build/cells/CORNER/summary.json and reports/budget.md records the built jobs. The constraint search is not built yet (constraints:setup_hold), and the sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
+   * - R3
+     - A fault case chosen by a line's own damping (equation 1) can be heavily overdamped once the driving cell's resistance is counted, so dropping the inductance moves the sink delay by far less than the bound and the fault is not caught. The mutual-inductance sign fault has the same weakness on cell-driven coupled lines.
+     - medium
+     - Each fault case is selected by equation 4 with the source resistance under 0.5, equation 5 under 1 and a time of flight of at least 4 ps, driven by an ideal ramp through 50 ohm or less. A test first shows on ngspice references alone that dropping the inductance moves the case by more than twice the bound. The mutual sign and the minimum and maximum swap are caught by the delay uncertainty tests, which do not depend on damping.
+     - The [[fault]] entries and the discrimination test.
+     - Not built yet. Listed as fault:inductance_dropped, fault:mutual_sign and fault:min_max_swap.
+   * - R4
+     - A cell drives with a resistance far above the characteristic impedance of a met5 spine, so every cell-driven net is heavily overdamped. No inductance flag can fire, and the inductance axis of the driver-into-line points is not exercised.
+     - medium
+     - Overdamping is stated as the expected result for the datasheet, and every study and gate adds low-damping trees driven through 50 ohm or less beside the cell-driven ones.
+     - The unseen-tree list, which holds cell-driven and low-damping cases.
+     - Not built yet. Listed as wires:reduced_model_bench and drive:unseen_points.
+   * - R5
+     - On an underdamped line the single-input PRIMA orders come in near-identical pairs, so comparing neighbouring orders stops early with a large delay error.
+     - high
+     - Order q is compared with order q + 2, the order is accepted after two successive changes under 0.2% in every sink's delay and slew, and reaching the cap of 60 is an error.
+     - The reduced-model row at unseen trees, which holds this tree.
+     - Not built yet. Listed as wires:prima and wires:reduced_model_bench.
+   * - R6
+     - CharLib 1.0.0 reloads the device models for each of its many simulations per table point, so a full comparison runs for more than a day per corner. It has no latch or clock-gate class, uses one CLK slew and rejects the function D&!SCE.
+     - medium
+     - The comparison runs apart from CI (make charlib) on the three flip-flops, one test vector each, on a 3 by 3 subset, and compares only the entries CharLib defines. dlxtn_1, dlclkp_1 and sdlclkp_4 are listed as not compared, with the reason.
+     - The committed CharLib report, which names its run.
+     - Not built yet. Listed as report:charlib.
+   * - R7
+     - No stage wrote leakage or internal power, and a copied default_cell_leakage_power of 0.0 would make dfrtp_2 read as leaking nothing.
+     - medium
+     - Leakage is measured in every state and internal energy per arc and input pin. default_cell_leakage_power is not written.
+     - signoff's leakage and energy comparison, and one hand calculation of each.
+     - The Liberty writer does not copy default_cell_leakage_power. The measurements and hand calculations are not built yet, listed as power:leakage, power:internal and power:hand_checks.
+   * - R8
+     - An SDF with interconnect delays only makes OpenSTA time the clock gate's CLK to GCLK against the pin loads without the spine, so the path comes out far too short.
+     - low
+     - The SDF carries the cell delays at Ceff (IOPATH) beside the interconnect delays, and OpenSTA reads it together with the SPEF.
+     - The timed-path run, which reports the SDF path beside the ngspice reference.
+     - Not built yet. Listed as drive:sdf and drive:timed_path.
+   * - R9
+     - Equation 6 in its product form gives NaN at L = 0. The reference ladder's time step was not checked, although a ladder that has converged in section count can still move with a finer step.
+     - low
+     - Equation 6 is evaluated in its finite form, a zero rise time is refused, the ladder convergence test halves section length and time step together, and the reduced model's step is set explicitly.
+     - The equation 6 limit tests (at the literal zero and along a sequence) and the ladder convergence test.
+     - Not built yet. Listed as wires:survey_figures and wires:ladder_convergence.
+
+The design review also found the plain netlists faster than the kit's tables, which come from netlists with layout parasitics. That lies within the specification's bound of 25% for plain netlists and is not a fault of the plan. signoff's reference check gates the median error against the kit's tables on every run.
+
+2. Second review of the plan
+============================
+
+A second design review of the plan raised three cases. Table 2 gives each case, its result and the rule now written in *Characterisation method*, section 7. Each rule stands in signoff/pending under the key given until its part is built.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 4 16 30 26 10 14
+
+   * - case
+     - where
+     - case in brief
+     - result
+     - rule
+     - pending key
+   * - 1
+     - Constraint search and off-grid constraint bench, setup of a falling GATE on a clock gate
+     - When GATE falls just before CLK rises, the latch can pass part of the clock pulse. GCLK then shows a runt pulse in the CLK high phase and still ends low. A rule asking only that the output end at its value with at most 10% pushout accepts such an offset.
+     - Holds. A probe with ngspice on dlclkp_1 shows runts well above 10% of the swing inside a window of offsets that such a rule accepts (Table 3).
+     - section 7.1
+     - constraints:gate_runt_rule
+   * - 2
+     - Constraint search and bench of DE (edfxtp_1) and SCE (sdfxtp_1 with D and SCD unequal)
+     - These pins decide the captured value together with data, so their requirement depends on the data state. Liberty holds one rise_constraint table per pin, and a search in one data state can write less than another state needs.
+     - Holds for the plan by reasoning. Not simulated, because edfxtp_1 and sdfxtp_1 are not built.
+     - section 7.2
+     - constraints:worst_data_state
+   * - 3
+     - Wire loop series resistance in the survey figures, reduced model and reference ladder
+     - The loop current also flows through the return bar, whose resistance the plan did not count. Equation 1 of On-Chip Inductance Cons and Pros is proportional to resistance, so leaving it out halves the damping of a line whose return bar is as wide as the signal.
+     - Holds for the plan by reasoning. Not simulated, because the wire models are not built.
+     - section 7.3
+     - wires:return_resistance
+
+Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at tt and 25 C, with 2 fF on GCLK and a GATE slew of 0.01 ns, and the deck is kept as tests/cases/review/dlclkp_1_gate_runt.sp. The offset is GATE's falling 50% crossing less CLK's rising 50% crossing. Between the two offsets of a row, GCLK carries a runt above 10% of the swing and still ends low.
+
+.. list-table:: Table 3. GCLK runt against GATE offset, dlclkp_1
+   :header-rows: 1
+
+   * - CLK slew (ns)
+     - runt above 10% from offset (ps)
+     - GCLK still ends low up to offset (ps)
+     - window (ps)
+     - largest runt (V)
+     - largest runt (% of swing)
+   * - 0.01
+     - -113.2
+     - -109.8
+     - 3.4
+     - 0.91
+     - 51
+   * - 0.5
+     - -56.4
+     - -37.8
+     - 18.6
+     - 1.61
+     - 90

@@ -1,0 +1,29 @@
+# ---------------------------------------------------------------------------
+# small_spec.toml: hand cell specification for the loader tests
+# ---------------------------------------------------------------------------
+
+cell       = "sky130_fd_sc_hd__dlclkp_1"
+drive_kohm = 8.0
+setup_ns   = 0.5
+
+[pins]
+CLK  = { direction = "input", clock = true }
+GATE = { direction = "input" }
+GCLK = { direction = "output", state_function = "(CLK*M0)" }
+M0   = { direction = "internal", internal_node = "M0" }
+
+[[arc]]
+deck         = "clock_gate_delay"
+pin          = "GCLK"
+related_pin  = "CLK"
+timing_type  = "combinational"
+timing_sense = "positive_unate"
+side         = { GATE = 1 }
+
+[[capacitance]]
+pin    = "CLK"
+states = [{ GATE = 0 }, { GATE = 1 }]
+
+[[capacitance]]
+pin    = "GATE"
+states = [{ CLK = 0 }]

@@ -1,0 +1,356 @@
+# ---------------------------------------------------------------------------
+# test_decks.py: deck templates, point stimulus and result checks
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from uvula.char import decks
+from uvula.char.capacitance import capacitance_result, capacitance_sessions
+from uvula.char.decks import DeckError
+from uvula.char.delay import arc_result, arc_session, clear_point, clock_gate_point, flop_point
+from uvula.char.spec import CapacitanceSpec, load
+from uvula.spice.session import Session, SpiceError
+
+TESTS    = Path(__file__).resolve().parent
+CELLS    = TESTS.parent / "cells"
+TEMPLATE = (TESTS / "cases" / "unit" / "small_template.sp").read_text()
+NS       = 1e-9
+VDD      = 1.8
+SLEWS    = (0.01, 0.1224745, 1.5)
+
+
+@pytest.fixture(scope="module")
+def flop():
+    return load(CELLS / "dfrtp_2.toml")
+
+
+@pytest.fixture(scope="module")
+def gate():
+    return load(CELLS / "dlclkp_1.toml")
+
+
+def _pairs(text):
+    numbers = [float(word) for word in text.split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def _ramp_from(pairs, start):
+    """(duration, first value, last value) of the pwl segment that starts at `start`."""
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if abs(t0 - start) < 1e-15 and v0 != v1:
+            return t1 - t0, v0, v1
+    raise AssertionError(f"no edge starts at {start}")
+
+
+# ---------------------------------------------------------------------------
+# templates
+# ---------------------------------------------------------------------------
+
+def test_fill_swaps_every_field():
+    assert decks.fill("r {{a}} {{b}} {{a}}", {"a": 1, "b": "x"}, "here") == "r 1 x 1"
+
+
+def test_fill_refuses_missing_value():
+    with pytest.raises(DeckError, match=r"^cell arc: no value for \{\{resistance\}\}$"):
+        decks.fill("alter r1 {{resistance}}", {"p": "p0"}, "cell arc")
+
+
+def test_expand_repeats_point_block():
+    points = [{"p": f"p{k}", "resistance": f"{k + 1}k"} for k in range(3)]
+    deck = decks.expand(TEMPLATE, {"cell": "small", "vdd": "1.8"}, points, "small")
+    assert deck.count("\nop\n") == 3
+    assert [line.split()[-1] for line in deck.splitlines() if line.startswith("alter r1")] == ["1k", "2k", "3k"]
+    assert "print p2_current" in deck and "{{" not in deck
+    assert decks.BEGIN not in deck and decks.END not in deck
+    assert deck.startswith("* uvula-ladder unit test: small point block template\n")
+    assert deck.rstrip().endswith(".endc\n.end")
+
+
+def test_expand_point_value_overrides_common():
+    deck = decks.expand(TEMPLATE, {"cell": "small", "vdd": "1.8", "resistance": "9k"},
+                        [{"p": "p0", "resistance": "1k"}], "small")
+    assert "alter r1 1k" in deck
+
+
+def test_expand_without_point_block_fails():
+    with pytest.raises(DeckError, match=r"^small: template has no point block$"):
+        decks.expand(TEMPLATE.replace(decks.BEGIN, "* start point"), {}, [], "small")
+    with pytest.raises(DeckError, match=r"template has no point block"):
+        decks.expand(TEMPLATE.replace(decks.END, "* stop point"), {}, [], "small")
+
+
+def test_expand_missing_common_field_fails():
+    with pytest.raises(DeckError, match=r"no value for \{\{vdd\}\}"):
+        decks.expand(TEMPLATE, {"cell": "small"}, [{"p": "p0", "resistance": "1k"}], "small")
+
+
+@pytest.mark.xfail(strict=True, reason="char/decks.py:38 accepts an end marker before the begin marker "
+                                       "and writes a deck with no point in it")
+def test_expand_markers_out_of_order_fail():
+    swapped = TEMPLATE.replace(decks.BEGIN, "@@").replace(decks.END, decks.BEGIN).replace("@@", decks.END)
+    with pytest.raises(DeckError):
+        decks.expand(swapped, {"cell": "small", "vdd": "1.8", "p": "p0", "resistance": "1k"},
+                     [{"p": "p1", "resistance": "2k"}], "small")
+
+
+def test_shipped_templates_have_point_block():
+    for name in ("flop_delay", "clock_gate_delay", "clear_delay", "pin_capacitance"):
+        lines = decks.template(name).split("\n")
+        assert lines.index(decks.BEGIN) < lines.index(decks.END)
+
+
+def test_missing_template_fails():
+    with pytest.raises(DeckError, match=r"deck template missing: .*nokit_delay\.sp"):
+        decks.template("nokit_delay")
+
+
+# ---------------------------------------------------------------------------
+# pwl and netlist ports
+# ---------------------------------------------------------------------------
+
+def test_pwl_pairs():
+    assert _pairs(decks.pwl([(0, 0), (1e-9, 1.8), (2e-9, 0)])) == [(0, 0), (1e-9, 1.8), (2e-9, 0)]
+
+
+@pytest.mark.parametrize("times", [(0, 1e-9, 1e-9), (0, 2e-9, 1e-9)])
+def test_pwl_refuses_times_not_increasing(times):
+    with pytest.raises(DeckError, match="pwl times not increasing"):
+        decks.pwl([(t, 0) for t in times])
+
+
+@pytest.mark.xfail(strict=True, reason="char/decks.py:74 checks the times before rounding them to seven "
+                                       "digits, so two close times are written equal")
+def test_pwl_written_times_increase():
+    try:
+        text = decks.pwl([(1e-9, 0), (1.0000001e-9, 1.8)])
+    except DeckError:
+        return
+    times = [t for t, _ in _pairs(text)]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_clock_gate_ports(kit):
+    assert decks.subckt_ports(kit.netlist, "sky130_fd_sc_hd__dlclkp_1") == \
+        ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+
+
+@pytest.mark.xfail(strict=True, reason="char/decks.py:51 reads only the .subckt line and drops ports on "
+                                       "'+' continuation lines (kit cells sdfbbn_1, sdfbbn_2, sdfbbp_1, "
+                                       "lpflow_isobufsrckapwr_16)")
+def test_ports_on_continuation_lines(tmp_path):
+    netlist = tmp_path / "small.spice"
+    netlist.write_text(".subckt small_flop CLK D VGND VNB VPB VPWR\n+ Q Q_N\nX0 Q D VGND VNB nfet\n.ends\n")
+    assert decks.subckt_ports(netlist, "small_flop") == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]
+
+
+def test_missing_subcircuit_fails(kit):
+    with pytest.raises(DeckError, match=r"no subcircuit sky130_fd_sc_hd__nocell"):
+        decks.subckt_ports(kit.netlist, "sky130_fd_sc_hd__nocell")
+
+
+# ---------------------------------------------------------------------------
+# point stimulus
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew", SLEWS)
+def test_flop_clock_edge_lasts_slew_over_span(flop, kit_liberty, slew):
+    values = flop_point(flop, kit_liberty.thresholds, VDD, slew, 0.0126940)
+    duration, low, high = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
+    assert (low, high) == (0.0, VDD)
+    assert duration == pytest.approx(slew / 0.6 * NS, rel=1e-4)
+
+
+def test_flop_second_edge_lasts_slew_over_span(flop, kit_liberty):
+    values = flop_point(flop, kit_liberty.thresholds, VDD, 0.2823108, 0.0126940)
+    duration, low, high = _ramp_from(_pairs(values["related_pwl"]), float(values["t2"]))
+    assert (low, high) == (0.0, VDD)
+    assert duration == pytest.approx(0.2823108 / 0.6 * NS, rel=1e-5)
+
+
+def test_flop_data_set_up_before_each_edge(flop, kit_liberty):
+    values = flop_point(flop, kit_liberty.thresholds, VDD, 1.5, 0.322)
+    data = _pairs(values["data_pwl"])
+    t1, t2 = float(values["t1"]), float(values["t2"])
+    assert (data[1][1], data[2][1], data[3][1], data[4][1]) == (0.0, VDD, VDD, 0.0)
+    assert t1 - data[1][0] == pytest.approx(flop.setup_ns * NS, rel=1e-6)
+    assert t2 - data[3][0] == pytest.approx(flop.setup_ns * NS, rel=1e-6)
+    assert data[3][0] > float(values["end1"])
+
+
+def test_clear_edge_uses_fall_thresholds(flop, thresholds):
+    unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
+    values = clear_point(flop, unequal, VDD, 0.5, 0.01)
+    duration, high, low = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
+    assert (high, low) == (VDD, 0.0)
+    assert duration == pytest.approx(0.5 / 0.8 * NS, rel=1e-5)
+
+
+def test_clock_gate_rise_uses_rise_thresholds(gate, thresholds):
+    unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
+    values = clock_gate_point(gate, unequal, VDD, 0.5, 0.01)
+    duration, _, _ = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
+    assert duration == pytest.approx(0.5 / 0.6 * NS, rel=1e-5)
+
+
+@pytest.mark.xfail(strict=True, reason="char/delay.py:107 and 113 build the falling clock of the cell_fall "
+                                       "table with the rise slew thresholds")
+def test_clock_gate_fall_uses_fall_thresholds(gate, thresholds):
+    unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
+    values = clock_gate_point(gate, unequal, VDD, 0.5, 0.01)
+    duration, high, low = _ramp_from(_pairs(values["related_pwl"]), float(values["t2"]))
+    assert (high, low) == (VDD, 0.0)
+    assert duration == pytest.approx(0.5 / 0.8 * NS, rel=1e-5)
+
+
+def test_arc_session_deck(gate, corner, kit, kit_liberty):
+    arc = gate.arcs[0]
+    session = arc_session(gate, arc, corner, kit, kit_liberty.thresholds, [0.01, 0.5], [0.001, 0.05])
+    assert session.label == "tt_025C_1v80__dlclkp_1__CLK_GCLK_combinational"
+    assert session.deck.count("\ntran ") == 4
+    assert "{{" not in session.deck
+    assert "xdut clk gate vgnd vgnd vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_1" in session.deck
+    assert "vgate gate 0 1.8" in session.deck
+    assert len(session.expected) == 4 * (4 + 2 * 4)
+    assert session.expected["p1_0_cell_fall"].endswith("slew 0.5 ns, load 0.001 pF (point 1,0)")
+
+
+# ---------------------------------------------------------------------------
+# delay results
+# ---------------------------------------------------------------------------
+
+INDEX_1 = [0.1, 0.5]
+INDEX_2 = [0.01, 0.05]
+BASE    = {"cell_rise": 0.3, "rise_transition": 0.05, "cell_fall": 0.4, "fall_transition": 0.06}
+
+
+def _expected_table(table):
+    # unequal in both axes, so a transposed table shows
+    return np.array([[BASE[table] + 0.1 * i + 0.01 * j for j in range(2)] for i in range(2)])
+
+
+@pytest.fixture
+def delay_session(tmp_path):
+    values = {}
+    for i in range(2):
+        for j in range(2):
+            p = f"p{i}_{j}"
+            for table in BASE:
+                values[f"{p}_{table}"] = _expected_table(table)[i, j] * NS
+            values.update({f"{p}_before_rise": 0.0, f"{p}_after_rise": VDD, f"{p}_back_rise": VDD,
+                           f"{p}_at_rise": 1 * NS, f"{p}_before_fall": VDD, f"{p}_after_fall": 0.0,
+                           f"{p}_back_fall": 0.0, f"{p}_at_fall": 3 * NS})
+    session = Session("corner__gate__arc", "", {})
+    session.values, session.folder, session.cpu_seconds = values, tmp_path, 2.5
+    return session
+
+
+def test_arc_result_slew_by_load(gate, corner, delay_session):
+    result = arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+    for table in BASE:
+        assert result.tables[table].shape == (2, 2)
+        assert np.allclose(result.tables[table], _expected_table(table), rtol=1e-12, atol=0)
+    assert list(result.index_1) == INDEX_1 and list(result.index_2) == INDEX_2
+    assert result.flags == [] and result.cpu_seconds == 2.5
+
+
+@pytest.mark.parametrize("name, share, message", [
+    ("after_rise", 0.979, "output not settled at 1.8 V after the rise edge"),
+    ("before_rise", 0.021, "output not at 0 V before the rise edge"),
+    ("after_fall", 0.021, "output not settled at 0 V after the fall edge"),
+    ("before_fall", 0.979, "output not at 1.8 V before the fall edge"),
+])
+def test_unsettled_output_names_point(gate, corner, delay_session, tmp_path, name, share, message):
+    delay_session.values[f"p1_0_{name}"] = share * VDD
+    with pytest.raises(SpiceError) as caught:
+        arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+    text = str(caught.value)
+    assert "sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80, slew 0.5 ns, load 0.01 pF" in text
+    assert f"(point 1,0, deck {tmp_path}/deck.sp)" in text
+    assert text.endswith(message)
+
+
+@pytest.mark.parametrize("name, share", [("after_rise", 0.981), ("before_rise", 0.019),
+                                         ("after_fall", 0.019), ("before_fall", 0.981)])
+def test_output_just_settled_passes(gate, corner, delay_session, name, share):
+    delay_session.values[f"p1_0_{name}"] = share * VDD
+    arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+
+
+@pytest.mark.parametrize("name, share, flagged", [("back_rise", 0.449, True), ("back_rise", 0.451, False),
+                                                  ("back_fall", 0.551, True), ("back_fall", 0.549, False)])
+def test_backtrack_is_flagged(gate, corner, delay_session, name, share, flagged):
+    delay_session.values[f"p0_1_{name}"] = share * VDD
+    result = arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+    if flagged:
+        edge = name.split("_")[1]
+        assert len(result.flags) == 1
+        assert "(point 0,1," in result.flags[0]
+        assert result.flags[0].endswith(f"output crosses its {edge} threshold more than once; first crossing used")
+    else:
+        assert result.flags == []
+
+
+@pytest.mark.parametrize("value", [-1e-12, 0.0])
+def test_transition_not_positive_fails(gate, corner, delay_session, value):
+    delay_session.values["p1_1_fall_transition"] = value
+    with pytest.raises(SpiceError, match=r"\(point 1,1, .*\): fall_transition = .* ns is not positive"):
+        arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+
+
+# ---------------------------------------------------------------------------
+# capacitance results
+# ---------------------------------------------------------------------------
+
+def _capacitance_session(tmp_path, rise_pf, fall_pf):
+    entry = CapacitanceSpec("CLK", [{"GATE": 0}, {"GATE": 1}])
+    session = Session("corner__gate__cap_CLK", "", {})
+    # the source current into the pin reads negative on the rising edge
+    session.values = {}
+    for k in range(2):
+        session.values[f"s{k}_charge_rise"] = -rise_pf[k] * 1e-12 * VDD
+        session.values[f"s{k}_charge_fall"] = fall_pf[k] * 1e-12 * VDD
+    session.entry, session.folder = entry, tmp_path
+    return session
+
+
+@pytest.mark.parametrize("rise_pf, fall_pf, rise_state, fall_state", [
+    ((0.002, 0.003), (0.004, 0.001), {"GATE": 1}, {"GATE": 0}),
+    ((0.003, 0.002), (0.001, 0.004), {"GATE": 0}, {"GATE": 1}),
+])
+def test_capacitance_takes_larger_state(gate, corner, tmp_path, rise_pf, fall_pf, rise_state, fall_state):
+    result = capacitance_result(gate, corner, _capacitance_session(tmp_path, rise_pf, fall_pf))
+    assert result.pin == "CLK"
+    assert result.rise == pytest.approx(0.003, rel=1e-12) and result.rise_state == rise_state
+    assert result.fall == pytest.approx(0.004, rel=1e-12) and result.fall_state == fall_state
+    assert result.mean == pytest.approx(0.0035, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [("s1_charge_rise", 5.4e-15), ("s1_charge_rise", 0.0),
+                                         ("s0_charge_fall", -5.4e-15)])
+def test_capacitance_wrong_sign_fails(gate, corner, tmp_path, name, value):
+    session = _capacitance_session(tmp_path, (0.002, 0.003), (0.004, 0.001))
+    session.values[name] = value
+    edge = name.split("_")[-1]
+    with pytest.raises(SpiceError) as caught:
+        capacitance_result(gate, corner, session)
+    assert f"sky130_fd_sc_hd__dlclkp_1 pin CLK state {{'GATE': {name[1]}}}: {edge} charge has the wrong sign" \
+        in str(caught.value)
+    assert f"{tmp_path}/deck.sp" in str(caught.value)
+
+
+def test_capacitance_sessions_per_pin(gate, corner, kit, kit_liberty):
+    sessions = capacitance_sessions(gate, corner, kit, kit_liberty.thresholds, 0.1224745)
+    assert [s.label for s in sessions] == ["tt_025C_1v80__dlclkp_1__cap_CLK", "tt_025C_1v80__dlclkp_1__cap_GATE"]
+    assert sorted(sessions[0].expected) == ["s0_charge_fall", "s0_charge_rise", "s1_charge_fall", "s1_charge_rise"]
+    assert re.search(r"alter @vgate\[dc\] = 0\n.*alter @vgate\[dc\] = 1\.8\n", sessions[0].deck, re.S)
+
+
+def test_capacitance_state_without_level_fails(flop, corner, kit, kit_liberty):
+    partial = dataclasses.replace(flop, capacitance=[CapacitanceSpec("CLK", [{"D": 0, "RESET_B": 1}, {"D": 1}])])
+    with pytest.raises(SpiceError, match=r"pin CLK capacitance: state 2 leaves RESET_B without a level"):
+        capacitance_sessions(partial, corner, kit, kit_liberty.thresholds, 0.1224745)

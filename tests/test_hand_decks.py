@@ -1,0 +1,216 @@
+# ---------------------------------------------------------------------------
+# test_hand_decks.py: hand-written ngspice decks against the committed Liberty
+# ---------------------------------------------------------------------------
+
+import functools
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+ROOT    = Path(__file__).resolve().parents[1]
+DECKS   = ROOT / "tests" / "cases" / "hand"
+LIBRARY = ROOT / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
+
+MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+VDD            = 1.8
+TIME_TOLERANCE = 0.5e-12
+CAP_TOLERANCE  = 0.02
+WORKERS        = 2
+DECK_TIMEOUT   = 300
+
+DFRTP  = "sky130_fd_sc_hd__dfrtp_2"
+DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
+
+# deck, measurement, cell, output pin, related pin, timing type, table
+TIMING_CASES = [
+    ("dfrtp_2_clk_q_rise",    "cell_rise",       DFRTP,  "Q",    "CLK",     "rising_edge",   "cell_rise"),
+    ("dfrtp_2_clk_q_rise",    "rise_transition", DFRTP,  "Q",    "CLK",     "rising_edge",   "rise_transition"),
+    ("dfrtp_2_clk_q_fall",    "cell_fall",       DFRTP,  "Q",    "CLK",     "rising_edge",   "cell_fall"),
+    ("dfrtp_2_clk_q_fall",    "fall_transition", DFRTP,  "Q",    "CLK",     "rising_edge",   "fall_transition"),
+    ("dfrtp_2_reset_q_clear", "cell_fall",       DFRTP,  "Q",    "RESET_B", "clear",         "cell_fall"),
+    ("dfrtp_2_reset_q_clear", "fall_transition", DFRTP,  "Q",    "RESET_B", "clear",         "fall_transition"),
+    ("dlclkp_1_clk_gclk",     "cell_rise",       DLCLKP, "GCLK", "CLK",     "combinational", "cell_rise"),
+    ("dlclkp_1_clk_gclk",     "rise_transition", DLCLKP, "GCLK", "CLK",     "combinational", "rise_transition"),
+    ("dlclkp_1_clk_gclk",     "cell_fall",       DLCLKP, "GCLK", "CLK",     "combinational", "cell_fall"),
+    ("dlclkp_1_clk_gclk",     "fall_transition", DLCLKP, "GCLK", "CLK",     "combinational", "fall_transition"),
+]
+
+# deck, edge, cell, pin
+CAPACITANCE_CASES = [
+    ("dlclkp_1_clk_capacitance", "rise", DLCLKP, "CLK"),
+    ("dlclkp_1_clk_capacitance", "fall", DLCLKP, "CLK"),
+]
+
+# decks that must have stored a one before the measured edge
+HELD_ONE = ["dfrtp_2_clk_q_fall", "dfrtp_2_reset_q_clear"]
+
+DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES})
+
+SCALE       = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+PARAM_LINE  = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)([fpn]?)\s*$", re.I | re.M)
+RESULT_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", re.I | re.M)
+
+
+# ---------------------------------------------------------------------------
+# running the decks
+# ---------------------------------------------------------------------------
+
+def kit_paths():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set; the hand decks need the sky130A models")
+    models  = Path(pdk_root) / MODELS
+    netlist = Path(pdk_root) / NETLIST
+    for path in (models, netlist):
+        if not path.is_file():
+            pytest.fail(f"missing PDK file {path}")
+    return models, netlist
+
+
+def run_deck(name, folder, ngspice, models, netlist):
+    run = folder / name
+    run.mkdir()
+    (run / ".spiceinit").write_text(SPICEINIT)
+
+    # plain replace, because SPICE expressions use braces too
+    text = (DECKS / f"{name}.sp").read_text()
+    text = text.replace("{models}", str(models)).replace("{netlist}", str(netlist))
+    (run / "deck.sp").write_text(text)
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run, env=env,
+                              capture_output=True, text=True, timeout=DECK_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        return None, f"ngspice ran longer than {DECK_TIMEOUT} s"
+    output = done.stdout + done.stderr
+    (run / "deck.log").write_text(output)
+    return done.returncode, output
+
+
+@functools.cache
+def measured(folder):
+    """Exit code, measurements and output of every hand deck, run once."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    models, netlist = kit_paths()
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda name: run_deck(name, folder, ngspice, models, netlist),
+                             DECK_NAMES))
+
+    results = {}
+    for name, (code, output) in zip(DECK_NAMES, runs):
+        values = {key.lower(): float(value) for key, value in RESULT_LINE.findall(output)}
+        results[name] = (code, values, output)
+    return results
+
+
+def measurement(folder, deck, name):
+    code, values, output = measured(folder)[deck]
+    tail = "\n".join(output.splitlines()[-30:])
+    if code != 0:
+        pytest.fail(f"ngspice failed on {deck}.sp (exit code {code})\n{tail}")
+    if name not in values:
+        pytest.fail(f"{deck}.sp printed no measurement {name}\n{tail}")
+    return values[name]
+
+
+def deck_params(deck):
+    text = (DECKS / f"{deck}.sp").read_text()
+    return {key.lower(): float(value) * SCALE[unit.lower()]
+            for key, value, unit in PARAM_LINE.findall(text)}
+
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("hand_decks")
+
+
+# ---------------------------------------------------------------------------
+# reading the library
+# ---------------------------------------------------------------------------
+
+@functools.cache
+def library():
+    if not LIBRARY.is_file():
+        pytest.fail(f"committed library {LIBRARY} is missing")
+    return parse_liberty(LIBRARY.read_text())
+
+
+def only(groups, what):
+    if len(groups) != 1:
+        pytest.fail(f"expected one {what} in {LIBRARY.name}, found {len(groups)}")
+    return groups[0]
+
+
+def grid_index(axis, value, what):
+    """Position of value on a table axis; off-grid points are an error."""
+    for i, point in enumerate(axis):
+        if abs(point - value) <= 1e-6 * max(abs(value), 1e-12):
+            return i
+    pytest.fail(f"{what} {value} is not on the library grid {list(axis)}")
+
+
+def table_value(cell, pin, related, timing_type, table, slew_ns, load_pf):
+    cell_group = only(library().get_groups("cell", cell), f"cell {cell}")
+    pin_group  = only(cell_group.get_groups("pin", pin), f"pin {pin} of {cell}")
+    arcs = [arc for arc in pin_group.get_groups("timing")
+            if arc["related_pin"] == related and arc["timing_type"] == timing_type]
+    arc  = only(arcs, f"{related} to {pin} {timing_type} arc of {cell}")
+    data = only(arc.get_groups(table), f"{table} table of {related} to {pin}")
+
+    i = grid_index(data.get_array("index_1")[0], slew_ns, "slew (ns)")
+    j = grid_index(data.get_array("index_2")[0], load_pf, "load (pF)")
+    return float(data.get_array("values")[i][j])
+
+
+# ---------------------------------------------------------------------------
+# tests
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck, name, cell, pin, related, timing_type, table", TIMING_CASES,
+                         ids=[f"{case[0]}-{case[1]}" for case in TIMING_CASES])
+def test_timing_point(run_folder, deck, name, cell, pin, related, timing_type, table):
+    params = deck_params(deck)
+    expected = 1e-9 * table_value(cell, pin, related, timing_type, table,
+                                  params["tslew"] * 1e9, params["cload"] * 1e12)
+    value = measurement(run_folder, deck, name)
+
+    assert abs(value - expected) <= TIME_TOLERANCE, (
+        f"{cell} {related} to {pin} {table}: deck {value * 1e12:.3f} ps, "
+        f"library {expected * 1e12:.3f} ps, differ by {(value - expected) * 1e12:+.3f} ps")
+
+
+@pytest.mark.parametrize("deck, edge, cell, pin", CAPACITANCE_CASES,
+                         ids=[f"{case[0]}-{case[1]}" for case in CAPACITANCE_CASES])
+def test_pin_capacitance(run_folder, deck, edge, cell, pin):
+    cell_group = only(library().get_groups("cell", cell), f"cell {cell}")
+    pin_group  = only(cell_group.get_groups("pin", pin), f"pin {pin} of {cell}")
+    expected = 1e-12 * float(pin_group[f"{edge}_capacitance"])
+
+    # the library keeps the larger of the two GATE levels
+    per_level = [measurement(run_folder, deck, f"{edge}_capacitance_gate{level}") for level in (0, 1)]
+    value = max(per_level)
+
+    assert abs(value - expected) <= CAP_TOLERANCE * expected, (
+        f"{cell} {pin} {edge}_capacitance: deck {value * 1e15:.4f} fF "
+        f"(GATE=0 {per_level[0] * 1e15:.4f}, GATE=1 {per_level[1] * 1e15:.4f}), "
+        f"library {expected * 1e15:.4f} fF, differ by {(value / expected - 1) * 100:+.2f} %")
+
+
+@pytest.mark.parametrize("deck", HELD_ONE)
+def test_flop_held_one(run_folder, deck):
+    level = measurement(run_folder, deck, "q_loaded")
+    assert level > 0.9 * VDD, f"{deck}.sp: Q is {level:.3f} V before the measured edge, not a one"

@@ -1,0 +1,249 @@
+# ---------------------------------------------------------------------------
+# test_writer.py: Liberty writer and the committed library
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from uvula.char.capacitance import PinCapacitance
+from uvula.char.delay import ArcResult
+from uvula.char.spec import Arc, CapacitanceSpec, CellSpec
+from uvula.liberty import writer
+
+ROOT      = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
+CELL      = "uvula_test_and2"
+INDEX_1   = np.array([0.01, 0.1])
+INDEX_2   = np.array([0.001, 0.01, 0.1])
+TABLES    = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def _table(offset):
+    # every entry differs, and rows differ from columns
+    return np.array([[offset + 0.1 * i + 0.01 * j for j in range(3)] for i in range(2)])
+
+
+def _spec(cell=CELL):
+    pins = {
+        "A": {"direction": "input", "clock": True},
+        "B": {"direction": "input"},
+        "Y": {"direction": "output", "function": "(A&B)"},
+    }
+    arc = Arc("clock_gate_delay", "Y", "A", "combinational", "positive_unate", {"B": 1})
+    capacitance = [CapacitanceSpec("A", [{"B": 0}]), CapacitanceSpec("B", [{"A": 0}])]
+    return CellSpec(Path("synthetic.toml"), cell, "and2", 2.0, 1.0, pins, [arc], capacitance)
+
+
+def _cell_text(spec):
+    tables = {name: _table(k) for k, name in enumerate(TABLES)}
+    result = ArcResult(spec.cell, spec.arcs[0], INDEX_1, INDEX_2, tables)
+    capacitances = {"A": PinCapacitance("A", 0.0021, 0.0019, {"B": 0}, {"B": 0}),
+                    "B": PinCapacitance("B", 0.0012, 0.0016, {"A": 0}, {"A": 0})}
+    return "\n".join(writer.cell_lines(spec, 6.25, [result], capacitances)) + "\n"
+
+
+@pytest.fixture(scope="module")
+def written(kit_liberty, corner):
+    cells = {CELL: _cell_text(_spec()), "uvula_test_and2b": _cell_text(_spec("uvula_test_and2b"))}
+    return cells, writer.library_text(kit_liberty, corner, cells)
+
+
+@pytest.fixture(scope="module")
+def parsed(written):
+    return parse_liberty(written[1])
+
+
+# ---------------------------------------------------------------------------
+# synthetic library
+# ---------------------------------------------------------------------------
+
+def test_written_library_parses(parsed):
+    assert _text(parsed.args[0]) == "uvula_ladder__tt_025C_1v80"
+    assert sorted(_text(cell.args[0]) for cell in parsed.get_groups("cell")) == [CELL, "uvula_test_and2b"]
+
+
+def test_generator_comment_first(written):
+    head = written[1].splitlines()[:5]
+    assert head[0].startswith("/* uvula_ladder__tt_025C_1v80: ")
+    assert any("uvula-ladder" in line for line in head)
+    assert any(line.strip().startswith("command: ") and len(line.split("command:")[1].strip()) > 0
+               for line in head)
+    assert any(line.strip().startswith("commit: ") for line in head)
+
+
+def test_no_default_leakage(written, parsed):
+    assert "default_cell_leakage_power" not in written[1]
+    assert parsed["default_cell_leakage_power"] is None
+
+
+def test_header_from_kit(parsed, kit_liberty):
+    assert _text(parsed["time_unit"]) == "1ns"
+    assert float(parsed["slew_derate_from_library"]) == kit_liberty.thresholds.slew_derate
+    assert float(parsed["slew_lower_threshold_pct_rise"]) == kit_liberty.thresholds.slew_lower_rise
+    assert _text(parsed["default_operating_conditions"]) == "tt_025C_1v80"
+    assert parsed.get_groups("lu_table_template", "delay_template_2x3")
+
+
+def test_tables_slew_by_load(parsed):
+    cell = parsed.get_groups("cell", CELL)[0]
+    timing = cell.get_groups("pin", "Y")[0].get_groups("timing")[0]
+    assert _text(timing["related_pin"]) == "A" and _text(timing["timing_type"]) == "combinational"
+    for k, name in enumerate(TABLES):
+        table = timing.get_groups(name)[0]
+        assert _text(table.args[0]) == "delay_template_2x3"
+        assert np.allclose(np.ravel(table.get_array("index_1")), INDEX_1, rtol=1e-7)
+        assert np.allclose(np.ravel(table.get_array("index_2")), INDEX_2, rtol=1e-7)
+        values = np.array(table.get_array("values"))
+        assert values.shape == (2, 3)
+        assert np.allclose(values, _table(k), rtol=1e-7, atol=0)
+
+
+def test_input_pins_carry_capacitance(parsed):
+    expected = {"A": (0.002, 0.0021, 0.0019), "B": (0.0014, 0.0012, 0.0016)}
+    for cell in parsed.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if _text(pin["direction"]) != "input":
+                continue
+            name = _text(pin.args[0])
+            found = tuple(float(pin[key]) for key in ("capacitance", "rise_capacitance", "fall_capacitance"))
+            assert found == pytest.approx(expected[name], rel=1e-7)
+
+
+def test_max_transition_and_capacitance(parsed):
+    cell = parsed.get_groups("cell", CELL)[0]
+    assert float(cell.get_groups("pin", "A")[0]["max_transition"]) == pytest.approx(0.1)
+    assert cell.get_groups("pin", "B")[0]["max_transition"] is None
+    assert float(cell.get_groups("pin", "Y")[0]["max_capacitance"]) == pytest.approx(0.1)
+    assert float(cell["area"]) == pytest.approx(6.25)
+
+
+def _limit(lines, pin, name):
+    start = lines.index(f'        pin ("{pin}") {{')
+    for line in lines[start:]:
+        if line.strip().startswith(f"{name} :"):
+            return float(line.split(":")[1].rstrip(";"))
+    raise AssertionError(f"pin {pin} has no {name}")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pin_limits_from_unequal_grids(reverse):
+    spec = _spec()
+    from_b = dataclasses.replace(spec.arcs[0], related_pin="B", side={"A": 1})
+    spec = dataclasses.replace(spec, arcs=[spec.arcs[0], from_b])
+    tables = {name: np.ones((2, 2)) for name in TABLES}
+    arcs = [ArcResult(CELL, spec.arcs[0], np.array([0.01, 0.5]), np.array([0.001, 0.3]), tables),
+            ArcResult(CELL, spec.arcs[1], np.array([0.01, 1.5]), np.array([0.001, 0.1]), tables),
+            ArcResult(CELL, spec.arcs[0], np.array([0.01, 0.7]), np.array([0.001, 0.2]), tables)]
+    if reverse:
+        arcs.reverse()
+    capacitances = {pin: PinCapacitance(pin, 0.001, 0.001, {}, {}) for pin in ("A", "B")}
+    lines = writer.cell_lines(spec, 6.25, arcs, capacitances)
+    # max_transition is the largest slew of the pin's own arcs, max_capacitance the least top load
+    assert _limit(lines, "A", "max_transition") == pytest.approx(0.7)
+    assert _limit(lines, "B", "max_transition") == pytest.approx(1.5)
+    assert _limit(lines, "Y", "max_capacitance") == pytest.approx(0.1)
+
+
+def test_split_cells_round_trip(written):
+    cells, text = written
+    split = writer.split_cells(text)
+    assert list(split) == sorted(cells)
+    assert split == {name: cell.rstrip() for name, cell in cells.items()}
+
+
+def test_split_cells_then_rewrite_is_stable(written, kit_liberty, corner):
+    text = written[1]
+    again = writer.library_text(kit_liberty, corner, writer.split_cells(text))
+    assert again == text
+
+
+def test_generator_comment_names_command(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["/work/main/build/venv/bin/uvula", "-j", "2", "sample"])
+    assert "command: uvula -j 2 sample\n" in writer.generator_comment("x")
+
+
+def test_generator_comment_under_module_run(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["/work/main/src/uvula/__main__.py", "-j", "2", "sample"])
+    assert "command: python -m uvula -j 2 sample\n" in writer.generator_comment("x")
+
+
+@pytest.mark.xfail(strict=True, reason="liberty/writer.py:45 indexes sys.argv[0] when sys.argv is empty")
+def test_generator_comment_without_argv(monkeypatch):
+    monkeypatch.setattr(sys, "argv", [])
+    assert "command: " in writer.generator_comment("x")
+
+
+# ---------------------------------------------------------------------------
+# atomic writes
+# ---------------------------------------------------------------------------
+
+def test_write_atomic_leaves_only_target(tmp_path):
+    target = tmp_path / "lib" / "small.lib"
+    writer.write_atomic(target, "library (small) {\n}\n")
+    writer.write_atomic(target, "library (small) {\n  area : 1;\n}\n")
+    assert target.read_text() == "library (small) {\n  area : 1;\n}\n"
+    assert sorted(path.name for path in target.parent.iterdir()) == ["small.lib"]
+
+
+def test_write_atomic_keeps_old_file_on_failure(tmp_path):
+    target = tmp_path / "small.lib"
+    target.write_text("old\n")
+    # a lone surrogate cannot be encoded, so the write raises after the temporary file is opened
+    with pytest.raises(UnicodeEncodeError):
+        writer.write_atomic(target, "new \ud800\n")
+    assert target.read_text() == "old\n"
+
+
+@pytest.mark.xfail(strict=True, reason="liberty/writer.py:249 leaves the .partial file behind when the "
+                                       "write raises")
+def test_write_atomic_leaves_no_partial_on_failure(tmp_path):
+    target = tmp_path / "small.lib"
+    target.write_text("old\n")
+    with pytest.raises(UnicodeEncodeError):
+        writer.write_atomic(target, "new \ud800\n")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["small.lib"]
+
+
+# ---------------------------------------------------------------------------
+# committed library
+# ---------------------------------------------------------------------------
+
+def test_committed_library(kit_liberty):
+    text = COMMITTED.read_text()
+    assert "Generated by uvula-ladder" in "\n".join(text.splitlines()[:4])
+    library = parse_liberty(text)
+    cells = {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
+    assert sorted(cells) == ["sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__dlclkp_1"]
+
+    gate = cells["sky130_fd_sc_hd__dlclkp_1"]
+    assert _text(gate["clock_gating_integrated_cell"]) == "latch_posedge"
+    assert len(gate.get_groups("statetable")) == 1
+
+    tables = 0
+    for name, cell in cells.items():
+        for pin in cell.get_groups("pin"):
+            if _text(pin["direction"]) == "input":
+                assert float(pin["rise_capacitance"]) > 0 and float(pin["fall_capacitance"]) > 0
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    index_1 = np.ravel(table.get_array("index_1"))
+                    index_2 = np.ravel(table.get_array("index_2"))
+                    values = np.array(table.get_array("values"))
+                    where = f"{name}/{_text(pin.args[0])} {table.group_name}"
+                    assert len(index_1) == 7 and len(index_2) == 7, where
+                    assert np.all(np.diff(index_1) > 0) and np.all(np.diff(index_2) > 0), where
+                    assert values.shape == (7, 7) and np.all(np.isfinite(values)), where
+                    if table.group_name.endswith("transition"):
+                        assert np.all(values > 0), where
+                    tables += 1
+    # dfrtp_2: four from CLK and two from RESET_B; dlclkp_1: four from CLK
+    assert tables == 10

@@ -1,0 +1,102 @@
+# uvula-ladder
+
+## 1. Design
+
+uvula-ladder models radiation-tolerant clock trees on sky130A. It characterises sky130_fd_sc_hd sequential cells as drivers and receivers, models a wide upper-metal clock spine as an RLC tree built from the kit's layer data, and joins the two through an effective-capacitance driver model. The aim is to tell when such a spine stops behaving as an RC net and what the clock gates and flip-flops at its far end see.
+
+Every number the kit writes comes from its own ngspice runs on the kit's transistor netlists and device models. No table is copied from a shipped library, and a failed run stops the job instead of leaving a default value.
+
+## 2. Set-up on a fresh machine
+
+Two commands set up and run the kit on a fresh machine:
+
+```
+make
+make test
+```
+
+`make` creates a virtual environment in build/venv with Python 3.11 and the pinned packages, then runs the main job on its embedded default, which is `make sample`. The sample step copies lib/ to build/lib/ and characterises the CI sample afresh into it (sky130_fd_sc_hd__dfrtp_2 and sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80). The main job will also run the default wire study and its report, but the wire models are not built yet, so `make` ends after the sample library.
+
+`make test` sets up the same environment and runs the pytest suites in tests/.
+
+## 3. Make targets
+
+The Makefile has the targets below.
+
+| target         | action                                                                                  |
+|----------------|-----------------------------------------------------------------------------------------|
+| `make`         | the same as `make sample`                                                               |
+| `make setup`   | creates build/venv and installs the kit with its pinned packages                        |
+| `make sample`  | copies lib/ to build/lib/, then characterises the CI sample afresh into build/lib/      |
+| `make library` | characterises every cell at every corner into build/lib/, then copies build/lib/ to lib/ |
+| `make test`    | sets up and runs the tests                                                              |
+| `make signoff` | runs `signoff run signoff/uvula.toml` on build/lib/ as it stands                         |
+| `make clean`   | removes build/                                                                          |
+
+The number of parallel ngspice runs defaults to the number of cores. It is set with `JOBS=N` on the make command line (for example `make JOBS=4 sample`) or with `-j N` on the kit's own command line, `build/venv/bin/python -m uvula [-j N] {sample | library | cell CORNER SPEC ...}`. The Makefile sets PDK_ROOT to /opt/pdk when it is not already set. The command line does not, and stops when PDK_ROOT is missing.
+
+.ci/run is the CI entry. It checks that the tools of section 4 are on PATH, installs Python 3.11 with apt where it is missing, runs `make test` and `make sample`, runs `signoff run signoff/uvula.toml` whole, prints signoff/pending and exits with signoff's status.
+
+## 4. Requirements
+
+The kit needs the tools and settings below.
+
+| requirement      | use                                                                                   |
+|------------------|---------------------------------------------------------------------------------------|
+| Python 3.11      | `python3.11` with the venv module runs the kit                                        |
+| PDK_ROOT         | folder holding sky130A (default /opt/pdk), from which every kit file is read in place |
+| ngspice          | every simulation, in batch mode (the variable UVULA_NGSPICE can name another command) |
+| OpenSTA (`sta`)  | reads the written Liberty during sign-off                                             |
+| Yosys            | reads the written Liberty during sign-off                                             |
+| signoff          | judges the written libraries                                                          |
+| make, git        | build targets, and the commit named in each generated file                            |
+
+signoff is an external command on this machine, and the project cannot be signed off without it. `signoff run signoff/uvula.toml` judges build/lib/ and writes its report to build/signoff/uvula/. Only the last line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failure stands on the pending list, which is not a sign-off.
+
+## 5. Python packages
+
+liberty-parser, numpy, scipy, matplotlib and pytest are pinned in pyproject.toml and come from PyPI (pytest through the `test` extra).
+
+The specification names lctime for the comparison with another characteriser. lctime is not served, so CharLib (PyPI charlib 1.0.0, which needs PySpice) stands in for it. The CharLib comparison is not built yet, and neither CharLib nor PySpice is installed by the Makefile.
+
+## 6. State of the build
+
+The driver stage is built for two cells at one corner. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, the worker pool, four deck templates, two cell specifications and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
+
+The written tables are listed below. Each sits on the kit's 7 by 7 grid for its arc, and only the corner tt_025C_1v80 is built.
+
+| cell                      | arc or pin                    | tables                                                  |
+|---------------------------|-------------------------------|---------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_2  | CLK to Q (rising_edge)        | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__dfrtp_2  | RESET_B to Q (clear)          | cell_fall, fall_transition                              |
+| sky130_fd_sc_hd__dlclkp_1 | CLK to GCLK (combinational)   | cell_rise, rise_transition, cell_fall, fall_transition  |
+| both cells                | every input pin               | capacitance, rise_capacitance, fall_capacitance         |
+
+The committed library in lib/tt_025C_1v80/ was written by `python -m uvula cell tt_025C_1v80 cells/dfrtp_2.toml cells/dlclkp_1.toml` at commit 1c7003ea8e63. The first `signoff run signoff/uvula.toml` on it ended with SIGNOFF PASS. Its liberty, logic, arcs (25 items) and reference checks passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 (plain netlists) was 17.3% against the bound of 25%. reports/kit_tt.md gives the figures per arc. That pass judges only what is built.
+
+Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the four other cells, the tt_125C_1v80 corner, side states, grid refinement, interpolation, constraints, leakage and internal power, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
+
+## 7. Repository layout
+
+The folders in use now are listed below.
+
+| folder            | contents                                                                                   |
+|-------------------|--------------------------------------------------------------------------------------------|
+| src/uvula/kit     | locating kit files under $PDK_ROOT, reading the Liberty header and index grids and LEF sizes |
+| src/uvula/spice   | ngspice session runner, strict result parser, worker pool                                  |
+| src/uvula/decks   | SPICE deck templates: flop_delay.sp, clock_gate_delay.sp, clear_delay.sp, pin_capacitance.sp |
+| src/uvula/char    | cell specifications, delay and capacitance measurement, the build of one corner            |
+| src/uvula/liberty | Liberty writer and cell-group merge                                                        |
+| src/uvula/report  | table of errors against the kit's tables, read from signoff's report                       |
+| src/uvula/wires   | wire models (not built yet)                                                                |
+| src/uvula/drive   | driver-into-line stage (not built yet)                                                     |
+| cells/            | one TOML specification per cell (dfrtp_2.toml, dlclkp_1.toml)                              |
+| signoff/          | signoff configuration (uvula.toml) and the pending list (pending)                          |
+| lib/              | committed Liberty per corner, generated, with its generator, command and commit in its first lines |
+| reports/          | committed short reports, each naming the run that made it                                  |
+| doc/              | method note and design review table (reStructuredText)                                     |
+| tests/            | pytest suites, with project-written inputs in tests/cases/                                 |
+| .ci/run           | CI entry                                                                                   |
+| build/            | virtual environment, run folders, cell fragments and built libraries (not committed)       |
+
+Later parts add trees/ (tree descriptions), sta/ and synth/ (OpenSTA and Yosys scripts), tests/fixtures/ (files taken from elsewhere) and tests/faults/ (planted faults).
