@@ -89,8 +89,6 @@ def test_expand_missing_common_field_fails():
         decks.expand(TEMPLATE, {"cell": "small"}, [{"p": "p0", "resistance": "1k"}], "small")
 
 
-@pytest.mark.xfail(strict=True, reason="char/decks.py:38 accepts an end marker before the begin marker "
-                                       "and writes a deck with no point in it")
 def test_expand_markers_out_of_order_fail():
     swapped = TEMPLATE.replace(decks.BEGIN, "@@").replace(decks.END, decks.BEGIN).replace("@@", decks.END)
     with pytest.raises(DeckError):
@@ -123,8 +121,6 @@ def test_pwl_refuses_times_not_increasing(times):
         decks.pwl([(t, 0) for t in times])
 
 
-@pytest.mark.xfail(strict=True, reason="char/decks.py:74 checks the times before rounding them to seven "
-                                       "digits, so two close times are written equal")
 def test_pwl_written_times_increase():
     try:
         text = decks.pwl([(1e-9, 0), (1.0000001e-9, 1.8)])
@@ -139,9 +135,6 @@ def test_clock_gate_ports(kit):
         ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
 
 
-@pytest.mark.xfail(strict=True, reason="char/decks.py:51 reads only the .subckt line and drops ports on "
-                                       "'+' continuation lines (kit cells sdfbbn_1, sdfbbn_2, sdfbbp_1, "
-                                       "lpflow_isobufsrckapwr_16)")
 def test_ports_on_continuation_lines(tmp_path):
     netlist = tmp_path / "small.spice"
     netlist.write_text(".subckt small_flop CLK D VGND VNB VPB VPWR\n+ Q Q_N\nX0 Q D VGND VNB nfet\n.ends\n")
@@ -197,8 +190,6 @@ def test_clock_gate_rise_uses_rise_thresholds(gate, thresholds):
     assert duration == pytest.approx(0.5 / 0.6 * NS, rel=1e-5)
 
 
-@pytest.mark.xfail(strict=True, reason="char/delay.py:107 and 113 build the falling clock of the cell_fall "
-                                       "table with the rise slew thresholds")
 def test_clock_gate_fall_uses_fall_thresholds(gate, thresholds):
     unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
     values = clock_gate_point(gate, unequal, VDD, 0.5, 0.01)

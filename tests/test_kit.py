@@ -93,21 +93,18 @@ def test_missing_timing_type_names_cell_and_pin():
 GET_GROUP = "kit/liberty.py:{} calls get_group, which raises AssertionError, not KitError, on a missing group"
 
 
-@pytest.mark.xfail(strict=True, reason=GET_GROUP.format(164))
 def test_missing_table_names_cell_and_pin():
     library = KitLiberty(SMALL, ["small_inv"])
     with pytest.raises(KitError, match=r"small_inv/Y has no cell_fall table from A \(combinational\)"):
         library.grid("small_inv", "Y", "A", "combinational", "cell_fall")
 
 
-@pytest.mark.xfail(strict=True, reason=GET_GROUP.format(158))
 def test_missing_pin_names_cell_and_pin():
     library = KitLiberty(SMALL, ["small_inv"])
     with pytest.raises(KitError, match=r"small_inv has no pin Z"):
         library.grid("small_inv", "Z", "A", "combinational")
 
 
-@pytest.mark.xfail(strict=True, reason=GET_GROUP.format(155))
 def test_grid_of_unread_cell_names_cell():
     library = KitLiberty(SMALL, ["small_inv"])
     with pytest.raises(KitError, match=r"cell small_flat not found"):
@@ -142,7 +139,7 @@ GARBLED = [
      "threshold slew_lower_fall out of range"),
     ("slew_derate_from_library : 0.5;", "slew_derate_from_library : 0;",
      "slew_derate_from_library must be positive"),
-    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", 1.8;', "header or cell does not parse"),
+    ('voltage_map ("VPWR", 1.8);', 'voltage_map ("VPWR", 1.8;', "header does not parse at line"),
 ]
 
 
@@ -155,7 +152,6 @@ def test_garbled_header_fails(variant, old, new, message):
     assert message in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason=GET_GROUP.format(134))
 def test_missing_driver_waveform_fails(variant):
     path = variant("small_kit.lib", "normalized_driver_waveform (", "normalized_driver_shape (")
     with pytest.raises(KitError, match=re.escape(f"{path}: header lacks normalized_driver_waveform")):
@@ -190,8 +186,6 @@ def test_not_a_library_fails(tmp_path):
         KitLiberty(path, ["small_inv"])
 
 
-@pytest.mark.xfail(strict=True, reason="kit/liberty.py:108 reports the parser's line in the header-plus-cell text "
-                                       "it builds, not the line of the file")
 def test_parse_error_names_file_line(variant):
     path = variant("small_kit.lib", 'index_1 ("0.01, 0.1, 0.1");', 'index_1 ("0.01, 0.1, 0.1";')
     line = 1 + path.read_text()[:path.read_text().index('index_1 ("0.01, 0.1, 0.1";')].count("\n")
@@ -200,7 +194,6 @@ def test_parse_error_names_file_line(variant):
     assert f"line {line}," in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="kit/liberty.py:94 refuses a Liberty file whose first text is a comment")
 def test_leading_comment_accepted(tmp_path):
     path = tmp_path / "commented.lib"
     path.write_text("/* kit banner */\n" + SMALL.read_text())
@@ -250,7 +243,6 @@ def test_real_missing_arc_names_cell_and_pin(kit_liberty):
     assert f"{FLOP}/Q has no cell_rise table from D (rising_edge)" in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason=GET_GROUP.format(164))
 def test_real_missing_table_names_cell_and_pin(kit_liberty):
     with pytest.raises(KitError) as caught:
         kit_liberty.grid(FLOP, "Q", "CLK", "rising_edge", "rise_constraint")

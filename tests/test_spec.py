@@ -102,8 +102,6 @@ def test_broken_spec_names_file_and_field(variant, old, new, message):
     assert str(caught.value).startswith(f"{path}{message}")
 
 
-@pytest.mark.xfail(strict=True, reason="char/spec.py:133 turns drive_kohm into a float unchecked: a string "
-                                       "raises a bare ValueError and a negative value loads")
 @pytest.mark.parametrize("value", ['"fast"', "-8.0"])
 def test_bad_drive_names_file_and_field(variant, value):
     path = variant(SPEC, "drive_kohm = 8.0", f"drive_kohm = {value}")

@@ -67,8 +67,6 @@ def test_parse_truncated_output_fails():
         parse_output(cut, expected, DECK)
 
 
-@pytest.mark.xfail(strict=True, reason="spice/session.py:20 takes '1.5e-' as 1.0: the number pattern stops "
-                                       "at a word boundary inside a value cut short")
 def test_parse_value_cut_in_exponent_fails():
     with pytest.raises(SpiceError):
         parse_output("a = 1.5e-", {"a": "here"}, DECK)
@@ -186,8 +184,6 @@ def test_pool_refuses_negative_workers():
         pool.run_all([_job(0, 0.0)], workers=-1, out=io.StringIO())
 
 
-@pytest.mark.xfail(strict=True, reason="spice/pool.py:17 reads workers=0 as 'use every core' "
-                                       "instead of refusing it")
 def test_pool_refuses_zero_workers():
     with pytest.raises(ValueError, match="need at least one worker"):
         pool.run_all([_job(0, 0.0)], workers=0, out=io.StringIO())

@@ -176,7 +176,6 @@ def test_generator_comment_under_module_run(monkeypatch):
     assert "command: python -m uvula -j 2 sample\n" in writer.generator_comment("x")
 
 
-@pytest.mark.xfail(strict=True, reason="liberty/writer.py:45 indexes sys.argv[0] when sys.argv is empty")
 def test_generator_comment_without_argv(monkeypatch):
     monkeypatch.setattr(sys, "argv", [])
     assert "command: " in writer.generator_comment("x")
@@ -203,8 +202,6 @@ def test_write_atomic_keeps_old_file_on_failure(tmp_path):
     assert target.read_text() == "old\n"
 
 
-@pytest.mark.xfail(strict=True, reason="liberty/writer.py:249 leaves the .partial file behind when the "
-                                       "write raises")
 def test_write_atomic_leaves_no_partial_on_failure(tmp_path):
     target = tmp_path / "small.lib"
     target.write_text("old\n")

@@ -52,7 +52,7 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
     fragments = {}
     summary = {"corner": corner.name, "wall_seconds": wall, "jobs": []}
     for spec in specs:
-        arcs = [delay.arc_result(spec, arc, corner, i1, i2, s)
+        arcs = [delay.arc_result(spec, arc, corner, i1, i2, s, thresholds)
                 for kind, sp, arc, i1, i2, s in plans if kind == "arc" and sp is spec]
         caps = {}
         for kind, sp, _, _, _, s in plans:

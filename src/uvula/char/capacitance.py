@@ -26,16 +26,17 @@ class PinCapacitance:
 
 def point_times(thresholds, vdd, slew):
     tr = thresholds.ramp_time(slew, "rise")
+    tf = thresholds.ramp_time(slew, "fall")
     t1 = 0.5
     end1 = t1 + tr + SETTLE_NS
     t2 = end1
-    end2 = t2 + tr + SETTLE_NS
-    ramp = [(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tr, 0)]
+    end2 = t2 + tf + SETTLE_NS
+    ramp = [(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tf, 0)]
     return {
         "related_pwl": decks.pwl([(t * NS, v) for t, v in ramp]),
         "t1": f"{t1 * NS:.6e}", "end1": f"{end1 * NS:.6e}", "t2": f"{t2 * NS:.6e}",
         "end2": f"{end2 * NS:.6e}", "tstop": f"{(end2 + 0.01) * NS:.6e}",
-        "tmax": f"{max(0.5e-3, min(5e-3, tr / 20)) * NS:.4e}",
+        "tmax": f"{max(0.5e-3, min(5e-3, min(tr, tf) / 20)) * NS:.4e}",
     }
 
 

@@ -38,6 +38,8 @@ def expand(text, common, points, where):
         first, last = lines.index(BEGIN), lines.index(END)
     except ValueError:
         raise DeckError(f"{where}: template has no point block") from None
+    if last < first:
+        raise DeckError(f"{where}: template ends its point block before it begins")
     block = "\n".join(lines[first + 1:last])
     body = [fill(block, {**common, **point}, where) for point in points]
     head = fill("\n".join(lines[:first]), common, where)
@@ -48,10 +50,16 @@ def expand(text, common, points, where):
 @lru_cache(maxsize=4)
 def _subckts(netlist):
     ports = {}
+    current = None
     for line in Path(netlist).read_text().splitlines():
         if line.lower().startswith(".subckt"):
             words = line.split()
-            ports[words[1]] = words[2:]
+            current = words[1]
+            ports[current] = words[2:]
+        elif current is not None and line.startswith("+"):
+            ports[current] += line[1:].split()
+        else:
+            current = None
     return ports
 
 
@@ -68,7 +76,8 @@ def node(pin):
 
 def pwl(points):
     """Flattened time-value pairs for alter @v[pwl]; times strictly increase."""
-    times = [t for t, _ in points]
+    written = [(f"{t:.9e}", f"{v:.6g}") for t, v in points]
+    times = [float(t) for t, _ in written]
     if any(b <= a for a, b in zip(times, times[1:])):
         raise DeckError(f"pwl times not increasing: {times}")
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return " ".join(f"{t} {v}" for t, v in written)

@@ -105,12 +105,12 @@ def flop_point(spec, thresholds, vdd, slew, load):
 
 def clock_gate_point(spec, thresholds, vdd, slew, load):
     tr = thresholds.ramp_time(slew, "rise")
-    w = window_ns(spec, slew, tr, load)
+    tf = thresholds.ramp_time(slew, "fall")
     t1 = 0.5
-    end1 = t1 + tr + w
+    end1 = t1 + tr + window_ns(spec, slew, tr, load)
     t2 = end1
-    end2 = t2 + tr + w
-    clock = [(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tr, 0)]
+    end2 = t2 + tf + window_ns(spec, slew, tf, load)
+    clock = [(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tf, 0)]
     return {
         "related_pwl": decks.pwl([(t * NS, v) for t, v in clock]),
         "t1": f"{t1 * NS:.6e}", "t2": f"{t2 * NS:.6e}", "end1": f"{end1 * NS:.6e}",
@@ -170,8 +170,10 @@ def arc_session(spec, arc, corner, kit, thresholds, index_1, index_2):
     return Session(label, deck, expected)
 
 
-def arc_result(spec, arc, corner, index_1, index_2, session):
+def arc_result(spec, arc, corner, index_1, index_2, session, thresholds=None):
     values, vdd = session.values, corner.vdd
+    levels = {"rise": 0.5, "fall": 0.5} if thresholds is None else \
+        {"rise": thresholds.output_rise / 100, "fall": thresholds.output_fall / 100}
     tables = {name: np.zeros((len(index_1), len(index_2))) for name in arc.tables}
     flags = []
     edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in arc.tables]
@@ -187,7 +189,8 @@ def arc_result(spec, arc, corner, index_1, index_2, session):
                 if abs(values[f"{p}_after_{edge}"] - after * vdd) > SETTLED * vdd:
                     raise SpiceError(f"{where}: output not settled at {after * vdd:g} V after the {edge} edge")
                 back = values[f"{p}_back_{edge}"] / vdd
-                if (edge == "rise" and back < 0.5 - BACKTRACK) or (edge == "fall" and back > 0.5 + BACKTRACK):
+                if (edge == "rise" and back < levels[edge] - BACKTRACK) or \
+                        (edge == "fall" and back > levels[edge] + BACKTRACK):
                     flags.append(f"{where}: output crosses its {edge} threshold more than once; first crossing used")
             for table in arc.tables:
                 value = values[f"{p}_{table}"] / NS

@@ -76,6 +76,13 @@ def _need(table, key, where, kind=None):
     return value
 
 
+def _positive(table, key, where, default):
+    value = table.get(key, default) if default is not None else _need(table, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SpecError(f"{where}: field {key} must be a positive number")
+    return float(value)
+
+
 def _levels(states, where, pins):
     for state in states:
         for name, level in state.items():
@@ -130,6 +137,7 @@ def load(path):
     missing = set(n for n, p in pins.items() if p["direction"] == "input") - {c.pin for c in capacitance}
     if missing:
         raise SpecError(f"{where}: no capacitance entry for input {', '.join(sorted(missing))}")
-    return CellSpec(path, cell, path.stem, float(_need(data, "drive_kohm", where)),
-                    float(data.get("setup_ns", 1.0)), pins, arcs, capacitance, data.get("ff"),
+    drive_kohm = _positive(data, "drive_kohm", where, None)
+    setup_ns = _positive(data, "setup_ns", where, 1.0)
+    return CellSpec(path, cell, path.stem, drive_kohm, setup_ns, pins, arcs, capacitance, data.get("ff"),
                     data.get("latch"), data.get("statetable"), dict(data.get("attributes", {})))

@@ -54,6 +54,19 @@ class Thresholds:
         return slew * self.slew_derate / span
 
 
+_LIBRARY = re.compile(r"\s*(?:/\*.*?\*/\s*|//[^\n]*\n\s*)*library\s*\(", re.S)
+
+
+def _group(parent, name, argument=None):
+    """First subgroup of that name (and argument), or None; liberty-parser asserts instead."""
+    for group in parent.groups:
+        if group.group_name != name:
+            continue
+        if argument is None or [str(a).strip('"') for a in group.args] == [argument]:
+            return group
+    return None
+
+
 def _block_end(text, start):
     """Index just past the brace group whose '{' is the first one at or after start."""
     depth = 0
@@ -91,21 +104,21 @@ class KitLiberty:
         except OSError as error:
             raise KitError(f"{path}: cannot read ({error})") from None
         first = re.search(r'^\s*cell\s*\(', text, re.M)
-        if not text.lstrip().startswith("library") or first is None:
+        if _LIBRARY.match(text) is None or first is None:
             raise KitError(f"{path}: not a Liberty library (no library group or no cell)")
-        parts = [text[:first.start()]]
+        self.library = self._parse(text[:first.start()] + "\n}\n", 1, "header")
+        self.cells = {}
         for cell in cells:
             found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
             if found is None:
                 raise KitError(f"{path}: cell {cell} not found")
             try:
-                parts.append(text[found.start():_block_end(text, found.start())])
+                body = text[found.start():_block_end(text, found.start())]
             except ValueError:
                 raise KitError(f"{path}: cell {cell} is cut short") from None
-        try:
-            self.library = parse_liberty("\n".join(parts) + "\n}\n")
-        except Exception as error:  # the parser raises several kinds
-            raise KitError(f"{path}: header or cell does not parse: {str(error).splitlines()[0]}") from None
+            line = text.count("\n", 0, found.start()) + 1
+            wrapped = self._parse(f"library (cell) {{\n{body}\n}}\n", line - 1, f"cell {cell}")
+            self.cells[cell] = _group(wrapped, "cell", cell)
         self.attributes = {}
         for attribute in self.library.attributes:
             self.attributes.setdefault(attribute.name, []).append(attribute.value)
@@ -131,9 +144,21 @@ class KitLiberty:
                 raise KitError(f"{path}: threshold {field} out of range")
         if not self.thresholds.slew_derate > 0:
             raise KitError(f"{path}: slew_derate_from_library must be positive")
-        self.driver_waveform = self.library.get_group("normalized_driver_waveform")
+        self.driver_waveform = _group(self.library, "normalized_driver_waveform")
         if self.driver_waveform is None:
             raise KitError(f"{path}: header lacks normalized_driver_waveform")
+
+    def _parse(self, text, first_line, what):
+        """Parses one part; a syntax error names the line in the kit file."""
+        try:
+            return parse_liberty(text)
+        except Exception as error:  # the parser raises several kinds
+            first = str(error).splitlines()[0] if str(error) else type(error).__name__
+            found = re.match(r"Error on line (\d+), position (\d+):\s*", first)
+            reason = first[found.end():] if found else first
+            # the parser counts lines from 0
+            where = f" at line {int(found[1]) + first_line}, column {found[2]}" if found else ""
+            raise KitError(f"{self.path}: {what} does not parse{where}: {reason}") from None
 
     def value(self, name):
         values = self.attributes.get(name)
@@ -152,16 +177,16 @@ class KitLiberty:
 
     def grid(self, cell, pin, related_pin, timing_type, table="cell_rise"):
         """index_1 and index_2 of one kit table; the values are left unread."""
-        group = self.library.get_group("cell", cell)
+        group = self.cells.get(cell)
         if group is None:
-            raise KitError(f"{self.path}: cell {cell} not found")
-        pin_group = group.get_group("pin", pin)
+            raise KitError(f"{self.path}: cell {cell} not found among the cells read")
+        pin_group = _group(group, "pin", pin)
         if pin_group is None:
             raise KitError(f"{self.path}: {cell} has no pin {pin}")
         for timing in pin_group.get_groups("timing"):
             if (str(timing["related_pin"]).strip('"') == related_pin
                     and str(timing["timing_type"]).strip('"') == timing_type):
-                lut = timing.get_group(table)
+                lut = _group(timing, table)
                 if lut is None:
                     continue
                 try:

@@ -42,8 +42,11 @@ def _value(value):
 
 def generator_comment(what):
     """First lines of every generated file: generator, command and commit."""
-    program = "python -m uvula" if sys.argv and sys.argv[0].endswith("__main__.py") else Path(sys.argv[0]).name
-    command = " ".join([program, *sys.argv[1:]])
+    if not sys.argv:
+        command = "?"
+    else:
+        program = "python -m uvula" if sys.argv[0].endswith("__main__.py") else Path(sys.argv[0]).name
+        command = " ".join([program, *sys.argv[1:]])
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
                                 cwd=Path(__file__).resolve().parent, check=True).stdout.strip()
@@ -246,5 +249,9 @@ def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".partial")
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise

@@ -14,7 +14,7 @@ def default_workers():
 
 def run_all(jobs, workers=None, out=sys.stdout):
     """Runs job() for each job, at most `workers` at once; the first failure stops the rest."""
-    workers = workers or default_workers()
+    workers = default_workers() if workers is None else workers
     if workers < 1:
         raise ValueError("need at least one worker")
     total = len(jobs)

@@ -17,7 +17,7 @@ set numdgt=10
 """
 
 # "name = value" as meas, print and echo write it
-_LINE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|-?inf)\b", re.I)
+_LINE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|-?inf)(?![\w.+-])", re.I)
 
 
 class SpiceError(Exception):
