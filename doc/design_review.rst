@@ -108,7 +108,7 @@ A second design review of the plan raised three cases. Table 2 gives each case, 
      - section 7.3
      - wires:return_resistance
 
-Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at tt and 25 C, with 2 fF on GCLK and a GATE slew of 0.01 ns, and the deck is kept as tests/cases/review/dlclkp_1_gate_runt.sp. The offset is GATE's falling 50% crossing less CLK's rising 50% crossing. Between the two offsets of a row, GCLK carries a runt above 10% of the swing and still ends low.
+Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at tt and 25 C, with 2 fF on GCLK and a GATE slew of 0.01 ns, and the decks are kept in tests/cases/review/ (a 10 ps sweep in dlclkp_1_gate_runt.sp, 0.2 ps sweeps at the boundaries in dlclkp_1_gate_runt_001.sp and dlclkp_1_gate_runt_05.sp, each run as ngspice -b DECK). The offset is GATE's falling 50% crossing less CLK's rising 50% crossing. Between the two offsets of a row, GCLK carries a runt above 10% of the swing and still ends low.
 
 .. list-table:: Table 3. GCLK runt against GATE offset, dlclkp_1
    :header-rows: 1

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import re
 import shutil
 import time
 from pathlib import Path
@@ -69,7 +70,7 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
             print(f"flag: {flag}")
         fragments[spec.cell] = text
     for s in sessions:
-        points = sum(1 for name in s.expected if name.endswith(("_cell_rise", "_cell_fall", "_charge_rise")))
+        points = len({re.match(r"(p\d+_\d+|s\d+)_", name)[1] for name in s.expected})
         summary["jobs"].append({"label": s.label, "cpu_seconds": round(s.cpu_seconds, 2), "points": points})
     summary["cpu_seconds"] = round(sum(s.cpu_seconds for s in sessions), 2)
     writer.write_atomic(build / "cells" / corner.name / "summary.json", json.dumps(summary, indent=1) + "\n")

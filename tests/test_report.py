@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# test_report.py: kit comparison report from signoff's files
+# ---------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from uvula.report.kit import ReportError, kit_report, relative_errors
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def _signoff_folder(tmp_path, rows, figure, arcs=()):
+    folder = tmp_path / "uvula"
+    (folder / "models").mkdir(parents=True)
+    (folder / "models" / "reference.tt_025C_1v80.csv").write_text(HEADER + "".join(rows))
+    report = {"figures": {"kit_median_error_tt_025C_1v80_plain_pct": figure},
+              "checks": {"arcs": {"items": list(arcs)}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+ROWS = ["c,A-Y,combinational,cell_rise,0 0,90,100\n",      # 10%
+        "c,A-Y,combinational,cell_rise,0 1,130,100\n",     # 30%
+        "c,A-Y,combinational,cell_fall,0 0,100,80\n"]      # 25%
+
+
+def test_errors_by_table():
+    rows = [dict(zip(HEADER.strip().split(","), row.strip().split(","))) for row in ROWS]
+    errors = relative_errors(rows, "x.csv")
+    assert errors[("c", "A-Y", "combinational", "cell_rise")] == pytest.approx([10.0, 30.0])
+    assert errors[("c", "A-Y", "combinational", "cell_fall")] == pytest.approx([25.0])
+
+
+def test_report_matches_signoff_median(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0)
+    text = kit_report(folder, "tt_025C_1v80", "signoff run x", "abc123")
+    assert "| c | A-Y | combinational | cell_rise | 2 | 20.0 | 30.0 |" in text
+    assert "25.0%" in text and "abc123" in text and "signoff run x" in text
+
+
+def test_pooled_median_differing_from_signoff_fails(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.02)
+    with pytest.raises(ReportError, match="differs from signoff"):
+        kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+@pytest.mark.parametrize("states", [[100.0, 104.0], [104.0, 100.0]])
+def test_error_taken_against_slowest_state(tmp_path, states):
+    item = {"name": "c/tt/delay/A-Y/rise", "table_ps": 103.0, "ngspice_ps": states}
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, [item])
+    text = kit_report(folder, "tt_025C_1v80", "c", "x")
+    assert "| c/tt/delay/A-Y/rise | 103.00 | 100.00 to 104.00 | -1.00 | -0.96 |" in text
+
+
+def test_missing_reference_table_fails(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0)
+    (folder / "models" / "reference.tt_025C_1v80.csv").unlink()
+    with pytest.raises(ReportError, match="missing"):
+        kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+def test_garbled_line_fails(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS + ["c,A-Y,combinational,cell_rise,0 2,abc,100\n"], 25.0)
+    with pytest.raises(ReportError, match="line 5"):
+        kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+def test_empty_table_fails(tmp_path):
+    folder = _signoff_folder(tmp_path, [], 25.0)
+    with pytest.raises(ReportError, match="no entries"):
+        kit_report(folder, "tt_025C_1v80", "c", "x")

@@ -72,7 +72,7 @@ The written tables are listed below. Each sits on the kit's 7 by 7 grid for its 
 | sky130_fd_sc_hd__dlclkp_1 | CLK to GCLK (combinational)   | cell_rise, rise_transition, cell_fall, fall_transition  |
 | both cells                | every input pin               | capacitance, rise_capacitance, fall_capacitance         |
 
-The committed library in lib/tt_025C_1v80/ was written by `python -m uvula cell tt_025C_1v80 cells/dfrtp_2.toml cells/dlclkp_1.toml` at commit 1c7003ea8e63. The first `signoff run signoff/uvula.toml` on it ended with SIGNOFF PASS. Its liberty, logic, arcs (25 items) and reference checks passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 (plain netlists) was 17.3% against the bound of 25%. reports/kit_tt.md gives the figures per arc. That pass judges only what is built.
+The committed library in lib/tt_025C_1v80/ was written by `make library JOBS=8` at commit ec1a1a74d904. `signoff run signoff/uvula.toml` on it ended with SIGNOFF PASS. Its liberty, logic, arcs (25 items) and reference checks passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 (plain netlists) was 17.3% against the bound of 25%. reports/kit_tt.md gives the figures per arc. That pass judges only what is built.
 
 Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the four other cells, the tt_125C_1v80 corner, side states, grid refinement, interpolation, constraints, leakage and internal power, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
 
