@@ -22,7 +22,7 @@ Each job is one ngspice session. Table 2 gives the jobs of the CI run's sample, 
 | dfrtp_2 CLK to Q, both edges per transient | 49 | 38.6 | 0.79 |
 | dfrtp_2 RESET_B to Q | 49 | 27.8 | 0.57 |
 | dlclkp_1 CLK to GCLK, both edges per transient | 49 | 21.4 | 0.44 |
-| capacitance, five pins in 2 or 3 side states | 13 | 32.0 | 2.5 |
+| capacitance, five pins in 2 or 3 side states | 11 | 28.0 | 2.5 |
 
 A session spends about 5 CPU s loading the models and the cell netlist before its first transient (a deck that only loads them and solves one operating point took 4.8 s of user time). Net of that load, a transient costs 0.69 s for the flop (two output edges), 0.47 s for the clear and 0.33 s for the clock gate. Throughput over the three delay jobs is 147 table points in 87.8 CPU s, or 1.67 points per CPU s with the load included.
 
