@@ -14,7 +14,8 @@ from .spice.session import SpiceError
 
 # the CI sample: cell specification and corner
 SAMPLE = (("cells/dfrtp_2.toml", "tt_025C_1v80"), ("cells/dlclkp_1.toml", "tt_025C_1v80"))
-LIBRARY = {"tt_025C_1v80": ("cells/dfrtp_2.toml", "cells/dlclkp_1.toml")}
+LIBRARY = {"tt_025C_1v80": ("cells/dfrtp_2.toml", "cells/dlclkp_1.toml", "cells/sdlclkp_4.toml",
+                            "cells/edfxtp_1.toml", "cells/dlxtn_1.toml", "cells/sdfxtp_1.toml")}
 
 
 def _build(groups, build, workers, base_from_build):

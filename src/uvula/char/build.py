@@ -3,9 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import json
-import re
 import shutil
 import time
+from concurrent.futures import ThreadPoolExecutor
+from itertools import count
 from pathlib import Path
 
 from ..corners import HEADER_TABLE, corner as find_corner
@@ -13,16 +14,77 @@ from ..kit.lef import cell_size
 from ..kit.liberty import KitLiberty
 from ..kit.paths import Kit
 from ..liberty import writer
-from ..spice import pool, session as spice
+from ..spice.pool import Runner
 from . import capacitance, delay
+from .refine import refine
 from .spec import load
+from .states import probe_points, slowest
+
+CHUNK = 40       # table points per session, so that one arc can use several cores
 
 
-def _job(item, run_root):
-    def job():
-        return spice.run(item, run_root)
-    job.label = item.label
-    return job
+def _chunks(points, size=CHUNK):
+    parts = max(1, -(-len(points) // size))
+    step = -(-len(points) // parts)
+    return [points[i:i + step] for i in range(0, len(points), step)]
+
+
+def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
+    """Side-state choice, the kit grid and its refinement for one arc."""
+    base = f"{corner.name}__{spec.short}__{arc.name}"
+    numbers = count()
+    flags, scores = [], {}
+    if len(arc.states) > 1:
+        probes = probe_points(index_1, index_2)
+        sessions = [delay.point_session(spec, arc, state, corner, kit, thresholds, probes, f"{base}__state{k}")
+                    for k, state in enumerate(arc.states)]
+        runner.run_many(sessions)
+        results = [delay.point_values(spec, arc, state, corner, s, thresholds)[0]
+                   for state, s in zip(arc.states, sessions)]
+        choice, scores = slowest(results, arc.edges, probes)
+    else:
+        choice = {edge: 0 for edge in arc.edges}
+
+    def simulate(points):
+        merged = {p: {} for p in points}
+        for k in sorted(set(choice.values())):
+            state = arc.states[k]
+            sessions = [delay.point_session(spec, arc, state, corner, kit, thresholds, chunk,
+                                            f"{base}__s{k}__{next(numbers)}") for chunk in _chunks(list(points))]
+            runner.run_many(sessions)
+            for s in sessions:
+                values, found = delay.point_values(spec, arc, state, corner, s, thresholds)
+                flags.extend(found)
+                for p, tables in values.items():
+                    for table, value in tables.items():
+                        if choice["rise" if "rise" in table else "fall"] == k:
+                            merged[p][table] = value
+        return merged
+
+    refined = refine(index_1, index_2, simulate, arc.tables)
+    result = delay.ArcResult(spec.cell, arc, refined.index_1, refined.index_2,
+                             {t: refined.table(t) for t in arc.tables}, flags)
+    result.states = {edge: arc.states[k] for edge, k in choice.items()}
+    result.refinement = {
+        "kit_points": [len(index_1), len(index_2)], "points": [len(refined.index_1), len(refined.index_2)],
+        "added_slews": refined.added_1, "added_loads": refined.added_2, "simulated": refined.simulated,
+        "passed": refined.passed,
+        "worst": {t: {"ratio": m.ratio, "error_ps": m.error_ns * 1e3, "slew": m.point[0], "load": m.point[1]}
+                  for t, m in refined.worst.items()},
+        "state_scores_ns": scores, "states": [s.describe() for s in arc.states],
+        "chosen": {edge: arc.states[k].describe() for edge, k in choice.items()},
+    }
+    return result
+
+
+def miss_of(result, corner_name):
+    """None for an arc whose refined grid holds its bound, else the line that lists it as a miss."""
+    if result.refinement["passed"]:
+        return None
+    table, worst = max(result.refinement["worst"].items(), key=lambda item: item[1]["ratio"])
+    return (f"{result.cell} {result.arc.name} at {corner_name}: {table} misses its bound by {worst['ratio']:.2f} "
+            f"times ({worst['error_ps']:.2f} ps at slew {worst['slew']:g} ns, load {worst['load']:g} pF) after "
+            "refinement; left out of the library")
 
 
 def characterise(spec_paths, corner_name, build="build", workers=None, kit=None, out=None):
@@ -33,47 +95,68 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
     kitlib = KitLiberty(kit.liberty(HEADER_TABLE), [spec.cell for spec in specs])
     thresholds = kitlib.thresholds
     build = Path(build)
-    run_root = build / "run"
-    sessions, plans = [], []
+    runner = Runner(build / "run", workers, **({"out": out} if out else {}))
+    tasks = []
     for spec in specs:
         grids = []
         for arc in spec.arcs:
             index_1, index_2 = kitlib.grid(spec.cell, arc.pin, arc.related_pin, arc.timing_type, arc.tables[0])
-            session = delay.arc_session(spec, arc, corner, kit, thresholds, index_1, index_2)
-            sessions.append(session)
-            plans.append(("arc", spec, arc, index_1, index_2, session))
             grids.append(index_1)
+            tasks.append(("arc", spec, arc, index_1, index_2))
         middle = grids[0][len(grids[0]) // 2]
-        for session in capacitance.capacitance_sessions(spec, corner, kit, thresholds, middle):
-            sessions.append(session)
-            plans.append(("cap", spec, None, None, None, session))
+        for s in capacitance.capacitance_sessions(spec, corner, kit, thresholds, middle):
+            tasks.append(("cap", spec, s, None, None))
+
+    def run(task):
+        kind, spec, item, index_1, index_2 = task
+        if kind == "arc":
+            return arc_flow(spec, item, corner, kit, thresholds, index_1, index_2, runner)
+        runner.run_many([item])
+        return capacitance.capacitance_result(spec, corner, item)
+
     started = time.monotonic()
-    pool.run_all([_job(s, run_root) for s in sessions], workers, **({"out": out} if out else {}))
+    # arcs first, since they take longest
+    with ThreadPoolExecutor(max_workers=len(tasks)) as executor:
+        futures = [executor.submit(run, task) for task in tasks]
+        errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        real = [e for e in errors if not isinstance(e, RuntimeError)]
+        raise (real or errors)[0]
+    results = [f.result() for f in futures]
     wall = time.monotonic() - started
-    fragments = {}
-    summary = {"corner": corner.name, "wall_seconds": wall, "jobs": []}
+
+    fragments, misses = {}, []
+    summary = {"corner": corner.name, "wall_seconds": round(wall, 1),
+               "cpu_seconds": round(runner.cpu_seconds, 1), "sessions": len(runner.sessions), "arcs": []}
+    folder = build / "cells" / corner.name
     for spec in specs:
-        arcs = [delay.arc_result(spec, arc, corner, i1, i2, s, thresholds)
-                for kind, sp, arc, i1, i2, s in plans if kind == "arc" and sp is spec]
-        caps = {}
-        for kind, sp, _, _, _, s in plans:
-            if kind == "cap" and sp is spec:
-                result = capacitance.capacitance_result(spec, corner, s)
+        arcs, caps = [], {}
+        for task, result in zip(tasks, results):
+            if task[1] is not spec:
+                continue
+            if task[0] == "cap":
                 caps[result.pin] = result
+                continue
+            summary["arcs"].append({"cell": spec.cell, "arc": result.arc.name, **result.refinement})
+            miss = miss_of(result, corner.name)
+            if miss is None:
+                arcs.append(result)
+            else:
+                misses.append(miss)
         width, height = cell_size(kit.lef, spec.cell)
         text = "\n".join(writer.cell_lines(spec, width * height, arcs, caps)) + "\n"
-        folder = build / "cells" / corner.name
         writer.write_atomic(folder / f"{spec.cell}.lib", text)
         flags = [flag for result in arcs for flag in result.flags]
         writer.write_atomic(folder / f"{spec.cell}.flags", "\n".join(flags) + ("\n" if flags else ""))
         for flag in flags:
             print(f"flag: {flag}")
         fragments[spec.cell] = text
-    for s in sessions:
-        points = len({re.match(r"(p\d+_\d+|s\d+)_", name)[1] for name in s.expected})
-        summary["jobs"].append({"label": s.label, "cpu_seconds": round(s.cpu_seconds, 2), "points": points})
-    summary["cpu_seconds"] = round(sum(s.cpu_seconds for s in sessions), 2)
-    writer.write_atomic(build / "cells" / corner.name / "summary.json", json.dumps(summary, indent=1) + "\n")
+    for miss in misses:
+        print(f"miss: {miss}")
+    writer.write_atomic(folder / "misses.txt", "\n".join(misses) + ("\n" if misses else ""))
+    summary["jobs"] = [{"label": s.label, "cpu_seconds": round(s.cpu_seconds, 2),
+                        "points": len({name.split("_", 1)[0] for name in s.expected})} for s in runner.sessions]
+    writer.write_atomic(folder / "summary.json", json.dumps(summary, indent=1) + "\n")
     return fragments, kitlib, corner
 
 

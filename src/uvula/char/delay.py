@@ -25,6 +25,8 @@ class ArcResult:
     tables: dict                      # table name -> array in ns, [slew][load]
     flags: list = field(default_factory=list)
     cpu_seconds: float = 0.0
+    states: dict = field(default_factory=dict)      # output edge -> State used
+    refinement: dict = field(default_factory=dict)  # what grid refinement did
 
 
 def window_ns(spec, slew_ns, ramp_ns, load_pf):
@@ -83,118 +85,136 @@ def common_fields(spec, corner, kit, related):
 # point stimulus
 # ---------------------------------------------------------------------------
 
-def flop_point(spec, thresholds, vdd, slew, load):
-    tr = thresholds.ramp_time(slew, "rise")
-    tf = thresholds.ramp_time(FAST_SLEW_NS, "rise")
-    w = window_ns(spec, slew, tr, load)
+def _times(**named):
+    return {name: f"{value * NS:.9e}" for name, value in named.items()}
+
+
+def flop_point(spec, arc, state, thresholds, vdd, slew, load):
+    active = arc.active
+    inactive = "fall" if active == "rise" else "rise"
+    ta = thresholds.ramp_time(slew, active)
+    ti = thresholds.ramp_time(slew, inactive)
+    tf = thresholds.ramp_time(FAST_SLEW_NS, active)
+    w = window_ns(spec, slew, ta, load)
     t1 = 1.0 + spec.setup_ns
-    end1 = t1 + tr + w
-    data_fall = end1 + tr + 0.1
+    end1 = t1 + ta + w
+    data_fall = end1 + ti + 0.1
     t2 = data_fall + spec.setup_ns
-    end2 = t2 + tr + w
-    clock = [(0, 0), (0.3, 0), (0.3 + tf, vdd), (0.8, vdd), (0.8 + tf, 0), (t1, 0), (t1 + tr, vdd),
-             (end1, vdd), (end1 + tr, 0), (t2, 0), (t2 + tr, vdd)]
+    end2 = t2 + ta + w
+    level = (lambda v: v) if active == "rise" else (lambda v: vdd - v)
+    clock = [(0, 0), (0.3, 0), (0.3 + tf, vdd), (0.8, vdd), (0.8 + tf, 0), (t1, 0), (t1 + ta, vdd),
+             (end1, vdd), (end1 + ti, 0), (t2, 0), (t2 + ta, vdd)]
     data = [(0, 0), (1.0, 0), (1.0 + tf, vdd), (data_fall, vdd), (data_fall + tf, 0)]
     return {
-        "related_pwl": decks.pwl([(t * NS, v) for t, v in clock]),
+        "related_pwl": decks.pwl([(t * NS, level(v)) for t, v in clock]),
         "data_pwl": decks.pwl([(t * NS, v) for t, v in data]),
-        "t1": f"{t1 * NS:.6e}", "t2": f"{t2 * NS:.6e}", "end1": f"{end1 * NS:.6e}",
-        "end2": f"{end2 * NS:.6e}", "tstop": f"{(end2 + 0.01) * NS:.6e}",
+        **_times(t1=t1, t2=t2, end1=end1, end2=end2, tstop=end2 + 0.01),
     }
 
 
-def clock_gate_point(spec, thresholds, vdd, slew, load):
+def unate_point(spec, arc, state, thresholds, vdd, slew, load):
     tr = thresholds.ramp_time(slew, "rise")
     tf = thresholds.ramp_time(slew, "fall")
     t1 = 0.5
     end1 = t1 + tr + window_ns(spec, slew, tr, load)
     t2 = end1
     end2 = t2 + tf + window_ns(spec, slew, tf, load)
-    clock = [(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tf, 0)]
+    related = [(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tf, 0)]
     return {
-        "related_pwl": decks.pwl([(t * NS, v) for t, v in clock]),
-        "t1": f"{t1 * NS:.6e}", "t2": f"{t2 * NS:.6e}", "end1": f"{end1 * NS:.6e}",
-        "end2": f"{end2 * NS:.6e}", "tstop": f"{(end2 + 0.01) * NS:.6e}",
+        "related_pwl": decks.pwl([(t * NS, v) for t, v in related]),
+        **_times(t1=t1, t2=t2, end1=end1, end2=end2, tstop=end2 + 0.01),
     }
 
 
-def clear_point(spec, thresholds, vdd, slew, load):
+def clear_point(spec, arc, state, thresholds, vdd, slew, load):
     tr = thresholds.ramp_time(slew, "fall")
     tf = thresholds.ramp_time(FAST_SLEW_NS, "rise")
     w = window_ns(spec, slew, tr, load)
     t1 = 1.0 + w      # the stored one must reach the output first
     end1 = t1 + tr + w
+    clock_end = state.levels[arc.clock] * vdd
+    data_end = state.levels[arc.data] * vdd
     clear = [(0, vdd), (t1, vdd), (t1 + tr, 0)]
-    clock = [(0, 0), (0.3, 0), (0.3 + tf, vdd), (0.8, vdd), (0.8 + tf, 0)]
+    if clock_end > 0:
+        # the clock stays high; data moves only once the master is shut
+        clock = [(0, 0), (0.3, 0), (0.3 + tf, vdd)]
+    else:
+        clock = [(0, 0), (0.3, 0), (0.3 + tf, vdd), (0.8, vdd), (0.8 + tf, 0)]
+    data = [(0, vdd), (1.0, vdd), (1.0 + tf, data_end)]
     return {
         "related_pwl": decks.pwl([(t * NS, v) for t, v in clear]),
         "clock_pwl": decks.pwl([(t * NS, v) for t, v in clock]),
-        "t1": f"{t1 * NS:.6e}", "end1": f"{end1 * NS:.6e}", "tstop": f"{(end1 + 0.01) * NS:.6e}",
+        "data_pwl": decks.pwl([(t * NS, v) for t, v in data]),
+        **_times(t1=t1, end1=end1, tstop=end1 + 0.01),
     }
 
 
-POINTS = {"flop_delay": flop_point, "clock_gate_delay": clock_gate_point, "clear_delay": clear_point}
+POINTS = {"flop_delay": flop_point, "unate_delay": unate_point, "clear_delay": clear_point}
 
 # (before, after) rails of each output edge the deck checks
 EDGES = {"rise": (0.0, 1.0), "fall": (1.0, 0.0)}
 
 
-def arc_session(spec, arc, corner, kit, thresholds, index_1, index_2):
-    where = f"{spec.cell} {arc.name}"
-    driven = {arc.related_pin, arc.data, arc.clock} - {None}
+def point_session(spec, arc, state, corner, kit, thresholds, points, label):
+    """One session over a list of (slew, load) points in one side state."""
+    where = f"{spec.cell} {arc.name} ({state.describe()})"
+    data = state.data or arc.data
+    driven = {arc.related_pin, data, arc.clock} - {None}
     common = common_fields(spec, corner, kit, arc.related_pin)
     common.update(thresholds_volts(thresholds, corner.vdd))
     common.update({
         "out": decks.node(arc.pin),
-        "data": decks.node(arc.data) if arc.data else "",
+        "data": decks.node(data) if data else "",
         "clock": decks.node(arc.clock) if arc.clock else "",
-        "side_sources": side_sources(spec, driven, arc.side, corner.vdd, where),
+        "side_sources": side_sources(spec, driven, state.levels, corner.vdd, where),
+        "active": arc.active,
+        "vin_active": common[f"vin_{arc.active}"],
     })
-    edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in arc.tables]
-    points, expected = [], {}
-    for i, slew in enumerate(index_1):
-        for j, load in enumerate(index_2):
-            p = f"p{i}_{j}"
-            values = POINTS[arc.deck](spec, thresholds, corner.vdd, slew, load)
-            values.update({"p": p, "cload": f"{load * 1e-12:.6e}",
-                           "tmax": f"{max_step_ns(spec, thresholds.ramp_time(slew), load) * NS:.4e}"})
-            points.append(values)
-            context = f"{where} at {corner.name}, slew {slew:g} ns, load {load:g} pF (point {i},{j})"
-            for table in arc.tables:
-                expected[f"{p}_{table}"] = context
-            for edge in edges:
-                for what in ("at", "back", "before", "after"):
-                    expected[f"{p}_{what}_{edge}"] = context
-    deck = decks.expand(decks.template(arc.deck), common, points, where)
-    label = f"{corner.name}__{spec.short}__{arc.name}"
-    return Session(label, deck, expected)
+    stimulus, expected = [], {}
+    for k, (slew, load) in enumerate(points):
+        p = f"p{k}"
+        values = POINTS[arc.deck](spec, arc, state, thresholds, corner.vdd, slew, load)
+        ramp = min(thresholds.ramp_time(slew, "rise"), thresholds.ramp_time(slew, "fall"))
+        values.update({"p": p, "cload": f"{load * 1e-12:.6e}",
+                       "tmax": f"{max_step_ns(spec, ramp, load) * NS:.4e}"})
+        stimulus.append(values)
+        context = f"{where} at {corner.name}, slew {slew:g} ns, load {load:g} pF"
+        for table in arc.tables:
+            expected[f"{p}_{table}"] = context
+        for edge in arc.edges:
+            for what in ("at", "back", "before", "after"):
+                expected[f"{p}_{what}_{edge}"] = context
+    deck = decks.expand(decks.template(arc.deck), common, stimulus, where)
+    session = Session(label, deck, expected)
+    session.points = list(points)
+    return session
 
 
-def arc_result(spec, arc, corner, index_1, index_2, session, thresholds=None):
+def point_values(spec, arc, state, corner, session, thresholds=None):
+    """Table values in ns per point of a finished session, and the points' flags."""
     values, vdd = session.values, corner.vdd
     levels = {"rise": 0.5, "fall": 0.5} if thresholds is None else \
         {"rise": thresholds.output_rise / 100, "fall": thresholds.output_fall / 100}
-    tables = {name: np.zeros((len(index_1), len(index_2))) for name in arc.tables}
-    flags = []
-    edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in arc.tables]
-    for i, slew in enumerate(index_1):
-        for j, load in enumerate(index_2):
-            p = f"p{i}_{j}"
-            where = (f"{spec.cell} {arc.name} at {corner.name}, slew {slew:g} ns, load {load:g} pF "
-                     f"(point {i},{j}, deck {session.folder}/deck.sp)")
-            for edge in edges:
-                before, after = EDGES[edge]
-                if abs(values[f"{p}_before_{edge}"] - before * vdd) > SETTLED * vdd:
-                    raise SpiceError(f"{where}: output not at {before * vdd:g} V before the {edge} edge")
-                if abs(values[f"{p}_after_{edge}"] - after * vdd) > SETTLED * vdd:
-                    raise SpiceError(f"{where}: output not settled at {after * vdd:g} V after the {edge} edge")
-                back = values[f"{p}_back_{edge}"] / vdd
-                if (edge == "rise" and back < levels[edge] - BACKTRACK) or \
-                        (edge == "fall" and back > levels[edge] + BACKTRACK):
-                    flags.append(f"{where}: output crosses its {edge} threshold more than once; first crossing used")
-            for table in arc.tables:
-                value = values[f"{p}_{table}"] / NS
-                if table.endswith("transition") and value <= 0:
-                    raise SpiceError(f"{where}: {table} = {value:g} ns is not positive")
-                tables[table][i, j] = value
-    return ArcResult(spec.cell, arc, np.asarray(index_1), np.asarray(index_2), tables, flags, session.cpu_seconds)
+    results, flags = {}, []
+    for k, (slew, load) in enumerate(session.points):
+        p = f"p{k}"
+        where = (f"{spec.cell} {arc.name} ({state.describe()}) at {corner.name}, slew {slew:g} ns, "
+                 f"load {load:g} pF (deck {session.folder}/deck.sp)")
+        for edge in arc.edges:
+            before, after = EDGES[edge]
+            if abs(values[f"{p}_before_{edge}"] - before * vdd) > SETTLED * vdd:
+                raise SpiceError(f"{where}: output not at {before * vdd:g} V before the {edge} edge")
+            if abs(values[f"{p}_after_{edge}"] - after * vdd) > SETTLED * vdd:
+                raise SpiceError(f"{where}: output not settled at {after * vdd:g} V after the {edge} edge")
+            back = values[f"{p}_back_{edge}"] / vdd
+            if (edge == "rise" and back < levels[edge] - BACKTRACK) or \
+                    (edge == "fall" and back > levels[edge] + BACKTRACK):
+                flags.append(f"{where}: output crosses its {edge} threshold more than once; first crossing used")
+        point = {}
+        for table in arc.tables:
+            value = values[f"{p}_{table}"] / NS
+            if table.endswith("transition") and value <= 0:
+                raise SpiceError(f"{where}: {table} = {value:g} ns is not positive")
+            point[table] = value
+        results[(slew, load)] = point
+    return results, flags

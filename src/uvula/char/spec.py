@@ -6,17 +6,31 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-DECKS = ("flop_delay", "clock_gate_delay", "clear_delay")
+DECKS = ("flop_delay", "unate_delay", "clear_delay")
 TABLES = {
     "flop_delay": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
-    "clock_gate_delay": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
+    "unate_delay": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
     "clear_delay": ("cell_fall", "fall_transition"),
 }
+ACTIVE = ("rise", "fall")
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 
 class SpecError(Exception):
     pass
+
+
+@dataclass
+class State:
+    """Levels of the pins an arc does not drive, and the data pin where it changes."""
+    levels: dict
+    data: str | None = None
+
+    def describe(self):
+        words = [f"{pin}={level}" for pin, level in sorted(self.levels.items())]
+        if self.data:
+            words.append(f"data {self.data}")
+        return " ".join(words) or "no side pins"
 
 
 @dataclass
@@ -26,13 +40,18 @@ class Arc:
     related_pin: str
     timing_type: str
     timing_sense: str
-    side: dict
+    states: list
     data: str | None = None
     clock: str | None = None
+    active: str = "rise"
 
     @property
     def tables(self):
         return TABLES[self.deck]
+
+    @property
+    def edges(self):
+        return [edge for edge in ("rise", "fall") if f"cell_{edge}" in self.tables]
 
     @property
     def name(self):
@@ -59,6 +78,7 @@ class CellSpec:
     latch: dict | None = None
     statetable: dict | None = None
     attributes: dict = field(default_factory=dict)
+    test_cell: dict | None = None
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
@@ -92,6 +112,17 @@ def _levels(states, where, pins):
                 raise SpecError(f"{where}: level of {name} must be 0 or 1")
 
 
+def _test_cell(table, where, pins):
+    if table is None:
+        return None
+    if not isinstance(table.get("ff"), dict) or not isinstance(table.get("pins"), dict):
+        raise SpecError(f"{where}: test_cell needs ff and pins")
+    for name in table["pins"]:
+        if name not in pins:
+            raise SpecError(f"{where}: test_cell pin {name} not declared")
+    return table
+
+
 def load(path):
     path = Path(path)
     try:
@@ -112,17 +143,31 @@ def load(path):
         deck = _need(table, "deck", at, str)
         if deck not in DECKS:
             raise SpecError(f"{at}: deck {deck} unknown (known: {', '.join(DECKS)})")
+        if "side" in table and "states" in table:
+            raise SpecError(f"{at}: give side or states, not both")
+        raw = table.get("states", [table.get("side", {})])
+        if not isinstance(raw, list) or not raw or not all(isinstance(s, dict) for s in raw):
+            raise SpecError(f"{at}: field states must list at least one table of levels")
+        states = []
+        for state in raw:
+            levels = {k: v for k, v in state.items() if k != "data"}
+            _levels([levels], at, pins)
+            states.append(State(levels, state.get("data")))
         arc = Arc(deck, _need(table, "pin", at, str), _need(table, "related_pin", at, str),
                   _need(table, "timing_type", at, str), _need(table, "timing_sense", at, str),
-                  dict(table.get("side", {})), table.get("data"), table.get("clock"))
-        for name in (arc.pin, arc.related_pin, arc.data, arc.clock):
+                  states, table.get("data"), table.get("clock"), table.get("active", "rise"))
+        for name in (arc.pin, arc.related_pin, arc.data, arc.clock, *(s.data for s in states)):
             if name is not None and name not in pins:
                 raise SpecError(f"{at}: pin {name} not declared")
-        if deck == "flop_delay" and arc.data is None:
+        if arc.active not in ACTIVE:
+            raise SpecError(f"{at}: field active must be rise or fall")
+        if deck == "flop_delay" and any((s.data or arc.data) is None for s in states):
             raise SpecError(f"{at}: flop_delay needs data")
-        if deck == "clear_delay" and (arc.data is None or arc.clock is None):
-            raise SpecError(f"{at}: clear_delay needs data and clock")
-        _levels([arc.side], at, pins)
+        if deck == "clear_delay":
+            if arc.data is None or arc.clock is None:
+                raise SpecError(f"{at}: clear_delay needs data and clock")
+            if any(arc.clock not in s.levels or arc.data not in s.levels for s in states):
+                raise SpecError(f"{at}: each clear_delay state gives the levels of {arc.clock} and {arc.data}")
         arcs.append(arc)
     if not arcs:
         raise SpecError(f"{where}: no arc")
@@ -140,4 +185,5 @@ def load(path):
     drive_kohm = _positive(data, "drive_kohm", where, None)
     setup_ns = _positive(data, "setup_ns", where, 1.0)
     return CellSpec(path, cell, path.stem, drive_kohm, setup_ns, pins, arcs, capacitance, data.get("ff"),
-                    data.get("latch"), data.get("statetable"), dict(data.get("attributes", {})))
+                    data.get("latch"), data.get("statetable"), dict(data.get("attributes", {})),
+                    _test_cell(data.get("test_cell"), where, pins))

@@ -1,4 +1,4 @@
-* uvula-ladder clear_delay: active-low clear to output fall, clock low, a one stored
+* uvula-ladder clear_delay: active-low clear to output fall, a one stored
 * {{cell}} {{related}} to {{out}} at {{corner}}
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
@@ -9,16 +9,18 @@ vvpwr vpwr 0 {{vdd}}
 vvgnd vgnd 0 0
 v{{related}} {{related}} 0 pwl(0 0 1 0)
 v{{clock}} {{clock}} 0 pwl(0 0 1 0)
-v{{data}} {{data}} 0 {{vdd}}
+v{{data}} {{data}} 0 pwl(0 0 1 0)
 {{side_sources}}
 xdut {{connections}} {{cell}}
 cload {{out}} 0 1f
 
-* one clock pulse stores the one, then the clock stays low while the clear falls
+* a clock edge stores the one, then clock and data go to the side state's levels
+* before the clear falls
 .control
 * begin point
 alter @v{{related}}[pwl] = [ {{related_pwl}} ]
 alter @v{{clock}}[pwl] = [ {{clock_pwl}} ]
+alter @v{{data}}[pwl] = [ {{data_pwl}} ]
 alter cload {{cload}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 meas tran {{p}}_cell_fall trig v({{related}}) val={{vin_fall}} fall=1 td={{t1}} targ v({{out}}) val={{vout_fall}} fall=1 td={{t1}}

@@ -1,4 +1,4 @@
-* uvula-ladder flop_delay: clock edge to output, rising then falling output per point
+* uvula-ladder flop_delay: active clock edge to output, rising then falling output per point
 * {{cell}} {{related}} to {{out}} at {{corner}}
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
@@ -13,16 +13,17 @@ v{{data}} {{data}} 0 pwl(0 0 1 0)
 xdut {{connections}} {{cell}}
 cload {{out}} 0 1f
 
-* edge 0 stores a zero, edge 1 captures a one (output rises), edge 2 a zero (output falls)
+* edge 0 stores a zero, edge 1 captures a one (output rises), edge 2 a zero (output falls);
+* the active edge is a rising clock or a falling latch enable
 .control
 * begin point
 alter @v{{related}}[pwl] = [ {{related_pwl}} ]
 alter @v{{data}}[pwl] = [ {{data_pwl}} ]
 alter cload {{cload}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
-meas tran {{p}}_cell_rise trig v({{related}}) val={{vin_rise}} rise=1 td={{t1}} targ v({{out}}) val={{vout_rise}} rise=1 td={{t1}}
+meas tran {{p}}_cell_rise trig v({{related}}) val={{vin_active}} {{active}}=1 td={{t1}} targ v({{out}}) val={{vout_rise}} rise=1 td={{t1}}
 meas tran {{p}}_rise_transition trig v({{out}}) val={{vlow_rise}} rise=1 td={{t1}} targ v({{out}}) val={{vhigh_rise}} rise=1 td={{t1}}
-meas tran {{p}}_cell_fall trig v({{related}}) val={{vin_rise}} rise=1 td={{t2}} targ v({{out}}) val={{vout_fall}} fall=1 td={{t2}}
+meas tran {{p}}_cell_fall trig v({{related}}) val={{vin_active}} {{active}}=1 td={{t2}} targ v({{out}}) val={{vout_fall}} fall=1 td={{t2}}
 meas tran {{p}}_fall_transition trig v({{out}}) val={{vhigh_fall}} fall=1 td={{t2}} targ v({{out}}) val={{vlow_fall}} fall=1 td={{t2}}
 meas tran {{p}}_at_rise when v({{out}})={{vout_rise}} rise=1 td={{t1}}
 meas tran {{p}}_at_fall when v({{out}})={{vout_fall}} fall=1 td={{t2}}

@@ -1,4 +1,4 @@
-* uvula-ladder clock_gate_delay: clock to gated clock with the enable held on
+* uvula-ladder unate_delay: input rises then falls, a positive-unate output follows
 * {{cell}} {{related}} to {{out}} at {{corner}}
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
@@ -12,7 +12,8 @@ v{{related}} {{related}} 0 pwl(0 0 1 0)
 xdut {{connections}} {{cell}}
 cload {{out}} 0 1f
 
-* the latch is open while the clock is low, so the enable is stored before edge 1
+* side pins hold the path open: a clock gate's enable (its latch is open while CLK is low)
+* or a latch's enable
 .control
 * begin point
 alter @v{{related}}[pwl] = [ {{related_pwl}} ]

@@ -1,0 +1,118 @@
+# ---------------------------------------------------------------------------
+# refine.py: grid refinement by interval midpoints
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from itertools import product
+
+import numpy as np
+
+from ..liberty.table import lookup
+
+SHARE, FLOOR_NS = 0.05, 0.002      # arc bound: 5% or 2 ps, whichever is larger
+ROUNDS, CAP = 2, 12                # refinement rounds, points per axis
+
+
+class RefineError(Exception):
+    pass
+
+
+@dataclass
+class Miss:
+    ratio: float          # error over the arc bound
+    error_ns: float
+    table: str
+    point: tuple
+
+
+@dataclass
+class Refined:
+    index_1: list
+    index_2: list
+    values: dict                        # (slew, load) -> {table: ns}
+    added_1: list = field(default_factory=list)
+    added_2: list = field(default_factory=list)
+    worst: dict = field(default_factory=dict)   # table -> Miss at the worst midpoint of the final grid
+    simulated: int = 0
+
+    @property
+    def passed(self):
+        return all(miss.ratio <= 1.0 for miss in self.worst.values())
+
+    def table(self, name):
+        return np.array([[self.values[(x1, x2)][name] for x2 in self.index_2] for x1 in self.index_1])
+
+
+def bound(value, share=SHARE, floor=FLOOR_NS):
+    return max(share * abs(value), floor)
+
+
+def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHARE, floor=FLOOR_NS):
+    """Simulates the grid, then adds each interval midpoint whose bilinear value misses by over half the bound."""
+    axes = [sorted(float(x) for x in index_1), sorted(float(x) for x in index_2)]
+    if len(axes[0]) > cap or len(axes[1]) > cap:
+        raise RefineError(f"a starting axis holds more than {cap} points")
+    known = {}
+    result = Refined([], [], known)
+
+    def need(points):
+        todo = [p for p in dict.fromkeys(points) if p not in known]
+        if not todo:
+            return
+        got = simulate(todo)
+        for p in todo:
+            if p not in got or any(t not in got[p] for t in tables):
+                raise RefineError(f"simulation returned no value at slew {p[0]:g} ns, load {p[1]:g} pF")
+            known[p] = got[p]
+        result.simulated += len(todo)
+
+    need(list(product(*axes)))
+    checked = {}    # (axis, low, high) -> {table: Miss}
+    for round_number in range(rounds + 1):
+        fresh = [(n, low, high) for n in (0, 1) for low, high in zip(axes[n], axes[n][1:])
+                 if (n, low, high) not in checked]
+        if not fresh:
+            break
+        points = {}
+        for n, low, high in fresh:
+            middle = 0.5 * (low + high)
+            points[(n, low, high)] = [(middle, x) if n == 0 else (x, middle) for x in axes[1 - n]]
+        need([p for group in points.values() for p in group])
+        grids = {t: np.array([[known[(a, b)][t] for b in axes[1]] for a in axes[0]]) for t in tables}
+        candidates = []
+        for key, group in points.items():
+            misses = {}
+            for p in group:
+                for t in tables:
+                    simulated = known[p][t]
+                    error = abs(lookup(axes[0], axes[1], grids[t], *p) - simulated)
+                    ratio = error / bound(simulated, share, floor)
+                    if t not in misses or ratio > misses[t].ratio:
+                        misses[t] = Miss(ratio, error, t, p)
+            checked[key] = misses
+            worst = max(m.ratio for m in misses.values())
+            if round_number < rounds and worst > 0.5:
+                candidates.append((worst, key))
+        if not candidates:
+            break
+        added = False
+        for worst, (n, low, high) in sorted(candidates, reverse=True):
+            if len(axes[n]) >= cap:
+                continue
+            middle = 0.5 * (low + high)
+            axes[n] = sorted(axes[n] + [middle])
+            (result.added_1 if n == 0 else result.added_2).append(middle)
+            del checked[(n, low, high)]
+            added = True
+        if added:
+            need(list(product(*axes)))
+    for n in (0, 1):
+        for low, high in zip(axes[n], axes[n][1:]):
+            if (n, low, high) not in checked:
+                raise RefineError("an interval of the final grid was never checked")
+    for misses in checked.values():
+        for t, miss in misses.items():
+            if t not in result.worst or miss.ratio > result.worst[t].ratio:
+                result.worst[t] = miss
+    result.index_1, result.index_2 = axes
+    return result
