@@ -21,8 +21,8 @@ Design review findings
      - The setup of dfrtp_2 D bends strongly between the CLK slews of the kit's 3 by 3 constraint grid, so interpolation between grid points misses the off-grid bound by a wide margin. D hold and minimum pulse width miss in the same way.
      - high
      - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
-     - The off-grid constraint bench (one point off grid in both axes per table), run as a signoff spec row at both corners.
-     - Not built yet. Listed as constraints:offgrid_bench and method:grid_refinement.
+     - The off-grid constraint bench (one point off grid in both axes per table), run as a signoff spec row at both corners. Delay tables are covered by signoff's arcs items between grid points.
+     - Partly built. Grid refinement is built for delay tables (*Characterisation method*, section 6), and the same code is meant for constraint and pulse-width tables, which are not built. Listed as constraints:setup_hold, constraints:min_pulse_width and constraints:offgrid_bench.
    * - R2
      - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
      - high
@@ -77,7 +77,7 @@ The design review also found the plain netlists faster than the kit's tables, wh
 2. Second review of the plan
 ============================
 
-A second design review of the plan raised three cases. Table 2 gives each case, its result and the rule now written in *Characterisation method*, section 7. Each rule stands in signoff/pending under the key given until its part is built.
+A second design review of the plan raised three cases. Table 2 gives each case, its result and the rule now written in *Characterisation method*, section 9. Each rule stands in signoff/pending under the key given until its part is built.
 
 .. list-table:: Table 2. Cases of the second review
    :header-rows: 1
@@ -93,19 +93,19 @@ A second design review of the plan raised three cases. Table 2 gives each case, 
      - Constraint search and off-grid constraint bench, setup of a falling GATE on a clock gate
      - When GATE falls just before CLK rises, the latch can pass part of the clock pulse. GCLK then shows a runt pulse in the CLK high phase and still ends low. A rule asking only that the output end at its value with at most 10% pushout accepts such an offset.
      - Holds. A probe with ngspice on dlclkp_1 shows runts well above 10% of the swing inside a window of offsets that such a rule accepts (Table 3).
-     - section 7.1
+     - section 9.1
      - constraints:gate_runt_rule
    * - 2
      - Constraint search and bench of DE (edfxtp_1) and SCE (sdfxtp_1 with D and SCD unequal)
      - These pins decide the captured value together with data, so their requirement depends on the data state. Liberty holds one rise_constraint table per pin, and a search in one data state can write less than another state needs.
-     - Holds for the plan by reasoning. Not simulated, because edfxtp_1 and sdfxtp_1 are not built.
-     - section 7.2
+     - Holds for the plan by reasoning. Not simulated, because no constraint search is built yet.
+     - section 9.2
      - constraints:worst_data_state
    * - 3
      - Wire loop series resistance in the survey figures, reduced model and reference ladder
      - The loop current also flows through the return bar, whose resistance the plan did not count. Equation 1 of On-Chip Inductance Cons and Pros is proportional to resistance, so leaving it out halves the damping of a line whose return bar is as wide as the signal.
      - Holds for the plan by reasoning. Not simulated, because the wire models are not built.
-     - section 7.3
+     - section 9.3
      - wires:return_resistance
 
 Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at tt and 25 C, with 2 fF on GCLK and a GATE slew of 0.01 ns, and the decks are kept in tests/cases/review/ (a 10 ps sweep in dlclkp_1_gate_runt.sp, 0.2 ps sweeps at the boundaries in dlclkp_1_gate_runt_001.sp and dlclkp_1_gate_runt_05.sp, each run as ngspice -b DECK). The offset is GATE's falling 50% crossing less CLK's rising 50% crossing. Between the two offsets of a row, GCLK carries a runt above 10% of the swing and still ends low.

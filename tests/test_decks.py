@@ -12,8 +12,8 @@ import pytest
 from uvula.char import decks
 from uvula.char.capacitance import capacitance_result, capacitance_sessions
 from uvula.char.decks import DeckError
-from uvula.char.delay import arc_result, arc_session, clear_point, clock_gate_point, flop_point
-from uvula.char.spec import CapacitanceSpec, load
+from uvula.char.delay import clear_point, flop_point, point_session, point_values, unate_point
+from uvula.char.spec import CapacitanceSpec, SpecError, State, load
 from uvula.spice.session import Session, SpiceError
 
 TESTS    = Path(__file__).resolve().parent
@@ -32,6 +32,16 @@ def flop():
 @pytest.fixture(scope="module")
 def gate():
     return load(CELLS / "dlclkp_1.toml")
+
+
+@pytest.fixture(scope="module")
+def latch():
+    return load(CELLS / "dlxtn_1.toml")
+
+
+@pytest.fixture(scope="module")
+def scan():
+    return load(CELLS / "sdfxtp_1.toml")
 
 
 def _pairs(text):
@@ -97,7 +107,7 @@ def test_expand_markers_out_of_order_fail():
 
 
 def test_shipped_templates_have_point_block():
-    for name in ("flop_delay", "clock_gate_delay", "clear_delay", "pin_capacitance"):
+    for name in ("flop_delay", "unate_delay", "clear_delay", "pin_capacitance"):
         lines = decks.template(name).split("\n")
         assert lines.index(decks.BEGIN) < lines.index(decks.END)
 
@@ -152,21 +162,24 @@ def test_missing_subcircuit_fails(kit):
 
 @pytest.mark.parametrize("slew", SLEWS)
 def test_flop_clock_edge_lasts_slew_over_span(flop, kit_liberty, slew):
-    values = flop_point(flop, kit_liberty.thresholds, VDD, slew, 0.0126940)
+    arc = flop.arcs[0]
+    values = flop_point(flop, arc, arc.states[0], kit_liberty.thresholds, VDD, slew, 0.0126940)
     duration, low, high = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
     assert (low, high) == (0.0, VDD)
     assert duration == pytest.approx(slew / 0.6 * NS, rel=1e-4)
 
 
 def test_flop_second_edge_lasts_slew_over_span(flop, kit_liberty):
-    values = flop_point(flop, kit_liberty.thresholds, VDD, 0.2823108, 0.0126940)
+    arc = flop.arcs[0]
+    values = flop_point(flop, arc, arc.states[0], kit_liberty.thresholds, VDD, 0.2823108, 0.0126940)
     duration, low, high = _ramp_from(_pairs(values["related_pwl"]), float(values["t2"]))
     assert (low, high) == (0.0, VDD)
     assert duration == pytest.approx(0.2823108 / 0.6 * NS, rel=1e-5)
 
 
 def test_flop_data_set_up_before_each_edge(flop, kit_liberty):
-    values = flop_point(flop, kit_liberty.thresholds, VDD, 1.5, 0.322)
+    arc = flop.arcs[0]
+    values = flop_point(flop, arc, arc.states[0], kit_liberty.thresholds, VDD, 1.5, 0.322)
     data = _pairs(values["data_pwl"])
     t1, t2 = float(values["t1"]), float(values["t2"])
     assert (data[1][1], data[2][1], data[3][1], data[4][1]) == (0.0, VDD, VDD, 0.0)
@@ -175,39 +188,118 @@ def test_flop_data_set_up_before_each_edge(flop, kit_liberty):
     assert data[3][0] > float(values["end1"])
 
 
+def test_latch_enable_falls_on_fall_thresholds(latch, thresholds):
+    # the falling enable is the active edge; the one between the measured edges rises
+    unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
+    arc = latch.arcs[1]
+    assert arc.active == "fall"
+    values = flop_point(latch, arc, arc.states[0], unequal, VDD, 0.5, 0.01)
+    pairs = _pairs(values["related_pwl"])
+    assert pairs[0] == (0.0, VDD)
+    for start in ("t1", "t2"):
+        duration, high, low = _ramp_from(pairs, float(values[start]))
+        assert (high, low) == (VDD, 0.0)
+        assert duration == pytest.approx(0.5 / 0.8 * NS, rel=1e-5)
+    duration, low, high = _ramp_from(pairs, float(values["end1"]))
+    assert (low, high) == (0.0, VDD)
+    assert duration == pytest.approx(0.5 / 0.6 * NS, rel=1e-5)
+
+
 def test_clear_edge_uses_fall_thresholds(flop, thresholds):
     unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
-    values = clear_point(flop, unequal, VDD, 0.5, 0.01)
+    arc = flop.arcs[1]
+    values = clear_point(flop, arc, arc.states[0], unequal, VDD, 0.5, 0.01)
     duration, high, low = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
     assert (high, low) == (VDD, 0.0)
     assert duration == pytest.approx(0.5 / 0.8 * NS, rel=1e-5)
 
 
-def test_clock_gate_rise_uses_rise_thresholds(gate, thresholds):
+@pytest.mark.parametrize("k", range(4))
+def test_clear_ends_in_state_levels(flop, kit_liberty, k):
+    arc = flop.arcs[1]
+    state = arc.states[k]
+    values = clear_point(flop, arc, state, kit_liberty.thresholds, VDD, 0.5, 0.01)
+    clock, data = _pairs(values["clock_pwl"]), _pairs(values["data_pwl"])
+    t1 = float(values["t1"])
+    assert clock[-1][1] == state.levels["CLK"] * VDD and data[-1][1] == state.levels["D"] * VDD
+    # both settle, and data moves after the clock, before the clear edge
+    assert clock[-1][0] < data[1][0] and data[-1][0] < t1
+
+
+def test_unate_rise_uses_rise_thresholds(gate, thresholds):
     unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
-    values = clock_gate_point(gate, unequal, VDD, 0.5, 0.01)
-    duration, _, _ = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
+    arc = gate.arcs[0]
+    values = unate_point(gate, arc, arc.states[0], unequal, VDD, 0.5, 0.01)
+    duration, low, high = _ramp_from(_pairs(values["related_pwl"]), float(values["t1"]))
+    assert (low, high) == (0.0, VDD)
     assert duration == pytest.approx(0.5 / 0.6 * NS, rel=1e-5)
 
 
-def test_clock_gate_fall_uses_fall_thresholds(gate, thresholds):
+def test_unate_fall_uses_fall_thresholds(gate, thresholds):
     unequal = thresholds(lower_rise=20, upper_rise=80, lower_fall=10, upper_fall=90)
-    values = clock_gate_point(gate, unequal, VDD, 0.5, 0.01)
+    arc = gate.arcs[0]
+    values = unate_point(gate, arc, arc.states[0], unequal, VDD, 0.5, 0.01)
     duration, high, low = _ramp_from(_pairs(values["related_pwl"]), float(values["t2"]))
     assert (high, low) == (VDD, 0.0)
     assert duration == pytest.approx(0.5 / 0.8 * NS, rel=1e-5)
 
 
-def test_arc_session_deck(gate, corner, kit, kit_liberty):
+# ---------------------------------------------------------------------------
+# point sessions
+# ---------------------------------------------------------------------------
+
+GRID = [(0.01, 0.001), (0.01, 0.05), (0.5, 0.001), (0.5, 0.05)]
+
+
+def test_point_session_deck(gate, corner, kit, kit_liberty):
     arc = gate.arcs[0]
-    session = arc_session(gate, arc, corner, kit, kit_liberty.thresholds, [0.01, 0.5], [0.001, 0.05])
-    assert session.label == "tt_025C_1v80__dlclkp_1__CLK_GCLK_combinational"
+    session = point_session(gate, arc, arc.states[0], corner, kit, kit_liberty.thresholds, GRID, "corner__gate__7")
+    assert session.label == "corner__gate__7" and session.points == GRID
     assert session.deck.count("\ntran ") == 4
     assert "{{" not in session.deck
     assert "xdut clk gate vgnd vgnd vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_1" in session.deck
     assert "vgate gate 0 1.8" in session.deck
     assert len(session.expected) == 4 * (4 + 2 * 4)
-    assert session.expected["p1_0_cell_fall"].endswith("slew 0.5 ns, load 0.001 pF (point 1,0)")
+    assert session.expected["p2_cell_fall"] == \
+        "sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational (GATE=1) at tt_025C_1v80, slew 0.5 ns, load 0.001 pF"
+    assert "meas tran p3_cell_rise " in session.deck and "p4_" not in session.deck
+
+
+def test_point_session_point_order(gate, corner, kit, kit_liberty):
+    # p0, p1, ... follow the list as given, not grid order
+    arc = gate.arcs[0]
+    points = list(reversed(GRID))
+    session = point_session(gate, arc, arc.states[0], corner, kit, kit_liberty.thresholds, points, "order")
+    assert session.expected["p0_cell_rise"].endswith("slew 0.5 ns, load 0.05 pF")
+    assert session.expected["p3_cell_rise"].endswith("slew 0.01 ns, load 0.001 pF")
+    loads = [line.split()[-1] for line in session.deck.splitlines() if line.startswith("alter cload")]
+    assert loads == ["5.000000e-14", "1.000000e-15", "5.000000e-14", "1.000000e-15"]
+
+
+def test_point_session_state_data_pin(scan, corner, kit, kit_liberty):
+    arc = scan.arcs[0]
+    state = arc.states[3]
+    assert (state.levels, state.data) == ({"SCE": 1, "D": 1}, "SCD")
+    session = point_session(scan, arc, state, corner, kit, kit_liberty.thresholds, GRID[:1], "scan")
+    deck = session.deck
+    assert "alter @vscd[pwl]" in deck and "alter @vd[pwl]" not in deck
+    assert "vd d 0 1.8" in deck and "vsce sce 0 1.8" in deck
+    assert not re.search(r"^vscd scd 0 [0-9]", deck, re.M)
+    assert "(D=1 SCE=1 data SCD)" in session.expected["p0_cell_rise"]
+
+
+def test_point_session_falling_enable(latch, corner, kit, kit_liberty):
+    arc = latch.arcs[1]
+    session = point_session(latch, arc, arc.states[0], corner, kit, kit_liberty.thresholds, GRID[:1], "latch")
+    assert "p0_cell_rise trig v(gate_n) val=0.9 fall=1 td=" in session.deck
+    assert "p0_cell_fall trig v(gate_n) val=0.9 fall=1 td=" in session.deck
+    assert "alter @vd[pwl]" in session.deck
+
+
+def test_point_session_state_without_level_fails(scan, corner, kit, kit_liberty):
+    arc = dataclasses.replace(scan.arcs[0], states=[State({"SCE": 0}, "D")])
+    with pytest.raises(SpecError, match=r"CLK_Q_rising_edge \(SCE=0 data D\): input SCD has no level"):
+        point_session(scan, arc, arc.states[0], corner, kit, kit_liberty.thresholds, GRID[:1], "scan")
 
 
 # ---------------------------------------------------------------------------
@@ -216,6 +308,7 @@ def test_arc_session_deck(gate, corner, kit, kit_liberty):
 
 INDEX_1 = [0.1, 0.5]
 INDEX_2 = [0.01, 0.05]
+POINTS  = [(slew, load) for slew in INDEX_1 for load in INDEX_2]
 BASE    = {"cell_rise": 0.3, "rise_transition": 0.05, "cell_fall": 0.4, "fall_transition": 0.06}
 
 
@@ -224,73 +317,101 @@ def _expected_table(table):
     return np.array([[BASE[table] + 0.1 * i + 0.01 * j for j in range(2)] for i in range(2)])
 
 
-@pytest.fixture
-def delay_session(tmp_path):
+def _session(folder, points):
     values = {}
-    for i in range(2):
-        for j in range(2):
-            p = f"p{i}_{j}"
-            for table in BASE:
-                values[f"{p}_{table}"] = _expected_table(table)[i, j] * NS
-            values.update({f"{p}_before_rise": 0.0, f"{p}_after_rise": VDD, f"{p}_back_rise": VDD,
-                           f"{p}_at_rise": 1 * NS, f"{p}_before_fall": VDD, f"{p}_after_fall": 0.0,
-                           f"{p}_back_fall": 0.0, f"{p}_at_fall": 3 * NS})
+    for k, (slew, load) in enumerate(points):
+        p, i, j = f"p{k}", INDEX_1.index(slew), INDEX_2.index(load)
+        for table in BASE:
+            values[f"{p}_{table}"] = _expected_table(table)[i, j] * NS
+        values.update({f"{p}_before_rise": 0.0, f"{p}_after_rise": VDD, f"{p}_back_rise": VDD,
+                       f"{p}_at_rise": 1 * NS, f"{p}_before_fall": VDD, f"{p}_after_fall": 0.0,
+                       f"{p}_back_fall": 0.0, f"{p}_at_fall": 3 * NS})
     session = Session("corner__gate__arc", "", {})
-    session.values, session.folder, session.cpu_seconds = values, tmp_path, 2.5
+    session.values, session.folder, session.points = values, folder, list(points)
     return session
 
 
-def test_arc_result_slew_by_load(gate, corner, delay_session):
-    result = arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+@pytest.fixture
+def delay_session(tmp_path):
+    return _session(tmp_path, POINTS)
+
+
+def _values(gate, corner, session):
+    arc = gate.arcs[0]
+    return point_values(gate, arc, arc.states[0], corner, session)
+
+
+def _grid(results, table):
+    return np.array([[results[(slew, load)][table] for load in INDEX_2] for slew in INDEX_1])
+
+
+def test_point_values_slew_by_load(gate, corner, delay_session):
+    results, flags = _values(gate, corner, delay_session)
+    assert sorted(results) == sorted(POINTS)
     for table in BASE:
-        assert result.tables[table].shape == (2, 2)
-        assert np.allclose(result.tables[table], _expected_table(table), rtol=1e-12, atol=0)
-    assert list(result.index_1) == INDEX_1 and list(result.index_2) == INDEX_2
-    assert result.flags == [] and result.cpu_seconds == 2.5
+        assert np.allclose(_grid(results, table), _expected_table(table), rtol=1e-12, atol=0)
+    assert flags == []
 
 
-@pytest.mark.parametrize("name, share, message", [
+def test_point_values_follow_session_order(gate, corner, tmp_path):
+    results, _ = _values(gate, corner, _session(tmp_path, list(reversed(POINTS))))
+    for table in BASE:
+        assert np.allclose(_grid(results, table), _expected_table(table), rtol=1e-12, atol=0)
+
+
+UNSETTLED = [
     ("after_rise", 0.979, "output not settled at 1.8 V after the rise edge"),
     ("before_rise", 0.021, "output not at 0 V before the rise edge"),
     ("after_fall", 0.021, "output not settled at 0 V after the fall edge"),
     ("before_fall", 0.979, "output not at 1.8 V before the fall edge"),
-])
+]
+
+
+@pytest.mark.parametrize("name, share, message", UNSETTLED)
 def test_unsettled_output_names_point(gate, corner, delay_session, tmp_path, name, share, message):
-    delay_session.values[f"p1_0_{name}"] = share * VDD
+    delay_session.values[f"p2_{name}"] = share * VDD
     with pytest.raises(SpiceError) as caught:
-        arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+        _values(gate, corner, delay_session)
     text = str(caught.value)
-    assert "sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80, slew 0.5 ns, load 0.01 pF" in text
-    assert f"(point 1,0, deck {tmp_path}/deck.sp)" in text
+    assert text.startswith("sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational (GATE=1) at tt_025C_1v80, "
+                           f"slew 0.5 ns, load 0.01 pF (deck {tmp_path}/deck.sp): ")
     assert text.endswith(message)
 
 
 @pytest.mark.parametrize("name, share", [("after_rise", 0.981), ("before_rise", 0.019),
                                          ("after_fall", 0.019), ("before_fall", 0.981)])
 def test_output_just_settled_passes(gate, corner, delay_session, name, share):
-    delay_session.values[f"p1_0_{name}"] = share * VDD
-    arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+    delay_session.values[f"p2_{name}"] = share * VDD
+    _values(gate, corner, delay_session)
 
 
 @pytest.mark.parametrize("name, share, flagged", [("back_rise", 0.449, True), ("back_rise", 0.451, False),
                                                   ("back_fall", 0.551, True), ("back_fall", 0.549, False)])
 def test_backtrack_is_flagged(gate, corner, delay_session, name, share, flagged):
-    delay_session.values[f"p0_1_{name}"] = share * VDD
-    result = arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+    delay_session.values[f"p1_{name}"] = share * VDD
+    results, flags = _values(gate, corner, delay_session)
+    assert np.allclose(_grid(results, "cell_rise"), _expected_table("cell_rise"), rtol=1e-12, atol=0)
     if flagged:
         edge = name.split("_")[1]
-        assert len(result.flags) == 1
-        assert "(point 0,1," in result.flags[0]
-        assert result.flags[0].endswith(f"output crosses its {edge} threshold more than once; first crossing used")
+        assert len(flags) == 1
+        assert "slew 0.1 ns, load 0.05 pF (deck " in flags[0]
+        assert flags[0].endswith(f"output crosses its {edge} threshold more than once; first crossing used")
     else:
-        assert result.flags == []
+        assert flags == []
 
 
 @pytest.mark.parametrize("value", [-1e-12, 0.0])
 def test_transition_not_positive_fails(gate, corner, delay_session, value):
-    delay_session.values["p1_1_fall_transition"] = value
-    with pytest.raises(SpiceError, match=r"\(point 1,1, .*\): fall_transition = .* ns is not positive"):
-        arc_result(gate, gate.arcs[0], corner, INDEX_1, INDEX_2, delay_session)
+    delay_session.values["p3_fall_transition"] = value
+    with pytest.raises(SpiceError, match=r"slew 0\.5 ns, load 0\.05 pF \(deck .*\): fall_transition = .* ns "
+                                         r"is not positive$"):
+        _values(gate, corner, delay_session)
+
+
+def test_missing_measurement_fails(gate, corner, delay_session):
+    del delay_session.values["p3_cell_fall"]
+    with pytest.raises(KeyError):
+        _values(gate, corner, delay_session)
 
 
 # ---------------------------------------------------------------------------

@@ -28,21 +28,40 @@ CAP_TOLERANCE  = 0.02
 WORKERS        = 2
 DECK_TIMEOUT   = 300
 
-DFRTP  = "sky130_fd_sc_hd__dfrtp_2"
-DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
+DFRTP   = "sky130_fd_sc_hd__dfrtp_2"
+DLCLKP  = "sky130_fd_sc_hd__dlclkp_1"
+DLXTN   = "sky130_fd_sc_hd__dlxtn_1"
+SDFXTP  = "sky130_fd_sc_hd__sdfxtp_1"
+SDLCLKP = "sky130_fd_sc_hd__sdlclkp_4"
 
 # deck, measurement, cell, output pin, related pin, timing type, table
 TIMING_CASES = [
-    ("dfrtp_2_clk_q_rise",    "cell_rise",       DFRTP,  "Q",    "CLK",     "rising_edge",   "cell_rise"),
-    ("dfrtp_2_clk_q_rise",    "rise_transition", DFRTP,  "Q",    "CLK",     "rising_edge",   "rise_transition"),
-    ("dfrtp_2_clk_q_fall",    "cell_fall",       DFRTP,  "Q",    "CLK",     "rising_edge",   "cell_fall"),
-    ("dfrtp_2_clk_q_fall",    "fall_transition", DFRTP,  "Q",    "CLK",     "rising_edge",   "fall_transition"),
-    ("dfrtp_2_reset_q_clear", "cell_fall",       DFRTP,  "Q",    "RESET_B", "clear",         "cell_fall"),
-    ("dfrtp_2_reset_q_clear", "fall_transition", DFRTP,  "Q",    "RESET_B", "clear",         "fall_transition"),
-    ("dlclkp_1_clk_gclk",     "cell_rise",       DLCLKP, "GCLK", "CLK",     "combinational", "cell_rise"),
-    ("dlclkp_1_clk_gclk",     "rise_transition", DLCLKP, "GCLK", "CLK",     "combinational", "rise_transition"),
-    ("dlclkp_1_clk_gclk",     "cell_fall",       DLCLKP, "GCLK", "CLK",     "combinational", "cell_fall"),
-    ("dlclkp_1_clk_gclk",     "fall_transition", DLCLKP, "GCLK", "CLK",     "combinational", "fall_transition"),
+    ("dfrtp_2_clk_q_rise",    "cell_rise",       DFRTP,   "Q",    "CLK",     "rising_edge",   "cell_rise"),
+    ("dfrtp_2_clk_q_rise",    "rise_transition", DFRTP,   "Q",    "CLK",     "rising_edge",   "rise_transition"),
+    ("dfrtp_2_clk_q_fall",    "cell_fall",       DFRTP,   "Q",    "CLK",     "rising_edge",   "cell_fall"),
+    ("dfrtp_2_clk_q_fall",    "fall_transition", DFRTP,   "Q",    "CLK",     "rising_edge",   "fall_transition"),
+    ("dfrtp_2_reset_q_clear", "cell_fall",       DFRTP,   "Q",    "RESET_B", "clear",         "cell_fall"),
+    ("dfrtp_2_reset_q_clear", "fall_transition", DFRTP,   "Q",    "RESET_B", "clear",         "fall_transition"),
+    ("dlclkp_1_clk_gclk",     "cell_rise",       DLCLKP,  "GCLK", "CLK",     "combinational", "cell_rise"),
+    ("dlclkp_1_clk_gclk",     "rise_transition", DLCLKP,  "GCLK", "CLK",     "combinational", "rise_transition"),
+    ("dlclkp_1_clk_gclk",     "cell_fall",       DLCLKP,  "GCLK", "CLK",     "combinational", "cell_fall"),
+    ("dlclkp_1_clk_gclk",     "fall_transition", DLCLKP,  "GCLK", "CLK",     "combinational", "fall_transition"),
+    ("dlxtn_1_d_q",           "cell_rise",       DLXTN,   "Q",    "D",       "combinational", "cell_rise"),
+    ("dlxtn_1_d_q",           "rise_transition", DLXTN,   "Q",    "D",       "combinational", "rise_transition"),
+    ("dlxtn_1_d_q",           "cell_fall",       DLXTN,   "Q",    "D",       "combinational", "cell_fall"),
+    ("dlxtn_1_d_q",           "fall_transition", DLXTN,   "Q",    "D",       "combinational", "fall_transition"),
+    ("dlxtn_1_gate_q",        "cell_rise",       DLXTN,   "Q",    "GATE_N",  "falling_edge",  "cell_rise"),
+    ("dlxtn_1_gate_q",        "rise_transition", DLXTN,   "Q",    "GATE_N",  "falling_edge",  "rise_transition"),
+    ("dlxtn_1_gate_q",        "cell_fall",       DLXTN,   "Q",    "GATE_N",  "falling_edge",  "cell_fall"),
+    ("dlxtn_1_gate_q",        "fall_transition", DLXTN,   "Q",    "GATE_N",  "falling_edge",  "fall_transition"),
+    ("sdfxtp_1_clk_q_rise",   "cell_rise",       SDFXTP,  "Q",    "CLK",     "rising_edge",   "cell_rise"),
+    ("sdfxtp_1_clk_q_rise",   "rise_transition", SDFXTP,  "Q",    "CLK",     "rising_edge",   "rise_transition"),
+    ("sdfxtp_1_clk_q_fall",   "cell_fall",       SDFXTP,  "Q",    "CLK",     "rising_edge",   "cell_fall"),
+    ("sdfxtp_1_clk_q_fall",   "fall_transition", SDFXTP,  "Q",    "CLK",     "rising_edge",   "fall_transition"),
+    ("sdlclkp_4_clk_gclk",    "cell_rise",       SDLCLKP, "GCLK", "CLK",     "combinational", "cell_rise"),
+    ("sdlclkp_4_clk_gclk",    "rise_transition", SDLCLKP, "GCLK", "CLK",     "combinational", "rise_transition"),
+    ("sdlclkp_4_clk_gclk",    "cell_fall",       SDLCLKP, "GCLK", "CLK",     "combinational", "cell_fall"),
+    ("sdlclkp_4_clk_gclk",    "fall_transition", SDLCLKP, "GCLK", "CLK",     "combinational", "fall_transition"),
 ]
 
 # deck, edge, cell, pin
@@ -51,10 +70,17 @@ CAPACITANCE_CASES = [
     ("dlclkp_1_clk_capacitance", "fall", DLCLKP, "CLK"),
 ]
 
-# decks that must have stored a one before the measured edge
-HELD_ONE = ["dfrtp_2_clk_q_fall", "dfrtp_2_reset_q_clear"]
+# deck, measurement, level Q must hold before the measured edge
+HELD_STATES = [
+    ("dfrtp_2_clk_q_fall",    "q_loaded",    1),
+    ("dfrtp_2_reset_q_clear", "q_loaded",    1),
+    ("dlxtn_1_gate_q",        "q_held_zero", 0),
+    ("dlxtn_1_gate_q",        "q_held_one",  1),
+    ("sdfxtp_1_clk_q_rise",   "q_loaded",    0),
+    ("sdfxtp_1_clk_q_fall",   "q_loaded",    1),
+]
 
-DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES})
+DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES + HELD_STATES})
 
 SCALE       = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 PARAM_LINE  = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)([fpn]?)\s*$", re.I | re.M)
@@ -210,7 +236,9 @@ def test_pin_capacitance(run_folder, deck, edge, cell, pin):
         f"library {expected * 1e15:.4f} fF, differ by {(value / expected - 1) * 100:+.2f} %")
 
 
-@pytest.mark.parametrize("deck", HELD_ONE)
-def test_flop_held_one(run_folder, deck):
-    level = measurement(run_folder, deck, "q_loaded")
-    assert level > 0.9 * VDD, f"{deck}.sp: Q is {level:.3f} V before the measured edge, not a one"
+@pytest.mark.parametrize("deck, name, level", HELD_STATES,
+                         ids=[f"{case[0]}-{case[1]}" for case in HELD_STATES])
+def test_state_held(run_folder, deck, name, level):
+    value = measurement(run_folder, deck, name)
+    held = value > 0.9 * VDD if level else value < 0.1 * VDD
+    assert held, f"{deck}.sp: Q is {value:.3f} V before the measured edge, not a {('zero', 'one')[level]}"

@@ -7,6 +7,7 @@ import json
 import pytest
 
 from uvula.report.kit import ReportError, kit_report, relative_errors
+from uvula.report.states import ReportError as StatesError, states_report
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
@@ -71,3 +72,45 @@ def test_empty_table_fails(tmp_path):
     folder = _signoff_folder(tmp_path, [], 25.0)
     with pytest.raises(ReportError, match="no entries"):
         kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+# ---------------------------------------------------------------------------
+# side-state and grid report
+# ---------------------------------------------------------------------------
+
+def _summary(tmp_path, worst):
+    arc = {"cell": "c", "arc": "A_Y_combinational", "states": ["S=0", "S=1"], "chosen": {"rise": "S=1"},
+           "state_scores_ns": {"rise": [0.100, 0.104]}, "kit_points": [7, 7], "points": [8, 7],
+           "added_slews": [0.4665], "added_loads": [], "simulated": 135, "probes": [[0.01, 0.0005]] * 5,
+           "runs": 150, "passed": True, "worst": worst}
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps({"corner": "tt_025C_1v80", "cpu_seconds": 12.0, "sessions": 3, "arcs": [arc]}))
+    return path
+
+
+@pytest.mark.parametrize("order", [("cell_rise", "rise_transition"), ("rise_transition", "cell_rise")])
+def test_states_report_picks_worst_table(tmp_path, order):
+    ratios = {"cell_rise": 0.4, "rise_transition": 0.7}
+    worst = {t: {"ratio": ratios[t], "error_ps": ratios[t] * 2, "slew": 0.1, "load": 0.01} for t in order}
+    text = states_report(_summary(tmp_path, worst), "make library", "abc")
+    assert "| c | A_Y_combinational | rise | S=0; S=1 | 100.0, 104.0 | S=1 | 4.00 |" in text
+    assert "| 7 x 7 | 8 x 7 | 0.4665 | none | 140 | 150 | rise_transition | 1.40 | 0.70 | yes |" in text
+
+
+def test_states_report_missing_summary_fails(tmp_path):
+    with pytest.raises(StatesError, match="missing"):
+        states_report(tmp_path / "summary.json", "c", "x")
+
+
+def test_states_report_garbled_summary_fails(tmp_path):
+    path = tmp_path / "summary.json"
+    path.write_text('{"corner": "tt"')
+    with pytest.raises(StatesError, match="does not read"):
+        states_report(path, "c", "x")
+
+
+def test_states_report_without_arcs_fails(tmp_path):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps({"corner": "tt", "cpu_seconds": 1, "sessions": 1, "arcs": []}))
+    with pytest.raises(StatesError, match="no arc"):
+        states_report(path, "c", "x")

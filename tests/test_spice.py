@@ -134,56 +134,97 @@ def test_run_child_environment(tmp_path, fake_ngspice, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# job pool
+# session runner
 # ---------------------------------------------------------------------------
 
-def _job(value, delay, error=None):
-    def job():
-        time.sleep(delay)
-        if error is not None:
-            raise error
-        return value
-    job.label = f"job {value}"
-    return job
+# a stand-in that records its start and end and fails in folders named bad*
+TIMED = """date +%s.%N > started
+sleep 0.2
+date +%s.%N > ended
+case "$(basename "$(pwd)")" in bad*) echo "Error: planted failure"; exit 3;; esac
+echo "x = 1"
+"""
 
 
-def test_pool_keeps_job_order():
-    # later jobs finish first
-    jobs = [_job(i, 0.02 * (5 - i)) for i in range(6)]
-    out = io.StringIO()
-    assert pool.run_all(jobs, workers=3, out=out) == list(range(6))
-    lines = out.getvalue().splitlines()
-    assert len(lines) == 6 and lines[-1].startswith("[6/6] job ")
+def _sessions(*labels):
+    return [Session(label, "* deck\n.end\n", {"x": label}) for label in labels]
 
 
-def test_pool_raises_a_real_failure():
-    first, second = RuntimeError("job 1 failed"), RuntimeError("job 3 failed")
-    jobs = [_job(0, 0.0), _job(1, 0.01, first), _job(2, 0.0), _job(3, 0.01, second)]
-    with pytest.raises(RuntimeError) as caught:
-        pool.run_all(jobs, workers=2, out=io.StringIO())
-    assert caught.value is first or caught.value is second
+def _peak(folders):
+    events = []
+    for folder in folders:
+        events += [(float((folder / "started").read_text()), 1), (float((folder / "ended").read_text()), -1)]
+    running = peak = 0
+    for _, step in sorted(events):
+        running += step
+        peak = max(peak, running)
+    return peak
 
 
-def test_pool_one_worker_at_a_time():
-    running, peak, lock = [0], [0], threading.Lock()
+def test_runner_limits_sessions_from_many_threads(tmp_path, fake_ngspice):
+    fake_ngspice(TIMED)
+    runner = pool.Runner(tmp_path / "run", workers=2, out=io.StringIO())
+    groups = [_sessions(f"job{k}a", f"job{k}b") for k in range(3)]
+    returned = [None] * 3
 
-    def job():
-        with lock:
-            running[0] += 1
-            peak[0] = max(peak[0], running[0])
+    def work(k):
+        returned[k] = runner.run_many(groups[k])
+    threads = [threading.Thread(target=work, args=(k,)) for k in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert returned == groups
+    assert all(s.values == {"x": 1.0} for group in groups for s in group)
+    assert _peak([s.folder for group in groups for s in group]) == 2
+    assert runner.done == 6 and len(runner.sessions) == 6
+    assert len(runner.out.getvalue().splitlines()) == 6
+
+
+def test_runner_one_worker(tmp_path, fake_ngspice):
+    fake_ngspice(TIMED)
+    runner = pool.Runner(tmp_path / "run", workers=1, out=io.StringIO())
+    sessions = runner.run_many(_sessions("one", "two", "three"))
+    assert _peak([s.folder for s in sessions]) == 1
+
+
+def test_runner_raises_real_failure(tmp_path, fake_ngspice):
+    fake_ngspice(TIMED)
+    runner = pool.Runner(tmp_path / "run", workers=1, out=io.StringIO())
+    with pytest.raises(SpiceError, match=r"^bad: ngspice exited with status 3"):
+        runner.run_many(_sessions("first", "second", "bad", "fourth"))
+    # the runner stays stopped for every later session
+    with pytest.raises(RuntimeError, match="stopped after another job failed"):
+        runner.run_many(_sessions("later"))
+
+
+def test_runner_stops_waiting_sessions(tmp_path, fake_ngspice):
+    fake_ngspice(TIMED)
+    runner = pool.Runner(tmp_path / "run", workers=1, out=io.StringIO())
+    caught = []
+
+    def failing():
+        try:
+            runner.run_many(_sessions("bad"))
+        except SpiceError as error:
+            caught.append(error)
+    thread = threading.Thread(target=failing)
+    thread.start()
+    # the failing session holds the only slot before the others ask for it
+    started = tmp_path / "run" / "bad" / "started"
+    for _ in range(200):
+        if started.exists():
+            break
         time.sleep(0.01)
-        with lock:
-            running[0] -= 1
-        return peak[0]
-    pool.run_all([job] * 4, workers=1, out=io.StringIO())
-    assert peak[0] == 1
+    assert started.exists()
+    with pytest.raises(RuntimeError, match="stopped after another job failed"):
+        runner.run_many(_sessions("waiting0", "waiting1"))
+    thread.join()
+    assert len(caught) == 1 and str(caught[0]).startswith("bad: ngspice exited with status 3")
+    assert not (tmp_path / "run" / "waiting0").exists() and not (tmp_path / "run" / "waiting1").exists()
 
 
-def test_pool_refuses_negative_workers():
+@pytest.mark.parametrize("workers", [0, -2])
+def test_runner_refuses_no_workers(tmp_path, workers):
     with pytest.raises(ValueError, match="need at least one worker"):
-        pool.run_all([_job(0, 0.0)], workers=-1, out=io.StringIO())
-
-
-def test_pool_refuses_zero_workers():
-    with pytest.raises(ValueError, match="need at least one worker"):
-        pool.run_all([_job(0, 0.0)], workers=0, out=io.StringIO())
+        pool.Runner(tmp_path, workers=workers)

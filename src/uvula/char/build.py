@@ -29,19 +29,26 @@ def _chunks(points, size=CHUNK):
     return [points[i:i + step] for i in range(0, len(points), step)]
 
 
+def _edge(table):
+    return "rise" if "rise" in table else "fall"
+
+
 def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
     """Side-state choice, the kit grid and its refinement for one arc."""
     base = f"{corner.name}__{spec.short}__{arc.name}"
     numbers = count()
-    flags, scores = [], {}
+    flags, scores, seed, runs = [], {}, {}, [0]
     if len(arc.states) > 1:
         probes = probe_points(index_1, index_2)
         sessions = [delay.point_session(spec, arc, state, corner, kit, thresholds, probes, f"{base}__state{k}")
                     for k, state in enumerate(arc.states)]
         runner.run_many(sessions)
+        runs[0] += len(probes) * len(sessions)
         results = [delay.point_values(spec, arc, state, corner, s, thresholds)[0]
                    for state, s in zip(arc.states, sessions)]
         choice, scores = slowest(results, arc.edges, probes)
+        # the probe points of the chosen states start the grid
+        seed = {p: {t: results[choice[_edge(t)]][p][t] for t in arc.tables} for p in probes}
     else:
         choice = {edge: 0 for edge in arc.edges}
 
@@ -52,22 +59,24 @@ def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
             sessions = [delay.point_session(spec, arc, state, corner, kit, thresholds, chunk,
                                             f"{base}__s{k}__{next(numbers)}") for chunk in _chunks(list(points))]
             runner.run_many(sessions)
+            runs[0] += len(points)
             for s in sessions:
                 values, found = delay.point_values(spec, arc, state, corner, s, thresholds)
                 flags.extend(found)
                 for p, tables in values.items():
                     for table, value in tables.items():
-                        if choice["rise" if "rise" in table else "fall"] == k:
+                        if choice[_edge(table)] == k:
                             merged[p][table] = value
         return merged
 
-    refined = refine(index_1, index_2, simulate, arc.tables)
+    refined = refine(index_1, index_2, simulate, arc.tables, known=seed)
     result = delay.ArcResult(spec.cell, arc, refined.index_1, refined.index_2,
                              {t: refined.table(t) for t in arc.tables}, flags)
     result.states = {edge: arc.states[k] for edge, k in choice.items()}
     result.refinement = {
         "kit_points": [len(index_1), len(index_2)], "points": [len(refined.index_1), len(refined.index_2)],
-        "added_slews": refined.added_1, "added_loads": refined.added_2, "simulated": refined.simulated,
+        "added_slews": refined.added_1, "added_loads": refined.added_2, "simulated": refined.simulated, "probes": [list(p) for p in seed],
+        "runs": runs[0],
         "passed": refined.passed,
         "worst": {t: {"ratio": m.ratio, "error_ps": m.error_ns * 1e3, "slew": m.point[0], "load": m.point[1]}
                   for t, m in refined.worst.items()},

@@ -47,12 +47,14 @@ def bound(value, share=SHARE, floor=FLOOR_NS):
     return max(share * abs(value), floor)
 
 
-def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHARE, floor=FLOOR_NS):
-    """Simulates the grid, then adds each interval midpoint whose bilinear value misses by over half the bound."""
+def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHARE, floor=FLOOR_NS, known=None):
+    """Simulates the grid, then adds each interval midpoint whose bilinear value misses by over half the bound.
+
+    `known` holds points already simulated, which are not simulated again."""
     axes = [sorted(float(x) for x in index_1), sorted(float(x) for x in index_2)]
     if len(axes[0]) > cap or len(axes[1]) > cap:
         raise RefineError(f"a starting axis holds more than {cap} points")
-    known = {}
+    known = dict(known or {})
     result = Refined([], [], known)
 
     def need(points):
@@ -106,6 +108,8 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
             added = True
         if added:
             need(list(product(*axes)))
+            # every interval is checked again along the new grid lines; known points are reused
+            checked.clear()
     for n in (0, 1):
         for low, high in zip(axes[n], axes[n][1:]):
             if (n, low, high) not in checked:

@@ -117,10 +117,17 @@ def _test_cell(table, where, pins):
         return None
     if not isinstance(table.get("ff"), dict) or not isinstance(table.get("pins"), dict):
         raise SpecError(f"{where}: test_cell needs ff and pins")
+    _storage(table["ff"], f"{where}: test_cell ff")
     for name in table["pins"]:
         if name not in pins:
             raise SpecError(f"{where}: test_cell pin {name} not declared")
     return table
+
+
+def _storage(group, where):
+    state = group.get("state")
+    if not isinstance(state, list) or len(state) != 2 or not all(isinstance(s, str) for s in state):
+        raise SpecError(f"{where}: field state must name two variables")
 
 
 def load(path):
@@ -159,8 +166,22 @@ def load(path):
         for name in (arc.pin, arc.related_pin, arc.data, arc.clock, *(s.data for s in states)):
             if name is not None and name not in pins:
                 raise SpecError(f"{at}: pin {name} not declared")
+        if pins[arc.pin]["direction"] != "output":
+            raise SpecError(f"{at}: pin {arc.pin} is not an output")
+        for name in (arc.related_pin, arc.data, arc.clock, *(s.data for s in states)):
+            if name is not None and pins[name]["direction"] != "input":
+                raise SpecError(f"{at}: pin {name} is not an input")
         if arc.active not in ACTIVE:
             raise SpecError(f"{at}: field active must be rise or fall")
+        if "active" in table and deck != "flop_delay":
+            raise SpecError(f"{at}: field active belongs to flop_delay arcs only")
+        if deck != "clear_delay":
+            for state in states:
+                driven = {arc.related_pin, state.data or arc.data, arc.clock} & set(state.levels)
+                if driven:
+                    raise SpecError(f"{at}: a state gives a level to driven pin {', '.join(sorted(driven))}")
+        if any(arc.name == other.name for other in arcs):
+            raise SpecError(f"{at}: a second arc {arc.name}")
         if deck == "flop_delay" and any((s.data or arc.data) is None for s in states):
             raise SpecError(f"{at}: flop_delay needs data")
         if deck == "clear_delay":
@@ -182,6 +203,9 @@ def load(path):
     missing = set(n for n, p in pins.items() if p["direction"] == "input") - {c.pin for c in capacitance}
     if missing:
         raise SpecError(f"{where}: no capacitance entry for input {', '.join(sorted(missing))}")
+    for kind in ("ff", "latch"):
+        if kind in data:
+            _storage(data[kind], f"{where}: {kind}")
     drive_kohm = _positive(data, "drive_kohm", where, None)
     setup_ns = _positive(data, "setup_ns", where, 1.0)
     return CellSpec(path, cell, path.stem, drive_kohm, setup_ns, pins, arcs, capacitance, data.get("ff"),

@@ -12,6 +12,8 @@ def interval(axis, x):
     n = len(axis)
     if n < 2:
         raise ValueError("an axis needs at least two points")
+    if any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ValueError(f"axis does not increase: {list(axis)}")
     return min(max(bisect.bisect_right(axis, x) - 1, 0), n - 2)
 
 

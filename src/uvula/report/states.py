@@ -59,18 +59,20 @@ def states_report(summary_path, command, commit):
         "Each arc starts on the kit's grid. Midpoints of every interval are simulated in both axes, and a midpoint "
         "whose bilinear value misses the simulated one by over half the arc bound (2.5% or 1 ps) joins its axis, in "
         "at most two rounds and up to 12 points per axis. The worst error is the largest, over the midpoints of the "
-        "final grid, of the bilinear miss as a share of the arc bound (5% or 2 ps); 1 or less passes.",
+        "final grid, of the bilinear miss as a share of the arc bound (5% or 2 ps); 1 or less passes. Points counts "
+        "the distinct grid and midpoint points, transients counts each point in each state simulated, probes "
+        "included.",
         "",
-        "| cell | arc | kit grid | final grid | added slews (ns) | added loads (pF) | points simulated | "
+        "| cell | arc | kit grid | final grid | added slews (ns) | added loads (pF) | points | transients | "
         "worst table | worst error (ps) | worst ratio | passed |",
-        "|---|---|---|---|---|---|---:|---|---:|---:|---|",
+        "|---|---|---|---|---|---|---:|---:|---|---:|---:|---|",
     ]
     for arc in arcs:
         table, worst = max(arc["worst"].items(), key=lambda item: item[1]["ratio"])
         added_1 = ", ".join(f"{x:.4g}" for x in arc["added_slews"]) or "none"
         added_2 = ", ".join(f"{x:.4g}" for x in arc["added_loads"]) or "none"
         lines.append(f"| {arc['cell']} | {arc['arc']} | {arc['kit_points'][0]} x {arc['kit_points'][1]} | "
-                     f"{arc['points'][0]} x {arc['points'][1]} | {added_1} | {added_2} | {arc['simulated']} | "
+                     f"{arc['points'][0]} x {arc['points'][1]} | {added_1} | {added_2} | {arc['simulated'] + len(arc.get('probes', []))} | {arc['runs']} | "
                      f"{table} | {worst['error_ps']:.2f} | {worst['ratio']:.2f} | "
                      f"{'yes' if arc['passed'] else 'no'} |")
     return "\n".join(lines) + "\n"

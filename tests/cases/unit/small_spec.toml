@@ -13,7 +13,7 @@ GCLK = { direction = "output", state_function = "(CLK*M0)" }
 M0   = { direction = "internal", internal_node = "M0" }
 
 [[arc]]
-deck         = "clock_gate_delay"
+deck         = "unate_delay"
 pin          = "GCLK"
 related_pin  = "CLK"
 timing_type  = "combinational"

@@ -61,20 +61,27 @@ The specification names lctime for the comparison with another characteriser. lc
 
 ## 6. State of the build
 
-The driver stage is built for two cells at one corner. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, the worker pool, four deck templates, two cell specifications and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
+The driver stage is built for the six cells at tt_025C_1v80. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, four deck templates, six cell specifications, the side-state search, grid refinement, the table lookup and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
 
-The written tables are listed below. Each sits on the kit's 7 by 7 grid for its arc, and only the corner tt_025C_1v80 is built.
+The written arcs are listed below. Each table starts on the kit's 7 by 7 grid for its arc and gains points where interpolation misses (*Characterisation method*, section 6). Where an arc lists several side states, the slowest is written for each output edge (section 5 of the same note).
 
-| cell                      | arc or pin                    | tables                                                  |
-|---------------------------|-------------------------------|---------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_2  | CLK to Q (rising_edge)        | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__dfrtp_2  | RESET_B to Q (clear)          | cell_fall, fall_transition                              |
-| sky130_fd_sc_hd__dlclkp_1 | CLK to GCLK (combinational)   | cell_rise, rise_transition, cell_fall, fall_transition  |
-| both cells                | every input pin               | capacitance, rise_capacitance, fall_capacitance         |
+| cell                       | arc (timing_type)            | side states                                                        | tables                                                  |
+|----------------------------|------------------------------|--------------------------------------------------------------------|---------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_2   | CLK to Q (rising_edge)       | RESET_B high                                                       | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__dfrtp_2   | RESET_B to Q (clear)         | CLK and D each low or high                                         | cell_fall, fall_transition                              |
+| sky130_fd_sc_hd__dlclkp_1  | CLK to GCLK (combinational)  | GATE high                                                          | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__sdlclkp_4 | CLK to GCLK (combinational)  | GATE and SCE at 1 and 0, 0 and 1, or 1 and 1                       | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__edfxtp_1  | CLK to Q (rising_edge)       | DE high                                                            | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__dlxtn_1   | D to Q (combinational)       | GATE_N low, so the latch is open                                   | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__dlxtn_1   | GATE_N to Q (falling_edge)   | none                                                               | cell_rise, rise_transition, cell_fall, fall_transition  |
+| sky130_fd_sc_hd__sdfxtp_1  | CLK to Q (rising_edge)       | SCE low with SCD low or high (data D), SCE high with D low or high (data SCD) | cell_rise, rise_transition, cell_fall, fall_transition |
+| every cell                 | every input pin              | as its specification lists                                         | capacitance, rise_capacitance, fall_capacitance         |
 
-The committed library in lib/tt_025C_1v80/ was written by `make library JOBS=8` at commit ec1a1a74d904. `signoff run signoff/uvula.toml` on it ended with SIGNOFF PASS. Its liberty, logic, arcs (25 items) and reference checks passed, and the median error of delays and slews against the kit's tables at tt_025C_1v80 (plain netlists) was 17.3% against the bound of 25%. reports/kit_tt.md gives the figures per arc. That pass judges only what is built.
+Each cell group also carries its ff, latch or statetable group, pg_pin groups and area from the kit LEF. The two clock gates carry clock_gating_integrated_cell and the clock_gate_* pin attributes, and sdfxtp_1 carries a test_cell group.
 
-Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the four other cells, the tt_125C_1v80 corner, side states, grid refinement, interpolation, constraints, leakage and internal power, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
+The committed library in lib/tt_025C_1v80/ names the command and commit that wrote it in its first lines. `signoff run signoff/uvula.toml` on the six-cell library ended with SIGNOFF PASS. It judged 77 arcs items, and the median error of delays and slews against the kit's tables at tt_025C_1v80 (plain netlists) was 17.0% against the bound of 25%. reports/kit_tt.md gives the errors per arc, reports/side_states_tt.md the side states and grids, and reports/budget.md the CPU time. That pass judges only what is built.
+
+Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the tt_125C_1v80 corner, constraints, leakage and internal power, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc whose refined grid still misses its bound is left out of the library and must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
 
 ## 7. Repository layout
 
@@ -83,14 +90,14 @@ The folders in use now are listed below.
 | folder            | contents                                                                                   |
 |-------------------|--------------------------------------------------------------------------------------------|
 | src/uvula/kit     | locating kit files under $PDK_ROOT, reading the Liberty header and index grids and LEF sizes |
-| src/uvula/spice   | ngspice session runner, strict result parser, worker pool                                  |
-| src/uvula/decks   | SPICE deck templates: flop_delay.sp, clock_gate_delay.sp, clear_delay.sp, pin_capacitance.sp |
-| src/uvula/char    | cell specifications, delay and capacitance measurement, the build of one corner            |
-| src/uvula/liberty | Liberty writer and cell-group merge                                                        |
-| src/uvula/report  | table of errors against the kit's tables, read from signoff's report                       |
+| src/uvula/spice   | ngspice session runner, strict result parser, runner that holds all arcs to -j processes   |
+| src/uvula/decks   | SPICE deck templates: flop_delay.sp, unate_delay.sp, clear_delay.sp, pin_capacitance.sp    |
+| src/uvula/char    | cell specifications, side states, delay and capacitance measurement, grid refinement, the build of one corner |
+| src/uvula/liberty | Liberty writer, table lookup (OpenSTA's bilinear rule) and cell-group merge                |
+| src/uvula/report  | errors against the kit's tables (from signoff's report), side states and grids (from the build summary) |
 | src/uvula/wires   | wire models (not built yet)                                                                |
 | src/uvula/drive   | driver-into-line stage (not built yet)                                                     |
-| cells/            | one TOML specification per cell (dfrtp_2.toml, dlclkp_1.toml)                              |
+| cells/            | one TOML specification per cell (dfrtp_2, dlclkp_1, sdlclkp_4, edfxtp_1, dlxtn_1, sdfxtp_1) |
 | signoff/          | signoff configuration (uvula.toml) and the pending list (pending)                          |
 | lib/              | committed Liberty per corner, generated, with its generator, command and commit in its first lines |
 | reports/          | committed short reports, each naming the run that made it                                  |
