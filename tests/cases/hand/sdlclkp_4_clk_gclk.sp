@@ -1,0 +1,39 @@
+sdlclkp_4 CLK to GCLK rise and fall, hand check
+* ---------------------------------------------------------------------------
+* sdlclkp_4_clk_gclk.sp: one point of both CLK to GCLK arcs
+* ---------------------------------------------------------------------------
+
+.lib {models} tt
+.include {netlist}
+.temp 25
+
+.param vdd   = 1.8
+.param tslew = 0.122474n
+.param cload = 0.0163225p
+.param ramp  = 'tslew/0.6'
+.param trise = 2n
+.param tfall = 5n
+
+* supplies
+vvpwr vpwr 0 'vdd'
+vvpb  vpb  0 'vdd'
+vvgnd vgnd 0 0
+vvnb  vnb  0 0
+
+* enabled by GATE with scan off, one clock pulse
+vgate gate 0 'vdd'
+vsce  sce  0 0
+vclk  clk  0 pwl(0 0 'trise' 0 'trise+ramp' 'vdd' 'tfall' 'vdd' 'tfall+ramp' 0)
+
+xdut clk gate sce vgnd vnb vpb vpwr gclk sky130_fd_sc_hd__sdlclkp_4
+cg   gclk 0 'cload'
+
+.tran 1p 7n 0 1p
+
+* measure
+.meas tran cell_rise       trig v(clk)  val='vdd/2'   rise=1 targ v(gclk) val='vdd/2'   rise=1
+.meas tran rise_transition trig v(gclk) val='0.2*vdd' rise=1 targ v(gclk) val='0.8*vdd' rise=1
+.meas tran cell_fall       trig v(clk)  val='vdd/2'   fall=1 targ v(gclk) val='vdd/2'   fall=1
+.meas tran fall_transition trig v(gclk) val='0.8*vdd' fall=1 targ v(gclk) val='0.2*vdd' fall=1
+
+.end
