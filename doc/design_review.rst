@@ -21,14 +21,14 @@ Design review findings
      - The setup of dfrtp_2 D bends strongly between the CLK slews of the kit's 3 by 3 constraint grid, so interpolation between grid points misses the off-grid bound by a wide margin. D hold and minimum pulse width miss in the same way.
      - high
      - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
-     - The off-grid constraint bench (one point off grid in both axes per table), run as a signoff spec row at both corners. Delay tables are covered by signoff's arcs items between grid points.
-     - Partly built. Grid refinement is built for delay tables (*Characterisation method*, section 6), and the same code is meant for constraint and pulse-width tables, which are not built. Listed as constraints:setup_hold, constraints:min_pulse_width and constraints:offgrid_bench.
+     - The off-grid constraint bench (one point off grid in both axes per table), run by signoff as the spec row constraint_offgrid. Delay tables are covered by signoff's arcs items between grid points.
+     - Built at tt_025C_1v80. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). The bench is built (section 9.8), and signoff/uvula.toml runs it on dfrtp_2 and dlclkp_1. The 125 C corner is not built (corners:tt_125C_1v80).
    * - R2
      - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
      - high
-     - One job per constraint table, a secant search warm-started from the neighbouring point (about 6 transients per point, at most 12), budgets restated from counts, and a fixed CI sample (dfrtp_2 at tt_025C_1v80, dlclkp_1 at tt_125C_1v80).
+     - One job per constraint table and refinement step, a secant search guarded by bisection and warm-started from the neighbouring point, budgets restated from counts, and a fixed CI sample (dfrtp_2 at tt_025C_1v80, dlclkp_1 at tt_125C_1v80).
      - The CI time and full-build time that each run records in reports/, against the budgets.
-     - Partly built. Each job's CPU time is written to build/cells/CORNER/summary.json and reports/budget.md records the built jobs. The constraint search is not built yet (constraints:setup_hold), and the sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
+     - Built at tt_025C_1v80, with a larger transient limit than planned. The margins are close to step functions near the boundary, so the search is bound by bisection, and a point may use 16 transients after its relaxed run (20 for a session's first point) instead of 12 (*Characterisation method*, section 9.6). Each job's CPU time is written to build/cells/CORNER/summary.json, and reports/budget.md sets the measured jobs against the budgets. The sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
    * - R3
      - A fault case chosen by a line's own damping (equation 1) can be heavily overdamped once the driving cell's resistance is counted, so dropping the inductance moves the sink delay by far less than the bound and the fault is not caught. The mutual-inductance sign fault has the same weakness on cell-driven coupled lines.
      - medium
@@ -58,7 +58,7 @@ Design review findings
      - medium
      - Leakage is measured in every state and internal energy per arc and input pin. default_cell_leakage_power is not written.
      - signoff's leakage and energy comparison, and one hand calculation of each.
-     - The Liberty writer does not copy default_cell_leakage_power. The measurements and hand calculations are not built yet, listed as power:leakage, power:internal and power:hand_checks.
+     - Built at tt_025C_1v80 (*Characterisation method*, section 8). The Liberty writer does not copy default_cell_leakage_power, and tests/test_writer.py and tests/test_power.py check that it is absent. signoff's leakage and energy items pass, and the hand-written decks in tests/cases/hand/ recompute one leakage state of dfrtp_2 (operating point), one CLK to GCLK energy point and the CLK pin energy of dlclkp_1 within 2% (tests/test_hand_decks.py).
    * - R8
      - An SDF with interconnect delays only makes OpenSTA time the clock gate's CLK to GCLK against the pin loads without the spine, so the path comes out far too short.
      - low
@@ -77,35 +77,35 @@ The design review also found the plain netlists faster than the kit's tables, wh
 2. Second review of the plan
 ============================
 
-A second design review of the plan raised three cases. Table 2 gives each case, its result and the rule now written in *Characterisation method*, section 9. Each rule stands in signoff/pending under the key given until its part is built.
+A second design review of the plan raised three cases. Table 2 gives each case, its result, the section of *Characterisation method* that holds its rule, and the tests that cover it. A rule whose part is not built yet stands in signoff/pending under the key given in the last column.
 
 .. list-table:: Table 2. Cases of the second review
    :header-rows: 1
-   :widths: 4 16 30 26 10 14
+   :widths: 4 14 26 26 10 20
 
    * - case
      - where
      - case in brief
      - result
      - rule
-     - pending key
+     - covered by, or pending key
    * - 1
      - Constraint search and off-grid constraint bench, setup of a falling GATE on a clock gate
      - When GATE falls just before CLK rises, the latch can pass part of the clock pulse. GCLK then shows a runt pulse in the CLK high phase and still ends low. A rule asking only that the output end at its value with at most 10% pushout accepts such an offset.
-     - Holds. A probe with ngspice on dlclkp_1 shows runts well above 10% of the swing inside a window of offsets that such a rule accepts (Table 3).
-     - section 9.1
-     - constraints:gate_runt_rule
+     - Holds. A probe with ngspice on dlclkp_1 shows runts well above 10% of the swing inside a window of offsets that such a rule accepts (Table 3). The built search judges a point with no intended output edge by the glitch limit over the whole CLK high phase. The GATE setup of dlclkp_1 for a falling GATE, at CLK and GATE slews of 0.01 ns, came out at 113.27 ps (an offset of -113.27 ps in the probe's terms), against the probe's first runt above 10% at an offset of -113.2 ps.
+     - sections 9.3 and 9.4
+     - tests/test_constraint.py (test_gate_setup_of_a_falling_enable_uses_the_glitch_rule, test_glitch_limit_is_ten_percent_of_the_swing), and the spec row constraint_offgrid, whose bench runs dlclkp_1.
    * - 2
      - Constraint search and bench of DE (edfxtp_1) and SCE (sdfxtp_1 with D and SCD unequal)
      - These pins decide the captured value together with data, so their requirement depends on the data state. Liberty holds one rise_constraint table per pin, and a search in one data state can write less than another state needs.
-     - Holds for the plan by reasoning. Not simulated, because no constraint search is built yet.
-     - section 9.2
-     - constraints:worst_data_state
+     - Holds for the plan by reasoning. The built search takes both captured levels of DE and SCE and writes the larger requirement at each point.
+     - section 9.5
+     - tests/test_constraint.py (test_data_enable_setup_states, test_data_enable_flows_search_both_captured_levels, test_scan_enable_setup_picks_scan_data_when_rising), and the spec row constraint_offgrid, whose bench searches every data state of a table it is given. signoff/uvula.toml gives it dfrtp_2 and dlclkp_1, which have no such pin.
    * - 3
      - Wire loop series resistance in the survey figures, reduced model and reference ladder
      - The loop current also flows through the return bar, whose resistance the plan did not count. Equation 1 of On-Chip Inductance Cons and Pros is proportional to resistance, so leaving it out halves the damping of a line whose return bar is as wide as the signal.
      - Holds for the plan by reasoning. Not simulated, because the wire models are not built.
-     - section 9.3
+     - section 11.1
      - wires:return_resistance
 
 Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at tt and 25 C, with 2 fF on GCLK and a GATE slew of 0.01 ns, and the decks are kept in tests/cases/review/ (a 10 ps sweep in dlclkp_1_gate_runt.sp, 0.2 ps sweeps at the boundaries in dlclkp_1_gate_runt_001.sp and dlclkp_1_gate_runt_05.sp, each run as ngspice -b DECK). The offset is GATE's falling 50% crossing less CLK's rising 50% crossing. Between the two offsets of a row, GCLK carries a runt above 10% of the swing and still ends low.

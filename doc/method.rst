@@ -10,11 +10,11 @@ The thresholds and the slew derate are read from the header of the kit's tt Libe
 2. Sessions
 ===========
 
-A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the tt section of sky130.lib.spice and the kit's cell netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
+A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, up to 40 points of one constraint table in one state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the tt section of sky130.lib.spice and the kit's cell netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
 
 Results leave ngspice only as "name = value" lines. The parser requires every expected name with a finite value, and a zero exit status. A missing or failed value stops the job with a message that names the cell, arc, point and deck.
 
-Every arc runs in a thread of its own and can start several sessions at once, so that one arc can use several cores. One runner serves all arcs of a build and lets at most one ngspice process run per core, or as many as -j gives. Once a session fails, no further session starts.
+Every arc and every constraint table runs in a thread of its own and can start several sessions at once, so that one arc can use several cores. One runner serves all arcs of a build and lets at most one ngspice process run per core, or as many as -j gives. Once a session fails, no further session starts.
 
 3. Delay and transition decks
 =============================
@@ -93,31 +93,210 @@ Each input pin is ramped up and then down at the middle slew of the first arc's 
 
 The largest value over the states is written per edge as rise_capacitance and fall_capacitance, and the Liberty capacitance is the mean of the two. A charge of the wrong sign stops the job.
 
-8. Outputs
-==========
+8. Leakage and internal energy
+==============================
 
-Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and its flag list CELL.flags. Each corner gets misses.txt and summary.json. The summary holds the CPU time and point count of every session and, for every arc, its states, the mean probe delay of each state, the state written per output edge, the kit and final grid sizes, the points added, the number of points simulated and the worst midpoint error per table. The reports on side states and grids and on the error against the kit's tables are generated from the summary and from signoff's report (uvula.report.states and uvula.report.kit).
+8.1 Leakage
+-----------
+
+Leakage is measured in every state that the cell's function allows, and each state is set by stimulus. The cell specification lists the states as leakage entries, each with the input steps that set it and the level every output must then hold. The first step gives every input and is applied from time zero, and each later step changes some inputs 2 ns after the one before, with ramps of 0.01 ns. Table 3 gives the number of states per cell.
+
+.. list-table:: Table 3. Leakage states
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - cell
+     - states
+     - states allowed
+   * - dfrtp_2
+     - 12
+     - every level of CLK and D with Q low while RESET_B is low, and both levels of Q while it is high
+   * - dlclkp_1
+     - 6
+     - GCLK low while CLK is low, and both levels of GCLK while CLK is high
+   * - sdlclkp_4
+     - 12
+     - as dlclkp_1, with SCE at either level
+   * - edfxtp_1
+     - 16
+     - every level of CLK, D, DE and Q
+   * - dlxtn_1
+     - 6
+     - Q equal to D while GATE_N is low, and both levels of Q while it is high
+   * - sdfxtp_1
+     - 32
+     - every level of CLK, D, SCD, SCE and Q
+
+One session per cell (deck leakage) holds every state. After the last step the state is held for 2 ms, and the VPWR current (VPB is tied to VPWR in every deck) is averaged from 1 to 1.5 ms and from 1.5 to 2 ms after it. The second average gives the leakage, which is that current times VDD. The two averages must agree within 0.2%, every output must lie within 2% of VDD of its expected rail over both windows, and the current must be positive. Otherwise the job stops with the cell, the state and the deck.
+
+The deck sets abstol to 1e-15 A, vntol to 1e-9 V, reltol to 1e-6, gmin to 1e-15 S and the gear method, because the currents are picoamps. At the default gmin of 1e-12 S, ngspice places 1 pS across every junction, which drew more than the cell's own leakage. The nodes between stacked transistors that are both off also settle through leakage alone, so a short window measures charging current instead. The probe deck tests/cases/probes/leakage_settling_dfrtp_2.sp (run as ngspice -b DECK in a folder holding the session's .spiceinit) shows both on dfrtp_2 in state RESET_B&!CLK&D&Q. The clock returns low at 6 ns. At the default gmin the current averages 37.20 pA from 10 to 20 ns and 39.01 pA from 150 to 200 us, and the operating point with node sets on the slave latch gives 38.97 pA. At a gmin of 1e-15 S the same figures are 9.01 pA, 11.017 pA and 11.016 pA.
+
+Each state is written as a leakage_power group whose when condition names the inputs in the order of the state's first step, then the outputs (for example RESET_B&CLK&D&!Q). cell_leakage_power is the mean over the states. The header's default_cell_leakage_power is not written, so a cell without measured leakage never reads as zero. The unit is the kit header's leakage_power_unit (1nW).
+
+8.2 Internal energy of output arcs
+----------------------------------
+
+The delay decks integrate the current of the VPWR source over each measured edge's window, from the start of the input ramp to the end of its settle window (section 4), in the same transient that measures the delay. The internal energy of the edge is that charge times VDD, less the energy that the load drew from VPWR where the output rises (the load times VDD times the output's measured swing over the window), less the cell's cell_leakage_power times the window. Leakage over a window comes to at most about 0.0003 fJ (25 pW over 12 ns).
+
+Each output arc gets an internal_power group in its output pin, with related_pin and a rise_power and fall_power table (fall_power only for the clear arc). Energy is in pJ, the header's voltage_unit times its capacitive_load_unit. Each edge's energy comes from the side state written for that edge (section 5). Grid refinement (section 6) decides the grid on the delay and transition tables alone, and the energy tables simply follow the arc's final grid, with a power template named after its size (for example power_template_8x9).
+
+8.3 Internal energy of input pins
+---------------------------------
+
+Each input pin is toggled in one state where no output switches, which its pin_energy entry in the cell specification sets by steps as in section 8.1. Table 4 gives the states. The pin leaves its level at the table slew and returns, and the VPWR charge over each edge's window (the ramp and a settle window of 0.5 ns plus half the ramp) times VDD, less leakage over the window, gives its rise_power and fall_power. The slews are the index_1 of the kit grid of the arc related to the pin, or of the cell's first arc for a pin with no arc of its own. One session per cell (deck pin_energy) holds every pin at every slew. Every output must start within 2% of VDD of its rail and stay within 10% of it over both windows, or the job stops. The tables use the power_inputs template of the axis' size and carry no when condition.
+
+.. list-table:: Table 4. States of the input pin energy
+   :header-rows: 1
+   :widths: 20 80
+
+   * - cell
+     - state while each input toggles
+   * - dfrtp_2
+     - RESET_B high, CLK and D low, Q low (a zero clocked in)
+   * - dlclkp_1, sdlclkp_4
+     - CLK, GATE and SCE low, GCLK low
+   * - edfxtp_1
+     - DE high, CLK and D low, Q low
+   * - dlxtn_1
+     - GATE_N high, D low, Q low
+   * - sdfxtp_1
+     - CLK, D, SCD and SCE low, Q low
+
+An input's energy can be negative on one edge. A rising input pushes charge through the gate overlap of the p-channel devices whose sources sit on VPWR back into the supply, and the falling edge draws it again, so the rise of RESET_B on dfrtp_2 reads negative and its fall positive, by nearly the same amount.
+
+9. Constraints
+==============
+
+9.1 Offset
+----------
+
+Setup, hold, recovery, removal and minimum pulse width are each found as the boundary of one offset x between the constrained pin's 50% crossing and the related edge's 50% crossing. The sign of x is chosen so that a larger x is always easier. For setup and recovery the constrained pin moves x before the related edge, and for hold and removal it moves x after it. For a minimum pulse width x is the width of the pulse from its first 50% crossing to its second, and both edges of the pulse have the table slew. The constrained pin moves in the direction that its table names (rising for rise_constraint).
+
+9.2 Search
+----------
+
+The constraint deck searches one constraint table in one state, and a session holds up to 40 points of it, taken in turn. Each table and each refinement step (section 9.7) starts sessions of its own. Every point first runs at a relaxed offset of 1 ns plus both ramp times (for a pulse, 2 ns above its ramp floor). This run measures the relaxed delay d0 from the reference edge's 50% crossing to the output's 50% crossing, where the reference edge is the edge that should switch the output (Table 5). Where the point intends no output edge, the relaxed run must pass the point's rule instead, or the job stops.
+
+The search then brackets the boundary. The first bracket is 40 ps wide and centred on the result of the point before. A session's first point has no neighbour, so its bracket is 200 ps wide and centred on a guess set per scenario. Where the lower end already passes, or the upper end still fails, the search steps outward past that end, and each step is four times as long as the one before.
+
+Once one end passes and the other fails, a secant step on the margin (section 9.3) closes the bracket, guarded by bisection. The midpoint is taken instead where the secant step falls outside the bracket, where the step before did not halve the bracket, or where the margin at either end lies near saturation (below -0.3 or above 0.3). Where the same end of the bracket moves twice in a row, the margin kept at the other end is halved (the Illinois rule). The search ends when the bracket is narrower than 0.25 ps, and the bracket's passing end is written.
+
+The offset is searched from -(0.5 ns plus both ramp times) to 1.5 ns plus both ramp times. A pulse width is searched from its ramp floor, the ramp time plus 2 ps, which is the shortest pulse that its two ramps allow, to 3 ns above the ramp time. A search that reaches either end of its range without enclosing the boundary, or that uses up its transients (section 9.6), is unresolved. An unresolved search, or any error that ngspice reports in the session's log, stops the job with a message that names the cell, table, point and deck. Each margin is set to -99 before it is computed, so a failed measurement can never pass. A pulse that still works at its ramp floor takes the floor as its value.
+
+9.3 Pass rule
+-------------
+
+The margin m of a point is positive where the cell works. Where the point intends an output edge, m is the output's distance past its 50% point, as a share of the swing, at the check time. The check time is the reference edge's 50% crossing plus 1.10 d0, which is the library's violation_delay_degrade_pct of 10. The output must then stay within 10% of the swing of its new rail, from two relaxed output transitions after the check time to the end of the point, or on a clock gate until CLK falls.
+
+Where the point intends no output edge, m is 0.1 less the largest excursion of the output from its rail as a share of the swing, which is the glitch limit. The window runs from the start of the related edge to the end of the point, or to the falling CLK edge on a clock gate. This applies to setup as it does to hold and removal, so a runt that still ends at the right level fails the point.
+
+The low CLK pulse of a clock gate also requires GCLK to come within 10% of the swing of low before the rising CLK edge's 50% crossing. Such a guard, like the one on the new rail, enters m only where it fails, so that m keeps the slope of the main rule near the boundary.
+
+9.4 Scenarios
+-------------
+
+The cell specification's constraint entries name a scenario for each constraint and the levels of the inputs that the scenario does not drive. Table 5 gives the stimulus of each scenario. Edges that only set up a state are fast ramps as in section 3. The measured edges have the table slews, the related pin's from index_1 and the constrained pin's from index_2.
+
+.. list-table:: Table 5. Constraint scenarios
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - scenario
+     - constraints, with the levels of the other inputs
+     - stimulus and intended output
+   * - flop_data
+     - setup and hold against CLK of D on dfrtp_2 (RESET_B high), D on edfxtp_1 (DE high), D on sdfxtp_1 (SCE and SCD low) and SCD on sdfxtp_1 (SCE high, D low)
+     - Edge 0, a fast clock pulse, stores the level other than the one that the measured edge is to capture. For setup the data pin moves to the captured level x before the measured CLK edge. For hold it reaches the captured level at 1 ns and leaves it x after the edge. Q must take the captured level, with the CLK edge as reference.
+   * - flop_clear
+     - recovery and removal of RESET_B against CLK on dfrtp_2 (D high), and the RESET_B low pulse
+     - RESET_B is low from the start, so Q is low. For recovery RESET_B rises x before the CLK edge and Q must rise. For removal it rises x after the edge, and Q has no intended edge and must stay low. For the pulse a fast clock pulse stores a one, RESET_B falls at the table slew and rises x later, and Q must fall, with RESET_B's falling edge as reference.
+   * - flop_clock
+     - CLK high and low pulses of dfrtp_2 (RESET_B high), edfxtp_1 (DE high) and sdfxtp_1 (SCE and SCD low)
+     - Edge 0 stores a zero, and D then rises. For the high pulse CLK rises at the table slew and falls x later. For the low pulse CLK is already high, falls at the table slew and rises x later. Q must rise, with the last rising CLK edge as reference.
+   * - gate_enable
+     - setup and hold against CLK of GATE on dlclkp_1, GATE on sdlclkp_4 (SCE low) and SCE on sdlclkp_4 (GATE low)
+     - CLK starts low. A rising enable before the CLK edge (setup, rise_constraint) and a falling one after it (hold, fall_constraint) must give a full GCLK pulse that stays high until CLK falls, with the CLK edge as reference. A falling enable before the edge (setup, fall_constraint) and a rising one after it (hold, rise_constraint) must leave GCLK low, judged by the glitch limit over the whole CLK high phase.
+   * - gate_clock
+     - CLK low pulse of dlclkp_1 (GATE high) and sdlclkp_4 (GATE high, SCE low)
+     - CLK rises fast, then falls at the table slew and rises x later. GCLK must come within 10% of low (section 9.3) and then rise, with the second rising CLK edge as reference.
+   * - flop_select
+     - setup and hold against CLK of DE on edfxtp_1 and SCE on sdfxtp_1
+     - Searched in both data states (section 9.5).
+   * - latch_data
+     - setup and hold of D on dlxtn_1 against GATE_N rising, which closes the latch
+     - The latch is open. For setup D moves to the new level x before GATE_N rises, and Q must follow it. The reference is D's own edge, so the rule judges Q's pushout from D. For hold D moves away x after GATE_N rises, and Q has no intended edge and must keep the level that D held.
+   * - latch_enable
+     - GATE_N low pulse of dlxtn_1
+     - A fast low pulse on GATE_N stores a zero, and D then rises. GATE_N falls at the table slew and rises x later, and Q must rise, with GATE_N's falling edge as reference.
+
+9.5 Constraints decided together with data
+------------------------------------------
+
+DE of edfxtp_1 and SCE of sdfxtp_1 decide the captured level together with data. DE high picks D, and DE low keeps the stored level. SCE high picks SCD and SCE low picks D, and D and SCD are held at unequal levels. Liberty holds one rise_constraint and one fall_constraint table per pin, so a search in one data state can understate what another needs. Each table is therefore searched for both captured levels, in sessions of their own, and the larger requirement is written at each point.
+
+Edge 0 stores the level other than the captured one, and the pin picked at the measured edge shows the captured level. Where DE is low at the measured edge, Q must keep the stored level instead. Edge 0 then stores the captured level, D shows the other, and Q is judged by the glitch limit. The off-grid bench (section 9.8) searches the same states.
+
+9.6 Time step, load and transient count
+---------------------------------------
+
+The output carries 2 fF during every constraint search, and each point's settle window follows section 4 with that load. The maximum time step is one twentieth of the faster of the two ramps, clamped to the range 5 ps to 10 ps. Against the clamp of 0.5 ps to 5 ps used by the delay decks, this step moved the D setup of dfrtp_2 by 0.02 ps and its D hold by up to 0.21 ps at the points tried, and it halved the CPU time.
+
+Near the boundary the margins are close to step functions, because the flop either captures or does not, so the search is bound by bisection. A point may use 16 transients after its relaxed run, and a session's first point 20, because it starts without a neighbour. These limits come from the searches run here and exceed the 12 transients of *uvula-ladder architecture*, section 6.6.
+
+9.7 Grids and Liberty groups
+----------------------------
+
+Constraint tables start on the kit's 3 by 3 grid of the same timing group, and pulse-width tables on the kit's three slews. They go through the refinement of section 6, with the same bound as an arc. A table that still misses its bound is left out of the library, printed and listed in build/cells/CORNER/misses.txt with its measured error, and it must then stand in signoff/pending by name.
+
+Each table is written in a timing group of the constrained pin, with related_pin, timing_type and its rise_constraint or fall_constraint table. Table 6 gives the timing types.
+
+.. list-table:: Table 6. Constraint timing groups
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - constraint
+     - timing_type
+     - tables
+   * - setup
+     - setup_rising
+     - rise_constraint, fall_constraint
+   * - hold
+     - hold_rising
+     - rise_constraint, fall_constraint
+   * - recovery
+     - recovery_rising
+     - rise_constraint
+   * - removal
+     - removal_rising
+     - rise_constraint
+   * - minimum pulse width
+     - min_pulse_width, with the pin itself as related_pin and the output as related_output_pin
+     - rise_constraint for the high pulse and fall_constraint for the low pulse, as the kit has them
+
+The templates are named after the final grid's size. constraint_template_NxM has related_pin_transition as variable_1 and constrained_pin_transition as variable_2, and pulse_template_N has related_pin_transition as its one variable.
+
+9.8 Off-grid bench
+------------------
+
+The constraint bench (python -m uvula.char.constraint_bench) is a [[bench]] command of signoff, which gives it the corner, a run folder, signoff's model header and signoff's cell netlist. For every constraint table of the cells it is given, it takes one point off the grid in both axes, 37% into the widest interval of each axis, so the point is neither a grid point nor a refinement midpoint. At that point it runs a direct search by the rules of this section, with signoff's header and netlist in every state that the table serves, keeps the largest result and compares it with the table's value there by the lookup of section 6. It prints one line per table, then the worst error as a ratio to the bound of section 9.7 (worst_ratio), in percent (worst_pct) and in ps (worst_ps).
+
+The spec row constraint_offgrid in signoff/uvula.toml requires the figure constraints.worst_ratio to be at most 1. The same file gives the bench the two cells of the CI sample, dfrtp_2 and dlclkp_1.
+
+10. Outputs
+===========
+
+Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and its flag list CELL.flags. Each corner gets misses.txt and summary.json. The summary holds the CPU time and point count of every session and, for every arc, its states, the mean probe delay of each state, the state written per output edge, the kit and final grid sizes, the points added, the number of points simulated and the worst midpoint error per table. For every constraint table it holds the kit and final grid sizes, the points added on each axis, whether the table holds its bound and its worst midpoint error. The reports on side states and grids and on the error against the kit's tables are generated from the summary and from signoff's report (uvula.report.states and uvula.report.kit).
 
 The fragments are merged into build/lib/CORNER/uvula_ladder__CORNER.lib, whose header repeats the kit header's attributes with the corner's operating conditions. Its first lines name the generator, the command and the commit. make sample keeps the cells of the committed library and replaces those of the sample.
 
 Every output is written to a temporary name and renamed when complete, so an interrupted run leaves no partial file.
 
-9. Rules for parts not yet built
-================================
+11. Rules for parts not yet built
+=================================
 
-The rules below bind parts that are not built yet. Each stands in signoff/pending under the key given until its part is built.
+The rule below binds a part that is not built yet. It stands in signoff/pending under the key given until its part is built.
 
-9.1 Constraints with no intended output edge
---------------------------------------------
-
-Whenever the intended output of a constraint point is no transition, as in the setup of a falling GATE on a clock gate, a glitch larger than 10% of the swing at any time over the whole CLK high phase fails the point. This applies to setup as it does to hold and removal. The off-grid constraint bench judges its points by the same rule. The pending key is constraints:gate_runt_rule.
-
-9.2 Constraints decided together with data
-------------------------------------------
-
-A pin that decides the captured value together with data is searched in every data state in which it does so, and the largest requirement is written. This covers DE of edfxtp_1, and SCE of sdfxtp_1 with D and SCD unequal. Liberty holds one rise_constraint table per pin, so one state alone can understate the requirement. The off-grid constraint bench uses the same states, and the constraint budget counts the search in each of them. The pending key is constraints:worst_data_state.
-
-9.3 Return conductor resistance
--------------------------------
+11.1 Return conductor resistance
+--------------------------------
 
 The series resistance of a wire loop is the signal's resistance plus the return bar's resistance. The return bar's resistance is computed from its own width, with the temperature scaling of its own layer. The sum is used in the survey figures, the reduced model and the reference ladder alike. Equation 1 of On-Chip Inductance Cons and Pros (section II) is proportional to resistance, so leaving out the return resistance would halve the damping of a line whose return bar is as wide as the signal. The pending key is wires:return_resistance.

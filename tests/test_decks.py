@@ -259,7 +259,8 @@ def test_point_session_deck(gate, corner, kit, kit_liberty):
     assert "{{" not in session.deck
     assert "xdut clk gate vgnd vgnd vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_1" in session.deck
     assert "vgate gate 0 1.8" in session.deck
-    assert len(session.expected) == 4 * (4 + 2 * 4)
+    assert len(session.expected) == 4 * (4 + 2 * 5)
+    assert "meas tran p3_charge_fall integ i(vvpwr) from=" in session.deck
     assert session.expected["p2_cell_fall"] == \
         "sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational (GATE=1) at tt_025C_1v80, slew 0.5 ns, load 0.001 pF"
     assert "meas tran p3_cell_rise " in session.deck and "p4_" not in session.deck
@@ -326,9 +327,18 @@ def _session(folder, points):
         values.update({f"{p}_before_rise": 0.0, f"{p}_after_rise": VDD, f"{p}_back_rise": VDD,
                        f"{p}_at_rise": 1 * NS, f"{p}_before_fall": VDD, f"{p}_after_fall": 0.0,
                        f"{p}_back_fall": 0.0, f"{p}_at_fall": 3 * NS})
+        # VPWR charge: the load's share on the rise plus an internal part that differs per point and edge
+        values[f"{p}_charge_rise"] = -(load * 1e-12 * VDD + _internal("rise", i, j) / VDD)
+        values[f"{p}_charge_fall"] = -_internal("fall", i, j) / VDD
     session = Session("corner__gate__arc", "", {})
     session.values, session.folder, session.points = values, folder, list(points)
+    session.windows = [{"rise": 1.0 + k, "fall": 2.0 + k} for k in range(len(points))]
     return session
+
+
+def _internal(edge, i, j):
+    """Internal energy in J at grid position (i, j), unequal in both axes and edges."""
+    return (10e-15 if edge == "rise" else 20e-15) + 1e-15 * i + 0.1e-15 * j
 
 
 @pytest.fixture
@@ -351,6 +361,31 @@ def test_point_values_slew_by_load(gate, corner, delay_session):
     for table in BASE:
         assert np.allclose(_grid(results, table), _expected_table(table), rtol=1e-12, atol=0)
     assert flags == []
+
+
+def test_point_values_energy_less_load_on_rise(gate, corner, delay_session):
+    results, _ = _values(gate, corner, delay_session)
+    for k, (slew, load) in enumerate(POINTS):
+        i, j = INDEX_1.index(slew), INDEX_2.index(load)
+        assert results[(slew, load)]["energy_rise"] == pytest.approx(_internal("rise", i, j) / 1e-12, rel=1e-9)
+        assert results[(slew, load)]["energy_fall"] == pytest.approx(_internal("fall", i, j) / 1e-12, rel=1e-9)
+        assert (results[(slew, load)]["window_rise"], results[(slew, load)]["window_fall"]) == (1.0 + k, 2.0 + k)
+
+
+def test_point_values_load_energy_from_measured_swing(gate, corner, delay_session):
+    # an output that rose by 98% of VDD took 98% of C VDD from the supply
+    delay_session.values["p1_before_rise"] = 0.01 * VDD
+    delay_session.values["p1_after_rise"] = 0.99 * VDD
+    results, _ = _values(gate, corner, delay_session)
+    slew, load = POINTS[1]
+    expected = _internal("rise", 0, 1) + load * 1e-12 * VDD * VDD * 0.02
+    assert results[(slew, load)]["energy_rise"] == pytest.approx(expected / 1e-12, rel=1e-9)
+
+
+def test_missing_charge_fails(gate, corner, delay_session):
+    del delay_session.values["p2_charge_rise"]
+    with pytest.raises(KeyError):
+        _values(gate, corner, delay_session)
 
 
 def test_point_values_follow_session_order(gate, corner, tmp_path):

@@ -23,8 +23,9 @@ NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 VDD            = 1.8
-TIME_TOLERANCE = 0.5e-12
-CAP_TOLERANCE  = 0.02
+TIME_TOLERANCE  = 0.5e-12
+CAP_TOLERANCE   = 0.02
+POWER_TOLERANCE = 0.02
 WORKERS        = 2
 DECK_TIMEOUT   = 300
 
@@ -70,7 +71,24 @@ CAPACITANCE_CASES = [
     ("dlclkp_1_clk_capacitance", "fall", DLCLKP, "CLK"),
 ]
 
-# deck, measurement, level Q must hold before the measured edge
+# deck, measurement, cell, output pin, related pin, table; the load and slew are the deck's
+ENERGY_CASES = [
+    ("dlclkp_1_clk_gclk", "rise_energy", DLCLKP, "GCLK", "CLK", "rise_power"),
+    ("dlclkp_1_clk_gclk", "fall_energy", DLCLKP, "GCLK", "CLK", "fall_power"),
+]
+
+# deck, measurement, cell, input pin, table
+PIN_ENERGY_CASES = [
+    ("dlclkp_1_clk_capacitance", "pin_rise_energy", DLCLKP, "CLK", "rise_power"),
+    ("dlclkp_1_clk_capacitance", "pin_fall_energy", DLCLKP, "CLK", "fall_power"),
+]
+
+# deck, measurement, cell, when
+LEAKAGE_CASES = [
+    ("dfrtp_2_leakage", "leakage", DFRTP, "RESET_B&!CLK&D&Q"),
+]
+
+# deck, measurement, level the output must hold (before the measured edge, or throughout)
 HELD_STATES = [
     ("dfrtp_2_clk_q_fall",    "q_loaded",    1),
     ("dfrtp_2_reset_q_clear", "q_loaded",    1),
@@ -78,9 +96,12 @@ HELD_STATES = [
     ("dlxtn_1_gate_q",        "q_held_one",  1),
     ("sdfxtp_1_clk_q_rise",   "q_loaded",    0),
     ("sdfxtp_1_clk_q_fall",   "q_loaded",    1),
+    ("dfrtp_2_leakage",       "q_level",     1),
+    ("dlclkp_1_clk_capacitance", "gclk0_high", 0),
 ]
 
-DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES + HELD_STATES})
+DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES + HELD_STATES + ENERGY_CASES
+                     + PIN_ENERGY_CASES + LEAKAGE_CASES})
 
 SCALE       = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 PARAM_LINE  = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)([fpn]?)\s*$", re.I | re.M)
@@ -202,6 +223,31 @@ def table_value(cell, pin, related, timing_type, table, slew_ns, load_pf):
     return float(data.get_array("values")[i][j])
 
 
+def energy_value(cell, pin, related, table, slew_ns, load_pf=None):
+    """pJ from an output pin's internal_power of one related pin, or an input pin's own."""
+    cell_group = only(library().get_groups("cell", cell), f"cell {cell}")
+    pin_group  = only(cell_group.get_groups("pin", pin), f"pin {pin} of {cell}")
+    groups = [group for group in pin_group.get_groups("internal_power")
+              if related is None or group["related_pin"] == related]
+    power = only(groups, f"internal_power of {pin}" + (f" from {related}" if related else ""))
+    data  = only(power.get_groups(table), f"{table} of {pin}")
+    i = grid_index(data.get_array("index_1")[0], slew_ns, "slew (ns)")
+    if load_pf is None:
+        return float(data.get_array("values")[0][i])
+    j = grid_index(data.get_array("index_2")[0], load_pf, "load (pF)")
+    return float(data.get_array("values")[i][j])
+
+
+def leakage_value(cell, when):
+    """nW of the cell's leakage_power group with that condition."""
+    unit = str(library()["leakage_power_unit"]).strip('"')
+    if unit != "1nW":
+        pytest.fail(f"{LIBRARY.name} gives leakage in {unit}, not 1nW")
+    cell_group = only(library().get_groups("cell", cell), f"cell {cell}")
+    groups = [group for group in cell_group.get_groups("leakage_power") if str(group["when"]).strip('"') == when]
+    return float(only(groups, f"leakage_power when {when} of {cell}")["value"])
+
+
 # ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
@@ -234,6 +280,40 @@ def test_pin_capacitance(run_folder, deck, edge, cell, pin):
         f"{cell} {pin} {edge}_capacitance: deck {value * 1e15:.4f} fF "
         f"(GATE=0 {per_level[0] * 1e15:.4f}, GATE=1 {per_level[1] * 1e15:.4f}), "
         f"library {expected * 1e15:.4f} fF, differ by {(value / expected - 1) * 100:+.2f} %")
+
+
+@pytest.mark.parametrize("deck, name, cell, pin, related, table", ENERGY_CASES,
+                         ids=[f"{case[0]}-{case[1]}" for case in ENERGY_CASES])
+def test_arc_energy(run_folder, deck, name, cell, pin, related, table):
+    params = deck_params(deck)
+    expected = 1e-12 * energy_value(cell, pin, related, table, params["tslew"] * 1e9, params["cload"] * 1e12)
+    value = measurement(run_folder, deck, name)
+
+    assert abs(value - expected) <= POWER_TOLERANCE * abs(expected), (
+        f"{cell} {related} to {pin} {table}: deck {value * 1e15:.4f} fJ, library {expected * 1e15:.4f} fJ, "
+        f"differ by {(value / expected - 1) * 100:+.2f} %")
+
+
+@pytest.mark.parametrize("deck, name, cell, pin, table", PIN_ENERGY_CASES,
+                         ids=[f"{case[0]}-{case[1]}" for case in PIN_ENERGY_CASES])
+def test_pin_energy(run_folder, deck, name, cell, pin, table):
+    params = deck_params(deck)
+    expected = 1e-12 * energy_value(cell, pin, None, table, params["tslew"] * 1e9)
+    value = measurement(run_folder, deck, name)
+
+    assert abs(value - expected) <= POWER_TOLERANCE * abs(expected), (
+        f"{cell} pin {pin} {table}: deck {value * 1e15:.4f} fJ, library {expected * 1e15:.4f} fJ, "
+        f"differ by {(value / expected - 1) * 100:+.2f} %")
+
+
+@pytest.mark.parametrize("deck, name, cell, when", LEAKAGE_CASES, ids=[case[0] for case in LEAKAGE_CASES])
+def test_leakage_state(run_folder, deck, name, cell, when):
+    expected = 1e-9 * leakage_value(cell, when)
+    value = measurement(run_folder, deck, name)
+
+    assert abs(value - expected) <= POWER_TOLERANCE * expected, (
+        f"{cell} leakage when {when}: deck {value * 1e12:.4f} pW, library {expected * 1e12:.4f} pW, "
+        f"differ by {(value / expected - 1) * 100:+.2f} %")
 
 
 @pytest.mark.parametrize("deck, name, level", HELD_STATES,

@@ -352,7 +352,13 @@ class FakeRunner:
             for k, (slew, load) in enumerate(session.points):
                 p = f"p{k}"
                 for table, value in model[0](slew, load).items():
-                    values[f"{p}_{table}"] = value * NS
+                    if table.startswith("energy_"):
+                        # VPWR charge; the rising output also takes its load's charge
+                        edge = table.split("_")[1]
+                        share = load * 1e-12 * VDD if edge == "rise" else 0.0
+                        values[f"{p}_charge_{edge}"] = -(share + value * 1e-12 / VDD)
+                    else:
+                        values[f"{p}_{table}"] = value * NS
                 values.update({f"{p}_before_rise": 0.0, f"{p}_after_rise": VDD, f"{p}_back_rise": VDD,
                                f"{p}_at_rise": NS, f"{p}_before_fall": VDD, f"{p}_after_fall": 0.0,
                                f"{p}_back_fall": 0.0, f"{p}_at_fall": 3 * NS})
@@ -360,12 +366,17 @@ class FakeRunner:
         return sessions
 
 
+ENERGY_PJ = (0.010, 0.020, 0.030)      # internal energy of each state's rising output; falling is twice that
+
+
 def _state_model(rise, fall, k, kink=0.0):
     def model(x, y):
         return {"cell_rise": rise + 0.5 * x + 3.0 * y + 2.0 * x * y + kink * max(0.0, x - 0.35),
                 "rise_transition": 0.04 + 0.01 * k + 0.3 * x + 5.0 * y,
                 "cell_fall": fall + 0.4 * x + 2.5 * y + x * y,
-                "fall_transition": 0.06 + 0.01 * k + 0.2 * x + 4.0 * y}
+                "fall_transition": 0.06 + 0.01 * k + 0.2 * x + 4.0 * y,
+                "energy_rise": ENERGY_PJ[k] + 0.001 * x + 0.1 * y,
+                "energy_fall": 2 * ENERGY_PJ[k] + 0.002 * x + 0.05 * y}
     return model
 
 
@@ -393,6 +404,11 @@ def test_arc_flow_takes_slowest_state_per_edge(tmp_path, corner, kit, kit_libert
     assert result.refinement["runs"] == 5 * 3 + (9 + 12 - 5) * 2
     assert result.refinement["points"] == [3, 3] and result.refinement["kit_points"] == [3, 3]
     assert miss_of(result, corner.name) is None
+    # energy comes from the state written for its own edge
+    for edge, state in (("rise", "GATE=1 SCE=0"), ("fall", "GATE=0 SCE=1")):
+        expected = np.array([[models[state](x, y)[f"energy_{edge}"] for y in GRID_2] for x in GRID_1])
+        assert np.allclose(result.energy[edge], expected, rtol=1e-9, atol=0), edge
+        assert result.windows[edge].shape == (3, 3)
     # one run folder per session
     assert len(set(runner.labels)) == len(runner.labels)
     assert sum(label.endswith(("__state0", "__state1", "__state2")) for label in runner.labels) == 3
@@ -409,6 +425,12 @@ def test_arc_flow_bend_left_out(tmp_path, corner, kit, kit_liberty):
     # 0.3 and 0.4 are added; [0.3, 0.4] still misses by 0.025 k at 0.35, where the table is 0.4787 ns
     assert result.refinement["added_slews"] == [pytest.approx(0.3), pytest.approx(0.4)]
     assert not result.refinement["passed"]
+    # energy follows the refined grid
+    model = _state_model(0.30, 0.20, 0, kink=10.0)
+    for edge in ("rise", "fall"):
+        expected = np.array([[model(x, y)[f"energy_{edge}"] for y in result.index_2] for x in result.index_1])
+        assert result.energy[edge].shape == (5, 3)
+        assert np.allclose(result.energy[edge], expected, rtol=1e-9, atol=0), edge
     worst = result.refinement["worst"]["cell_rise"]
     assert worst["error_ps"] == pytest.approx(250.0, rel=1e-6)
     ratio = 0.25 / (0.05 * 0.4787)

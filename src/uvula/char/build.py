@@ -15,7 +15,7 @@ from ..kit.liberty import KitLiberty
 from ..kit.paths import Kit
 from ..liberty import writer
 from ..spice.pool import Runner
-from . import capacitance, delay
+from . import capacitance, constraint, delay, energy, leakage
 from .refine import refine
 from .spec import load
 from .states import probe_points, slowest
@@ -47,8 +47,8 @@ def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
         results = [delay.point_values(spec, arc, state, corner, s, thresholds)[0]
                    for state, s in zip(arc.states, sessions)]
         choice, scores = slowest(results, arc.edges, probes)
-        # the probe points of the chosen states start the grid
-        seed = {p: {t: results[choice[_edge(t)]][p][t] for t in arc.tables} for p in probes}
+        # the probe points of the chosen states start the grid, energies included
+        seed = {p: {t: results[choice[_edge(t)]][p][t] for t in results[0][p]} for p in probes}
     else:
         choice = {edge: 0 for edge in arc.edges}
 
@@ -73,6 +73,9 @@ def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
     result = delay.ArcResult(spec.cell, arc, refined.index_1, refined.index_2,
                              {t: refined.table(t) for t in arc.tables}, flags)
     result.states = {edge: arc.states[k] for edge, k in choice.items()}
+    # energy follows the grid that the delay and transition tables decided
+    result.energy = {edge: refined.table(f"energy_{edge}") for edge in arc.edges}
+    result.windows = {edge: refined.table(f"window_{edge}") for edge in arc.edges}
     result.refinement = {
         "kit_points": [len(index_1), len(index_2)], "points": [len(refined.index_1), len(refined.index_2)],
         "added_slews": refined.added_1, "added_loads": refined.added_2, "simulated": refined.simulated, "probes": [list(p) for p in seed],
@@ -115,12 +118,28 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         middle = grids[0][len(grids[0]) // 2]
         for s in capacitance.capacitance_sessions(spec, corner, kit, thresholds, middle):
             tasks.append(("cap", spec, s, None, None))
+        tasks.append(("leak", spec, leakage.leakage_session(spec, corner, kit, thresholds), None, None))
+        slews = {pin: next((g for arc, g in zip(spec.arcs, grids) if arc.related_pin == pin), grids[0])
+                 for pin in spec.inputs()}
+        tasks.append(("pins", spec, energy.pin_energy_session(spec, corner, kit, thresholds, slews), None, None))
+        for c in spec.constraints:
+            for table in c.tables:
+                index_1, index_2 = kitlib.grid(spec.cell, c.pin, c.related_pin, c.timing_type, table,
+                                               one_axis=c.kind == "pulse")
+                tasks.append(("con", spec, (c, table), index_1, index_2))
+    unit_watts = leakage.power_unit(kitlib.value("leakage_power_unit"))
 
     def run(task):
         kind, spec, item, index_1, index_2 = task
         if kind == "arc":
             return arc_flow(spec, item, corner, kit, thresholds, index_1, index_2, runner)
+        if kind == "con":
+            return constraint.constraint_flow(spec, *item, corner, kit, thresholds, index_1, index_2, runner)
         runner.run_many([item])
+        if kind == "leak":
+            return leakage.leakage_result(spec, corner, item, unit_watts)
+        if kind == "pins":
+            return item
         return capacitance.capacitance_result(spec, corner, item)
 
     started = time.monotonic()
@@ -139,9 +158,25 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
                "cpu_seconds": round(runner.cpu_seconds, 1), "sessions": len(runner.sessions), "arcs": []}
     folder = build / "cells" / corner.name
     for spec in specs:
-        arcs, caps = [], {}
+        arcs, caps, found, constraints = [], {}, {}, []
         for task, result in zip(tasks, results):
             if task[1] is not spec:
+                continue
+            if task[0] == "con":
+                summary.setdefault("constraints", []).append(
+                    {"cell": spec.cell, "constraint": result.constraint.name, "table": result.table,
+                     "index_1": list(result.index_1), "index_2": None if result.index_2 is None else list(result.index_2),
+                     **result.refinement})
+                if result.refinement["passed"]:
+                    constraints.append(result)
+                else:
+                    table, worst = max(result.refinement["worst"].items(), key=lambda item: item[1]["ratio"])
+                    misses.append(f"{spec.cell} {result.constraint.name} {result.table} at {corner.name}: misses its "
+                                  f"bound by {worst['ratio']:.2f} times ({worst['error_ps']:.2f} ps) after "
+                                  "refinement; left out of the library")
+                continue
+            if task[0] in ("leak", "pins"):
+                found[task[0]] = result
                 continue
             if task[0] == "cap":
                 caps[result.pin] = result
@@ -152,8 +187,14 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
                 arcs.append(result)
             else:
                 misses.append(miss)
+        # leakage over each energy window is taken off at the cell's mean leakage
+        leaking = found["leak"].mean * unit_watts
+        power = energy.CellPower(found["leak"], energy.pin_energy_result(spec, corner, found["pins"], thresholds,
+                                                                         leaking),
+                                 {r.arc.name: energy.arc_energy(r, leaking) for r in arcs})
+        summary.setdefault("leakage", {})[spec.cell] = dict(found["leak"].states)
         width, height = cell_size(kit.lef, spec.cell)
-        text = "\n".join(writer.cell_lines(spec, width * height, arcs, caps)) + "\n"
+        text = "\n".join(writer.cell_lines(spec, width * height, arcs, caps, power, constraints)) + "\n"
         writer.write_atomic(folder / f"{spec.cell}.lib", text)
         flags = [flag for result in arcs for flag in result.flags]
         writer.write_atomic(folder / f"{spec.cell}.flags", "\n".join(flags) + ("\n" if flags else ""))

@@ -27,6 +27,8 @@ class ArcResult:
     cpu_seconds: float = 0.0
     states: dict = field(default_factory=dict)      # output edge -> State used
     refinement: dict = field(default_factory=dict)  # what grid refinement did
+    energy: dict = field(default_factory=dict)      # output edge -> array in pJ, leakage not yet taken off
+    windows: dict = field(default_factory=dict)     # output edge -> array of window lengths in ns
 
 
 def window_ns(spec, slew_ns, ramp_ns, load_pf):
@@ -154,6 +156,14 @@ POINTS = {"flop_delay": flop_point, "unate_delay": unate_point, "clear_delay": c
 # (before, after) rails of each output edge the deck checks
 EDGES = {"rise": (0.0, 1.0), "fall": (1.0, 0.0)}
 
+# start and end of each output edge's window, over which the VPWR charge is integrated
+WINDOWS = {
+    "flop_delay": {"rise": ("t1", "end1"), "fall": ("t2", "end2")},
+    "unate_delay": {"rise": ("t1", "end1"), "fall": ("t2", "end2")},
+    "clear_delay": {"fall": ("t1", "end1")},
+}
+PJ = 1e-12
+
 
 def point_session(spec, arc, state, corner, kit, thresholds, points, label):
     """One session over a list of (slew, load) points in one side state."""
@@ -170,10 +180,12 @@ def point_session(spec, arc, state, corner, kit, thresholds, points, label):
         "active": arc.active,
         "vin_active": common[f"vin_{arc.active}"],
     })
-    stimulus, expected = [], {}
+    stimulus, expected, windows = [], {}, []
     for k, (slew, load) in enumerate(points):
         p = f"p{k}"
         values = POINTS[arc.deck](spec, arc, state, thresholds, corner.vdd, slew, load)
+        windows.append({edge: (float(values[end]) - float(values[start])) / NS
+                        for edge, (start, end) in WINDOWS[arc.deck].items()})
         ramp = min(thresholds.ramp_time(slew, "rise"), thresholds.ramp_time(slew, "fall"))
         values.update({"p": p, "cload": f"{load * 1e-12:.6e}",
                        "tmax": f"{max_step_ns(spec, ramp, load) * NS:.4e}"})
@@ -182,11 +194,12 @@ def point_session(spec, arc, state, corner, kit, thresholds, points, label):
         for table in arc.tables:
             expected[f"{p}_{table}"] = context
         for edge in arc.edges:
-            for what in ("at", "back", "before", "after"):
+            for what in ("at", "back", "before", "after", "charge"):
                 expected[f"{p}_{what}_{edge}"] = context
     deck = decks.expand(decks.template(arc.deck), common, stimulus, where)
     session = Session(label, deck, expected)
     session.points = list(points)
+    session.windows = windows
     return session
 
 
@@ -216,5 +229,13 @@ def point_values(spec, arc, state, corner, session, thresholds=None):
             if table.endswith("transition") and value <= 0:
                 raise SpiceError(f"{where}: {table} = {value:g} ns is not positive")
             point[table] = value
+        for edge in arc.edges:
+            # i(vvpwr) reads negative while VPWR delivers charge; a rising output took
+            # load x its swing of that charge into the load
+            supply = -values[f"{p}_charge_{edge}"] * vdd
+            if edge == "rise":
+                supply -= load * 1e-12 * vdd * (values[f"{p}_after_rise"] - values[f"{p}_before_rise"])
+            point[f"energy_{edge}"] = supply / PJ
+            point[f"window_{edge}"] = session.windows[k][edge]
         results[(slew, load)] = point
     return results, flags

@@ -58,10 +58,64 @@ class Arc:
         return f"{self.related_pin}_{self.pin}_{self.timing_type}"
 
 
+KINDS = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
+         "removal": "removal_rising", "pulse": "min_pulse_width"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass
+class Constraint:
+    scenario: str
+    kind: str
+    pin: str
+    related_pin: str
+    output: str
+    tables: list
+    side: dict
+    data: str | None = None
+    clock: str | None = None
+    select_high: str | None = None     # what a select pin picks when high: a pin, or "state" for the stored level
+    select_low: str | None = None
+    states: list = field(default_factory=lambda: [{}])   # searched in turn; the largest requirement is kept
+
+    @property
+    def timing_type(self):
+        return KINDS[self.kind]
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.timing_type}" if self.kind != "pulse" else f"{self.pin}_min_pulse_width"
+
+
 @dataclass
 class CapacitanceSpec:
     pin: str
     states: list
+
+
+@dataclass
+class SetState:
+    """Input levels applied in steps, and the output levels they must leave.
+
+    The first step gives every input; each later step changes some of them."""
+    steps: list
+    expect: dict
+    pin: str | None = None      # the input a pin-energy entry toggles
+
+    @property
+    def levels(self):
+        merged = {}
+        for step in self.steps:
+            merged.update(step)
+        return merged
+
+    @property
+    def when(self):
+        """Liberty condition of the final levels: inputs in the first step's order, then outputs."""
+        levels = self.levels
+        words = [name if levels[name] else f"!{name}" for name in self.steps[0]]
+        words += [name if level else f"!{name}" for name, level in self.expect.items()]
+        return "&".join(words)
 
 
 @dataclass
@@ -79,6 +133,9 @@ class CellSpec:
     statetable: dict | None = None
     attributes: dict = field(default_factory=dict)
     test_cell: dict | None = None
+    leakage: list = field(default_factory=list)       # SetState per leakage state
+    pin_energy: list = field(default_factory=list)    # SetState per input pin, with its pin
+    constraints: list = field(default_factory=list)
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
@@ -128,6 +185,47 @@ def _storage(group, where):
     state = group.get("state")
     if not isinstance(state, list) or len(state) != 2 or not all(isinstance(s, str) for s in state):
         raise SpecError(f"{where}: field state must name two variables")
+
+
+def _set_state(table, where, pins, toggled=None):
+    steps = _need(table, "steps", where, list)
+    expect = _need(table, "expect", where, dict)
+    if not steps or not all(isinstance(step, dict) and step for step in steps):
+        raise SpecError(f"{where}: field steps must list tables of levels, none empty")
+    _levels(steps, where, pins)
+    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    missing = set(inputs) - set(steps[0])
+    if missing:
+        raise SpecError(f"{where}: the first step leaves {', '.join(sorted(missing))} without a level")
+    outputs = [name for name, pin in pins.items() if pin["direction"] == "output"]
+    if sorted(expect) != sorted(outputs):
+        raise SpecError(f"{where}: field expect must give the level of every output ({', '.join(outputs)})")
+    for level in expect.values():
+        if level not in (0, 1):
+            raise SpecError(f"{where}: expected output levels must be 0 or 1")
+    if toggled is not None and (toggled not in pins or pins[toggled]["direction"] != "input"):
+        raise SpecError(f"{where}: {toggled} is not an input pin")
+    return SetState(steps, dict(expect), toggled)
+
+
+def _power_states(data, where, pins):
+    leakage = [_set_state(table, f"{where}: leakage {i + 1}", pins) for i, table in enumerate(data.get("leakage", []))]
+    if not leakage:
+        raise SpecError(f"{where}: no leakage state")
+    seen = {}
+    for i, state in enumerate(leakage):
+        if state.when in seen:
+            raise SpecError(f"{where}: leakage {i + 1} repeats the state {state.when} of leakage {seen[state.when]}")
+        seen[state.when] = i + 1
+    energy = []
+    for i, table in enumerate(data.get("pin_energy", [])):
+        at = f"{where}: pin_energy {i + 1}"
+        energy.append(_set_state(table, at, pins, _need(table, "pin", at, str)))
+    counted = [entry.pin for entry in energy]
+    for name, pin in pins.items():
+        if pin["direction"] == "input" and counted.count(name) != 1:
+            raise SpecError(f"{where}: input {name} needs exactly one pin_energy entry")
+    return leakage, energy
 
 
 def load(path):
@@ -203,11 +301,44 @@ def load(path):
     missing = set(n for n, p in pins.items() if p["direction"] == "input") - {c.pin for c in capacitance}
     if missing:
         raise SpecError(f"{where}: no capacitance entry for input {', '.join(sorted(missing))}")
+    constraints = []
+    for i, table in enumerate(data.get("constraint", [])):
+        at = f"{where}: constraint {i + 1}"
+        kind = _need(table, "kind", at, str)
+        if kind not in KINDS:
+            raise SpecError(f"{at}: kind {kind} unknown (known: {', '.join(KINDS)})")
+        tables = _need(table, "tables", at, list)
+        if not tables or any(t not in CONSTRAINT_TABLES for t in tables):
+            raise SpecError(f"{at}: tables must list rise_constraint or fall_constraint")
+        c = Constraint(_need(table, "scenario", at, str), kind, _need(table, "pin", at, str),
+                       _need(table, "related_pin", at, str), _need(table, "output", at, str), tables,
+                       dict(table.get("side", {})), table.get("data"), table.get("clock"),
+                       table.get("select_high"), table.get("select_low"), list(table.get("states", [{}])))
+        for pick in (c.select_high, c.select_low):
+            if pick is not None and pick != "state" and (pick not in pins or pins[pick]["direction"] != "input"):
+                raise SpecError(f"{at}: select picks {pick}, which is not an input pin")
+        if not c.states or not all(isinstance(s, dict) for s in c.states):
+            raise SpecError(f"{at}: field states must list tables")
+        for state in c.states:
+            if "captured" in state and state["captured"] not in (0, 1):
+                raise SpecError(f"{at}: captured must be 0 or 1")
+            _levels([{k: v for k, v in state.items() if k != "captured"}], at, pins)
+        for name in (c.pin, c.related_pin, c.data, c.clock):
+            if name is not None and (name not in pins or pins[name]["direction"] != "input"):
+                raise SpecError(f"{at}: {name} is not an input pin")
+        if c.output not in pins or pins[c.output]["direction"] != "output":
+            raise SpecError(f"{at}: {c.output} is not an output pin")
+        _levels([c.side], at, pins)
+        if any(c.name == other.name for other in constraints):
+            raise SpecError(f"{at}: a second constraint {c.name}")
+        constraints.append(c)
     for kind in ("ff", "latch"):
         if kind in data:
             _storage(data[kind], f"{where}: {kind}")
     drive_kohm = _positive(data, "drive_kohm", where, None)
     setup_ns = _positive(data, "setup_ns", where, 1.0)
+    leakage, pin_energy = _power_states(data, where, pins)
     return CellSpec(path, cell, path.stem, drive_kohm, setup_ns, pins, arcs, capacitance, data.get("ff"),
                     data.get("latch"), data.get("statetable"), dict(data.get("attributes", {})),
-                    _test_cell(data.get("test_cell"), where, pins))
+                    _test_cell(data.get("test_cell"), where, pins), leakage=leakage, pin_energy=pin_energy,
+                    constraints=constraints)

@@ -29,6 +29,7 @@ meas tran {{p}}_at_fall when v({{out}})={{vout_fall}} fall=1 td={{t1}}
 meas tran {{p}}_back_fall max v({{out}}) from=$&{{p}}_at_fall to={{end1}}
 meas tran {{p}}_before_fall find v({{out}}) at={{t1}}
 meas tran {{p}}_after_fall find v({{out}}) at={{end1}}
+meas tran {{p}}_charge_fall integ i(vvpwr) from={{t1}} to={{end1}}
 destroy all
 * end point
 .endc

@@ -33,6 +33,8 @@ meas tran {{p}}_before_rise find v({{out}}) at={{t1}}
 meas tran {{p}}_after_rise find v({{out}}) at={{end1}}
 meas tran {{p}}_before_fall find v({{out}}) at={{t2}}
 meas tran {{p}}_after_fall find v({{out}}) at={{end2}}
+meas tran {{p}}_charge_rise integ i(vvpwr) from={{t1}} to={{end1}}
+meas tran {{p}}_charge_fall integ i(vvpwr) from={{t2}} to={{end2}}
 destroy all
 * end point
 .endc

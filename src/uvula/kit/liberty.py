@@ -175,8 +175,8 @@ class KitLiberty:
                 pairs.append((name, value))
         return pairs
 
-    def grid(self, cell, pin, related_pin, timing_type, table="cell_rise"):
-        """index_1 and index_2 of one kit table; the values are left unread."""
+    def grid(self, cell, pin, related_pin, timing_type, table="cell_rise", one_axis=False):
+        """index_1 and index_2 of one kit table (index_2 None for a one-axis table); the values are left unread."""
         group = self.cells.get(cell)
         if group is None:
             raise KitError(f"{self.path}: cell {cell} not found among the cells read")
@@ -191,11 +191,11 @@ class KitLiberty:
                     continue
                 try:
                     index_1 = np.array(lut.get_array("index_1")).ravel()
-                    index_2 = np.array(lut.get_array("index_2")).ravel()
+                    index_2 = None if one_axis else np.array(lut.get_array("index_2")).ravel()
                 except Exception:
                     raise KitError(f"{self.path}: {cell}/{pin} {table} from {related_pin} has a bad index") from None
-                if len(index_1) < 2 or len(index_2) < 2 or np.any(np.diff(index_1) <= 0) \
-                        or np.any(np.diff(index_2) <= 0):
-                    raise KitError(f"{self.path}: {cell}/{pin} {table} from {related_pin} index not increasing")
+                for index in (index_1, index_2):
+                    if index is not None and (len(index) < 2 or np.any(np.diff(index) <= 0)):
+                        raise KitError(f"{self.path}: {cell}/{pin} {table} from {related_pin} index not increasing")
                 return index_1, index_2
         raise KitError(f"{self.path}: {cell}/{pin} has no {table} table from {related_pin} ({timing_type})")

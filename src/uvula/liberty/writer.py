@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 from ..kit.liberty import _block_end
+from . import constraints as constraint_groups
+from . import power as power_groups
 
 PG_PINS = (
     ("VGND", "primary_ground", "VNB", None),
@@ -161,9 +163,11 @@ def _test_cell_lines(test_cell):
     return lines + ["        }"]
 
 
-def cell_lines(spec, area, arcs, capacitances):
-    """One cell group; arcs are ArcResult, capacitances PinCapacitance by pin."""
+def cell_lines(spec, area, arcs, capacitances, power=None, constraints=()):
+    """One cell group; arcs are ArcResult, capacitances PinCapacitance by pin, power a CellPower."""
     lines = [f'    cell ("{spec.cell}") {{', f"        area : {number(area)};"]
+    if power is not None:
+        lines += power_groups.leakage_lines(power)
     for name, value in spec.attributes.items():
         lines.append(f"        {name} : {_value(value)};")
     if spec.ff:
@@ -197,6 +201,9 @@ def cell_lines(spec, area, arcs, capacitances):
             lines += [f"            capacitance : {number(cap.mean)};",
                       f"            rise_capacitance : {number(cap.rise)};",
                       f"            fall_capacitance : {number(cap.fall)};"]
+            if power is not None:
+                lines += power_groups.input_lines(power, pin)
+            lines += constraint_groups.pin_lines(pin, constraints)
         if info["direction"] == "internal":
             lines.append(f'            internal_node : "{info["internal_node"]}";')
         if info["direction"] != "output":
@@ -224,6 +231,8 @@ def cell_lines(spec, area, arcs, capacitances):
                 if name in result.tables:
                     lines += _table(name, result.index_1, result.index_2, result.tables[name], 16)
             lines.append("            }")
+        if power is not None:
+            lines += power_groups.output_lines(power, own)
         lines.append("        }")
     if spec.test_cell:
         lines += _test_cell_lines(spec.test_cell)
@@ -261,6 +270,8 @@ def library_text(kitlib, corner, cell_texts):
     lines = [generator_comment(f"{name}: sky130_fd_sc_hd clock-tree cells characterised with ngspice").rstrip(),
              f'library ("{name}") {{']
     lines += header_lines(kitlib, corner, table_sizes(cell_texts.values()))
+    lines += power_groups.template_lines(cell_texts.values())
+    lines += constraint_groups.template_lines("\n".join(cell_texts.values()))
     for cell in sorted(cell_texts):
         lines.append("")
         lines.append(cell_texts[cell].rstrip())

@@ -35,4 +35,14 @@ cg   gclk 0 'cload'
 .meas tran cell_fall       trig v(clk)  val='vdd/2'   fall=1 targ v(gclk) val='vdd/2'   fall=1
 .meas tran fall_transition trig v(gclk) val='0.8*vdd' fall=1 targ v(gclk) val='0.2*vdd' fall=1
 
+* internal energy of each edge: charge from VPWR and its n-well times vdd, less
+* the load's C vdd^2 on the rise; leakage over these windows is below 1e-5 of
+* the energy and is left in
+.meas tran q_vpwr_rise integ i(vvpwr) from='trise' to='tfall'
+.meas tran q_vpb_rise  integ i(vvpb)  from='trise' to='tfall'
+.meas tran q_vpwr_fall integ i(vvpwr) from='tfall' to=7n
+.meas tran q_vpb_fall  integ i(vvpb)  from='tfall' to=7n
+.meas tran rise_energy param='-(q_vpwr_rise+q_vpb_rise)*vdd-cload*vdd*vdd'
+.meas tran fall_energy param='-(q_vpwr_fall+q_vpb_fall)*vdd'
+
 .end

@@ -27,3 +27,21 @@ states = [{ GATE = 0 }, { GATE = 1 }]
 [[capacitance]]
 pin    = "GATE"
 states = [{ CLK = 0 }]
+
+[[leakage]]
+steps  = [{ CLK = 0, GATE = 1 }]
+expect = { GCLK = 0 }
+
+[[leakage]]
+steps  = [{ CLK = 0, GATE = 1 }, { CLK = 1 }]
+expect = { GCLK = 1 }
+
+[[pin_energy]]
+pin    = "CLK"
+steps  = [{ CLK = 0, GATE = 0 }]
+expect = { GCLK = 0 }
+
+[[pin_energy]]
+pin    = "GATE"
+steps  = [{ CLK = 0, GATE = 0 }]
+expect = { GCLK = 0 }

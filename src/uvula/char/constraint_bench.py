@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# constraint_bench.py: constraint tables against direct searches off grid
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from ..corners import HEADER_TABLE, corner as find_corner
+from ..kit.liberty import KitLiberty, _group
+from ..kit.paths import Kit, KitError
+from ..liberty.table import lookup
+from ..spice.pool import Runner
+from ..spice.session import SpiceError
+from . import constraint as C
+from .refine import bound
+from .spec import SpecError, load
+
+SHARE = 0.37        # where in its interval the bench point lies; no refinement midpoint falls there
+
+
+class BenchError(Exception):
+    pass
+
+
+def off_grid(axis):
+    """A point inside the widest interval of an axis, away from its midpoint."""
+    widths = [(b - a, a, b) for a, b in zip(axis, axis[1:])]
+    _, a, b = max(widths)
+    return a + SHARE * (b - a)
+
+
+def read_tables(path, cells):
+    """{(cell, pin, related_pin, timing_type, table): (index_1, index_2 or None, values)} of the constraints."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    except Exception as error:
+        raise BenchError(f"{path}: does not parse ({str(error).splitlines()[0]})") from None
+    found = {}
+    for cell in cells:
+        group = _group(library, "cell", cell)
+        if group is None:
+            raise BenchError(f"{path}: no cell {cell}")
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                kind = str(timing["timing_type"]).strip('"')
+                if kind not in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                "min_pulse_width"):
+                    continue
+                for name in ("rise_constraint", "fall_constraint"):
+                    lut = _group(timing, name)
+                    if lut is None:
+                        continue
+                    index_1 = [float(v) for v in lut.get_array("index_1").ravel()]
+                    two = lut["index_2"] is not None
+                    index_2 = [float(v) for v in lut.get_array("index_2").ravel()] if two else None
+                    values = lut.get_array("values")
+                    key = (cell, str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind, name)
+                    found[key] = (index_1, index_2, values if two else values.ravel())
+    return found
+
+
+def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers=None):
+    """Worst error of every constraint table at one off-grid point, as (ratio, percent, ps, rows)."""
+    corner = find_corner(corner_name)
+    specs = [load(path) for path in spec_paths]
+    specs = [spec for spec in specs if spec.constraints]
+    if not specs:
+        raise BenchError("no cell specification lists a constraint")
+    kit = Kit()
+    thresholds = KitLiberty(kit.liberty(HEADER_TABLE), [spec.cell for spec in specs]).thresholds
+    tables = read_tables(library, [spec.cell for spec in specs])
+    runner = Runner(Path(folder), workers)
+    jobs = []
+    for spec in specs:
+        for c in spec.constraints:
+            for table in c.tables:
+                key = (spec.cell, c.pin, c.related_pin, c.timing_type, table)
+                if key not in tables:
+                    raise BenchError(f"{library}: {spec.cell} has no {table} of {c.name}")
+                index_1, index_2, values = tables[key]
+                point = C.Point(off_grid(index_1), off_grid(index_2) if index_2 is not None else None)
+                stated = lookup(index_1, index_2, values, point.related, point.constrained) if index_2 else \
+                    lookup(index_1, [0.0, 1.0], [[v, v] for v in values], point.related, 0.0)
+                # every state the table must serve, as the characteriser searches them
+                sessions = [C.table_session(spec, c, table, corner, kit, thresholds, [point],
+                                            f"bench__{spec.short}__{c.name}__{table}__{k}",
+                                            models=f'.include "{header}"', netlist=netlist, state=state)
+                            for k, state in enumerate(c.states)]
+                jobs.append((spec, c, table, point, stated, sessions))
+    runner.run_many([session for job in jobs for session in job[-1]])
+    rows = []
+    for spec, c, table, point, stated, sessions in jobs:
+        direct = max(C.table_values(spec, c, table, s)[(point.related, point.constrained)][table] for s in sessions)
+        error = abs(stated - direct)
+        rows.append((spec.cell, c.name, table, point, stated, direct, error / bound(direct)))
+    worst = max(rows, key=lambda row: row[-1])
+    _, _, _, _, stated, direct, ratio = worst
+    percent = abs(stated - direct) / abs(direct) * 100 if direct else float("inf")
+    return ratio, percent, abs(stated - direct) * 1e3, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uvula.char.constraint_bench",
+                                     description="constraint tables against direct ngspice searches off grid")
+    parser.add_argument("specs", nargs="+", help="cell specifications")
+    parser.add_argument("--library", help="Liberty file (default: build/lib/CORNER/uvula_ladder__CORNER.lib)")
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    try:
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"constraint bench: error: {missing} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    library = args.library or f"build/lib/{corner_name}/uvula_ladder__{corner_name}.lib"
+    try:
+        ratio, percent, picoseconds, rows = run_bench(library, args.specs, corner_name, folder, header, netlist,
+                                                      args.jobs)
+    except (BenchError, KitError, SpecError, SpiceError, C.ConstraintError, ValueError) as error:
+        print(f"constraint bench: error: {error}", file=sys.stderr)
+        return 1
+    for cell, name, table, point, stated, direct, row_ratio in rows:
+        at = f"related {point.related:.4g} ns" + (f", constrained {point.constrained:.4g} ns"
+                                                  if point.constrained is not None else "")
+        print(f"* {cell} {name} {table} at {at}: table {stated * 1e3:.2f} ps, ngspice {direct * 1e3:.2f} ps, "
+              f"ratio {row_ratio:.3f}")
+    print(f"worst_ratio = {ratio:.6g}")
+    print(f"worst_pct = {percent:.6g}")
+    print(f"worst_ps = {picoseconds:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

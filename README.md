@@ -61,27 +61,48 @@ The specification names lctime for the comparison with another characteriser. lc
 
 ## 6. State of the build
 
-The driver stage is built for the six cells at tt_025C_1v80. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, four deck templates, six cell specifications, the side-state search, grid refinement, the table lookup and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
+The driver stage is built for the six cells at tt_025C_1v80. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, seven deck templates, six cell specifications, the side-state search, grid refinement, leakage and internal energy, the constraint search and its off-grid bench, the table lookup and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
 
-The written arcs are listed below. Each table starts on the kit's 7 by 7 grid for its arc and gains points where interpolation misses (*Characterisation method*, section 6). Where an arc lists several side states, the slowest is written for each output edge (section 5 of the same note).
+The written arcs, constraints and power groups are listed below. Each delay table starts on the kit's 7 by 7 grid for its arc and each constraint table on the kit's 3 by 3 grid (pulse widths on the kit's three slews), and both gain points where interpolation misses (*Characterisation method*, sections 6 and 9). Where an arc lists several side states, the slowest is written for each output edge (section 5 of the same note). Where a constraint depends on the captured level, the larger requirement is written (section 9).
 
-| cell                       | arc (timing_type)            | side states                                                        | tables                                                  |
-|----------------------------|------------------------------|--------------------------------------------------------------------|---------------------------------------------------------|
-| sky130_fd_sc_hd__dfrtp_2   | CLK to Q (rising_edge)       | RESET_B high                                                       | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__dfrtp_2   | RESET_B to Q (clear)         | CLK and D each low or high                                         | cell_fall, fall_transition                              |
-| sky130_fd_sc_hd__dlclkp_1  | CLK to GCLK (combinational)  | GATE high                                                          | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__sdlclkp_4 | CLK to GCLK (combinational)  | GATE and SCE at 1 and 0, 0 and 1, or 1 and 1                       | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__edfxtp_1  | CLK to Q (rising_edge)       | DE high                                                            | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__dlxtn_1   | D to Q (combinational)       | GATE_N low, so the latch is open                                   | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__dlxtn_1   | GATE_N to Q (falling_edge)   | none                                                               | cell_rise, rise_transition, cell_fall, fall_transition  |
-| sky130_fd_sc_hd__sdfxtp_1  | CLK to Q (rising_edge)       | SCE low with SCD low or high (data D), SCE high with D low or high (data SCD) | cell_rise, rise_transition, cell_fall, fall_transition |
-| every cell                 | every input pin              | as its specification lists                                         | capacitance, rise_capacitance, fall_capacitance         |
+| cell                       | arc or constraint (timing_type)                  | side states                                                                   | tables                                                    |
+|----------------------------|--------------------------------------------------|-------------------------------------------------------------------------------|-----------------------------------------------------------|
+| sky130_fd_sc_hd__dfrtp_2   | CLK to Q (rising_edge)                           | RESET_B high                                                                  | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__dfrtp_2   | RESET_B to Q (clear)                             | CLK and D each low or high                                                    | cell_fall, fall_transition                                |
+| sky130_fd_sc_hd__dlclkp_1  | CLK to GCLK (combinational)                      | GATE high                                                                     | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__sdlclkp_4 | CLK to GCLK (combinational)                      | GATE and SCE at 1 and 0, 0 and 1, or 1 and 1                                  | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__edfxtp_1  | CLK to Q (rising_edge)                           | DE high                                                                       | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__dlxtn_1   | D to Q (combinational)                           | GATE_N low, so the latch is open                                              | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__dlxtn_1   | GATE_N to Q (falling_edge)                       | none                                                                          | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__sdfxtp_1  | CLK to Q (rising_edge)                           | SCE low with SCD low or high (data D), SCE high with D low or high (data SCD) | cell_rise, rise_transition, cell_fall, fall_transition    |
+| sky130_fd_sc_hd__dfrtp_2   | D to CLK (setup_rising, hold_rising)             | RESET_B high                                                                  | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__dfrtp_2   | RESET_B to CLK (recovery_rising, removal_rising) | D high                                                                        | rise_constraint                                           |
+| sky130_fd_sc_hd__dfrtp_2   | CLK (min_pulse_width)                            | RESET_B high                                                                  | rise_constraint, fall_constraint (high and low pulse)     |
+| sky130_fd_sc_hd__dfrtp_2   | RESET_B (min_pulse_width)                        | a one stored, D high                                                          | fall_constraint (low pulse)                               |
+| sky130_fd_sc_hd__dlclkp_1  | GATE to CLK (setup_rising, hold_rising)          | none                                                                          | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__dlclkp_1  | CLK (min_pulse_width)                            | GATE high                                                                     | fall_constraint (low pulse)                               |
+| sky130_fd_sc_hd__sdlclkp_4 | GATE to CLK (setup_rising, hold_rising)          | SCE low                                                                       | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__sdlclkp_4 | SCE to CLK (setup_rising, hold_rising)           | GATE low                                                                      | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__sdlclkp_4 | CLK (min_pulse_width)                            | GATE high, SCE low                                                            | fall_constraint (low pulse)                               |
+| sky130_fd_sc_hd__edfxtp_1  | D to CLK (setup_rising, hold_rising)             | DE high                                                                       | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__edfxtp_1  | DE to CLK (setup_rising, hold_rising)            | both captured levels, the larger written                                      | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__edfxtp_1  | CLK (min_pulse_width)                            | DE high                                                                       | rise_constraint, fall_constraint (high and low pulse)     |
+| sky130_fd_sc_hd__dlxtn_1   | D to GATE_N (setup_rising, hold_rising)          | none                                                                          | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__dlxtn_1   | GATE_N (min_pulse_width)                         | none                                                                          | fall_constraint (low pulse)                               |
+| sky130_fd_sc_hd__sdfxtp_1  | D to CLK (setup_rising, hold_rising)             | SCE low, SCD low                                                              | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__sdfxtp_1  | SCD to CLK (setup_rising, hold_rising)           | SCE high, D low                                                               | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__sdfxtp_1  | SCE to CLK (setup_rising, hold_rising)           | D and SCD unequal, both captured levels, the larger written                   | rise_constraint, fall_constraint                          |
+| sky130_fd_sc_hd__sdfxtp_1  | CLK (min_pulse_width)                            | SCE low, SCD low                                                              | rise_constraint, fall_constraint (high and low pulse)     |
+| every cell                 | every input pin                                  | as its specification lists                                                    | capacitance, rise_capacitance, fall_capacitance           |
+| every cell                 | every input pin                                  | one state where no output switches                                            | internal_power (rise_power, fall_power on the slew axis)  |
+| every cell                 | every output arc above                           | the state written for each output edge                                        | internal_power (rise_power, fall_power on the arc's grid) |
+| every cell                 | cell                                             | every state the function allows                                               | leakage_power per state, cell_leakage_power               |
 
 Each cell group also carries its ff, latch or statetable group, pg_pin groups and area from the kit LEF. The two clock gates carry clock_gating_integrated_cell and the clock_gate_* pin attributes, and sdfxtp_1 carries a test_cell group.
 
-The committed library in lib/tt_025C_1v80/ names the command and commit that wrote it in its first lines. `signoff run signoff/uvula.toml` on the six-cell library ended with SIGNOFF PASS. It judged 77 arcs items, and the median error of delays and slews against the kit's tables at tt_025C_1v80 (plain netlists) was 17.0% against the bound of 25%. reports/kit_tt.md gives the errors per arc, reports/side_states_tt.md the side states and grids, and reports/budget.md the CPU time. That pass judges only what is built.
+The committed library in lib/tt_025C_1v80/ names the command and commit that wrote it in its first lines. `signoff run signoff/uvula.toml` judges it, and its spec row constraint_offgrid runs the off-grid constraint bench on dfrtp_2 and dlclkp_1. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables, reports/side_states_tt.md the side states and grids, reports/power_tt.md the leakage per state and signoff's leakage and energy items, reports/constraints_tt.md the constraint tables, their grids and the bench, and reports/budget.md the CPU time. signoff judges only what is built.
 
-Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the tt_125C_1v80 corner, constraints, leakage and internal power, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc whose refined grid still misses its bound is left out of the library and must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
+Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the tt_125C_1v80 corner, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc or constraint table whose refined grid still misses its bound is left out of the library and must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
 
 ## 7. Repository layout
 
@@ -91,8 +112,8 @@ The folders in use now are listed below.
 |-------------------|--------------------------------------------------------------------------------------------|
 | src/uvula/kit     | locating kit files under $PDK_ROOT, reading the Liberty header and index grids and LEF sizes |
 | src/uvula/spice   | ngspice session runner, strict result parser, runner that holds all arcs to -j processes   |
-| src/uvula/decks   | SPICE deck templates: flop_delay.sp, unate_delay.sp, clear_delay.sp, pin_capacitance.sp    |
-| src/uvula/char    | cell specifications, side states, delay and capacitance measurement, grid refinement, the build of one corner |
+| src/uvula/decks   | SPICE deck templates: flop_delay.sp, unate_delay.sp, clear_delay.sp, pin_capacitance.sp, leakage.sp, pin_energy.sp, constraint.sp |
+| src/uvula/char    | cell specifications, side states, delay, capacitance, leakage, energy and constraint measurement, grid refinement, the off-grid constraint bench, the build of one corner |
 | src/uvula/liberty | Liberty writer, table lookup (OpenSTA's bilinear rule) and cell-group merge                |
 | src/uvula/report  | errors against the kit's tables (from signoff's report), side states and grids (from the build summary) |
 | src/uvula/wires   | wire models (not built yet)                                                                |

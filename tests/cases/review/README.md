@@ -8,4 +8,4 @@ These decks are the ngspice probes behind case 1 of the second review (doc/desig
 | dlclkp_1_gate_runt_001.sp | 0.2 ps steps at both boundaries, CLK slew 0.01 ns |
 | dlclkp_1_gate_runt_05.sp | 0.2 ps steps at both boundaries, CLK slew 0.5 ns |
 
-tests/cases/probes/time_step_dlclkp_1.sp is the time-step probe quoted in doc/method.rst, run the same way.
+tests/cases/probes/time_step_dlclkp_1.sp is the time-step probe quoted in doc/method.rst, run the same way. tests/cases/probes/leakage_settling_dfrtp_2.sp is the leakage probe quoted in the same note, run the same way.
