@@ -6,9 +6,13 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
 
 from uvula.char import constraint as C
+from uvula.char import constraint_bench as bench
 from uvula.char import decks
+from uvula.liberty import constraints as groups
+from uvula.liberty.table import lookup
 from uvula.char.spec import load
 from uvula.spice import session as spice
 from uvula.spice.session import Session, SpiceError
@@ -173,10 +177,6 @@ def test_margin_that_cannot_be_computed_fails(tmp_path):
 # Liberty groups and the off-grid bench
 # ---------------------------------------------------------------------------
 
-from liberty.parser import parse_liberty
-
-from uvula.char import constraint_bench as bench
-from uvula.liberty import constraints as groups
 
 
 def _result(dfrtp, name, table, index_2=True):
@@ -310,3 +310,24 @@ def test_bracket_widens_downwards_when_both_ends_pass(tmp_path):
 def test_bracket_widens_upwards_when_both_ends_fail(tmp_path):
     result, item = _search(tmp_path, ["tanh((x - 450e-12) / 20e-12)"], 0.0)
     assert _values(result)[0] == pytest.approx(0.45, abs=C.TOLERANCE_PS * 1e-3)
+
+
+# ---------------------------------------------------------------------------
+# the design review's R1 case against the committed library
+# ---------------------------------------------------------------------------
+
+LIBRARY = Path(__file__).resolve().parents[1] / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
+
+
+def test_r1_setup_between_grid_points(tmp_path, dfrtp, kit, kit_liberty, corner):
+    """dfrtp_2 D setup at CLK slew 0.255 ns and D slew 0.01 ns: the written table against a direct search."""
+    index_1, index_2, values = bench.read_tables(LIBRARY, [dfrtp.cell])[
+        (dfrtp.cell, "D", "CLK", "setup_rising", "rise_constraint")]
+    stated = lookup(index_1, index_2, values, 0.255, 0.01)
+    c = next(c for c in dfrtp.constraints if c.name == "D_setup_rising")
+    point = C.Point(0.255, 0.01)
+    item = C.table_session(dfrtp, c, "rise_constraint", corner, kit, kit_liberty.thresholds, [point], "r1")
+    spice.run(item, tmp_path)
+    direct = C.table_values(dfrtp, c, "rise_constraint", item)[(0.255, 0.01)]["rise_constraint"]
+    # the 3 by 3 kit grid alone misses here by about 12 ps (design review R1)
+    assert abs(stated - direct) <= max(0.05 * abs(direct), 0.002), (stated, direct)

@@ -6,6 +6,7 @@ import json
 
 import pytest
 
+from uvula.report.constraints import ReportError as ConstraintsError, bench_rows, constraints_report
 from uvula.report.kit import ReportError, kit_report, relative_errors
 from uvula.report.states import ReportError as StatesError, states_report
 
@@ -114,3 +115,53 @@ def test_states_report_without_arcs_fails(tmp_path):
     path.write_text(json.dumps({"corner": "tt", "cpu_seconds": 1, "sessions": 1, "arcs": []}))
     with pytest.raises(StatesError, match="no arc"):
         states_report(path, "c", "x")
+
+
+# ---------------------------------------------------------------------------
+# constraint report
+# ---------------------------------------------------------------------------
+
+
+BENCH_LINES = """* sky130_fd_sc_hd__c D_setup_rising rise_constraint at related 0.19 ns, constrained 0.19 ns: table 40.10 ps, ngspice 39.90 ps, ratio 0.100
+* sky130_fd_sc_hd__c CLK_min_pulse_width rise_constraint at related 0.19 ns: table 90.00 ps, ngspice 91.50 ps, ratio 0.750
+worst_ratio = 0.75
+"""
+
+
+def _constraint_summary(tmp_path, tables):
+    entries = [{"cell": "sky130_fd_sc_hd__c", "constraint": name, "table": table, "kit_points": [3, n2],
+                "points": [4, n2], "added_related": [0.255], "added_constrained": [], "passed": True,
+                "worst": {table: {"ratio": 0.3, "error_ps": 0.6}}} for name, table, n2 in tables]
+    jobs = [{"label": "tt_025C_1v80__c__D_setup_rising__rise_constraint__0", "cpu_seconds": 30.0},
+            {"label": "tt_025C_1v80__c__D_setup_rising__rise_constraint__1", "cpu_seconds": 12.5},
+            {"label": "tt_025C_1v80__c__D_setup_rising__fall_constraint__0", "cpu_seconds": 99.0}]
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps({"corner": "tt_025C_1v80", "constraints": entries, "jobs": jobs}))
+    return path
+
+
+def test_constraint_report_rows(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text(BENCH_LINES)
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    text = constraints_report(path, log, "make library", "abc")
+    assert "| sky130_fd_sc_hd__c | D_setup_rising | rise_constraint | 3x3 | 4x3 | 0.255 | none | 0.30 | 42 | " in text
+    assert ("| sky130_fd_sc_hd__c | CLK_min_pulse_width | rise_constraint | 3 | 4 | 0.255 | none | 0.30 | 0 | "
+            "related 0.19 ns | 90.00 | 91.50 | 0.750 |") in text
+    assert "The bench's worst ratio is 0.750 (1.50 ps)" in text
+
+
+def test_constraint_report_refuses_a_bench_table_the_build_lacks(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text(BENCH_LINES)
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3)])
+    with pytest.raises(ConstraintsError, match="did not write"):
+        constraints_report(path, log, "make library", "abc")
+
+
+def test_bench_log_without_lines_fails(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text("worst_ratio = 0.1\n")
+    with pytest.raises(ConstraintsError, match="no bench line"):
+        bench_rows(log)

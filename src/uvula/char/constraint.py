@@ -52,6 +52,30 @@ def _window(spec, ramp):
     return 0.5 + 6.0 * spec.drive_kohm * LOAD_PF + 0.5 * ramp
 
 
+@dataclass
+class Frame:
+    """Offset range and edge times shared by the setup and hold scenarios."""
+    x_min: float
+    x_max: float
+    tc50: float
+    tend: float
+
+
+def _frame(spec, kind, r, cr, lead):
+    span = r + cr + 0.5
+    x_min, x_max = -span, 1.0 + span
+    w = _window(spec, max(r, cr))
+    tc50 = lead + x_max + cr + r / 2
+    tend = tc50 + r / 2 + w + (x_max + cr + 0.5 if kind in ("hold", "removal") else 0.0)
+    return Frame(x_min, x_max, tc50, tend)
+
+
+def _setup_hold(f, r, cr, kind, guess, **rule):
+    return Scenario(rule.pop("waves"), relaxed=1.0 + r + cr, x_min=f.x_min, x_max=f.x_max,
+                    guess=guess if kind in ("setup", "recovery") else rule.pop("hold_guess", 0.0),
+                    tstop=f.tend + 0.01, **rule)
+
+
 def flop_data(spec, c, kind, table, r, cr, fast, state=None):
     """Setup or hold of a data pin against a rising clock; the flop stores the other level first."""
     clock, data = c.related_pin, c.pin
@@ -59,40 +83,35 @@ def flop_data(spec, c, kind, table, r, cr, fast, state=None):
     # a setup table's edge brings the captured level; a hold table's late edge must leave it alone
     captured = (1 if rising else 0) if kind == "setup" else (0 if rising else 1)
     other = 1 - captured
-    span = r + cr + 0.5
-    x_min, x_max = -span, 1.0 + span
-    w = _window(spec, max(r, cr))
-    tc50 = 1.3 + fast + x_max + cr + r / 2
-    tend = tc50 + r / 2 + w + (x_max + cr + 0.5 if kind == "hold" else 0.0)
-    waves = {clock: [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), (0.8, 0, 1), (0.8 + fast, 0, 0),
-                     *_ramp(tc50, 0, r, 0, 1)]}
+    f = _frame(spec, kind, r, cr, 1.3 + fast)
+    waves = {clock: _stored_then_clocked(f.tc50, r, fast)}
     if kind == "setup":
         # edge 0 stores the other level, then the data moves x before the clock
-        waves[data] = [(0, 0, other), *_ramp(tc50, -1, cr, other, captured)]
+        waves[data] = [(0, 0, other), *_ramp(f.tc50, -1, cr, other, captured)]
     else:
         # edge 0 stores the other level, the data then settles, and moves again x after the clock
-        waves[data] = [(0, 0, other), (1.0, 0, other), (1.0 + fast, 0, captured), *_ramp(tc50, 1, cr, captured, other)]
+        waves[data] = [(0, 0, other), (1.0, 0, other), (1.0 + fast, 0, captured), *_ramp(f.tc50, 1, cr, captured, other)]
     edge = "rise" if captured else "fall"
-    return Scenario(waves, relaxed=1.0 + r + cr, x_min=x_min, x_max=x_max, guess=0.05 if kind == "setup" else 0.0,
-                    tstop=tend + 0.01, cross=(edge, clock, "rise", tc50, 0), hold_until=(tend, 0))
+    return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=(edge, clock, "rise", f.tc50, 0),
+                       hold_until=(f.tend, 0))
+
+
+def _stored_then_clocked(tc50, r, fast):
+    """Clock: a fast edge 0 that stores a level, then the measured edge at tc50."""
+    return [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), (0.8, 0, 1), (0.8 + fast, 0, 0), *_ramp(tc50, 0, r, 0, 1)]
 
 
 def flop_recovery(spec, c, kind, table, r, cr, fast, state=None):
     """Recovery or removal of an active-low clear against a rising clock, data high."""
     clock, clear = c.related_pin, c.pin
-    span = r + cr + 0.5
-    x_min, x_max = -span, 1.0 + span
-    w = _window(spec, max(r, cr))
-    tc50 = 0.5 + x_max + cr + r / 2
-    tend = tc50 + r / 2 + w + (x_max + cr + 0.5 if kind == "removal" else 0.0)
-    waves = {clock: [(0, 0, 0), *_ramp(tc50, 0, r, 0, 1)]}
+    f = _frame(spec, kind, r, cr, 0.5)
+    waves = {clock: [(0, 0, 0), *_ramp(f.tc50, 0, r, 0, 1)]}
     if kind == "recovery":
-        waves[clear] = [(0, 0, 0), *_ramp(tc50, -1, cr, 0, 1)]
-        return Scenario(waves, relaxed=1.0 + r + cr, x_min=x_min, x_max=x_max, guess=-0.1, tstop=tend + 0.01,
-                        cross=("rise", clock, "rise", tc50, 0), hold_until=(tend, 0))
-    waves[clear] = [(0, 0, 0), *_ramp(tc50, 1, cr, 0, 1)]
-    return Scenario(waves, relaxed=1.0 + r + cr, x_min=x_min, x_max=x_max, guess=0.2, tstop=tend + 0.01,
-                    stay=(0, (tc50 - r / 2, 0), (tend, 0)))
+        waves[clear] = [(0, 0, 0), *_ramp(f.tc50, -1, cr, 0, 1)]
+        return _setup_hold(f, r, cr, kind, -0.1, waves=waves, cross=("rise", clock, "rise", f.tc50, 0),
+                           hold_until=(f.tend, 0))
+    waves[clear] = [(0, 0, 0), *_ramp(f.tc50, 1, cr, 0, 1)]
+    return _setup_hold(f, r, cr, kind, -0.1, waves=waves, hold_guess=0.2, stay=(0, (f.tc50 - r / 2, 0), (f.tend, 0)))
 
 
 def flop_clock_pulse(spec, c, kind, table, r, cr, fast, state=None):
@@ -183,13 +202,9 @@ def flop_select(spec, c, kind, table, r, cr, fast, state=None):
     levels = {picked: captured, unpicked: other}
     stays = picked == "state"
     stored = captured if stays else other
-    span = r + cr + 0.5
-    x_min, x_max = -span, 1.0 + span
-    w = _window(spec, max(r, cr))
-    tc50 = 1.3 + fast + x_max + cr + r / 2
-    tend = tc50 + r / 2 + w + (x_max + cr + 0.5 if kind == "hold" else 0.0)
-    waves = {clock: [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), (0.8, 0, 1), (0.8 + fast, 0, 0),
-                     *_ramp(tc50, 0, r, 0, 1)]}
+    f = _frame(spec, kind, r, cr, 1.3 + fast)
+    tc50 = f.tc50
+    waves = {clock: _stored_then_clocked(tc50, r, fast)}
     # edge 0 stores `stored` through whichever data pin the select can show it on
     setter = high if high != "state" else low
     start = 1 if setter == high else 0
@@ -201,12 +216,10 @@ def flop_select(spec, c, kind, table, r, cr, fast, state=None):
             continue
         first = stored if pin == setter else levels.get(pin, other)
         waves[pin] = [(0, 0, first), (1.0, 0, first), (1.0 + fast, 0, levels.get(pin, other))]
-    common = dict(relaxed=1.0 + r + cr, x_min=x_min, x_max=x_max, guess=0.05 if kind == "setup" else 0.0,
-                  tstop=tend + 0.01)
     if stays:
-        return Scenario(waves, stay=(captured, (tc50 - r / 2, 0), (tend, 0)), **common)
-    return Scenario(waves, cross=("rise" if captured else "fall", clock, "rise", tc50, 0), hold_until=(tend, 0),
-                    **common)
+        return _setup_hold(f, r, cr, kind, 0.05, waves=waves, stay=(captured, (tc50 - r / 2, 0), (f.tend, 0)))
+    return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=("rise" if captured else "fall", clock, "rise", tc50, 0),
+                       hold_until=(f.tend, 0))
 
 
 def latch_data(spec, c, kind, table, r, cr, fast, state=None):
@@ -215,21 +228,16 @@ def latch_data(spec, c, kind, table, r, cr, fast, state=None):
     rising = table == "rise_constraint"
     captured = (1 if rising else 0) if kind == "setup" else (0 if rising else 1)
     other = 1 - captured
-    span = r + cr + 0.5
-    x_min, x_max = -span, 1.0 + span
-    w = _window(spec, max(r, cr))
-    tc50 = 0.8 + x_max + cr + r / 2
-    tend = tc50 + r / 2 + w + (x_max + cr + 0.5 if kind == "hold" else 0.0)
-    waves = {enable: [(0, 0, 0), *_ramp(tc50, 0, r, 0, 1)]}
+    f = _frame(spec, kind, r, cr, 0.8)
+    waves = {enable: [(0, 0, 0), *_ramp(f.tc50, 0, r, 0, 1)]}
     if kind == "setup":
         # the open latch shows the other level, then the data moves x before the latch closes
-        waves[data] = [(0, 0, other), *_ramp(tc50, -1, cr, other, captured)]
-        return Scenario(waves, relaxed=1.0 + r + cr, x_min=x_min, x_max=x_max, guess=0.05, tstop=tend + 0.01,
-                        cross=("rise" if captured else "fall", data, "rise" if captured else "fall", tc50, -1),
-                        hold_until=(tend, 0))
-    waves[data] = [(0, 0, captured), *_ramp(tc50, 1, cr, captured, other)]
-    return Scenario(waves, relaxed=1.0 + r + cr, x_min=x_min, x_max=x_max, guess=0.0, tstop=tend + 0.01,
-                    stay=(captured, (tc50 - r / 2, 0), (tend, 0)))
+        waves[data] = [(0, 0, other), *_ramp(f.tc50, -1, cr, other, captured)]
+        edge = "rise" if captured else "fall"
+        return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=(edge, data, edge, f.tc50, -1),
+                           hold_until=(f.tend, 0))
+    waves[data] = [(0, 0, captured), *_ramp(f.tc50, 1, cr, captured, other)]
+    return _setup_hold(f, r, cr, kind, 0.05, waves=waves, stay=(captured, (f.tc50 - r / 2, 0), (f.tend, 0)))
 
 
 def latch_pulse(spec, c, kind, table, r, cr, fast, state=None):

@@ -54,9 +54,10 @@ def constraints_report(summary_path, bench_log, command, commit):
         "bench's result at its point off the grid in both axes. A pulse-width table has one axis.",
         "",
         "| cell | constraint | table | kit grid | final grid | added related (ns) | added constrained (ns) | "
-        "worst midpoint ratio | bench point | table (ps) | ngspice (ps) | bench ratio |",
-        "|---|---|---|---|---|---|---|---:|---|---:|---:|---:|",
+        "worst midpoint ratio | CPU (s) | bench point | table (ps) | ngspice (ps) | bench ratio |",
+        "|---|---|---|---|---|---|---|---:|---:|---|---:|---:|---:|",
     ]
+    jobs = summary.get("jobs", [])
     for entry in entries:
         key = (entry["cell"], entry["constraint"], entry["table"])
         kit = "x".join(str(n) for n in entry["kit_points"] if n)
@@ -64,12 +65,16 @@ def constraints_report(summary_path, bench_log, command, commit):
         added_1 = ", ".join(f"{x:.4g}" for x in entry["added_related"]) or "none"
         added_2 = ", ".join(f"{x:.4g}" for x in entry["added_constrained"]) or "none"
         worst = max(m["ratio"] for m in entry["worst"].values())
+        short = key[0].removeprefix("sky130_fd_sc_hd__")
+        prefix = f"{corner}__{short}__{key[1]}__{key[2]}__"
+        cpu = sum(job["cpu_seconds"] for job in jobs if job["label"].startswith(prefix))
         if key in bench:
             point, stated, direct, ratio = bench[key]
             tail = f"{point} | {stated:.2f} | {direct:.2f} | {ratio:.3f}"
         else:
             tail = "not in the bench | - | - | -"
-        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {kit} | {final} | {added_1} | {added_2} | {worst:.2f} | {tail} |")
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {kit} | {final} | {added_1} | {added_2} | {worst:.2f} | "
+                     f"{cpu:.0f} | {tail} |")
     missing = sorted(set(bench) - {(e["cell"], e["constraint"], e["table"]) for e in entries})
     if missing:
         raise ReportError(f"the bench judged tables the build did not write: {missing}")
