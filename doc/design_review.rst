@@ -22,7 +22,7 @@ Design review findings
      - high
      - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
      - The off-grid constraint bench (one point off grid in both axes per table), run by signoff as the spec row constraint_offgrid. Delay tables are covered by signoff's arcs items between grid points.
-     - Built at tt_025C_1v80. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). The bench is built (section 9.8), and signoff/uvula.toml runs it on dfrtp_2 and dlclkp_1. The 125 C corner is not built (corners:tt_125C_1v80).
+     - Built at tt_025C_1v80. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells. The 125 C corner is not built (corners:tt_125C_1v80).
    * - R2
      - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
      - high
@@ -100,7 +100,7 @@ A second design review of the plan raised three cases. Table 2 gives each case, 
      - These pins decide the captured value together with data, so their requirement depends on the data state. Liberty holds one rise_constraint table per pin, and a search in one data state can write less than another state needs.
      - Holds for the plan by reasoning. The built search takes both captured levels of DE and SCE and writes the larger requirement at each point.
      - section 9.5
-     - tests/test_constraint.py (test_data_enable_setup_states, test_data_enable_flows_search_both_captured_levels, test_scan_enable_setup_picks_scan_data_when_rising), and the spec row constraint_offgrid, whose bench searches every data state of a table it is given. signoff/uvula.toml gives it dfrtp_2 and dlclkp_1, which have no such pin.
+     - tests/test_constraint.py (test_data_enable_setup_states, test_data_enable_flows_search_both_captured_levels, test_scan_enable_setup_picks_scan_data_when_rising), and the spec row constraint_offgrid, whose bench searches every data state of a table it is given. signoff/uvula.toml gives it all six cells, edfxtp_1 and sdfxtp_1 among them.
    * - 3
      - Wire loop series resistance in the survey figures, reduced model and reference ladder
      - The loop current also flows through the return bar, whose resistance the plan did not count. Equation 1 of On-Chip Inductance Cons and Pros is proportional to resistance, so leaving it out halves the damping of a line whose return bar is as wide as the signal.

@@ -331,3 +331,9 @@ def test_r1_setup_between_grid_points(tmp_path, dfrtp, kit, kit_liberty, corner)
     direct = C.table_values(dfrtp, c, "rise_constraint", item)[(0.255, 0.01)]["rise_constraint"]
     # the 3 by 3 kit grid alone misses here by about 12 ps (design review R1)
     assert abs(stated - direct) <= max(0.05 * abs(direct), 0.002), (stated, direct)
+
+
+def test_points_snake_through_the_grid():
+    points = {(0.5, 0.01), (0.01, 0.5), (0.01, 0.01), (0.5, 0.5), (1.5, 0.01), (1.5, 0.5)}
+    assert C.snake(points) == [(0.01, 0.01), (0.01, 0.5), (0.5, 0.5), (0.5, 0.01), (1.5, 0.01), (1.5, 0.5)]
+    assert C.snake({(0.5, None), (0.01, None)}) == [(0.01, None), (0.5, None)]

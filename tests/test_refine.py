@@ -327,7 +327,7 @@ def test_passed_arc_is_no_miss():
                                            ({"cell_rise": 3.5, "cell_fall": 1.2}, "cell_rise")])
 def test_miss_names_worst_table(ratios, table):
     line = miss_of(_result(_refinement(ratios, False)), "tt_025C_1v80")
-    assert line == (f"sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80: {table} misses its "
+    assert line == (f"miss:dlclkp_1:CLK_GCLK_combinational  sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80: {table} misses its "
                     "bound by 3.50 times (35.00 ps at slew 0.35 ns, load 0.001 pF) after refinement; "
                     "left out of the library")
 
@@ -436,6 +436,6 @@ def test_arc_flow_bend_left_out(tmp_path, corner, kit, kit_liberty):
     ratio = 0.25 / (0.05 * 0.4787)
     assert worst["ratio"] == pytest.approx(ratio, rel=1e-6)
     line = miss_of(result, corner.name)
-    assert line.startswith(f"sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80: cell_rise misses "
+    assert line.startswith(f"miss:dlclkp_1:CLK_GCLK_combinational  sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80: cell_rise misses "
                            f"its bound by {ratio:.2f} times (250.00 ps at slew 0.35 ns, load 0.001 pF)")
     assert line.endswith("left out of the library")

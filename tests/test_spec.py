@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from uvula.char.build import miss_key
 from uvula.char.spec import SpecError, State, load
+from uvula.cli import unlisted
 
 TESTS = Path(__file__).resolve().parent
 CELLS = TESTS.parent / "cells"
@@ -209,3 +211,28 @@ def test_arcs_with_one_name_fail(tmp_path):
     path = _cell_variant(tmp_path, "dlclkp_1.toml", '[[capacitance]]\npin    = "CLK"', SECOND_ARC)
     with pytest.raises(SpecError, match="CLK_GCLK_combinational"):
         load(path)
+
+
+# ---------------------------------------------------------------------------
+# misses against the pending list
+# ---------------------------------------------------------------------------
+
+
+
+def test_miss_keys_name_cell_and_table():
+    assert miss_key("sky130_fd_sc_hd__dfrtp_2", "D_setup_rising", "fall_constraint") == \
+        "miss:dfrtp_2:D_setup_rising:fall_constraint"
+
+
+def test_unlisted_misses(tmp_path):
+    misses = tmp_path / "misses.txt"
+    misses.write_text("miss:dfrtp_2:D_setup_rising:fall_constraint  search unresolved\n"
+                      "miss:dlclkp_1:CLK_GCLK_combinational  misses its bound by 1.20 times\n")
+    pending = tmp_path / "pending"
+    pending.write_text("# key reason\nmiss:dfrtp_2:D_setup_rising:fall_constraint  search unresolved at one point\n")
+    assert [line.split()[0] for line in unlisted(misses, pending)] == ["miss:dlclkp_1:CLK_GCLK_combinational"]
+    # a commented row does not list it
+    pending.write_text("# miss:dfrtp_2:D_setup_rising:fall_constraint  old\n")
+    assert len(unlisted(misses, pending)) == 2
+    misses.write_text("")
+    assert unlisted(misses, pending) == []

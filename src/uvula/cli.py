@@ -18,13 +18,30 @@ LIBRARY = {"tt_025C_1v80": ("cells/dfrtp_2.toml", "cells/dlclkp_1.toml", "cells/
                             "cells/edfxtp_1.toml", "cells/dlxtn_1.toml", "cells/sdfxtp_1.toml")}
 
 
+PENDING = Path("signoff/pending")
+
+
+def unlisted(misses_file, pending=PENDING):
+    """Misses of a build whose key has no row in the pending list."""
+    keys = set()
+    if pending.is_file():
+        keys = {line.split()[0] for line in pending.read_text().splitlines()
+                if line.strip() and not line.lstrip().startswith("#")}
+    lines = [line for line in Path(misses_file).read_text().splitlines() if line.strip()]
+    return [line for line in lines if line.split()[0] not in keys]
+
+
 def _build(groups, build, workers, base_from_build):
+    """Builds each corner; returns the misses that signoff/pending does not list."""
+    missing = []
     for corner_name, specs in groups.items():
         print(f"characterising {len(specs)} cell(s) at {corner_name}", flush=True)
         fragments, kitlib, corner = characterise(specs, corner_name, build, workers)
         base = Path(build) / "lib" / corner_name / f"uvula_ladder__{corner_name}.lib" if base_from_build else None
         target = merge(corner, kitlib, fragments, build, base)
         print(f"wrote {target}", flush=True)
+        missing += unlisted(Path(build) / "cells" / corner_name / "misses.txt")
+    return missing
 
 
 def main(argv=None):
@@ -40,19 +57,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "library":
-            _build({c: list(s) for c, s in LIBRARY.items()}, args.build, args.jobs, False)
+            missing = _build({c: list(s) for c, s in LIBRARY.items()}, args.build, args.jobs, False)
         elif args.command == "sample":
             copy_committed("lib", args.build)
             groups = {}
             for spec, corner_name in SAMPLE:
                 groups.setdefault(corner_name, []).append(spec)
-            _build(groups, args.build, args.jobs, True)
+            missing = _build(groups, args.build, args.jobs, True)
         else:
-            _build({args.corner: args.specs}, args.build, args.jobs, True)
+            missing = _build({args.corner: args.specs}, args.build, args.jobs, True)
     except (KitError, SpecError, SpiceError, DeckError, ValueError) as error:
         print(f"uvula: error: {error}", file=sys.stderr)
         return 1
-    return 0
+    # a part left out of the library must stand in the pending list by name
+    for line in missing:
+        print(f"uvula: error: not in {PENDING}: {line}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

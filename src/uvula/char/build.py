@@ -15,6 +15,7 @@ from ..kit.liberty import KitLiberty
 from ..kit.paths import Kit
 from ..liberty import writer
 from ..spice.pool import Runner
+from ..spice.session import SpiceError
 from . import capacitance, constraint, delay, energy, leakage
 from .refine import refine
 from .spec import load
@@ -89,12 +90,18 @@ def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
     return result
 
 
+def miss_key(cell, *items):
+    """The signoff/pending key a miss must stand under."""
+    return ":".join(["miss", cell.removeprefix("sky130_fd_sc_hd__"), *items])
+
+
 def miss_of(result, corner_name):
     """None for an arc whose refined grid holds its bound, else the line that lists it as a miss."""
     if result.refinement["passed"]:
         return None
     table, worst = max(result.refinement["worst"].items(), key=lambda item: item[1]["ratio"])
-    return (f"{result.cell} {result.arc.name} at {corner_name}: {table} misses its bound by {worst['ratio']:.2f} "
+    return (f"{miss_key(result.cell, result.arc.name)}  "
+            f"{result.cell} {result.arc.name} at {corner_name}: {table} misses its bound by {worst['ratio']:.2f} "
             f"times ({worst['error_ps']:.2f} ps at slew {worst['slew']:g} ns, load {worst['load']:g} pF) after "
             "refinement; left out of the library")
 
@@ -134,7 +141,13 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         if kind == "arc":
             return arc_flow(spec, item, corner, kit, thresholds, index_1, index_2, runner)
         if kind == "con":
-            return constraint.constraint_flow(spec, *item, corner, kit, thresholds, index_1, index_2, runner)
+            # an unresolved search leaves its table out and is listed, so the other tables still finish
+            try:
+                return constraint.constraint_flow(spec, *item, corner, kit, thresholds, index_1, index_2, runner)
+            except SpiceError as error:
+                if runner.failed.is_set():
+                    raise
+                return constraint.Unresolved(spec.cell, *item, str(error))
         runner.run_many([item])
         if kind == "leak":
             return leakage.leakage_result(spec, corner, item, unit_watts)
@@ -162,6 +175,10 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         for task, result in zip(tasks, results):
             if task[1] is not spec:
                 continue
+            if task[0] == "con" and isinstance(result, constraint.Unresolved):
+                misses.append(f"{miss_key(spec.cell, result.constraint.name, result.table)}  {result.reason}; "
+                              "left out of the library")
+                continue
             if task[0] == "con":
                 summary.setdefault("constraints", []).append(
                     {"cell": spec.cell, "constraint": result.constraint.name, "table": result.table,
@@ -171,7 +188,8 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
                     constraints.append(result)
                 else:
                     table, worst = max(result.refinement["worst"].items(), key=lambda item: item[1]["ratio"])
-                    misses.append(f"{spec.cell} {result.constraint.name} {result.table} at {corner.name}: misses its "
+                    misses.append(f"{miss_key(spec.cell, result.constraint.name, result.table)}  "
+                                  f"{spec.cell} {result.constraint.name} {result.table} at {corner.name}: misses its "
                                   f"bound by {worst['ratio']:.2f} times ({worst['error_ps']:.2f} ps) after "
                                   "refinement; left out of the library")
                 continue

@@ -11,8 +11,8 @@ from .delay import FAST_SLEW_NS, common_fields, connections, side_sources
 PUSHOUT = 1.10            # violation_delay_degrade_pct of 10
 GLITCH = 0.10             # share of the swing an output that should stand may move
 TOLERANCE_PS = 0.25       # bracket width at which the search stops
-MAX_RUNS = 16             # transients per point after the relaxed one
-FIRST_RUNS = 20           # the same for a session's first point, which has no neighbour to start from
+MAX_RUNS = 20             # transients per point after the relaxed one
+FIRST_RUNS = 24           # the same for a session's first point, which has no neighbour to start from
 LOAD_PF = 0.002           # output load during constraint searches
 START_WIDTH_NS = 0.04     # first bracket around the neighbouring point's result
 FIRST_WIDTH_NS = 0.2      # first bracket of a session, around the scenario's guess
@@ -469,6 +469,15 @@ ONE_AXIS = (0.0, 1.0)    # stand-in second axis of a pulse-width table
 
 
 @dataclass
+class Unresolved:
+    """A constraint table whose search did not close; it is left out of the library and listed."""
+    cell: str
+    constraint: object
+    table: str
+    reason: str
+
+
+@dataclass
 class ConstraintResult:
     cell: str
     constraint: object
@@ -477,6 +486,18 @@ class ConstraintResult:
     index_2: list | None              # None for a pulse width
     values: object                    # ns, [related][constrained], or one row for a pulse width
     refinement: dict = field(default_factory=dict)
+
+
+def snake(points):
+    """Points row by row, every other row reversed, so that each starts near the one before it."""
+    rows = {}
+    for related, constrained in points:
+        rows.setdefault(related, []).append(constrained)
+    ordered = []
+    for k, related in enumerate(sorted(rows)):
+        column = sorted(rows[related], key=lambda c: -1.0 if c is None else c)
+        ordered += [(related, c) for c in (column[::-1] if k % 2 else column)]
+    return ordered
 
 
 def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, runner):
@@ -490,7 +511,7 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
     searched = {}     # a pulse width's stand-in axis maps many points onto one search
 
     def simulate(points):
-        wanted = sorted({(s, None if one_axis else load) for s, load in points} - set(searched))
+        wanted = snake({(s, None if one_axis else load) for s, load in points} - set(searched))
         sessions = []
         for state in c.states:
             for start in range(0, len(wanted), CHUNK):
