@@ -87,7 +87,7 @@ def test_margin_that_never_passes_fails(tmp_path):
 def test_count_limit_fails(tmp_path):
     # a boundary this far from the guess needs more transients than the first point may use
     with pytest.raises(SpiceError, match="unresolved after"):
-        _search(tmp_path, ["0.5 * tanh((x - 1.7e-9) / 1e-16) - 0.4"], -0.9, x_min_ns=-1.0, x_max_ns=1.9)
+        _search(tmp_path, ["0.5 * tanh((x - 800e-9) / 1e-16) - 0.4"], -0.9, x_min_ns=-1.0, x_max_ns=1000.0)
 
 
 def test_pulse_working_at_its_floor_is_the_floor(tmp_path):
@@ -337,3 +337,19 @@ def test_points_snake_through_the_grid():
     points = {(0.5, 0.01), (0.01, 0.5), (0.01, 0.01), (0.5, 0.5), (1.5, 0.01), (1.5, 0.5)}
     assert C.snake(points) == [(0.01, 0.01), (0.01, 0.5), (0.5, 0.5), (0.5, 0.01), (1.5, 0.01), (1.5, 0.5)]
     assert C.snake({(0.5, None), (0.01, None)}) == [(0.01, None), (0.5, None)]
+
+
+def test_pulse_floor_reached_after_widening(tmp_path):
+    # the guess lies above the floor, so the bracket widens below it and the floor itself must be simulated
+    result, item = _search(tmp_path, ["1 + 0 * x"], 0.35, x_min_ns=0.2227, x_max_ns=3.0, floor=True)
+    assert _values(result)[0] == pytest.approx(0.2227, abs=1e-9)
+    # one run above the floor, then the floor itself
+    assert item.values["p0_runs"] == 2
+
+
+def test_listed_misses_read_the_pending_keys(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# key reason\nmiss:dfrtp_2:D_setup_rising:rise_constraint  misses its bound\n\n"
+                       "cells:x  not built\n")
+    assert bench.listed_misses(pending) == {"miss:dfrtp_2:D_setup_rising:rise_constraint", "cells:x"}
+    assert bench.listed_misses(tmp_path / "none") == set()

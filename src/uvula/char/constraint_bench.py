@@ -16,6 +16,7 @@ from ..liberty.table import lookup
 from ..spice.pool import Runner
 from ..spice.session import SpiceError
 from . import constraint as C
+from .build import miss_key
 from .refine import bound
 from .spec import SpecError, load
 
@@ -65,8 +66,16 @@ def read_tables(path, cells):
     return found
 
 
+def listed_misses(pending=Path("signoff/pending")):
+    """Keys of the pending list's rows, which name the tables left out of the library."""
+    if not pending.is_file():
+        return set()
+    return {line.split()[0] for line in pending.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
 def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers=None):
-    """Worst error of every constraint table at one off-grid point, as (ratio, percent, ps, rows)."""
+    """Worst error of every constraint table at one off-grid point, as (ratio, percent, ps, rows, left out)."""
     corner = find_corner(corner_name)
     specs = [load(path) for path in spec_paths]
     specs = [spec for spec in specs if spec.constraints]
@@ -76,13 +85,19 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
     thresholds = KitLiberty(kit.liberty(HEADER_TABLE), [spec.cell for spec in specs]).thresholds
     tables = read_tables(library, [spec.cell for spec in specs])
     runner = Runner(Path(folder), workers)
-    jobs = []
+    jobs, left_out, listed = [], [], listed_misses()
     for spec in specs:
         for c in spec.constraints:
             for table in c.tables:
                 key = (spec.cell, c.pin, c.related_pin, c.timing_type, table)
                 if key not in tables:
-                    raise BenchError(f"{library}: {spec.cell} has no {table} of {c.name}")
+                    # a table left out of the library must stand in the pending list by name
+                    miss = miss_key(spec.cell, c.name, table)
+                    if miss not in listed:
+                        raise BenchError(f"{library}: {spec.cell} has no {table} of {c.name}, and signoff/pending "
+                                         f"has no row {miss}")
+                    left_out.append(miss)
+                    continue
                 index_1, index_2, values = tables[key]
                 point = C.Point(off_grid(index_1), off_grid(index_2) if index_2 is not None else None)
                 stated = lookup(index_1, index_2, values, point.related, point.constrained) if index_2 else \
@@ -93,6 +108,8 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
                                             models=f'.include "{header}"', netlist=netlist, state=state)
                             for k, state in enumerate(c.states)]
                 jobs.append((spec, c, table, point, stated, sessions))
+    if not jobs:
+        raise BenchError(f"{library}: no constraint table to judge")
     runner.run_many([session for job in jobs for session in job[-1]])
     rows = []
     for spec, c, table, point, stated, sessions in jobs:
@@ -102,7 +119,7 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
     worst = max(rows, key=lambda row: row[-1])
     _, _, _, _, stated, direct, ratio = worst
     percent = abs(stated - direct) / abs(direct) * 100 if direct else float("inf")
-    return ratio, percent, abs(stated - direct) * 1e3, rows
+    return ratio, percent, abs(stated - direct) * 1e3, rows, left_out
 
 
 def main(argv=None):
@@ -120,8 +137,8 @@ def main(argv=None):
         return 2
     library = args.library or f"build/lib/{corner_name}/uvula_ladder__{corner_name}.lib"
     try:
-        ratio, percent, picoseconds, rows = run_bench(library, args.specs, corner_name, folder, header, netlist,
-                                                      args.jobs)
+        ratio, percent, picoseconds, rows, left_out = run_bench(library, args.specs, corner_name, folder, header,
+                                                                netlist, args.jobs)
     except (BenchError, KitError, SpecError, SpiceError, C.ConstraintError, ValueError) as error:
         print(f"constraint bench: error: {error}", file=sys.stderr)
         return 1
@@ -130,6 +147,8 @@ def main(argv=None):
                                                   if point.constrained is not None else "")
         print(f"* {cell} {name} {table} at {at}: table {stated * 1e3:.2f} ps, ngspice {direct * 1e3:.2f} ps, "
               f"ratio {row_ratio:.3f}")
+    for miss in left_out:
+        print(f"* {miss} left out of the library and listed in signoff/pending; not judged here")
     print(f"worst_ratio = {ratio:.6g}")
     print(f"worst_pct = {percent:.6g}")
     print(f"worst_ps = {picoseconds:.6g}")

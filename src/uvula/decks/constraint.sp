@@ -143,10 +143,11 @@ while done = 0
   if (phase = 2) & (xh - xl < {{tolerance}})
     let done = 1
   end
-  if (xl <= {{x_min}}) & (phase <> 2)
+  * the range is used up only once its end itself has been simulated
+  if (x <= {{x_min}}) & (phase = 3)
     let done = 1
   end
-  if (xh >= {{x_max}}) & (phase <> 2)
+  if (x >= {{x_max}}) & (phase = 1)
     let done = 1
   end
   if k >= most
