@@ -165,3 +165,21 @@ def test_bench_log_without_lines_fails(tmp_path):
     log.write_text("worst_ratio = 0.1\n")
     with pytest.raises(ConstraintsError, match="no bench line"):
         bench_rows(log)
+
+
+def test_constraint_report_lists_tables_left_out(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text(BENCH_LINES)
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    misses = tmp_path / "misses.txt"
+    misses.write_text("miss:c:D_hold_rising:rise_constraint  sky130_fd_sc_hd__c D_hold_rising misses its bound by 1.64 "
+                      "times (3.61 ps) after refinement; left out of the library\n")
+    text = constraints_report(path, log, "make library", "abc", misses)
+    assert "| miss:c:D_hold_rising:rise_constraint | sky130_fd_sc_hd__c D_hold_rising misses its bound by 1.64" in text
+
+
+def test_kit_report_leaves_constraint_rows_out(tmp_path):
+    rows = ROWS + ["c,D-CLK,setup_rising,rise_constraint,0 0,40,-121.3\n"]
+    folder = _signoff_folder(tmp_path, rows, 25.0)
+    assert "rise_constraint" not in kit_report(folder, "tt_025C_1v80", "c", "x")

@@ -14,6 +14,7 @@ from uvula.char.capacitance import PinCapacitance
 from uvula.char.delay import ArcResult
 from uvula.char.spec import Arc, CapacitanceSpec, CellSpec, State, load
 from uvula.liberty import writer
+from uvula.liberty import constraints as constraint_groups
 
 ROOT      = Path(__file__).resolve().parent.parent
 CELLS     = ROOT / "cells"
@@ -341,14 +342,24 @@ def test_committed_tables(committed):
                 assert float(pin["rise_capacitance"]) > 0 and float(pin["fall_capacitance"]) > 0
             for timing in pin.get_groups("timing"):
                 for table in timing.groups:
-                    index_1 = np.ravel(table.get_array("index_1"))
-                    index_2 = np.ravel(table.get_array("index_2"))
-                    values = np.array(table.get_array("values"))
                     where = f"{name}/{_text(pin.args[0])} {_text(timing['related_pin'])} {table.group_name}"
+                    index_1 = np.ravel(table.get_array("index_1"))
+                    values = np.array(table.get_array("values"))
+                    if table.group_name.endswith("_constraint") and table["index_2"] is None:
+                        # a pulse width has one axis
+                        assert 2 <= len(index_1) <= 12 and np.all(np.diff(index_1) > 0), where
+                        assert values.size == len(index_1) and np.all(np.isfinite(values)), where
+                        assert _text(table.args[0]) == constraint_groups.template_name(len(index_1)), where
+                        tables += 1
+                        continue
+                    index_2 = np.ravel(table.get_array("index_2"))
                     assert 2 <= len(index_1) <= 12 and 2 <= len(index_2) <= 12, where
                     assert np.all(np.diff(index_1) > 0) and np.all(np.diff(index_2) > 0), where
                     assert values.shape == (len(index_1), len(index_2)) and np.all(np.isfinite(values)), where
-                    assert _text(table.args[0]) == writer.delay_template_name(len(index_1), len(index_2)), where
+                    template = constraint_groups.template_name(len(index_1), len(index_2)) \
+                        if table.group_name.endswith("_constraint") else \
+                        writer.delay_template_name(len(index_1), len(index_2))
+                    assert _text(table.args[0]) == template, where
                     if table.group_name.endswith("transition"):
                         assert np.all(values > 0), where
                     tables += 1

@@ -30,7 +30,7 @@ def bench_rows(path):
     return rows
 
 
-def constraints_report(summary_path, bench_log, command, commit):
+def constraints_report(summary_path, bench_log, command, commit, misses_path=None):
     path = Path(summary_path)
     if not path.is_file():
         raise ReportError(f"{path} missing: build the library first")
@@ -80,17 +80,27 @@ def constraints_report(summary_path, bench_log, command, commit):
         raise ReportError(f"the bench judged tables the build did not write: {missing}")
     worst = max(bench.values(), key=lambda row: row[3])
     lines += ["", f"The bench's worst ratio is {worst[3]:.3f} ({abs(worst[1] - worst[2]):.2f} ps); 1 or less passes."]
+    if misses_path is not None:
+        misses = [line for line in Path(misses_path).read_text().splitlines() if line.strip()]
+        lines += ["", "## 2. Tables left out", "",
+                  "The tables below missed their bound after refinement, or their search did not close, and are left "
+                  "out of the library. Each stands in signoff/pending under its key.", "",
+                  "| key | reason |", "|---|---|"]
+        lines += [f"| {line.split()[0]} | {line.split(None, 1)[1].replace('|', '/')} |" for line in misses]
+        if not misses:
+            lines.append("| none | |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 5:
-        print("usage: python -m uvula.report.constraints SUMMARY_JSON BENCH_LOG COMMAND COMMIT OUT", file=sys.stderr)
+    if len(argv) not in (5, 6):
+        print("usage: python -m uvula.report.constraints SUMMARY_JSON BENCH_LOG COMMAND COMMIT OUT [MISSES]",
+              file=sys.stderr)
         return 2
-    summary, log, command, commit, out = argv
+    summary, log, command, commit, out = argv[:5]
     try:
-        text = constraints_report(summary, log, command, commit)
+        text = constraints_report(summary, log, command, commit, argv[5] if len(argv) == 6 else None)
     except ReportError as error:
         print(f"constraints report: error: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,9 @@ from collections import defaultdict
 from pathlib import Path
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 class ReportError(Exception):
     pass
 
@@ -39,7 +42,9 @@ def kit_report(signoff_folder, corner, command, commit):
         if not path.is_file():
             raise ReportError(f"{path} missing: run signoff first")
     with open(table, newline="") as handle:
-        errors = relative_errors(list(csv.DictReader(handle)), table)
+        # signoff's median takes delays and slews only; constraint rows are left to reports/constraints
+        rows = [row for row in csv.DictReader(handle) if row.get("table") in DELAY_TABLES]
+    errors = relative_errors(rows, table)
     data = json.loads(report.read_text())
     figure = data["figures"].get(f"kit_median_error_{corner}_plain_pct")
     if figure is None:
