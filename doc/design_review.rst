@@ -22,7 +22,7 @@ Design review findings
      - high
      - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
      - The off-grid constraint bench (one point off grid in both axes per table), run by signoff as the spec row constraint_offgrid. Delay tables are covered by signoff's arcs items between grid points.
-     - Built at tt_025C_1v80. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells. The 125 C corner is not built (corners:tt_125C_1v80).
+     - Built at tt_025C_1v80, and the finding still holds for most tables. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). Two rounds were not enough for 31 of the 52 tables, which stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md). The dfrtp_2 D setup rise table of this finding is one of them, and tests/test_constraint.py keeps its case as an expected failure. The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells. The 125 C corner is not built (corners:tt_125C_1v80).
    * - R2
      - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
      - high

@@ -82,9 +82,9 @@ The clear arc of dfrtp_2 has no when condition, so its table must hold the slowe
 
 Each arc starts on the kit's 7 by 7 grid for that arc. The midpoint of every interval of one axis is simulated on every grid line of the other axis. Each simulated value is compared with the table lookup at that point. The lookup follows OpenSTA's rule of bilinear interpolation inside the grid and linear extrapolation from the end interval outside it.
 
-The bound of an arc is 5% of the simulated value or 2 ps, whichever is larger. A midpoint whose lookup misses by more than half the bound in any table of the arc joins its axis, the worst first, and its new grid line is simulated. At most two rounds add points, and no axis grows beyond 12 points. The intervals made in the last round are checked once more without adding points. The midpoints of the other axis are not simulated on a grid line that a round adds. No point of an arc is simulated twice during refinement.
+The bound of an arc is 5% of the simulated value or 2 ps, whichever is larger. A midpoint whose lookup misses by more than half the bound in any table of the arc joins its axis, the worst first, and its new grid line is simulated. At most two rounds add points, and no axis grows beyond 12 points. After a round adds points, every interval is checked again along every grid line, new lines included, reusing the points already simulated. The intervals made in the last round are checked once more without adding points. No point of an arc is simulated twice during refinement.
 
-An arc whose final grid misses the full bound at any checked midpoint is left out of the library. It is printed and listed in build/cells/CORNER/misses.txt, and it must then stand in signoff/pending by name with its measured error. Each table is written on its final grid, with a table template named after the grid's size (for example delay_template_8x9).
+An arc whose final grid misses the full bound at any checked midpoint is left out of the library. It is printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:ARC, and it must then stand in signoff/pending under that key with its measured error. The command line exits with an error while any miss lacks its row. Each table is written on its final grid, with a table template named after the grid's size (for example delay_template_8x9).
 
 7. Pin capacitance
 ==================
@@ -246,7 +246,7 @@ Near the boundary the margins are close to step functions, because the flop eith
 9.7 Grids and Liberty groups
 ----------------------------
 
-Constraint tables start on the kit's 3 by 3 grid of the same timing group, and pulse-width tables on the kit's three slews. They go through the refinement of section 6, with the same bound as an arc. A table that still misses its bound is left out of the library, printed and listed in build/cells/CORNER/misses.txt with its measured error, and it must then stand in signoff/pending by name.
+Constraint tables start on the kit's 3 by 3 grid of the same timing group, and pulse-width tables on the kit's three slews. They go through the refinement of section 6, with the same bound as an arc. A table that still misses its bound, or whose search does not close, is left out of the library, printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:CONSTRAINT:TABLE with its measured error, and it must then stand in signoff/pending under that key. The other tables still finish. At tt_025C_1v80, 31 of the 52 constraint tables are left out this way (reports/constraints_tt.md); the pulse-width tables bend where the pulse reaches its ramp floor, and most setup and hold tables keep misses of 3 to 6 ps after two rounds.
 
 Each table is written in a timing group of the constrained pin, with related_pin, timing_type and its rise_constraint or fall_constraint table. Table 6 gives the timing types.
 
@@ -278,7 +278,7 @@ The templates are named after the final grid's size. constraint_template_NxM has
 9.8 Off-grid bench
 ------------------
 
-The constraint bench (python -m uvula.char.constraint_bench) is a [[bench]] command of signoff, which gives it the corner, a run folder, signoff's model header and signoff's cell netlist. For every constraint table of the cells it is given, it takes one point off the grid in both axes, 37% into the widest interval of each axis, so the point is neither a grid point nor a refinement midpoint. At that point it runs a direct search by the rules of this section, with signoff's header and netlist in every state that the table serves, keeps the largest result and compares it with the table's value there by the lookup of section 6. It prints one line per table, then the worst error as a ratio to the bound of section 9.7 (worst_ratio), in percent (worst_pct) and in ps (worst_ps).
+The constraint bench (python -m uvula.char.constraint_bench) is a [[bench]] command of signoff, which gives it the corner, a run folder, signoff's model header and signoff's cell netlist. For every constraint table of the cells it is given, it takes one point off the grid in both axes, 37% into the widest interval of each axis, so the point is neither a grid point nor a refinement midpoint. At that point it runs a direct search by the rules of this section, with signoff's header and netlist in every state that the table serves, keeps the largest result and compares it with the table's value there by the lookup of section 6. It judges the tables that the library holds. A table that the library leaves out must have its row in signoff/pending, or the bench fails. It prints one line per table, then the worst error as a ratio to the bound of section 9.7 (worst_ratio), in percent (worst_pct) and in ps (worst_ps).
 
 The spec row constraint_offgrid in signoff/uvula.toml requires the figure constraints.worst_ratio to be at most 1. The same file gives the bench all six cells, so it runs every constraint table of the library, DE and SCE in both data states included.
 

@@ -1,30 +1,35 @@
 # Budget of the CI run and the build
 
-Figures below come from two runs. The CI run is `taskset -c 0,1 env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY CI=true bash .ci/run` in a clean clone of commit c672f69, on this machine pinned to two of its eight cores. The build run is `make library JOBS=8` at commit ec1a1a7 on all eight cores. CPU seconds are user plus system time of the step and its children, as bash's `time` and each job's `wait4` report them.
+Figures below come from three runs on this machine, which has eight cores. The full build is `python -m uvula -j 8 library` at commit 3aaa2f9, on all eight cores. The CI run is `taskset -c 0,1 env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY CI=true bash .ci/run` in a clean clone of commit e95a048, pinned to two cores. The first CI run, at commit c672f69 before constraints, refinement and power existed, is kept in section 4 for comparison. CPU seconds are user plus system time of the step and its children, as bash's `time` and each ngspice session's `wait4` report them.
 
-## 1. CI on two cores
+## 1. Full build at tt_025C_1v80
 
-The CI run took 109 s wall in all against the 60-minute limit. Table 1 gives its steps.
+The full build of the six cells took 31 min 21 s wall and 14,714 CPU s in 454 ngspice sessions (245 CPU min for the whole process). Table 1 splits the CPU time by kind of job, from build/cells/tt_025C_1v80/summary.json.
 
-| step | wall (s) | CPU (s) | content |
-|---|---:|---:|---|
-| make test | 43.0 | 53.2 | venv and pinned packages from PyPI, then 169 tests (16.4 s) |
-| make sample | 60.7 | 116.6 | dfrtp_2 and dlclkp_1 at tt_025C_1v80, three arcs and five pins |
-| signoff run | 4.3 | 6.5 | liberty, logic, arcs, reference and rebuilt checks |
-| whole .ci/run | 108.2 | 176.4 | |
+| jobs | CPU (s) | note |
+|---|---:|---|
+| delay and transition tables, 8 arcs with side states and refinement | 831 | |
+| constraint tables, 52 tables with refinement | 13,719 | 264 s per table on average |
+| pin capacitance | 72 | |
+| leakage | 31 | |
+| input pin energy | 62 | |
 
-## 2. Sample jobs
+Table 2 gives the constraint CPU time per cell.
 
-Each job is one ngspice session. Table 2 gives the jobs of the CI run's sample, from build/cells/tt_025C_1v80/summary.json.
+| cell | constraint tables | CPU (s) |
+|---|---:|---:|
+| sky130_fd_sc_hd__dfrtp_2 | 9 | 1,709 |
+| sky130_fd_sc_hd__dlclkp_1 | 5 | 798 |
+| sky130_fd_sc_hd__sdlclkp_4 | 9 | 1,972 |
+| sky130_fd_sc_hd__edfxtp_1 | 10 | 4,087 |
+| sky130_fd_sc_hd__dlxtn_1 | 5 | 567 |
+| sky130_fd_sc_hd__sdfxtp_1 | 14 | 4,585 |
 
-| job | table points | CPU (s) | CPU per point (s) |
-|---|---:|---:|---:|
-| dfrtp_2 CLK to Q, both edges per transient | 49 | 38.6 | 0.79 |
-| dfrtp_2 RESET_B to Q | 49 | 27.8 | 0.57 |
-| dlclkp_1 CLK to GCLK, both edges per transient | 49 | 21.4 | 0.44 |
-| capacitance, five pins in 2 or 3 side states | 11 | 28.0 | 2.5 |
+reports/constraints_tt.md gives the CPU time of each table. Over the 5,957 constraint points searched (grid points and refinement midpoints), the search used 1 to 20 transients after the relaxed run, 11 at the median, against the plan's 6. A written constraint grid holds 5 to 64 points, 35 on average, where the plan counted 36 at most, and the midpoints checked come on top.
 
-A session spends about 5 CPU s loading the models and the cell netlist before its first transient (a deck that only loads them and solves one operating point took 4.8 s of user time). Net of that load, a transient costs 0.69 s for the flop (two output edges), 0.47 s for the clear and 0.33 s for the clock gate. Throughput over the three delay jobs is 147 table points in 87.8 CPU s, or 1.67 points per CPU s with the load included.
+## 2. CI on two cores
+
+The CI run's figures are given in section 5 once it has ended. The sample (dfrtp_2 and dlclkp_1, every table of each) cost 2,833 CPU s in the full build above, so it needs about 24 min on two cores.
 
 ## 3. Against the plan
 
@@ -32,11 +37,15 @@ Table 3 sets the measured figures beside the plan's budgets (architecture, Table
 
 | item | plan | measured | note |
 |---|---|---|---|
-| unit cost of a transient | 0.5 to 0.75 CPU s | 0.33 to 0.69 CPU s | within the plan |
-| delay tables, one corner | 900 CPU s for 8 arc sets of up to 169 points | 88 CPU s for 3 arc sets of 49 points | no side states or refinement yet |
-| CI sample | about 1,600 CPU s, 15 min on 2 cores | 117 CPU s, 61 s on 2 cores | no constraints, power or 125 C corner yet |
-| CI signoff run | 30 min on 2 cores | 4.3 s | no own benches and no faults yet |
-| CI install | 5 min | under 43 s with the tests | |
-| full build | 30 min on 8 cores | 50 s on 8 cores (120 CPU s) | two cells at one corner |
+| unit cost of a transient | 0.5 to 0.75 CPU s | 0.33 to 0.69 CPU s for delays | measured in the first CI run |
+| delay tables, one corner | 900 CPU s | 831 CPU s | six cells, side states and refinement |
+| constraint tables, one corner | 4,600 CPU s for 42 tables | 13,719 CPU s for 52 tables | 3 times the plan |
+| pulse width, capacitance, leakage, power | 500 CPU s | 165 CPU s, pulse widths excluded (they are among the constraint tables) | |
+| full build, both corners | about 12,000 CPU s, 30 min on 8 cores | 14,714 CPU s, 31 min on 8 cores for one corner | the 125 C corner is not built |
+| CI sample | about 1,600 CPU s, 15 min on 2 cores | 2,833 CPU s | |
 
-The plan misses one cost. Loading the models takes about 5 CPU s per session, which the per-transient figure leaves out. With one job per constraint table, 42 tables per corner add about 210 CPU s per corner on model loading alone, so the constraint budget should count it. The signoff run costs far less than its budget while it has no benches; the benches of later parts will set that figure.
+The plan was wrong in three places. Loading the models takes about 5 CPU s per session, which the per-transient figure leaves out. A constraint point needs 11 transients at the median rather than 6, because near the boundary the margin is close to a step and the search is bound by bisection (*Characterisation method*, section 9.6). Refinement re-checks every interval along each new grid line, so a refined table holds more points than the plan's 36. With both corners the full build would take about an hour on 8 cores, twice the plan's 30 minutes.
+
+## 4. First CI run, before constraints
+
+The CI run at commit c672f69 took 109 s: make test 43.0 s (53.2 CPU s), make sample 60.7 s (116.6 CPU s for three arcs and five pins), and signoff run 4.3 s.
