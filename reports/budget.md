@@ -29,7 +29,16 @@ reports/constraints_tt.md gives the CPU time of each table. Over the 5,957 const
 
 ## 2. CI on two cores
 
-The CI run's figures are given in section 5 once it has ended. The sample (dfrtp_2 and dlclkp_1, every table of each) cost 2,833 CPU s in the full build above, so it needs about 24 min on two cores.
+The CI run took 31 min 48 s wall in all against the 60-minute limit, and signoff ended SIGNOFF PASS. Table 2a gives its steps.
+
+| step | wall (s) | CPU (s) | content |
+|---|---:|---:|---|
+| make test | 53.2 | 73.1 | venv and pinned packages from PyPI, then 427 tests and one expected failure (29.9 s) |
+| make sample | 1,750.3 | 3,439.2 | dfrtp_2 and dlclkp_1 at tt_025C_1v80, every table of each, constraints included |
+| signoff run | 104.2 | 205.2 | liberty, logic, arcs (144 items), reference, rebuilt and the constraint bench over all six cells |
+| whole .ci/run | 1,907.8 | 3,717.5 | |
+
+The sample's long pole is the chain of refinement steps of single constraint tables, which run one after another; the sample cost 2,833 CPU s of ngspice in the full build, and the two cores were busy for most of the 29 minutes.
 
 ## 3. Against the plan
 
@@ -42,9 +51,9 @@ Table 3 sets the measured figures beside the plan's budgets (architecture, Table
 | constraint tables, one corner | 4,600 CPU s for 42 tables | 13,719 CPU s for 52 tables | 3 times the plan |
 | pulse width, capacitance, leakage, power | 500 CPU s | 165 CPU s, pulse widths excluded (they are among the constraint tables) | |
 | full build, both corners | about 12,000 CPU s, 30 min on 8 cores | 14,714 CPU s, 31 min on 8 cores for one corner | the 125 C corner is not built |
-| CI sample | about 1,600 CPU s, 15 min on 2 cores | 2,833 CPU s | |
+| CI sample | about 1,600 CPU s, 15 min on 2 cores | 3,439 CPU s, 29 min on 2 cores | the whole CI run took 32 min |
 
-The plan was wrong in three places. Loading the models takes about 5 CPU s per session, which the per-transient figure leaves out. A constraint point needs 11 transients at the median rather than 6, because near the boundary the margin is close to a step and the search is bound by bisection (*Characterisation method*, section 9.6). Refinement re-checks every interval along each new grid line, so a refined table holds more points than the plan's 36. With both corners the full build would take about an hour on 8 cores, twice the plan's 30 minutes.
+The plan was wrong in three places, and CI keeps within its hour with little room for the 125 C corner that the sample is to add. Loading the models takes about 5 CPU s per session, which the per-transient figure leaves out. A constraint point needs 11 transients at the median rather than 6, because near the boundary the margin is close to a step and the search is bound by bisection (*Characterisation method*, section 9.6). Refinement re-checks every interval along each new grid line, so a refined table holds more points than the plan's 36. With both corners the full build would take about an hour on 8 cores, twice the plan's 30 minutes.
 
 ## 4. First CI run, before constraints
 
