@@ -141,7 +141,7 @@ def test_pwl_written_times_increase():
 
 
 def test_clock_gate_ports(kit):
-    assert decks.subckt_ports(kit.netlist, "sky130_fd_sc_hd__dlclkp_1") == \
+    assert decks.subckt_ports(kit.schematic_netlist, "sky130_fd_sc_hd__dlclkp_1") == \
         ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
 
 
@@ -153,7 +153,7 @@ def test_ports_on_continuation_lines(tmp_path):
 
 def test_missing_subcircuit_fails(kit):
     with pytest.raises(DeckError, match=r"no subcircuit sky130_fd_sc_hd__nocell"):
-        decks.subckt_ports(kit.netlist, "sky130_fd_sc_hd__nocell")
+        decks.subckt_ports(kit.schematic_netlist, "sky130_fd_sc_hd__nocell")
 
 
 # ---------------------------------------------------------------------------

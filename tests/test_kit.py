@@ -21,7 +21,7 @@ SMALL = Path(__file__).resolve().parent / "cases" / "unit" / "small_kit.lib"
 # ---------------------------------------------------------------------------
 
 def test_real_kit_files_exist(kit):
-    for path in (kit.models, kit.netlist, kit.lef, kit.liberty("tt_025C_1v80"), kit.techlef()):
+    for path in (kit.models, kit.schematic_netlist, kit.lef, kit.liberty("tt_025C_1v80"), kit.techlef()):
         assert path.is_file()
 
 

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 from ..spice.session import Session, SpiceError
 from . import decks
-from .delay import NS, common_fields, max_step_ns, side_sources
+from .decks import common_fields, side_sources
+from .delay import NS, max_step_ns
 
 SETTLE_NS = 0.5
 

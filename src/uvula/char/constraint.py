@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 
 from ..spice.session import Session, SpiceError
 from . import decks
-from .delay import FAST_SLEW_NS, common_fields, connections, side_sources
+from .decks import common_fields, connections, side_sources
+from .delay import FAST_SLEW_NS
 
 PUSHOUT = 1.10            # violation_delay_degrade_pct of 10
 GLITCH = 0.10             # share of the swing an output that should stand may move

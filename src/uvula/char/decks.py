@@ -6,6 +6,8 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
+from .spec import SUPPLIES, SpecError
+
 DECK_FOLDER = Path(__file__).resolve().parent.parent / "decks"
 _FIELD = re.compile(r"\{\{(\w+)\}\}")
 BEGIN, END = "* begin point", "* end point"
@@ -81,3 +83,39 @@ def pwl(points):
     if any(b <= a for a, b in zip(times, times[1:])):
         raise DeckError(f"pwl times not increasing: {times}")
     return " ".join(f"{t} {v}" for t, v in written)
+
+
+# ---------------------------------------------------------------------------
+# fields every deck shares
+# ---------------------------------------------------------------------------
+
+def connections(spec, ports):
+    nodes = []
+    for port in ports:
+        if port in SUPPLIES:
+            nodes.append(SUPPLIES[port])
+        elif port in spec.pins:
+            nodes.append(node(port))
+        else:
+            raise SpecError(f"{spec.path}: netlist port {port} of {spec.cell} is not a declared pin")
+    return " ".join(nodes)
+
+
+def side_sources(spec, driven, levels, vdd, where):
+    lines = []
+    for pin in spec.inputs():
+        if pin in driven:
+            continue
+        if pin not in levels:
+            raise SpecError(f"{where}: input {pin} has no level")
+        lines.append(f"v{node(pin)} {node(pin)} 0 {levels[pin] * vdd:g}")
+    return "\n".join(lines)
+
+
+def common_fields(spec, corner, kit, related):
+    return {
+        "cell": spec.cell, "corner": corner.name, "models": kit.models, "process": corner.process,
+        "netlist": kit.netlist(spec.cell), "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
+        "connections": connections(spec, subckt_ports(kit.netlist(spec.cell), spec.cell)),
+        "related": node(related),
+    }

@@ -8,7 +8,7 @@ import numpy as np
 
 from ..spice.session import Session, SpiceError
 from . import decks
-from .spec import SUPPLIES, SpecError
+from .decks import common_fields, side_sources
 
 NS = 1e-9
 FAST_SLEW_NS = 0.01       # slew of edges that only set up a state
@@ -41,29 +41,6 @@ def max_step_ns(spec, ramp_ns, load_pf):
     return min(5e-3, max(0.5e-3, fastest / 20.0))
 
 
-def connections(spec, ports):
-    nodes = []
-    for port in ports:
-        if port in SUPPLIES:
-            nodes.append(SUPPLIES[port])
-        elif port in spec.pins:
-            nodes.append(decks.node(port))
-        else:
-            raise SpecError(f"{spec.path}: netlist port {port} of {spec.cell} is not a declared pin")
-    return " ".join(nodes)
-
-
-def side_sources(spec, driven, levels, vdd, where):
-    lines = []
-    for pin in spec.inputs():
-        if pin in driven:
-            continue
-        if pin not in levels:
-            raise SpecError(f"{where}: input {pin} has no level")
-        lines.append(f"v{decks.node(pin)} {decks.node(pin)} 0 {levels[pin] * vdd:g}")
-    return "\n".join(lines)
-
-
 def thresholds_volts(thresholds, vdd):
     t = thresholds
     return {
@@ -71,15 +48,6 @@ def thresholds_volts(thresholds, vdd):
         "vout_rise": f"{t.output_rise / 100 * vdd:.6g}", "vout_fall": f"{t.output_fall / 100 * vdd:.6g}",
         "vlow_rise": f"{t.slew_lower_rise / 100 * vdd:.6g}", "vhigh_rise": f"{t.slew_upper_rise / 100 * vdd:.6g}",
         "vlow_fall": f"{t.slew_lower_fall / 100 * vdd:.6g}", "vhigh_fall": f"{t.slew_upper_fall / 100 * vdd:.6g}",
-    }
-
-
-def common_fields(spec, corner, kit, related):
-    return {
-        "cell": spec.cell, "corner": corner.name, "models": kit.models, "process": corner.process,
-        "netlist": kit.netlist, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
-        "connections": connections(spec, decks.subckt_ports(kit.netlist, spec.cell)),
-        "related": decks.node(related),
     }
 
 

@@ -8,7 +8,8 @@ import numpy as np
 
 from ..spice.session import Session, SpiceError
 from . import decks
-from .delay import NS, SETTLED, common_fields, window_ns
+from .decks import common_fields
+from .delay import NS, SETTLED, window_ns
 from .leakage import STEP_NS, alter_lines, check_levels, input_lines, level_checks, step_waves
 
 PJ     = 1e-12

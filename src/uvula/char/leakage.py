@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from ..spice.session import Session, SpiceError
 from . import decks
-from .delay import FAST_SLEW_NS, NS, SETTLED, common_fields
+from .decks import common_fields
+from .delay import FAST_SLEW_NS, NS, SETTLED
 
 STEP_NS      = 2.0          # each input step is held this long
 EARLY_US     = 1000.0       # windows after the last step: early from here,

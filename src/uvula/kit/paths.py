@@ -5,7 +5,8 @@
 import os
 from pathlib import Path
 
-KITS = {"sky130A": "sky130_fd_sc_hd"}
+KITS      = {"sky130A": "sky130_fd_sc_hd"}
+EXTRACTED = "build/extracted"
 
 
 class KitError(Exception):
@@ -15,7 +16,7 @@ class KitError(Exception):
 class Kit:
     """The kit's files for one standard-cell library, read in place."""
 
-    def __init__(self, name="sky130A", library="sky130_fd_sc_hd", root=None):
+    def __init__(self, name="sky130A", library="sky130_fd_sc_hd", root=None, extracted=None):
         if name not in KITS or KITS[name] != library:
             raise KitError(f"unknown kit {name}/{library}: this project knows only "
                            + ", ".join(f"{k}/{v}" for k, v in KITS.items()))
@@ -26,6 +27,8 @@ class Kit:
         self.library = library
         self.root = Path(root)
         self.top = self.root / name
+        # netlists that `signoff extract` writes from the kit's layouts, one per cell
+        self.extracted = Path(extracted or os.environ.get("UVULA_EXTRACTED", EXTRACTED)).resolve()
 
     def _file(self, relative):
         path = self.top / relative
@@ -38,8 +41,16 @@ class Kit:
         return self._file("libs.tech/combined/sky130.lib.spice")
 
     @property
-    def netlist(self):
+    def schematic_netlist(self):
         return self._file(f"libs.ref/{self.library}/spice/{self.library}.spice")
+
+    def netlist(self, cell):
+        """The extracted netlist of one cell; every deck and test simulates this file."""
+        path = self.extracted / f"{cell}.spice"
+        if not path.is_file():
+            raise KitError(f"extracted netlist missing: {path} (make extract writes it with "
+                           f"`signoff extract signoff/uvula.toml {cell}`)")
+        return path
 
     @property
     def lef(self):
