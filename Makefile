@@ -11,7 +11,10 @@ export OMP_NUM_THREADS := 1
 
 JOBFLAG  := $(if $(JOBS),-j $(JOBS),)
 
-.PHONY: all setup sample library test signoff clean
+CELLS     := dfrtp_2 dlclkp_1 sdlclkp_4 edfxtp_1 dlxtn_1 sdfxtp_1
+EXTRACTED := $(CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+
+.PHONY: all setup extract sample library test signoff clean
 
 all: sample
 
@@ -22,16 +25,22 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# netlists from the kit's layouts, one cell at a time
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: | setup
+	$(PY) -m uvula extract $*
+
 # lib/ copied to build/lib, then the CI sample characterised afresh into it
-sample: setup
+sample: setup extract
 	$(PY) -m uvula $(JOBFLAG) sample
 
 # every cell at every corner; lib/ takes the result
-library: setup
+library: setup extract
 	$(PY) -m uvula $(JOBFLAG) library
 	rm -rf lib && mkdir -p lib && cp -r build/lib/* lib/
 
-test: setup
+test: setup extract
 	$(PY) -m pytest -q
 
 signoff:

@@ -28,7 +28,7 @@ Design review findings
      - high
      - One job per constraint table and refinement step, a secant search guarded by bisection and warm-started from the neighbouring point, budgets restated from counts, and a fixed CI sample (dfrtp_2 at tt_025C_1v80, dlclkp_1 at tt_125C_1v80).
      - The CI time and full-build time that each run records in reports/, against the budgets.
-     - Built at tt_025C_1v80, with a larger transient limit than planned. The margins are close to step functions near the boundary, so the search is bound by bisection, and a point may use 16 transients after its relaxed run (20 for a session's first point) instead of 12 (*Characterisation method*, section 9.6). Each job's CPU time is written to build/cells/CORNER/summary.json, and reports/budget.md sets the measured jobs against the budgets. The sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
+     - Built at tt_025C_1v80, with a larger transient limit than planned. The margins are close to step functions near the boundary, so the search is bound by bisection, and a point may use 20 transients after its relaxed run (24 for a session's first point) instead of 12, as the constraint deck sets them. *Characterisation method*, section 9.6, still gives 16 and 20. Each job's CPU time is written to build/cells/CORNER/summary.json, and reports/budget.md sets the measured jobs against the budgets. The sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
    * - R3
      - A fault case chosen by a line's own damping (equation 1) can be heavily overdamped once the driving cell's resistance is counted, so dropping the inductance moves the sink delay by far less than the bound and the fault is not caught. The mutual-inductance sign fault has the same weakness on cell-driven coupled lines.
      - medium
@@ -72,7 +72,7 @@ Design review findings
      - The equation 6 limit tests (at the literal zero and along a sequence) and the ladder convergence test.
      - Not built yet. Listed as wires:survey_figures and wires:ladder_convergence.
 
-The design review also found the plain netlists faster than the kit's tables, which come from netlists with layout parasitics. That lies within the specification's bound of 25% for plain netlists and is not a fault of the plan. signoff's reference check gates the median error against the kit's tables on every run.
+The design review also found the plain netlists faster than the kit's tables, which come from netlists with layout parasitics. That lies within the specification's bound of 25% for plain netlists and is not a fault of the plan. signoff's reference check gates the median error against the kit's tables on every run. The characteriser has since moved to extracted netlists, which findings R16 to R19 in section 3 concern.
 
 2. Second review of the plan
 ============================
@@ -131,3 +131,79 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - 18.6
      - 1.61
      - 90
+
+3. Findings R10 to R19
+======================
+
+*Design review of the architecture* gives ten further findings. R10 to R15 come from its review of the changes after the first build (section 3) and R16 to R19 from its review of the move to extracted netlists (section 4). Table 4 gives them in the form of Table 1, and a part that is not built yet is again named with its key in signoff/pending.
+
+.. list-table:: Table 4. Findings of the reviews after the first build and of the move to extracted netlists
+   :header-rows: 1
+   :widths: 5 22 7 24 20 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R10
+     - On dfrtp_2 D hold the glitch margin sits on one plateau while the flop holds and on another once it captures, and the step between them is under 1 ps wide. A Newton step from the neighbour's slope reads the same margin again, and a secant through two equal margins runs to the end of the offset range. Even inside a bracket the plateaus make the secant cost more transients than bisection. More than half of the two-axis constraint tables have no intended output edge.
+     - high
+     - A check with no intended output edge starts from a bracket of 2 ps either side of the value predicted from the neighbouring points, doubles it outward until it encloses the boundary and closes it by bisection, within 8 transients per point.
+     - The search tests on a margin with two plateaus in tests/test_constraint.py, and the transient counts in reports/budget.md.
+     - Built at tt_025C_1v80 with a wider bracket and a larger transient limit. The search starts from a 40 ps bracket centred on the neighbouring point's result, steps outward four times further each time, and takes the midpoint wherever a margin lies near saturation, so on these plateaus it runs as bisection (*Characterisation method*, section 9.2). A point may use 20 transients after its relaxed run, not 8. The tests run the deck's own search from either side on a margin with plateaus at 0.1 and -0.9 (test_step_margin_converges_from_either_side), widen the bracket in both directions, and fail a search that leaves its range or uses up its transients. They check the value found, not the number of transients. reports/budget.md gives the transients per constraint point over all tables, not per kind of table.
+   * - R11
+     - A dfrtp_2 table that still misses after the last round is left out of lib/ and listed in signoff/pending, as the specification requires. make sample then finds no committed grid for it and, by the first wording of the sample rule, stops with an error on every run.
+     - high
+     - A sample table that stands in signoff/pending as a miss is not simulated in CI, and make library refreshes its listed error. Only a table that is in neither lib/ nor the pending list is an error.
+     - A test of the sample planner with a table in lib/, a listed miss and a table in neither (tests/test_sample.py).
+     - The sample planner takes each table's grid from the committed library and passes over a table listed as a miss. A table in neither stops the plan with its name and the pending key it lacks (test_committed_table_listed_miss_and_neither), and a table in lib/ is simulated even where an old pending row still names it. The sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
+   * - R12
+     - On dfrtp_2 RESET_B to Q fall the delay table was to come from the side state with the slowest delay and the transition table from the state with the slowest transition, which is another state. The ECSM waveform of each point comes from one state, so it misses either the NLDM delay or the NLDM transition, and the Thevenin fit inherits a waveform that matches no table.
+     - medium
+     - An arc whose delay depends on the level of an input it does not switch is written as one timing group per side state, with when and sdf_cond, and each group holds its own tables and ECSM set.
+     - The tests of one timing group per side state in tests/test_writer.py, signoff's arcs items per when condition, and the ECSM consistency tests per timing group.
+     - The Liberty writer writes one timing group per side state, with when and sdf_cond wherever the arc has more than one, and refuses a result that lacks a state or holds them out of order. ECSM waveforms are not built, so their consistency tests wait for them (ecsm:capture and ecsm:sidecar).
+   * - R13
+     - The first counts of the constraint budget left almost nothing for the midpoint checks, which outnumber the grid points, and costed the tables with no intended output edge like the others. Scaled from the measured CPU time of the constraint searches, the full build needed far more than the time budgeted.
+     - medium
+     - Table 9 of *uvula-ladder architecture*, section 12, is recounted from the measured cost of a constraint transient, 150 searched points per table and 7 transients per point, for both corners and for the CI sample on committed grids.
+     - reports/budget.md, which sets each run's measured figures beside Table 9.
+     - reports/budget.md names its runs and sets the full build and the CI run at tt_025C_1v80 beside the first counts of Table 9. It has not been rewritten against the recounted budgets. The 125 C corner is not built (corners:tt_125C_1v80).
+   * - R14
+     - The flow's sky130hd power grid places its VDD and VSS straps on met5 half a pitch apart, so the nearest strap is at most a quarter pitch away. Taking half a pitch as the distance puts about a third too much inductance at the top of the inductance bracket, a geometry that no wire on this grid can have.
+     - medium
+     - The grid reader takes the nets, width, pitch and spacing from each add_pdn_stripe line of the flow's pdn.tcl, and the top of the bracket is the quarter pitch.
+     - A test of the grid reader on that file, and the bracket's hand check.
+     - Not built yet. Listed as wires:inductance_bracket.
+   * - R15
+     - The kit's generic metal resistors are referred to 30 C, so scaling the LEF's sheet resistance from the model's reference temperature gives slightly less than the LEF value at 25 C, which the corner table calls nominal.
+     - low
+     - The LEF value is taken as the value at 25 C and scaled by the model's factor at the corner temperature divided by its factor at 25 C.
+     - A test of the layer reader at 25 C (factor 1) and at 125 C against a hand calculation.
+     - Not built yet. Listed as wires:layers.
+   * - R16
+     - CI runs make test first, and build/ is not in git, so a fresh clone has no extracted netlists at test time. The hand-deck tests compare with the committed library to 0.5 ps, and at one point of dfrtp_2 CLK to Q rise the plain and extracted netlists differ by about 145 ps. CharLib on the kit's netlist would report the difference between the netlists as a difference of method.
+     - high
+     - Extraction is a make target of its own, on which test, sample, library and charlib depend, and the kit reader hands every consumer the netlist from that one path. A missing file fails.
+     - The hand-deck tests in a clean-clone CI run, and a test that the kit reader refuses a missing extracted netlist.
+     - make test, make sample and make library depend on make extract, and make charlib is not built (report:charlib). The kit reader returns build/extracted/CELL.spice and fails with the file's name and the command that writes it (tests/test_extract.py, test_missing_extracted_netlist_fails). Each deck in tests/cases/hand/ includes the extracted netlist of its own cell through the kit reader, so a missing file fails the hand-deck tests with the kit reader's message (tests/test_hand_decks.py). These tests hold only once lib/ is built from the extracted netlists. The clean-clone CI run in reports/budget.md was made before extraction.
+   * - R17
+     - On extracted netlists the rise transitions came out more than 10% above the kit on dfrtp_2, dlxtn_1 and sdfxtp_1. The pooled median can still pass only because the delays and fall transitions pull it down, and signoff refuses a missed median as a pending row.
+     - medium
+     - The pooled median is measured on the full tt delay tables before the change is relied on. A cell that alone pushes it past 10% is characterised on its plain netlist under its own [[cell]] parasitics setting, judged at 25% and listed.
+     - signoff's reference check on every CI run, and the first full build's report on the error against the kit's tables (reports/kit_tt.md).
+     - signoff/uvula.toml sets parasitics = "c" for the library, and the reference check gates the pooled median on every signoff run. reports/kit_tt.md still comes from the build on plain netlists and will be generated again from the first full build on extracted netlists. No cell is characterised on its plain netlist, so there is no [[cell]] parasitics entry.
+   * - R18
+     - `signoff extract` exits with an error for the whole call when one cell fails to match, so make library would stop for all six cells.
+     - low
+     - Extraction runs one cell at a time, and a cell that fails is left out and listed.
+     - A test of the extraction target with a cell name that the kit lacks (nokit).
+     - make extract runs one extraction per cell. A cell that fails is not written and fails the target unless signoff/pending lists it under extract:CELL, and a good cell named after it in the same call is still written (tests/test_extract.py, test_unknown_cell_fails_alone and test_listed_cell_is_left_out).
+   * - R19
+     - The plan gave a range for the flip-flops' CLK to Q error on plain netlists that the per-table medians of the run it came from do not support.
+     - low
+     - The figure is quoted from the run.
+     - Nothing further.
+     - *uvula-ladder architecture*, section 10, quotes per-table medians of 26.5 to 37.9%, the least and greatest over the CLK to Q delay tables of the three flip-flops in reports/kit_tt.md.

@@ -58,31 +58,41 @@ The maximum time step is one twentieth of the faster of the input ramp and an es
 5. Side states
 ==============
 
-Each arc lists in its cell specification the side states it is measured in. A state gives the level of every input that the deck does not drive, and it can name the data pin where that depends on the state. Table 2 gives the arcs that list more than one state. Every other arc has a single state.
+Each arc lists in its cell specification the side states it is measured in. A state gives the level of every input that the deck does not drive, and it can name the data pin where that depends on the state. An arc with a single state is written as one timing group without a when condition. Table 2 gives the arcs that list more than one state, with the when condition of each state in the order listed.
 
 .. list-table:: Table 2. Arcs with several side states
    :header-rows: 1
-   :widths: 20 80
+   :widths: 20 40 40
 
    * - arc
      - states, in the order listed
+     - when conditions
    * - dfrtp_2 RESET_B to Q
      - CLK and D at 0 and 1, 0 and 0, 1 and 1, 1 and 0
+     - !CLK&D, !CLK&!D, CLK&D, CLK&!D
    * - sdlclkp_4 CLK to GCLK
      - GATE and SCE at 1 and 0, 0 and 1, 1 and 1
+     - GATE&!SCE, !GATE&SCE, GATE&SCE
    * - sdfxtp_1 CLK to Q
      - SCE at 0 with SCD at 0 or 1 (data D), then SCE at 1 with D at 0 or 1 (data SCD)
+     - !SCE&!SCD, !SCE&SCD, SCE&!D, SCE&D
 
-Each state of such an arc is first simulated at the four corners of the kit's grid and at its centre point. For each output edge, the state with the largest delay summed over those five points is written, and a tie goes to the state listed first. Rise and fall can take different states. Each state so chosen is then simulated over the whole grid, refinement included, and supplies the tables of its own edge.
+Every state of such an arc is simulated over the whole grid and written as a timing group of its own. The group carries a when condition that names the side pins in the order the state gives them, and an sdf_cond that names the same levels in SDF syntax (for !CLK&D, CLK == 1'b0 && D == 1'b1). The data pin that a state switches takes no part in its condition. The delay and transition tables of a group and its internal_power group (section 8.2) come from that state's own runs, so the delay and the transition at each point belong to one waveform. A timing tool without case analysis takes the worst of the groups. OpenSTA 3.1.0 reads these groups without a warning, and its write_sdf gives each sdf_cond as a COND entry.
 
-The clear arc of dfrtp_2 has no when condition, so its table must hold the slowest state that any level of CLK and D allows. Its search therefore includes CLK high, although *uvula-ladder architecture*, section 6.3, names CLK low for this arc. CLK low came out slower at tt_025C_1v80.
+The states of an arc are refined together on one grid. Each round simulates every state at every new point, and a midpoint joins its axis where the table of any state misses by more than half the bound (section 6). A shared grid gives all groups of an arc the same index_1 and index_2, so a tool compares them point by point, and the arc has one max_capacitance and one max_transition. A grid per state would cost less only where one state needs a point that the others do not. The states differ only in the levels of pins that the arc does not switch, so their tables are expected to bend at the same slews and loads.
+
+An arc is written only when every one of its groups holds its bound. Where any group misses, the whole arc is left out and listed under miss:CELL:ARC, and the line names the worst group by its when condition. A partial set of when groups would let a tool without case analysis miss the slow state.
+
+The clear arc of dfrtp_2 is measured with CLK both low and high, as *uvula-ladder architecture*, section 6.3, lists its states, so that a group exists for either clock level at which RESET_B can fall.
 
 6. Grid refinement
 ==================
 
 Each arc starts on the kit's 7 by 7 grid for that arc. The midpoint of every interval of one axis is simulated on every grid line of the other axis. Each simulated value is compared with the table lookup at that point. The lookup follows OpenSTA's rule of bilinear interpolation inside the grid and linear extrapolation from the end interval outside it.
 
-The bound of an arc is 5% of the simulated value or 2 ps, whichever is larger. A midpoint whose lookup misses by more than half the bound in any table of the arc joins its axis, the worst first, and its new grid line is simulated. At most two rounds add points, and no axis grows beyond 12 points. After a round adds points, every interval is checked again along every grid line, new lines included, reusing the points already simulated. The intervals made in the last round are checked once more without adding points. No point of an arc is simulated twice during refinement.
+The bound of an arc is 5% of the simulated value or 2 ps, whichever is larger. A midpoint whose lookup misses by more than half the bound in any table of the arc joins its axis, and its new grid line is simulated. Rounds continue until every checked midpoint lies within half the bound, with at most four rounds that add points. No axis grows beyond 12 points, so where an axis has room for fewer midpoints than miss, the worst are taken first. After a round adds points, every interval is checked again along every grid line, new lines included, reusing the points already simulated. The intervals made in the fourth round are checked once more without adding points. No point of an arc is simulated twice during refinement.
+
+A grid can also be simulated as it stands, which serves the CI sample on the grids of the committed library. Every point of the grid is then simulated once, and no midpoint is simulated or added. Such a table carries no measured midpoint error. It is marked as fixed in the summary and counts as holding its bound, because its grid passed the check when it was refined.
 
 An arc whose final grid misses the full bound at any checked midpoint is left out of the library. It is printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:ARC, and it must then stand in signoff/pending under that key with its measured error. The command line exits with an error while any miss lacks its row. Each table is written on its final grid, with a table template named after the grid's size (for example delay_template_8x9).
 
@@ -143,24 +153,70 @@ Each output arc gets an internal_power group in its output pin, with related_pin
 8.3 Internal energy of input pins
 ---------------------------------
 
-Each input pin is toggled in one state where no output switches, which its pin_energy entry in the cell specification sets by steps as in section 8.1. Table 4 gives the states. The pin leaves its level at the table slew and returns, and the VPWR charge over each edge's window (the ramp and a settle window of 0.5 ns plus half the ramp) times VDD, less leakage over the window, gives its rise_power and fall_power. The slews are the index_1 of the kit grid of the arc related to the pin, or of the cell's first arc for a pin with no arc of its own. One session per cell (deck pin_energy) holds every pin at every slew. Every output must start within 2% of VDD of its rail and stay within 10% of it over both windows, or the job stops. The tables use the power_inputs template of the axis' size and carry no when condition.
+Each input pin is toggled in every state that the cell's function allows in which no output switches. Each such state is a pin_energy entry of the cell specification, which names the pin and repeats the steps and output levels of the leakage state (section 8.1) that the toggle starts from. The pin leaves its level at the table slew and returns, and the VPWR charge over each edge's window (the ramp and a settle window of 0.5 ns plus half the ramp) times VDD, less leakage over the window, gives its rise_power and fall_power. The slews are the index_1 of the kit grid of the arc related to the pin, or of the cell's first arc for a pin with no arc of its own. One session per cell (deck pin_energy) holds every state of every pin at every slew. Every output must start within 2% of VDD of its rail and stay within 10% of it over both windows, or the job stops.
+
+Each state is written as an internal_power group of the pin, with the power_inputs template of the axis' size and a when condition. The condition names the other inputs in the order of the state's first step and then the outputs (for example RESET_B&CLK&Q for D of dfrtp_2). The outputs stand in it because they carry the stored state, which an input of a flip-flop or latch can toggle under at either level. Table 4 gives the states per pin, 113 over the six cells.
 
 .. list-table:: Table 4. States of the input pin energy
    :header-rows: 1
-   :widths: 20 80
+   :widths: 14 10 8 68
 
    * - cell
-     - state while each input toggles
+     - pin
+     - states
+     - states in which the pin toggles and no output switches
    * - dfrtp_2
-     - RESET_B high, CLK and D low, Q low (a zero clocked in)
-   * - dlclkp_1, sdlclkp_4
-     - CLK, GATE and SCE low, GCLK low
+     - CLK
+     - 4
+     - RESET_B low with D at either level, or RESET_B high with Q equal to D
+   * - dfrtp_2
+     - D
+     - 6
+     - CLK at either level, with Q low while RESET_B is low and Q at either level while it is high
+   * - dfrtp_2
+     - RESET_B
+     - 4
+     - Q low, with CLK and D at any levels
+   * - dlclkp_1
+     - CLK
+     - 1
+     - GATE low, GCLK low
+   * - dlclkp_1
+     - GATE
+     - 3
+     - CLK low, or CLK high with GCLK at either level
+   * - sdlclkp_4
+     - CLK
+     - 1
+     - GATE and SCE low, GCLK low
+   * - sdlclkp_4
+     - GATE, SCE
+     - 6 each
+     - the other enable at either level, with CLK low, or CLK high and GCLK at either level
    * - edfxtp_1
-     - DE high, CLK and D low, Q low
+     - CLK
+     - 6
+     - DE low with D and Q at any levels, or DE high with Q equal to D
+   * - edfxtp_1
+     - D, DE
+     - 8 each
+     - every level of the other two inputs and Q
    * - dlxtn_1
-     - GATE_N high, D low, Q low
+     - D
+     - 2
+     - GATE_N high, Q at either level
+   * - dlxtn_1
+     - GATE_N
+     - 2
+     - Q equal to D
    * - sdfxtp_1
-     - CLK, D, SCD and SCE low, Q low
+     - CLK
+     - 8
+     - Q equal to the level the next rising edge captures (SCD with SCE high, D with SCE low)
+   * - sdfxtp_1
+     - D, SCD, SCE
+     - 16 each
+     - every level of the other three inputs and Q
 
 An input's energy can be negative on one edge. A rising input pushes charge through the gate overlap of the p-channel devices whose sources sit on VPWR back into the supply, and the falling edge draws it again, so the rise of RESET_B on dfrtp_2 reads negative and its fall positive, by nearly the same amount.
 
@@ -177,11 +233,15 @@ Setup, hold, recovery, removal and minimum pulse width are each found as the bou
 
 The constraint deck searches one constraint table in one state, and a session holds up to 40 points of it, taken in turn. Each table and each refinement step (section 9.7) starts sessions of its own. Every point first runs at a relaxed offset of 1 ns plus both ramp times (for a pulse, 2 ns above its ramp floor). This run measures the relaxed delay d0 from the reference edge's 50% crossing to the output's 50% crossing, where the reference edge is the edge that should switch the output (Table 5). Where the point intends no output edge, the relaxed run must pass the point's rule instead, or the job stops.
 
-The search then brackets the boundary. The first bracket is 40 ps wide and centred on the result of the point before. A session's first point has no neighbour, so its bracket is 200 ps wide and centred on a guess set per scenario. Where the lower end already passes, or the upper end still fails, the search steps outward past that end, and each step is four times as long as the one before.
+The search works on a margin m that is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay from the reference edge's 50% crossing to the output's first 50% crossing after it. An output that does not cross before the end of the transient is given that end as its delay. A guard of section 9.3 that fails takes the place of m. Such a run, like a run with no crossing, tells only that the point fails. Where the point intends no output edge, m is the glitch margin of section 9.3, which also tells only pass or fail.
 
-Once one end passes and the other fails, a secant step on the margin (section 9.3) closes the bracket, guarded by bisection. The midpoint is taken instead where the secant step falls outside the bracket, where the step before did not halve the bracket, or where the margin at either end lies near saturation (below -0.3 or above 0.3). Where the same end of the bracket moves twice in a row, the margin kept at the other end is halved (the Illinois rule). The search ends when the bracket is narrower than 0.25 ps, and the bracket's passing end is written.
+A point with an intended output edge starts at the value of the point before it. A Newton step follows with the slope of the margin over that point's final bracket. Later steps are secant steps through the last two runs, or through the bracket's ends where one of the last two runs tells only pass or fail. Each step is placed 0.12 ps past the predicted root, on the side away from the last run, so that successive runs lie on both sides of the root and the bracket closes. The midpoint is taken instead where the step would leave the bracket, where neither pair of runs gives a secant, or after two secant steps in a row that landed on the same side as the run before them. Until one end passes and the other fails, a step that cannot be predicted, or that would move further than the current widening step, widens the search outward by 20 ps, and each widening step is twice as long as the one before.
 
-The offset is searched from -(0.5 ns plus both ramp times) to 1.5 ns plus both ramp times. A pulse width is searched from its ramp floor, the ramp time plus 2 ps, which is the shortest pulse that its two ramps allow, to 3 ns above the ramp time. A search that reaches either end of its range without enclosing the boundary, or that uses up its transients (section 9.6), is unresolved. An unresolved search, or any error that ngspice reports in the session's log, stops the job with a message that names the cell, table, point and deck. Each margin is set to -99 before it is computed, so a failed measurement can never pass. A pulse that still works at its ramp floor takes the floor as its value.
+A point with no intended output edge starts from a bracket 2 ps either side of a predicted value. Where the two points before it lie on the same table line as the point, the prediction is the straight line through their values. Otherwise it is the value of the point before. Where both ends pass, or both fail, the next end is placed outward from the end nearer the boundary by twice the bracket's width, so each new bracket is twice as wide as the one before. Once one end passes and the other fails, the bracket is closed by bisection.
+
+A session's first point has no neighbour. It starts from a bracket 200 ps wide, centred on a guess set per scenario. With an intended edge it then widens by 200 ps and by twice the step before, and with none the bracket doubles as above. The search ends when the bracket is narrower than 0.25 ps, and the bracket's passing end is written. A bracket of exactly 0.25 ps, which bisection from a 4 ps bracket produces, does not end the search, whatever the rounding of its ends.
+
+The offset is searched from -(0.5 ns plus both ramp times) to 1.5 ns plus both ramp times. A pulse width is searched from its ramp floor, the ramp time plus 2 ps, which is the shortest pulse that its two ramps allow, to 3 ns above the ramp time. A search that reaches either end of its range without enclosing the boundary, or that reaches its count limit (section 9.6), is unresolved. An unresolved search, or any error that ngspice reports in the session's log, stops the job with a message that names the cell, table, point and deck. Each margin is set to -99 before it is computed, so a failed measurement can never pass. A pulse that still works at its ramp floor takes the floor as its value.
 
 9.3 Pass rule
 -------------
@@ -241,12 +301,25 @@ Edge 0 stores the level other than the captured one, and the pin picked at the m
 
 The output carries 2 fF during every constraint search, and each point's settle window follows section 4 with that load. The maximum time step is one twentieth of the faster of the two ramps, clamped to the range 5 ps to 10 ps. Against the clamp of 0.5 ps to 5 ps used by the delay decks, this step moved the D setup of dfrtp_2 by 0.02 ps and its D hold by up to 0.21 ps at the points tried, and it halved the CPU time.
 
-Near the boundary the margins are close to step functions, because the flop either captures or does not, so the search is bound by bisection. A point may use 16 transients after its relaxed run, and a session's first point 20, because it starts without a neighbour. These limits come from the searches run here and exceed the 12 transients of *uvula-ladder architecture*, section 6.6.
+Every corner time of the stimulus reaches ngspice at full double precision, as a vector. A corner time rounded to 10 digits can lie 1e-19 s from a time point of ngspice's own, and the transient then stops with the error timestep too small. This happened on sdfxtp_1 D setup rise at related slew 0.3775 ns and constrained slew 0.01 ns with the kit's netlist, where the clock edge began 3e-19 s after a time point.
+
+The number of transients after the relaxed run is limited per point. A point with an intended output edge may use 16 transients after its relaxed run, a point with none 24, and a session's first point 24. A search with no intended output edge is budgeted at 8 transients per point. From a prediction 10 ps above the boundary it needs 8, and from one 10 ps below it needs 9, because both ends of the first bracket must then be run. Its limit lies well above the budget because neighbouring values on the kit's 3 by 3 grid lie up to 300 ps apart, and a prediction 300 ps off needs up to 19 transients.
 
 9.7 Grids and Liberty groups
 ----------------------------
 
-Constraint tables start on the kit's 3 by 3 grid of the same timing group, and pulse-width tables on the kit's three slews. They go through the refinement of section 6, with the same bound as an arc. A table that still misses its bound, or whose search does not close, is left out of the library, printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:CONSTRAINT:TABLE with its measured error, and it must then stand in signoff/pending under that key. The other tables still finish. At tt_025C_1v80, 31 of the 52 constraint tables are left out this way (reports/constraints_tt.md); the pulse-width tables bend where the pulse reaches its ramp floor, and most setup and hold tables keep misses of 3 to 6 ps after two rounds.
+Constraint tables start on the kit's 3 by 3 grid of the same timing group, and pulse-width tables on the kit's three slews. They go through the refinement of section 6, with the same bound as an arc. A table that still misses its bound, or whose search does not close, is left out of the library, printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:CONSTRAINT:TABLE with its measured error, and it must then stand in signoff/pending under that key. The other tables still finish. In the build at tt_025C_1v80 made before refinement had four rounds and the breakpoint below, 31 of the 52 constraint tables were left out this way (reports/constraints_tt.md). Its pulse-width tables bent where the pulse reaches its ramp floor, and most of its setup and hold tables kept misses of 3 to 6 ps after two rounds. That build has not been repeated with the method described here.
+
+A pulse-width table is held to its ramp floor (section 9.2) from some slew upward, and midpoints close in on the kink where the floor takes over only slowly. A breakpoint is therefore placed at the kink before refinement. A slew s gives a ramp time of s / 0.6, so with w the width searched at the smallest slew of the axis, the kink is estimated at the slew 0.6 (w - 2 ps). Two searches check the estimate, at 0.25 ps of ramp time (0.15 ps of slew) below and above it. A search that ends at its floor returns exactly the floor. The estimate is confirmed when the lower search ends above its floor and the upper one at it.
+
+Where both searches end above the floor, the kink lies higher. The estimate is then moved to the root of a straight line through the width's excess over its floor at the smallest slew and at the upper search. Where both end at the floor, the kink lies lower, and the estimate is moved to the middle of the interval between the largest slew known to lie above its floor and the lower search. A moved estimate is kept inside the slews known to lie either side of the kink, falling back to the middle of that interval. It is moved once and not searched again, and it joins the axis unconfirmed, because any slew near the kink shortens the intervals that refinement must close. Each breakpoint is kept to 1 fs of slew, so the written grid is the grid simulated.
+
+No breakpoint is placed in the cases below. The summary records the breakpoint or the reason for its absence, with every estimate and every search made for it.
+
+* The table is at its floor from the smallest slew, or above it up to the largest slew.
+* The estimate lies beyond the largest slew, or within one search step of a slew on the axis.
+* The lower search ends at its floor while the upper one does not.
+* The axis already holds 12 points.
 
 Each table is written in a timing group of the constrained pin, with related_pin, timing_type and its rise_constraint or fall_constraint table. Table 6 gives the timing types.
 

@@ -2,6 +2,9 @@
 # test_constraint.py: constraint search loop and its pass rules
 # ---------------------------------------------------------------------------
 
+import math
+import re
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -25,24 +28,86 @@ CELLS = Path(__file__).resolve().parents[1] / "cells"
 # the deck's search on analytic margins
 # ---------------------------------------------------------------------------
 
-def _search(tmp_path, margins, guess_ns, x_min_ns=-1.0, x_max_ns=2.0, floor=False):
-    """Runs the real constraint template with each point's margin given as an expression of x (seconds)."""
+METHOD = Path(__file__).resolve().parents[1] / "doc" / "method.rst"
+
+
+def _section(number):
+    """Text of one numbered section of the method note."""
+    text = METHOD.read_text()
+    start = text.index(f"\n{number} ")
+    end = re.search(r"\n\d+\.\d+ [A-Z]", text[start + 1:])
+    return text[start:start + 1 + end.start()] if end else text[start:]
+
+
+def _budget():
+    found = re.search(r"budgeted at (\d+) transients per point", _section("9.6"))
+    assert found, "the method note states no transient budget in section 9.6"
+    return int(found[1])
+
+
+def _lines(margin, edge):
+    """Deck lines for a margin given as an expression of x, or lines that set m and sat themselves."""
+    if isinstance(margin, str):
+        return f"  let m = {margin}\n  let sat = {0 if edge else 1}"
+    return "\n".join(margin)
+
+
+def _pushout(boundary_ps, d0_ps=300.0, tau_ps=10.0, capture_ps=6.6):
+    """Delay margin of a flop: 10% pushout at the boundary, 3 ps of delay per ps of offset there, and no
+    output crossing from `capture_ps` below it (margin at its window-end sentinel)."""
+    return [f"  if x < {(boundary_ps - capture_ps) * 1e-12:.9e}",
+            "    let m = -2e-9",
+            "    let sat = 1",
+            "  else",
+            f"    let m = {0.1 * d0_ps * 1e-12:.9e} * "
+            f"(1 - exp(-(x - {boundary_ps * 1e-12:.9e}) / {tau_ps * 1e-12:.9e}))",
+            "    let sat = 0",
+            "  end"]
+
+
+def _plateaus(boundary_ps):
+    """Glitch margin with no intended edge: 0.08 while the cell holds, -0.9 once it captures, a 0.5 ps step."""
+    centre = boundary_ps - 0.1 * math.atanh(0.41 / 0.49)
+    return [f"  let m = -0.41 + 0.49 * tanh((x - {centre * 1e-12:.9e}) / 0.1e-12)", "  let sat = 1"]
+
+
+def _step(boundary_ps, edge):
+    """A margin that only passes or fails; on the passing side an edge point reads a flat delay margin."""
+    return [f"  if x >= {boundary_ps * 1e-12:.9e}",
+            f"    let m = {'3e-11' if edge else '0.08'}",
+            f"    let sat = {0 if edge else 1}",
+            "  else",
+            f"    let m = {'-2e-9' if edge else '-0.9'}",
+            "    let sat = 1",
+            "  end"]
+
+
+def _search(tmp_path, margins, guess_ns, x_min_ns=-1.0, x_max_ns=2.0, floor=False, edge=True, points=None,
+            pin_ns=None, predictions=None):
+    """Runs the real constraint template with the transient left out: each point's margin is computed from x.
+
+    With `pin_ns` a first point is put in front that passes everywhere above pin_ns, so it resolves to
+    exactly that offset and the next point's prediction is pin_ns."""
     common = {"cell": "dummy_cell", "table": "analytic", "corner": "none", "models": "", "netlist": UNIT / "dummy_cell.sp",
               "temp": "25", "vdd": "1.8", "sources": "", "connections": "vpwr vgnd", "out": "vpwr", "cload": "1e-15",
-              "saved": "v(vpwr)", "first_guess": f"{guess_ns * 1e-9:.6e}", "tolerance": f"{C.TOLERANCE_PS * 1e-12:.3e}",
-              "max_runs": str(C.MAX_RUNS), "first_runs": str(C.FIRST_RUNS)}
-    blocks, expected, points, scenarios = [], {}, [], []
-    for k, margin in enumerate(margins):
+              "saved": "v(vpwr)", **C.session_fields(guess_ns if pin_ns is None else pin_ns)}
+    ranges = [(x_min_ns, x_max_ns, floor)] * len(margins)
+    if pin_ns is not None:
+        margins = [["  let m = 1e-11" if edge else "  let m = 0.08", f"  let sat = {0 if edge else 1}"], *margins]
+        ranges = [(pin_ns, x_max_ns, True), *ranges]
+    points = points or [C.Point(0.01 * (k + 1), 0.01) for k in range(len(margins))]
+    blocks, expected, scenarios = [], {}, []
+    for k, (margin, (low, high, at_floor)) in enumerate(zip(margins, ranges)):
         p = f"p{k}"
         blocks.append({"p": p, "relaxed": "1e-9", "relaxed_stimulus": "", "relaxed_measure": "",
                        "relaxed_keep": f"let {p}_relaxed = 1", "stimulus": "", "simulate": "", "discard": "",
-                       "margin": f"  let m = {margin}", "x_min": f"{x_min_ns * 1e-9:.6e}", "x_max": f"{x_max_ns * 1e-9:.6e}",
-                       "tstop": "1e-9", "tmax": "1e-11", "start_width": f"{C.START_WIDTH_NS * 1e-9:.4e}",
-                       "first_width": f"{C.FIRST_WIDTH_NS * 1e-9:.4e}"})
+                       "margin": _lines(margin, edge), "x_min": f"{low * 1e-9:.9e}", "x_max": f"{high * 1e-9:.9e}",
+                       "tstop": "1e-9", "tmax": "1e-11", **C.search_fields(edge, C.line_trend(points, k)),
+                       "predict": C._predict_lines(SimpleNamespace(cross=True if edge else None, x_min=low, x_max=high),
+                                                   None if predictions is None else predictions[k])})
         for name in ("value", "width", "runs", "phase", "relaxed"):
             expected[f"{p}_{name}"] = f"analytic point {k}"
-        points.append(C.Point(0.01 * (k + 1), 0.01))
-        scenarios.append(SimpleNamespace(cross=True, floor=floor, x_min=x_min_ns))
+        scenarios.append(SimpleNamespace(cross=True if edge else None, floor=at_floor, x_min=low))
     deck = decks.expand(decks.template("constraint"), common, blocks, "analytic")
     item = Session("analytic", deck, expected)
     item.points, item.scenarios = points, scenarios
@@ -56,6 +121,20 @@ def _values(result):
     return [v["rise_constraint"] for v in result.values()]
 
 
+def _trace(item, p):
+    """(count, step kind, x in s, m, sat) of every transient of one point, as the deck echoes them."""
+    rows = []
+    for line in (item.folder / "ngspice.log").read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["trace", p]:
+            k, how, x, m, sat = (float(w) for w in words[2:7])
+            rows.append((int(k), int(how), x, m, int(sat)))
+    return rows
+
+
+NEWTON, SECANT, BISECT, WIDEN = 1, 2, 3, 4
+
+
 @pytest.mark.parametrize("guess", [0.0, 0.3], ids=["from below", "from above"])
 def test_smooth_margin_converges_from_either_side(tmp_path, guess):
     # boundaries at 123.456 ps and 141.1 ps
@@ -65,7 +144,7 @@ def test_smooth_margin_converges_from_either_side(tmp_path, guess):
     assert second == pytest.approx(0.1411, abs=C.TOLERANCE_PS * 1e-3)
     # the reported value always passes: it lies at or above the boundary
     assert first >= 0.123456 - 1e-9 and second >= 0.1411 - 1e-9
-    assert item.values["p1_runs"] <= C.MAX_RUNS
+    assert item.values["p1_runs"] <= C.EDGE_RUNS
 
 
 @pytest.mark.parametrize("guess", [-0.2, 0.5], ids=["from below", "from above"])
@@ -74,9 +153,54 @@ def test_step_margin_converges_from_either_side(tmp_path, guess):
     assert _values(result)[0] == pytest.approx(0.0573, abs=C.TOLERANCE_PS * 1e-3)
 
 
+@pytest.mark.parametrize("neighbour_ps", [131.0, 137.0], ids=["neighbour below", "neighbour above"])
+def test_pushout_search_starts_at_the_neighbour_and_closes(tmp_path, neighbour_ps):
+    # both neighbours lie on the far side of the boundary at 133.3 ps: 131 ps has a late crossing, 137 ps passes
+    result, item = _search(tmp_path, [_pushout(neighbour_ps), _pushout(133.3)], neighbour_ps * 1e-3)
+    value = _values(result)[1]
+    assert 0.1333 <= value < 0.1333 + C.TOLERANCE_PS * 1e-3
+    runs = _trace(item, "p1")
+    assert runs[0][2] == pytest.approx(item.values["p0_value"], abs=1e-15)
+    assert runs[1][1] == NEWTON
+    assert all(how in (NEWTON, SECANT) for _, how, *_ in runs[1:])
+    assert len(runs) <= 5
+
+
+def test_pushout_slope_is_carried_to_the_next_point(tmp_path):
+    # the second point starts from the first one's value, with the first one's slope of 3 ps of delay per ps
+    result, item = _search(tmp_path, [_pushout(120.0), _pushout(124.0)], 0.1)
+    assert _values(result) == [pytest.approx(0.12, abs=0.00025), pytest.approx(0.124, abs=0.00025)]
+    (_, _, start, margin, _), (_, how, newton, _, _) = _trace(item, "p1")[:2]
+    assert start == pytest.approx(item.values["p0_value"], abs=1e-15) and how == NEWTON
+    assert newton == pytest.approx(start - margin / 3.0 + C.PAST_PS * 1e-12, abs=0.15e-12)
+
+
+@pytest.mark.parametrize("boundary_ps", [75.0, 330.0], ids=["below", "above"])
+def test_pushout_search_bisects_where_an_end_never_crosses(tmp_path, boundary_ps):
+    # the neighbour lies far from the boundary, so an end of the first bracket has no output crossing
+    result, item = _search(tmp_path, [_pushout(boundary_ps)], 0.0, pin_ns=0.2)
+    value = _values(result)[1]
+    assert boundary_ps * 1e-3 <= value < boundary_ps * 1e-3 + C.TOLERANCE_PS * 1e-3
+    runs = _trace(item, "p1")
+    assert any(sat for *_, sat in runs) and BISECT in [how for _, how, *_ in runs]
+    # no Newton or secant step is ever taken from a run without a crossing
+    for (_, _, _, _, before), (_, how, *_) in zip(runs, runs[1:]):
+        assert not (before and how == NEWTON)
+
+
 def test_boundary_outside_range_fails(tmp_path):
-    with pytest.raises(SpiceError, match="unresolved"):
+    with pytest.raises(SpiceError, match="unresolved after .* at the end of its offset range"):
         _search(tmp_path, ["tanh((x - 2.5e-9) / 20e-12)"], 0.0, x_max_ns=2.0)
+
+
+def test_boundary_below_range_fails(tmp_path):
+    with pytest.raises(SpiceError, match="at the end of its offset range \\(passing at -0.3 ns"):
+        _search(tmp_path, [_pushout(-400.0)], 0.0, x_min_ns=-0.3, pin_ns=-0.1)
+
+
+def test_no_edge_boundary_outside_range_fails(tmp_path):
+    with pytest.raises(SpiceError, match="at the end of its offset range \\(no passing offset"):
+        _search(tmp_path, [_plateaus(2100.0)], 0.0, edge=False, pin_ns=1.9)
 
 
 def test_margin_that_never_passes_fails(tmp_path):
@@ -86,8 +210,81 @@ def test_margin_that_never_passes_fails(tmp_path):
 
 def test_count_limit_fails(tmp_path):
     # a boundary this far from the guess needs more transients than the first point may use
-    with pytest.raises(SpiceError, match="unresolved after"):
+    with pytest.raises(SpiceError, match=f"at its count limit of {C.FIRST_RUNS}"):
         _search(tmp_path, ["0.5 * tanh((x - 800e-9) / 1e-16) - 0.4"], -0.9, x_min_ns=-1.0, x_max_ns=1000.0)
+
+
+@pytest.mark.parametrize("edge, offset_ps, runs", [(True, 298.4, 15), (False, 2040.0, 23)],
+                         ids=["edge", "no edge"])
+def test_search_just_inside_its_count_limit(tmp_path, edge, offset_ps, runs):
+    # widening and bisection alone, from the pinned prediction at 0.1 ns; the widening steps reach 300 ps
+    # (20, 40, 80 and 160 ps) and 2042 ps (2 ps, then 8 to 1024 ps) above it
+    result, item = _search(tmp_path, [_step(100.0 + offset_ps, edge)], 0.0, edge=edge, x_max_ns=6.0, pin_ns=0.1)
+    assert item.values["p1_runs"] == runs < (C.EDGE_RUNS if edge else C.STAY_RUNS)
+    assert _values(result)[1] == pytest.approx((100.0 + offset_ps) * 1e-3, abs=C.TOLERANCE_PS * 1e-3)
+
+
+@pytest.mark.parametrize("edge, offset_ps", [(True, 301.0), (False, 2045.0)], ids=["edge", "no edge"])
+def test_search_just_past_its_count_limit_fails(tmp_path, edge, offset_ps):
+    # a few ps further, one more widening step and one more halving need one transient over the limit
+    limit = C.EDGE_RUNS if edge else C.STAY_RUNS
+    with pytest.raises(SpiceError, match=f"after {limit} transients, at its count limit of {limit}"):
+        _search(tmp_path, [_step(100.0 + offset_ps, edge)], 0.0, edge=edge, x_max_ns=6.0, pin_ns=0.1)
+
+
+def test_no_edge_search_closes_by_bisection_from_its_prediction(tmp_path):
+    # an exact prediction: two runs enclose the boundary and five halvings close the 4 ps bracket
+    result, item = _search(tmp_path, [_plateaus(150.7)], 0.0, edge=False, pin_ns=0.1507)
+    assert 0.1507 <= _values(result)[1] < 0.1507 + C.TOLERANCE_PS * 1e-3
+    runs = _trace(item, "p1")
+    assert [round(x * 1e12, 3) for _, _, x, _, _ in runs[:2]] == [148.7, 152.7]
+    assert [how for _, how, *_ in runs[2:]] == [BISECT] * 5
+
+
+def test_no_edge_search_from_a_prediction_10_ps_high(tmp_path):
+    # the boundary lies 9.9 ps below the prediction: the lower end passes, one widening encloses it
+    result, item = _search(tmp_path, [_plateaus(140.2)], 0.0, edge=False, pin_ns=0.1501)
+    assert 0.1402 <= _values(result)[1] < 0.1402 + C.TOLERANCE_PS * 1e-3
+    assert item.values["p1_runs"] <= _budget()
+
+
+@pytest.mark.xfail(strict=True, reason="needs 9 transients against the budget of 8: both ends of the 4 ps bracket "
+                                       "fail, the doubled bracket is 8 ps wide, and six halvings bring it under "
+                                       "0.25 ps, since five leave exactly 0.25 ps")
+def test_no_edge_search_from_a_prediction_10_ps_low(tmp_path):
+    result, item = _search(tmp_path, [_plateaus(160.0)], 0.0, edge=False, pin_ns=0.1501)
+    assert 0.16 <= _values(result)[1] < 0.16 + C.TOLERANCE_PS * 1e-3
+    assert item.values["p1_runs"] <= _budget()
+
+
+def test_no_edge_search_predicts_along_the_table_line(tmp_path):
+    # three points on one row: the third starts 2 ps below the line through the first two values
+    points = [C.Point(0.5, 0.01), C.Point(0.5, 0.2), C.Point(0.5, 0.6)]
+    result, item = _search(tmp_path, [_plateaus(100.0), _plateaus(110.0), _plateaus(130.0)], 0.1, edge=False,
+                           points=points)
+    first, second, third = _values(result)
+    assert third == pytest.approx(0.13, abs=C.TOLERANCE_PS * 1e-3)
+    predicted = second + (second - first) * (0.6 - 0.2) / (0.2 - 0.01)
+    assert _trace(item, "p2")[0][2] == pytest.approx((predicted - 0.002) * 1e-9, abs=1e-15)
+    assert item.values["p2_runs"] <= _budget()
+
+
+def test_line_trend_only_along_one_table_line():
+    row = [C.Point(0.5, 0.01), C.Point(0.5, 0.2), C.Point(0.5, 0.6)]
+    assert C.line_trend(row, 2) == pytest.approx(0.4 / 0.19)
+    column = [C.Point(0.01, 0.5), C.Point(0.2, 0.5), C.Point(0.6, 0.5)]
+    assert C.line_trend(column, 2) == pytest.approx(0.4 / 0.19)
+    # a turn of the snake, a pulse width's one axis, and too few points
+    assert C.line_trend([C.Point(0.5, 0.01), C.Point(0.5, 0.2), C.Point(0.6, 0.2)], 2) == 0.0
+    assert C.line_trend([C.Point(0.01, None), C.Point(0.1, None), C.Point(0.3, None)], 2) == pytest.approx(0.2 / 0.09)
+    assert C.line_trend(row, 1) == 0.0
+
+
+def test_count_limits_are_the_method_notes():
+    found = re.search(r"intended output edge may use (\d+) transients after its relaxed run, a point with none "
+                      r"(\d+), and a session's first point (\d+)", " ".join(_section("9.6").split()))
+    assert found, "section 9.6 of the method note does not state the count limits"
+    assert [int(n) for n in found.groups()] == [C.EDGE_RUNS, C.STAY_RUNS, C.FIRST_RUNS]
 
 
 def test_pulse_working_at_its_floor_is_the_floor(tmp_path):
@@ -117,9 +314,29 @@ def _blocks(spec, name, table, thresholds):
 
 def test_pushout_limit_is_ten_percent(dfrtp, kit_liberty):
     s, block = _blocks(dfrtp, "D_setup_rising", "rise_constraint", kit_liberty.thresholds)
-    assert "+ 1.1 * p0_relaxed" in block["stimulus"]
-    # the output must be past its 50% point at the check time, in the direction of its edge
-    assert "let m = ({$tp}.vchk - 0.9) / 1.8" in block["margin"]
+    assert "let tchk = tref + 1.1 * p0_relaxed" in block["stimulus"]
+    # the margin is 1.10 d0 less the delay from the clock's 50% point to the output's
+    assert "let m = 1.1 * p0_relaxed - {$tp}.dly" in block["margin"]
+    assert "trig v(clk) val=0.9 rise=1" in block["simulate"] and "targ v(q) val=0.9 rise=1" in block["simulate"]
+
+
+def test_delay_without_crossing_is_the_window_end(dfrtp, kit_liberty):
+    s, block = _blocks(dfrtp, "D_setup_rising", "rise_constraint", kit_liberty.thresholds)
+    end = f"{s.tstop * 1e-9:.9e}"
+    simulate = block["simulate"].splitlines()
+    assert f"  let dly = {end} - tref" in simulate and "  let nocross = 1" in simulate
+    # the delay is measured only where the output got past its 50% point after the reference edge
+    assert simulate.index("  if vpeak > 0.9") < simulate.index("    let dly = dq")
+    assert "let sat = {$tp}.nocross" in block["margin"]
+
+
+def test_stimulus_times_keep_full_precision(dfrtp, kit_liberty):
+    s, block = _blocks(dfrtp, "D_setup_rising", "rise_constraint", kit_liberty.thresholds)
+    written = [line.split() for line in block["stimulus"].splitlines() if line.strip().startswith("compose w_clk")]
+    times = [float(t) for t in written[0][3::2]]
+    assert times == [a * 1e-9 for a, _, _ in s.waves["CLK"]]
+    # corners that move with x are set on the vector, never substituted as text
+    assert "$&" not in block["stimulus"] and "let w_d[2] = " in block["stimulus"]
 
 
 def test_glitch_limit_is_ten_percent_of_the_swing(dfrtp, kit_liberty):
@@ -133,9 +350,12 @@ def test_glitch_limit_is_ten_percent_of_the_swing(dfrtp, kit_liberty):
 
 def test_hold_guards_the_captured_level(dfrtp, kit_liberty):
     s, block = _blocks(dfrtp, "D_hold_rising", "rise_constraint", kit_liberty.thresholds)
-    # a late rising D must leave the low captured: the output falls and then stays low
-    assert s.cross[0] == "fall" and "vheld max v(q)" in block["simulate"]
-    assert "if (m0 < 0) & (m0 < m)" in block["margin"]
+    # a late rising D must leave the stored low alone: no output edge, the low held with no glitch
+    assert s.cross is None and s.stay[0] == 0
+    assert s.waves["D"][0] == (0, 0, 0) and s.waves["D"][-1][2] == 1
+    assert "vstay max v(q)" in block["simulate"]
+    fall = _blocks(dfrtp, "D_hold_rising", "fall_constraint", kit_liberty.thresholds)[0]
+    assert fall.stay[0] == 1 and fall.waves["D"][0] == (0, 0, 1)
 
 
 def test_setup_data_moves_before_the_clock(dfrtp, kit_liberty):
@@ -158,19 +378,66 @@ def test_gate_setup_of_a_falling_enable_uses_the_glitch_rule(kit_liberty):
     assert s.cross[0] == "rise" and s.hold_until is not None
 
 
-@pytest.mark.parametrize("table, late_edge, captured", [("rise_constraint", (0, 1), "fall"),
-                                                        ("fall_constraint", (1, 0), "rise")])
-def test_hold_table_moves_the_data_the_named_way(dfrtp, kit_liberty, table, late_edge, captured):
+@pytest.mark.parametrize("table, late_edge, held", [("rise_constraint", (0, 1), 0),
+                                                    ("fall_constraint", (1, 0), 1)])
+def test_hold_table_moves_the_data_the_named_way(dfrtp, kit_liberty, table, late_edge, held):
     c = next(c for c in dfrtp.constraints if c.name == "D_hold_rising")
     s = C.scenario(dfrtp, c, table, 0.01, 0.01, kit_liberty.thresholds)
     (_, _, before), (_, _, after) = s.waves["D"][-2:]
-    assert (before, after) == late_edge and s.cross[0] == captured
+    assert (before, after) == late_edge and s.cross is None and s.stay[0] == held
+
+
+def test_select_hold_keeps_the_stored_level(kit_liberty):
+    spec = load(CELLS / "sdfxtp_1.toml")
+    c = next(c for c in spec.constraints if c.name == "SCE_hold_rising")
+    for captured in (0, 1):
+        s = C.scenario(spec, c, "rise_constraint", 0.01, 0.01, kit_liberty.thresholds, {"captured": captured})
+        assert s.cross is None and s.stay[0] == captured
+    setup = next(c for c in spec.constraints if c.name == "SCE_setup_rising")
+    s = C.scenario(spec, setup, "rise_constraint", 0.01, 0.01, kit_liberty.thresholds, {"captured": 1})
+    assert s.cross[0] == "rise"
 
 
 def test_margin_that_cannot_be_computed_fails(tmp_path):
     # an undefined vector leaves m at its sentinel and ngspice prints an error, which stops the job
     with pytest.raises(SpiceError, match="ngspice reported"):
         _search(tmp_path, ["nosuchvector + 0 * x"], 0.0)
+
+
+# ---------------------------------------------------------------------------
+# real points on the extracted netlists
+# ---------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases" / "constraint"
+
+
+def _real_point(tmp_path, spec, name, table, point, corner, kit, thresholds):
+    c = next(c for c in spec.constraints if c.name == name)
+    item = C.table_session(spec, c, table, corner, kit, thresholds, [point], "real")
+    spice.run(item, tmp_path)
+    return C.table_values(spec, c, table, item)[(point.related, point.constrained)][table], item
+
+
+def test_real_setup_point_resolves(tmp_path, dfrtp, kit, kit_liberty, corner, real_ngspice):
+    value, item = _real_point(tmp_path, dfrtp, "D_setup_rising", "rise_constraint", C.Point(0.5, 0.5), corner, kit,
+                              kit_liberty.thresholds)
+    # a session's first point, so it starts from the scenario's guess
+    assert item.values["p0_width"] < C.TOLERANCE_PS * 1e-12 and item.values["p0_runs"] <= C.FIRST_RUNS
+    assert 0.0 < value < 0.5
+
+
+def test_point_that_stopped_a_build_resolves(tmp_path, kit, kit_liberty, corner, real_ngspice):
+    case = tomllib.loads((CASES / "sdfxtp_1_d_setup_rise.toml").read_text())
+    assert case["corner"] == corner.name
+    spec = load(CELLS / f"{case['spec']}.toml")
+    point = C.Point(case["related"], case["constrained"])
+    value, item = _real_point(tmp_path, spec, case["constraint"], case["table"], point, corner, kit,
+                              kit_liberty.thresholds)
+    assert item.values["p0_width"] < C.TOLERANCE_PS * 1e-12
+    assert "timestep too small" not in (item.folder / "ngspice.log").read_text().lower()
+    # the clock corner reaches ngspice exactly as computed
+    compose = next(line.split() for line in item.deck.splitlines() if line.strip().startswith("compose w_clk"))
+    assert case["clock_start"] in [float(t) for t in compose[3::2]]
 
 
 # ---------------------------------------------------------------------------
@@ -230,6 +497,41 @@ def test_bench_refuses_a_garbled_library(tmp_path, dfrtp):
     path.write_text("library (x) { cell (")
     with pytest.raises(bench.BenchError, match="does not parse"):
         bench.read_tables(path, [dfrtp.cell])
+
+
+SMALL_LIBRARY = """library (x) {
+  cell ("sky130_fd_sc_hd__dfrtp_2") {
+    pin (D) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_2x3) {
+          index_1 ("0.01, 0.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("ROW_ONE", "0.021, 0.022, 0.024");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("row, reason", [("0.011, , 0.013", "an empty entry"), (", 0.012, 0.013", "an empty entry"),
+                                         ("0.011, 0.012, x", "an entry that is not a number")])
+def test_bench_refuses_a_table_with_a_bad_entry(tmp_path, dfrtp, row, reason):
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL_LIBRARY.replace("ROW_ONE", row))
+    with pytest.raises(bench.BenchError, match=f"sky130_fd_sc_hd__dfrtp_2 pin D setup_rising rise_constraint: "
+                                               f"values has {reason}"):
+        bench.read_tables(path, [dfrtp.cell])
+
+
+def test_bench_reads_the_small_library_whole(tmp_path, dfrtp):
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL_LIBRARY.replace("ROW_ONE", "0.011, 0.012, 0.013"))
+    _, _, values = bench.read_tables(path, [dfrtp.cell])[(dfrtp.cell, "D", "CLK", "setup_rising", "rise_constraint")]
+    assert values.tolist() == [[0.011, 0.012, 0.013], [0.021, 0.022, 0.024]]
 
 
 def test_bench_refuses_a_missing_library(tmp_path, dfrtp):
@@ -356,3 +658,49 @@ def test_listed_misses_read_the_pending_keys(tmp_path):
                        "cells:x  not built\n")
     assert bench.listed_misses(pending) == {"miss:dfrtp_2:D_setup_rising:rise_constraint", "cells:x"}
     assert bench.listed_misses(tmp_path / "none") == set()
+
+
+# ---------------------------------------------------------------------------
+# start predicted from searched points on either side
+# ---------------------------------------------------------------------------
+
+def test_prediction_between_points_of_one_line():
+    known = {(0.01, 0.01): 0.10, (0.01, 0.5): 0.20, (0.5, 0.01): 0.40, (0.5, 0.5): 0.70}
+    # a midpoint of the related axis lies between two rows on its column
+    assert C.between(known, (0.255, 0.01)) == pytest.approx(0.25)
+    # a midpoint of the constrained axis, on its row
+    assert C.between(known, (0.5, 0.255)) == pytest.approx(0.55)
+    # off the grid in both axes no line holds a pair, so nothing is predicted
+    assert C.between(known, (0.3, 0.3)) is None
+    # outside the searched range on every line
+    assert C.between(known, (1.5, 0.01)) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_prediction_takes_the_closer_pair(order):
+    # the column pair spans 0.49 ns, the row pair 0.2 ns: the row wins in either insertion order
+    items = [((0.01, 0.3), 0.10), ((0.5, 0.3), 0.90), ((0.2, 0.1), 0.30), ((0.2, 0.5), 0.50)][::order]
+    known = dict(items)
+    assert C.between(known, (0.2, 0.3)) == pytest.approx(0.40)
+
+
+def test_prediction_on_a_pulse_axis():
+    known = {(0.01, None): 0.17, (0.5, None): 0.5, (1.5, None): 1.5}
+    assert C.between(known, (1.0, None)) == pytest.approx(1.0)
+    assert C.between(known, (0.255, None)) == pytest.approx(0.17 + 0.33 * 0.245 / 0.49)
+
+
+def test_prediction_starts_the_search(dfrtp, kit_liberty):
+    c = next(c for c in dfrtp.constraints if c.name == "D_hold_rising")
+    s = C.scenario(dfrtp, c, "rise_constraint", 0.01, 0.01, kit_liberty.thresholds)
+    block = C.point_blocks(s, kit_liberty.thresholds, 1.8, "q", "p0", 5e-3, predict=-0.04)
+    assert block["predict"].splitlines()[0] == "let x0 = -4.000000000e-11"
+    assert "no prediction" in C.point_blocks(s, kit_liberty.thresholds, 1.8, "q", "p0", 5e-3)["predict"]
+
+
+@pytest.mark.parametrize("offset_ps", [-1.5, 1.5])
+def test_no_edge_search_from_an_interpolated_start(tmp_path, offset_ps):
+    # a prediction within the 2 ps half bracket closes in two ends and four halvings
+    result, item = _search(tmp_path, [_plateaus(160.0)], 0.0, edge=False, predictions=[0.16 + offset_ps * 1e-3])
+    assert 0.16 <= _values(result)[0] < 0.16 + C.TOLERANCE_PS * 1e-3
+    assert item.values["p0_runs"] <= 7

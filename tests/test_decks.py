@@ -183,9 +183,12 @@ def test_flop_data_set_up_before_each_edge(flop, kit_liberty):
     data = _pairs(values["data_pwl"])
     t1, t2 = float(values["t1"]), float(values["t2"])
     assert (data[1][1], data[2][1], data[3][1], data[4][1]) == (0.0, VDD, VDD, 0.0)
-    assert t1 - data[1][0] == pytest.approx(flop.setup_ns * NS, rel=1e-6)
+    # edge 1 waits for edge 0's settle window at this load, so the data leads by more than setup_ns
+    assert t1 - data[1][0] >= flop.setup_ns * NS * (1 - 1e-6)
     assert t2 - data[3][0] == pytest.approx(flop.setup_ns * NS, rel=1e-6)
     assert data[3][0] > float(values["end1"])
+    light = flop_point(flop, arc, arc.states[0], kit_liberty.thresholds, VDD, 1.5, 0.0005)
+    assert float(light["t1"]) - _pairs(light["data_pwl"])[1][0] == pytest.approx(flop.setup_ns * NS, rel=1e-6)
 
 
 def test_latch_enable_falls_on_fall_thresholds(latch, thresholds):

@@ -13,12 +13,11 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from uvula.kit.paths import Kit, KitError
+
 ROOT    = Path(__file__).resolve().parents[1]
 DECKS   = ROOT / "tests" / "cases" / "hand"
 LIBRARY = ROOT / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
-
-MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
-NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -81,6 +80,8 @@ ENERGY_CASES = [
 PIN_ENERGY_CASES = [
     ("dlclkp_1_clk_capacitance", "pin_rise_energy", DLCLKP, "CLK", "rise_power"),
     ("dlclkp_1_clk_capacitance", "pin_fall_energy", DLCLKP, "CLK", "fall_power"),
+    ("sdlclkp_4_clk_pin_energy", "pin_rise_energy", SDLCLKP, "CLK", "rise_power"),
+    ("sdlclkp_4_clk_pin_energy", "pin_fall_energy", SDLCLKP, "CLK", "fall_power"),
 ]
 
 # deck, measurement, cell, when
@@ -98,6 +99,7 @@ HELD_STATES = [
     ("sdfxtp_1_clk_q_fall",   "q_loaded",    1),
     ("dfrtp_2_leakage",       "q_level",     1),
     ("dlclkp_1_clk_capacitance", "gclk0_high", 0),
+    ("sdlclkp_4_clk_pin_energy", "gclk_high",  0),
 ]
 
 DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES + HELD_STATES + ENERGY_CASES
@@ -106,32 +108,39 @@ DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES + HELD
 SCALE       = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 PARAM_LINE  = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)([fpn]?)\s*$", re.I | re.M)
 RESULT_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", re.I | re.M)
+CELL_LINE   = re.compile(r"^x\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$", re.I | re.M)
 
 
 # ---------------------------------------------------------------------------
 # running the decks
 # ---------------------------------------------------------------------------
 
+def deck_cell(path):
+    """The one kit cell that a hand deck instantiates."""
+    cells = sorted(set(CELL_LINE.findall(Path(path).read_text())))
+    if len(cells) != 1:
+        pytest.fail(f"{Path(path).name} instantiates {len(cells)} kit cells ({', '.join(cells) or 'none'}), not one")
+    return cells[0]
+
+
 def kit_paths():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set; the hand decks need the sky130A models")
-    models  = Path(pdk_root) / MODELS
-    netlist = Path(pdk_root) / NETLIST
-    for path in (models, netlist):
-        if not path.is_file():
-            pytest.fail(f"missing PDK file {path}")
-    return models, netlist
+    """The kit's models, and per hand deck the extracted netlist of its own cell."""
+    try:
+        kit = Kit()
+        netlists = {name: kit.netlist(deck_cell(DECKS / f"{name}.sp")) for name in DECK_NAMES}
+        return kit.models, netlists
+    except KitError as error:
+        pytest.fail(f"hand decks: {error}")
 
 
-def run_deck(name, folder, ngspice, models, netlist):
+def run_deck(name, folder, ngspice, models, netlists):
     run = folder / name
     run.mkdir()
     (run / ".spiceinit").write_text(SPICEINIT)
 
     # plain replace, because SPICE expressions use braces too
     text = (DECKS / f"{name}.sp").read_text()
-    text = text.replace("{models}", str(models)).replace("{netlist}", str(netlist))
+    text = text.replace("{models}", str(models)).replace("{netlist}", str(netlists[name]))
     (run / "deck.sp").write_text(text)
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -322,3 +331,32 @@ def test_state_held(run_folder, deck, name, level):
     value = measurement(run_folder, deck, name)
     held = value > 0.9 * VDD if level else value < 0.1 * VDD
     assert held, f"{deck}.sp: Q is {value:.3f} V before the measured edge, not a {('zero', 'one')[level]}"
+
+
+# ---------------------------------------------------------------------------
+# netlist lookup
+# ---------------------------------------------------------------------------
+
+def test_each_deck_includes_its_own_extracted_netlist():
+    _, netlists = kit_paths()
+    for name, path in netlists.items():
+        cell = deck_cell(DECKS / f"{name}.sp")
+        assert path.name == f"{cell}.spice" and path.parent.name == "extracted", (name, path)
+    assert netlists["dlxtn_1_d_q"].name == "sky130_fd_sc_hd__dlxtn_1.spice"
+
+
+def test_missing_extracted_netlist_fails_with_kit_message(tmp_path, monkeypatch):
+    monkeypatch.setenv("UVULA_EXTRACTED", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match=f"extracted netlist missing: {re.escape(str(tmp_path))}/"):
+        kit_paths()
+
+
+@pytest.mark.parametrize("lines, count", [
+    ("xa a y vgnd vnb vpb vpwr nokit\n", 0),
+    ("xa a y vgnd vnb vpb vpwr sky130_fd_sc_hd__dfrtp_2\nxb a y vgnd vnb vpb vpwr sky130_fd_sc_hd__dlxtn_1\n", 2),
+])
+def test_deck_without_exactly_one_cell_fails(tmp_path, lines, count):
+    deck = tmp_path / "odd.sp"
+    deck.write_text("odd deck\n.include {netlist}\n" + lines)
+    with pytest.raises(pytest.fail.Exception, match=f"odd.sp instantiates {count} kit cells"):
+        deck_cell(deck)

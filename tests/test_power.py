@@ -2,6 +2,7 @@
 # test_power.py: leakage states, internal energy and their Liberty groups
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -12,9 +13,10 @@ from liberty.parser import parse_liberty
 
 from uvula.char import energy, leakage
 from uvula.char.capacitance import PinCapacitance
-from uvula.char.delay import ArcResult
+from uvula.char.delay import ArcResult, StateGroup
 from uvula.char.spec import Arc, CapacitanceSpec, CellSpec, SpecError, State, load
 from uvula.liberty import writer
+from uvula.liberty.power import PowerError
 from uvula.report.power import ReportError, power_report
 from uvula.spice.session import Session, SpiceError
 
@@ -49,6 +51,10 @@ def _cell_variant(tmp_path, name, old, new):
 # ---------------------------------------------------------------------------
 
 STATE_COUNTS = {"dfrtp_2": 12, "dlclkp_1": 6, "sdlclkp_4": 12, "edfxtp_1": 16, "dlxtn_1": 6, "sdfxtp_1": 32}
+# input toggles that leave every output still, counted from each cell's function
+PIN_STATES   = {"dfrtp_2": {"CLK": 4, "D": 6, "RESET_B": 4}, "dlclkp_1": {"CLK": 1, "GATE": 3},
+                "sdlclkp_4": {"CLK": 1, "GATE": 6, "SCE": 6}, "edfxtp_1": {"CLK": 6, "D": 8, "DE": 8},
+                "dlxtn_1": {"D": 2, "GATE_N": 2}, "sdfxtp_1": {"CLK": 8, "D": 16, "SCD": 16, "SCE": 16}}
 
 
 @pytest.mark.parametrize("short, count", sorted(STATE_COUNTS.items()))
@@ -56,7 +62,23 @@ def test_every_allowed_state_listed(short, count):
     spec = load(CELLS / f"{short}.toml")
     assert len(spec.leakage) == count
     assert len({state.when for state in spec.leakage}) == count
-    assert sorted(entry.pin for entry in spec.pin_energy) == sorted(spec.inputs())
+    pins = {pin: [entry for entry in spec.pin_energy if entry.pin == pin] for pin in spec.inputs()}
+    assert {pin: len(entries) for pin, entries in pins.items()} == PIN_STATES[short]
+    allowed = {frozenset(state.when.split("&")) for state in spec.leakage}
+    for pin, entries in pins.items():
+        assert len({entry.pin_when for entry in entries}) == len(entries), pin
+        for entry in entries:
+            # the state and the one with the pin flipped are both states the function allows
+            words = set(entry.when.split("&"))
+            flipped = {pin if word == f"!{pin}" else f"!{pin}" if word == pin else word for word in words}
+            assert frozenset(words) in allowed and frozenset(flipped) in allowed, (pin, entry.when)
+
+
+def test_pin_when_leaves_out_the_toggled_pin(flop):
+    entries = [entry for entry in flop.pin_energy if entry.pin == "D"]
+    assert [entry.pin_when for entry in entries] == ["!RESET_B&!CLK&!Q", "!RESET_B&CLK&!Q", "RESET_B&!CLK&!Q",
+                                                     "RESET_B&CLK&!Q", "RESET_B&!CLK&Q", "RESET_B&CLK&Q"]
+    assert [entry.when for entry in entries][-1] == "RESET_B&CLK&!D&Q"
 
 
 def test_when_follows_first_step_order(flop):
@@ -107,7 +129,8 @@ def test_no_leakage_state_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('pin    = "GATE"\nsteps', 'pin    = "CLK"\nsteps', "input CLK needs exactly one pin_energy entry"),
+    ('pin    = "GATE"\nsteps', 'pin    = "CLK"\nsteps', "pin_energy 2 repeats the state !GATE&!GCLK of CLK in "
+                                                         "pin_energy 1"),
     ('pin    = "GATE"\nsteps', 'pin    = "GCLK"\nsteps', "pin_energy 2: GCLK is not an input pin"),
     ('pin    = "GATE"\nsteps', "steps", "pin_energy 2: missing field pin"),
 ])
@@ -123,8 +146,27 @@ def test_pin_without_energy_entry_fails(tmp_path):
     start = text.index('[[pin_energy]]\npin    = "GATE"')
     path = tmp_path / "dlclkp_1.toml"
     path.write_text(text[:start])
-    with pytest.raises(SpecError, match=re.escape(f"{path}: input GATE needs exactly one pin_energy entry")):
+    with pytest.raises(SpecError, match=re.escape(f"{path}: input GATE needs at least one pin_energy entry")):
         load(path)
+
+
+def test_pin_energy_state_repeated_in_other_order_fails(tmp_path):
+    # GATE high instead of low, and the inputs in another order: still the state of pin_energy 2
+    text = (CELLS / "sdlclkp_4.toml").read_text()
+    extra = '\n[[pin_energy]]\npin    = "GATE"\nsteps  = [{ SCE = 0, GATE = 1, CLK = 0 }]\nexpect = { GCLK = 0 }\n'
+    path = tmp_path / "sdlclkp_4.toml"
+    path.write_text(text.replace("# ---------------------------------------------------------------------------\n"
+                                 "# constraints", extra + "\n# -------------------------------------------------------"
+                                 "--------------------\n# constraints", 1))
+    with pytest.raises(SpecError, match=re.escape(f"{path}: pin_energy 14 repeats the state !SCE&!CLK&!GCLK of GATE "
+                                                  "in pin_energy 2")):
+        load(path)
+
+
+def test_gate_pin_energy_states(gate):
+    # the same levels serve different pins; only one pin's own states must differ
+    whens = [(entry.pin, entry.pin_when) for entry in gate.pin_energy]
+    assert whens == [("CLK", "!GATE&!GCLK"), ("GATE", "!CLK&!GCLK"), ("GATE", "CLK&!GCLK"), ("GATE", "CLK&GCLK")]
 
 
 # ---------------------------------------------------------------------------
@@ -265,10 +307,20 @@ def test_garbled_power_unit_fails(text):
 SLEWS = [0.01, 0.1, 1.0]
 
 
-def test_toggle_starts_from_state_level(flop, kit_liberty):
-    by_pin = {entry.pin: entry for entry in flop.pin_energy}
-    low = energy.toggle_point(flop, by_pin["CLK"], kit_liberty.thresholds, VDD, 0.1)
-    high = energy.toggle_point(flop, by_pin["RESET_B"], kit_liberty.thresholds, VDD, 0.1)
+@pytest.fixture(scope="module")
+def toggles(flop):
+    """dfrtp_2 with two D states and a RESET_B entry that starts high, so both edge orders occur."""
+    d_entries = [entry for entry in flop.pin_energy if entry.pin == "D"]
+    clk = next(entry for entry in flop.pin_energy if entry.pin == "CLK")
+    reset = next(entry for entry in flop.pin_energy if entry.pin == "RESET_B")
+    high = dataclasses.replace(reset, steps=[{"RESET_B": 1, "CLK": 0, "D": 0}, {"CLK": 1}, {"CLK": 0}])
+    return dataclasses.replace(flop, pin_energy=[clk, d_entries[3], d_entries[4], high])
+
+
+def test_toggle_starts_from_state_level(toggles, kit_liberty):
+    clk, _, _, reset = toggles.pin_energy
+    low = energy.toggle_point(toggles, clk, kit_liberty.thresholds, VDD, 0.1)
+    high = energy.toggle_point(toggles, reset, kit_liberty.thresholds, VDD, 0.1)
     assert (low[1], low[2], high[1], high[2]) == ("rise", "fall", "fall", "rise")
     waves, _, _, times, _ = high
     t1, end1, t2 = times["t1"], times["end1"], times["t2"]
@@ -282,19 +334,22 @@ def test_pin_energy_deck(flop, corner, kit, kit_liberty):
     session = energy.pin_energy_session(flop, corner, kit, kit_liberty.thresholds, slews)
     assert session.label == "tt_025C_1v80__dfrtp_2__pin_energy"
     assert session.deck.startswith("* uvula-ladder pin_energy: ")
-    assert session.deck.count("\ntran ") == 9 and "{{" not in session.deck
-    assert "meas tran e2s1_charge_first integ i(vvpwr) from=" in session.deck
-    assert session.expected["e2s1_charge_first"].endswith("RESET_B (RESET_B&!CLK&!D&!Q) at tt_025C_1v80, slew 0.1 ns")
+    assert session.deck.count("\ntran ") == 14 * 3 and "{{" not in session.deck
+    assert "meas tran e13s1_charge_first integ i(vvpwr) from=" in session.deck
+    assert session.expected["e13s1_charge_first"].endswith("RESET_B (CLK&D&!Q) at tt_025C_1v80, slew 0.1 ns")
+    assert session.expected["e9s0_charge_first"].endswith("D (RESET_B&CLK&Q) at tt_025C_1v80, slew 0.01 ns")
 
 
 def _pin_session(spec, thresholds, tmp_path, charges):
-    """charges[pin] = (first, second) VPWR charge in C for every slew; outputs stay at their rails."""
+    """charges[pin] = (first, second) VPWR charge in C at the first slew, growing with slew and state;
+    outputs stay at their rails."""
     values = {}
     for i, state in enumerate(spec.pin_energy):
         for j, _ in enumerate(SLEWS):
             p = f"e{i}s{j}"
             first, second = charges[state.pin]
-            values[f"{p}_charge_first"], values[f"{p}_charge_second"] = first * (1 + j), second * (1 + j)
+            values[f"{p}_charge_first"] = first * (1 + j) * (1 + 10 * i)
+            values[f"{p}_charge_second"] = second * (1 + j) * (1 + 10 * i)
             for out, level in state.expect.items():
                 for kind in ("min", "max", "before"):
                     values[f"{p}_{kind}_{out.lower()}"] = level * VDD
@@ -304,43 +359,68 @@ def _pin_session(spec, thresholds, tmp_path, charges):
     return session
 
 
-def test_pin_energy_edges_in_both_orders(flop, corner, kit_liberty, tmp_path):
+CHARGES = {"CLK": (-4e-15, -6e-15), "D": (-3e-15, -5e-15), "RESET_B": (1e-15, -2e-15)}
+
+
+def test_pin_energy_edges_in_both_orders(toggles, corner, kit_liberty, tmp_path):
     # CLK starts low (rise first), RESET_B high (fall first); first and second charges differ
-    charges = {"CLK": (-4e-15, -6e-15), "D": (-3e-15, -5e-15), "RESET_B": (1e-15, -2e-15)}
-    result = energy.pin_energy_result(flop, corner, _pin_session(flop, kit_liberty.thresholds, tmp_path, charges),
+    result = energy.pin_energy_result(toggles, corner, _pin_session(toggles, kit_liberty.thresholds, tmp_path,
+                                                                    CHARGES), kit_liberty.thresholds, 0.0)
+    (clk,), (reset,) = result["CLK"], result["RESET_B"]
+    assert clk.rise == pytest.approx([4e-15 * VDD / PJ * (1 + j) for j in range(3)], rel=1e-12)
+    assert clk.fall == pytest.approx([6e-15 * VDD / PJ * (1 + j) for j in range(3)], rel=1e-12)
+    assert reset.fall == pytest.approx([-1e-15 * VDD / PJ * (1 + j) * 31 for j in range(3)], rel=1e-12)
+    assert reset.rise == pytest.approx([2e-15 * VDD / PJ * (1 + j) * 31 for j in range(3)], rel=1e-12)
+    assert (clk.when, reset.when) == ("!RESET_B&!D&!Q", "!CLK&!D&!Q")
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)], ids=["listed", "swapped"])
+def test_pin_energy_per_state(toggles, corner, kit_liberty, tmp_path, order):
+    # D in two states with unequal charges, listed in either order: each value stays with its own when
+    spec = dataclasses.replace(toggles, pin_energy=[toggles.pin_energy[0], *(toggles.pin_energy[k] for k in order),
+                                                    toggles.pin_energy[3]])
+    result = energy.pin_energy_result(spec, corner, _pin_session(spec, kit_liberty.thresholds, tmp_path, CHARGES),
                                       kit_liberty.thresholds, 0.0)
-    assert result["CLK"].rise == pytest.approx([4e-15 * VDD / PJ * (1 + j) for j in range(3)], rel=1e-12)
-    assert result["CLK"].fall == pytest.approx([6e-15 * VDD / PJ * (1 + j) for j in range(3)], rel=1e-12)
-    assert result["RESET_B"].fall == pytest.approx([-1e-15 * VDD / PJ * (1 + j) for j in range(3)], rel=1e-12)
-    assert result["RESET_B"].rise == pytest.approx([2e-15 * VDD / PJ * (1 + j) for j in range(3)], rel=1e-12)
-    assert result["D"].index_1 == SLEWS
+    by_when = {entry.when: entry for entry in result["D"]}
+    assert [entry.when for entry in result["D"]] == [toggles.pin_energy[k].pin_when for k in order]
+    assert sorted(by_when) == ["RESET_B&!CLK&Q", "RESET_B&CLK&!Q"]
+    for position, k in enumerate(order, start=1):
+        entry = by_when[toggles.pin_energy[k].pin_when]
+        assert entry.rise == pytest.approx([3e-15 * VDD / PJ * (1 + j) * (1 + 10 * position) for j in range(3)],
+                                           rel=1e-12)
+        assert entry.index_1 == SLEWS
 
 
-def test_pin_energy_less_leakage(flop, corner, kit_liberty, tmp_path):
-    charges = {"CLK": (-4e-15, -6e-15), "D": (-3e-15, -5e-15), "RESET_B": (1e-15, -2e-15)}
-    session = _pin_session(flop, kit_liberty.thresholds, tmp_path, charges)
+def test_pin_energy_less_leakage(toggles, corner, kit_liberty, tmp_path):
+    session = _pin_session(toggles, kit_liberty.thresholds, tmp_path, CHARGES)
     leaking = 1e-6       # far above any cell's, so the window shows
-    result = energy.pin_energy_result(flop, corner, session, kit_liberty.thresholds, leaking)
-    state = next(entry for entry in flop.pin_energy if entry.pin == "D")
-    _, _, _, times, _ = energy.toggle_point(flop, state, kit_liberty.thresholds, VDD, SLEWS[2])
+    result = energy.pin_energy_result(toggles, corner, session, kit_liberty.thresholds, leaking)
+    state = toggles.pin_energy[1]
+    _, _, _, times, _ = energy.toggle_point(toggles, state, kit_liberty.thresholds, VDD, SLEWS[2])
     window = (times["end2"] - times["t2"]) * NS
-    assert result["D"].fall[2] == pytest.approx((5e-15 * 3 * VDD - leaking * window) / PJ, rel=1e-12)
+    assert result["D"][0].fall[2] == pytest.approx((5e-15 * 3 * 11 * VDD - leaking * window) / PJ, rel=1e-12)
 
 
 @pytest.mark.parametrize("kind, share, fails", [("max", 0.101, True), ("max", 0.099, False),
                                                 ("min", -0.101, True), ("before", 0.021, True),
                                                 ("before", 0.019, False)])
-def test_output_moving_during_toggle_fails(flop, corner, kit_liberty, tmp_path, kind, share, fails):
-    charges = {"CLK": (-4e-15, -6e-15), "D": (-3e-15, -5e-15), "RESET_B": (1e-15, -2e-15)}
-    session = _pin_session(flop, kit_liberty.thresholds, tmp_path, charges)
+def test_output_moving_during_toggle_fails(toggles, corner, kit_liberty, tmp_path, kind, share, fails):
+    session = _pin_session(toggles, kit_liberty.thresholds, tmp_path, CHARGES)
     session.values[f"e1s2_{kind}_q"] = share * VDD
     if not fails:
-        energy.pin_energy_result(flop, corner, session, kit_liberty.thresholds, 0.0)
+        energy.pin_energy_result(toggles, corner, session, kit_liberty.thresholds, 0.0)
         return
     with pytest.raises(SpiceError) as caught:
-        energy.pin_energy_result(flop, corner, session, kit_liberty.thresholds, 0.0)
-    assert str(caught.value).startswith("sky130_fd_sc_hd__dfrtp_2 pin D energy (RESET_B&!CLK&!D&!Q) at "
+        energy.pin_energy_result(toggles, corner, session, kit_liberty.thresholds, 0.0)
+    assert str(caught.value).startswith("sky130_fd_sc_hd__dfrtp_2 pin D energy (RESET_B&CLK&!Q) at "
                                         f"tt_025C_1v80, slew 1 ns (deck {tmp_path}/deck.sp): output Q ")
+
+
+def test_pin_energy_measurement_missing_fails(toggles, corner, kit_liberty, tmp_path):
+    session = _pin_session(toggles, kit_liberty.thresholds, tmp_path, CHARGES)
+    del session.values["e2s1_charge_second"]
+    with pytest.raises(KeyError):
+        energy.pin_energy_result(toggles, corner, session, kit_liberty.thresholds, 0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -349,22 +429,26 @@ def test_output_moving_during_toggle_fails(flop, corner, kit_liberty, tmp_path, 
 
 def test_arc_energy_less_leakage_over_window():
     arc = Arc("unate_delay", "Y", "A", "combinational", "positive_unate", [State({})])
-    result = ArcResult("cell", arc, np.array([0.01, 0.1]), np.array([0.001, 0.01, 0.1]), {})
-    result.energy = {"rise": np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]) * 0.01,
-                     "fall": np.array([[6.0, 5.0, 4.0], [3.0, 2.0, 1.0]]) * 0.01}
-    result.windows = {"rise": np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]),
-                      "fall": np.array([[0.5, 0.5, 0.5], [8.0, 8.0, 8.0]])}
-    tables = energy.arc_energy(result, 1e-6)      # 1 uW: 1e-3 pJ per ns
-    assert np.allclose(tables["rise_power"], result.energy["rise"] - 1e-3 * result.windows["rise"], rtol=1e-12)
-    assert np.allclose(tables["fall_power"], result.energy["fall"] - 1e-3 * result.windows["fall"], rtol=1e-12)
+    group = StateGroup(arc.states[0], {}, {"rise": np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]) * 0.01,
+                                           "fall": np.array([[6.0, 5.0, 4.0], [3.0, 2.0, 1.0]]) * 0.01},
+                       {"rise": np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]),
+                        "fall": np.array([[0.5, 0.5, 0.5], [8.0, 8.0, 8.0]])})
+    result = ArcResult("cell", arc, np.array([0.01, 0.1]), np.array([0.001, 0.01, 0.1]), [group])
+    (tables,) = energy.arc_energy(result, 1e-6)      # 1 uW: 1e-3 pJ per ns
+    assert np.allclose(tables["rise_power"], group.energy["rise"] - 1e-3 * group.windows["rise"], rtol=1e-12)
+    assert np.allclose(tables["fall_power"], group.energy["fall"] - 1e-3 * group.windows["fall"], rtol=1e-12)
 
 
-def test_clear_arc_has_fall_power_only(flop):
+def test_clear_arc_energy_per_state(flop):
+    # each state's fall energy and window differ, and each group keeps its own
     arc = flop.arcs[1]
-    result = ArcResult(flop.cell, arc, np.array([0.01, 0.1]), np.array([0.001, 0.01]), {})
-    result.energy = {"fall": np.ones((2, 2))}
-    result.windows = {"fall": np.ones((2, 2))}
-    assert sorted(energy.arc_energy(result, 0.0)) == ["fall_power"]
+    groups = [StateGroup(state, {}, {"fall": np.full((2, 2), 0.01 * (k + 1))}, {"fall": np.full((2, 2), 2.0 * k)})
+              for k, state in enumerate(arc.states)]
+    result = ArcResult(flop.cell, arc, np.array([0.01, 0.1]), np.array([0.001, 0.01]), groups)
+    tables = energy.arc_energy(result, 1e-6)
+    assert [sorted(group) for group in tables] == [["fall_power"]] * 4
+    assert [group["fall_power"][1, 0] for group in tables] == \
+        pytest.approx([0.01 * (k + 1) - 2e-3 * k for k in range(4)], rel=1e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -374,69 +458,116 @@ def test_clear_arc_has_fall_power_only(flop):
 INDEX_1 = np.array([0.01, 0.1])
 INDEX_2 = np.array([0.001, 0.01, 0.1])
 TABLES  = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SLEW_3  = [0.01, 0.1, 1.0]
+# input energies per state: the other inputs' and the output's levels while the pin toggles
+INPUT_STATES = {"A": {"!B&!C&!Y": ([0.004, 0.005, 0.006], [-0.001, -0.002, -0.003])},
+                "B": {"!A&!C&!Y": ([0.007, 0.008, 0.009], [0.001, 0.002, 0.003]),
+                      "!A&C&!Y": ([0.017, 0.018, 0.019], [0.011, 0.012, 0.013]),
+                      "A&C&Y": ([0.027, 0.028, 0.029], [0.021, 0.022, 0.023])},
+                "C": {"!A&!B&!Y": ([0.031, 0.032, 0.033], [0.034, 0.035, 0.036])}}
+
+
+def _rise(k):
+    return np.array([[0.011, 0.012, 0.013], [0.021, 0.022, 0.023]]) * (k + 1)
 
 
 def _power_cell():
-    pins = {"A": {"direction": "input", "clock": True}, "B": {"direction": "input"},
-            "Y": {"direction": "output", "function": "(A&B)"}}
-    arc = Arc("unate_delay", "Y", "A", "combinational", "positive_unate", [State({"B": 1})])
-    spec = CellSpec(Path("synthetic.toml"), "uvula_test_and2", "and2", 2.0, 1.0, pins, [arc],
-                    [CapacitanceSpec("A", [{"B": 0}]), CapacitanceSpec("B", [{"A": 0}])])
-    tables = {name: np.full((2, 3), 0.1 * (k + 1)) for k, name in enumerate(TABLES)}
-    result = ArcResult(spec.cell, arc, INDEX_1, INDEX_2, tables)
-    caps = {"A": PinCapacitance("A", 0.002, 0.002, {}, {}), "B": PinCapacitance("B", 0.001, 0.001, {}, {})}
-    rise = np.array([[0.011, 0.012, 0.013], [0.021, 0.022, 0.023]])
+    """Y = A&(B|C), its A to Y arc measured with B or C holding the path open."""
+    pins = {"A": {"direction": "input", "clock": True}, "B": {"direction": "input"}, "C": {"direction": "input"},
+            "Y": {"direction": "output", "function": "(A&(B|C))"}}
+    arc = Arc("unate_delay", "Y", "A", "combinational", "positive_unate", [State({"B": 1, "C": 0}),
+                                                                           State({"B": 0, "C": 1})])
+    spec = CellSpec(Path("synthetic.toml"), "uvula_test_ao", "ao", 2.0, 1.0, pins, [arc],
+                    [CapacitanceSpec(pin, [{}]) for pin in ("A", "B", "C")])
+    groups = [StateGroup(state, {name: np.full((2, 3), 0.1 * (n + 1) + 0.01 * k) for n, name in enumerate(TABLES)})
+              for k, state in enumerate(arc.states)]
+    result = ArcResult(spec.cell, arc, INDEX_1, INDEX_2, groups)
+    caps = {pin: PinCapacitance(pin, 0.002, 0.002, {}, {}) for pin in ("A", "B", "C")}
     power = energy.CellPower(
-        leakage.Leakage(spec.cell, [("A&B&Y", 0.03), ("!A&B&!Y", 0.01), ("A&!B&!Y", 0.02)]),
-        {"A": energy.PinEnergy("A", [0.01, 0.1, 1.0], [0.004, 0.005, 0.006], [-0.001, -0.002, -0.003]),
-         "B": energy.PinEnergy("B", [0.01, 0.1, 1.0], [0.007, 0.008, 0.009], [0.001, 0.002, 0.003])},
-        {arc.name: {"rise_power": rise, "fall_power": rise[::-1, ::-1] * 2}})
-    return spec, result, caps, power, rise
+        leakage.Leakage(spec.cell, [("A&B&!C&Y", 0.03), ("!A&B&!C&!Y", 0.01), ("A&!B&!C&!Y", 0.02)]),
+        {pin: [energy.PinEnergy(pin, SLEW_3, rise, fall, when) for when, (rise, fall) in states.items()]
+         for pin, states in INPUT_STATES.items()},
+        {arc.name: [{"rise_power": _rise(k), "fall_power": _rise(k)[::-1, ::-1] * 2} for k in range(2)]})
+    return spec, result, caps, power
 
 
 @pytest.fixture(scope="module")
 def power_library(kit_liberty, corner):
-    spec, result, caps, power, rise = _power_cell()
+    spec, result, caps, power = _power_cell()
     cell = "\n".join(writer.cell_lines(spec, 5.0, [result], caps, power)) + "\n"
     text = writer.library_text(kit_liberty, corner, {spec.cell: cell})
-    return text, parse_liberty(text), rise
+    return text, parse_liberty(text)
+
+
+def _cell(power_library):
+    return power_library[1].get_groups("cell", "uvula_test_ao")[0]
 
 
 def test_power_library_parses_without_default_leakage(power_library):
-    text, parsed, _ = power_library
+    text, parsed = power_library
     assert "default_cell_leakage_power" not in text
     assert parsed["default_cell_leakage_power"] is None
     assert str(parsed["leakage_power_unit"]).strip('"') == "1nW"
 
 
 def test_leakage_groups_written(power_library):
-    cell = power_library[1].get_groups("cell", "uvula_test_and2")[0]
+    cell = _cell(power_library)
     groups = {str(g["when"]).strip('"'): float(g["value"]) for g in cell.get_groups("leakage_power")}
-    assert groups == pytest.approx({"A&B&Y": 0.03, "!A&B&!Y": 0.01, "A&!B&!Y": 0.02}, rel=1e-7)
+    assert groups == pytest.approx({"A&B&!C&Y": 0.03, "!A&B&!C&!Y": 0.01, "A&!B&!C&!Y": 0.02}, rel=1e-7)
     assert float(cell["cell_leakage_power"]) == pytest.approx(0.02, rel=1e-7)
 
 
-def test_output_power_slew_by_load(power_library):
-    _, parsed, rise = power_library
-    pin = parsed.get_groups("cell", "uvula_test_and2")[0].get_groups("pin", "Y")[0]
-    group = pin.get_groups("internal_power")[0]
-    assert str(group["related_pin"]).strip('"') == "A"
-    for name, expected in (("rise_power", rise), ("fall_power", rise[::-1, ::-1] * 2)):
-        table = group.get_groups(name)[0]
-        assert str(table.args[0]).strip('"') == "power_template_2x3"
-        assert np.allclose(np.ravel(table.get_array("index_1")), INDEX_1, rtol=1e-7)
-        assert np.allclose(np.ravel(table.get_array("index_2")), INDEX_2, rtol=1e-7)
-        assert np.allclose(np.array(table.get_array("values")), expected, rtol=1e-7, atol=0)
+def test_output_power_per_state(power_library):
+    # each state's group carries its own when and its own tables, which differ by state
+    groups = _cell(power_library).get_groups("pin", "Y")[0].get_groups("internal_power")
+    assert [str(group["when"]).strip('"') for group in groups] == ["B&!C", "!B&C"]
+    for k, group in enumerate(groups):
+        assert str(group["related_pin"]).strip('"') == "A"
+        for name, expected in (("rise_power", _rise(k)), ("fall_power", _rise(k)[::-1, ::-1] * 2)):
+            table = group.get_groups(name)[0]
+            assert str(table.args[0]).strip('"') == "power_template_2x3"
+            assert np.allclose(np.ravel(table.get_array("index_1")), INDEX_1, rtol=1e-7)
+            assert np.allclose(np.ravel(table.get_array("index_2")), INDEX_2, rtol=1e-7)
+            assert np.allclose(np.array(table.get_array("values")), expected, rtol=1e-7, atol=0)
 
 
-def test_input_power_on_slew_axis(power_library):
-    pin = power_library[1].get_groups("cell", "uvula_test_and2")[0].get_groups("pin", "A")[0]
-    group = pin.get_groups("internal_power")[0]
-    rise, fall = group.get_groups("rise_power")[0], group.get_groups("fall_power")[0]
-    assert str(rise.args[0]).strip('"') == "power_inputs_3"
-    assert np.allclose(np.ravel(rise.get_array("index_1")), [0.01, 0.1, 1.0], rtol=1e-7)
-    assert np.allclose(np.ravel(rise.get_array("values")), [0.004, 0.005, 0.006], rtol=1e-7)
-    assert np.allclose(np.ravel(fall.get_array("values")), [-0.001, -0.002, -0.003], rtol=1e-7)
+def test_single_state_output_power_has_no_when():
+    spec, result, caps, power = _power_cell()
+    arc = dataclasses.replace(spec.arcs[0], states=spec.arcs[0].states[:1])
+    spec = dataclasses.replace(spec, arcs=[arc])
+    result = dataclasses.replace(result, arc=arc, groups=result.groups[:1])
+    power = dataclasses.replace(power, arcs={arc.name: power.arcs[arc.name][:1]})
+    cell = _parse(writer.cell_lines(spec, 5.0, [result], caps, power))
+    (group,) = cell.get_groups("pin", "Y")[0].get_groups("internal_power")
+    assert group["when"] is None and str(group["related_pin"]).strip('"') == "A"
+
+
+def test_input_power_per_state_on_slew_axis(power_library):
+    cell = _cell(power_library)
+    for pin, states in INPUT_STATES.items():
+        groups = cell.get_groups("pin", pin)[0].get_groups("internal_power")
+        assert [str(group["when"]).strip('"') for group in groups] == list(states), pin
+        for group, (rise, fall) in zip(groups, states.values()):
+            assert group["related_pin"] is None
+            table = group.get_groups("rise_power")[0]
+            assert str(table.args[0]).strip('"') == "power_inputs_3"
+            assert np.allclose(np.ravel(table.get_array("index_1")), SLEW_3, rtol=1e-7)
+            assert np.allclose(np.ravel(table.get_array("values")), rise, rtol=1e-7)
+            assert np.allclose(np.ravel(group.get_groups("fall_power")[0].get_array("values")), fall, rtol=1e-7)
+
+
+def test_input_power_without_when_fails():
+    spec, result, caps, power = _power_cell()
+    power.pins["A"] = [dataclasses.replace(power.pins["A"][0], when="")]
+    with pytest.raises(PowerError, match="pin A: an input energy state has no when condition"):
+        writer.cell_lines(spec, 5.0, [result], caps, power)
+
+
+def test_output_power_for_fewer_states_fails():
+    spec, result, caps, power = _power_cell()
+    power.arcs[spec.arcs[0].name] = power.arcs[spec.arcs[0].name][:1]
+    with pytest.raises(PowerError, match="A_Y_combinational: 1 energy groups for 2 side states"):
+        writer.cell_lines(spec, 5.0, [result], caps, power)
 
 
 def test_power_templates_in_header(power_library):
@@ -451,10 +582,15 @@ def test_power_templates_in_header(power_library):
 
 
 def test_cell_without_power_has_no_power_groups(kit_liberty, corner):
-    spec, result, caps, _, _ = _power_cell()
+    spec, result, caps, _ = _power_cell()
     cell = "\n".join(writer.cell_lines(spec, 5.0, [result], caps)) + "\n"
     assert "internal_power" not in cell and "leakage_power" not in cell
     assert "power_lut_template" not in writer.library_text(kit_liberty, corner, {spec.cell: cell})
+
+
+def _parse(lines):
+    library = parse_liberty('library ("uvula_test") {\n' + "\n".join(lines) + "\n}\n")
+    return library.get_groups("cell")[0]
 
 
 # ---------------------------------------------------------------------------

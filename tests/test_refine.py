@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_refine.py: side-state choice and grid refinement
+# test_refine.py: grid refinement of arcs and tables
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -9,9 +9,8 @@ import pytest
 
 from uvula.char.build import arc_flow, miss_of
 from uvula.char.delay import ArcResult
-from uvula.char.refine import RefineError, bound, refine
+from uvula.char.refine import CAP, ROUNDS, Refined, RefineError, bound, refine
 from uvula.char.spec import load
-from uvula.char.states import StateError, probe_points, slowest
 from uvula.liberty.table import lookup
 
 CELLS   = Path(__file__).resolve().parent.parent / "cells"
@@ -20,85 +19,8 @@ VDD     = 1.8
 AXIS_1  = [0.01, 0.1, 0.5, 1.5]
 AXIS_2  = [0.001, 0.01, 0.05, 0.2]
 TABLES  = ("cell_rise", "rise_transition")
-KIT_1   = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
-KIT_2   = [0.0005, 0.00129781, 0.00336862, 0.00874366, 0.0226952, 0.0589081, 0.152903]
-
-
-# ---------------------------------------------------------------------------
-# probe points
-# ---------------------------------------------------------------------------
-
-def test_probe_points_kit_grid():
-    assert probe_points(KIT_1, KIT_2) == [(0.01, 0.0005), (0.01, 0.152903), (1.5, 0.0005), (1.5, 0.152903),
-                                          (0.122474, 0.00874366)]
-
-
-def test_probe_points_small_grids():
-    # on two points the centre is a corner and is not repeated
-    assert probe_points([0.1, 0.5], [0.01, 0.05]) == [(0.1, 0.01), (0.1, 0.05), (0.5, 0.01), (0.5, 0.05)]
-    assert probe_points([0.1, 0.5, 1.5], [0.01, 0.02, 0.05, 0.2])[-1] == (0.5, 0.05)
-
-
-# ---------------------------------------------------------------------------
-# slowest state
-# ---------------------------------------------------------------------------
-
-PROBES = [(0.1, 0.01), (0.1, 0.05), (0.5, 0.01)]
-
-
-def _delays(rise, fall):
-    return {p: {"cell_rise": r, "cell_fall": f} for p, r, f in zip(PROBES, rise, fall)}
-
-
-# rise is slower in the first state on the whole, fall in the second, though neither is slower at every point
-FIRST  = _delays(rise=(0.30, 0.50, 0.20), fall=(0.20, 0.30, 0.25))
-SECOND = _delays(rise=(0.31, 0.40, 0.21), fall=(0.21, 0.35, 0.24))
-
-
-def test_slowest_per_edge():
-    choice, scores = slowest([FIRST, SECOND], ["rise", "fall"], PROBES)
-    assert choice == {"rise": 0, "fall": 1}
-    assert scores["rise"] == pytest.approx([1.0 / 3, 0.92 / 3], rel=1e-12)
-    assert scores["fall"] == pytest.approx([0.75 / 3, 0.80 / 3], rel=1e-12)
-
-
-def test_slowest_other_order():
-    choice, scores = slowest([SECOND, FIRST], ["rise", "fall"], PROBES)
-    assert choice == {"rise": 1, "fall": 0}
-    assert scores["rise"] == pytest.approx([0.92 / 3, 1.0 / 3], rel=1e-12)
-
-
-def test_slowest_of_three():
-    third = _delays(rise=(0.10, 0.10, 0.10), fall=(0.40, 0.40, 0.40))
-    for results, expected in (([FIRST, SECOND, third], {"rise": 0, "fall": 2}),
-                              ([third, SECOND, FIRST], {"rise": 2, "fall": 0})):
-        assert slowest(results, ["rise", "fall"], PROBES)[0] == expected
-
-
-def test_slowest_fall_only():
-    choice, scores = slowest([FIRST, SECOND], ["fall"], PROBES)
-    assert choice == {"fall": 1} and list(scores) == ["fall"]
-
-
-def test_slowest_equal_takes_first():
-    assert slowest([FIRST, dict(FIRST)], ["rise", "fall"], PROBES)[0] == {"rise": 0, "fall": 0}
-
-
-def test_slowest_missing_point_fails():
-    short = {p: v for p, v in SECOND.items() if p != PROBES[2]}
-    with pytest.raises(StateError, match=r"^state 2 has no cell_rise at every probe point$"):
-        slowest([FIRST, short], ["rise", "fall"], PROBES)
-
-
-def test_slowest_missing_table_fails():
-    short = {p: {"cell_rise": v["cell_rise"]} for p, v in FIRST.items()}
-    with pytest.raises(StateError, match=r"^state 1 has no cell_fall at every probe point$"):
-        slowest([short, SECOND], ["rise", "fall"], PROBES)
-
-
-def test_slowest_without_states_fails():
-    with pytest.raises(StateError, match="no side state was simulated"):
-        slowest([], ["rise"], PROBES)
+AXIS_11 = [0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5]
+AXIS_12 = [0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5]
 
 
 # ---------------------------------------------------------------------------
@@ -304,32 +226,177 @@ def test_final_grid_holds_bound_where_passed():
 
 
 # ---------------------------------------------------------------------------
+# rounds and the point cap
+# ---------------------------------------------------------------------------
+
+def kinked(*kinks):
+    """plane with a kink of slope k at slew t for each (t, k)."""
+    def f(x, y):
+        return plane(x, y) + sum(k * max(0.0, x - t) for t, k in kinks)
+    return f
+
+
+def test_limits():
+    assert (ROUNDS, CAP) == (4, 12)
+
+
+def test_three_rounds_end_within_bound():
+    # a kink at 0.15 misses by k (0.15 - 0.1) / 2 = 0.25 ns at each of the midpoints 0.3, 0.2 and 0.15 in turn
+    model = Model(kinked((0.15, 10.0)))
+    result = refine(AXIS_1, AXIS_2, model, TABLES)
+    assert result.added_1 == [pytest.approx(0.3), pytest.approx(0.2), pytest.approx(0.15)] and result.added_2 == []
+    assert result.passed and all(miss.ratio < 1e-9 for miss in result.worst.values())
+    # grid, midpoints, then per round the new halves' midpoints at four loads and three along the new line
+    assert [len(call) for call in model.calls] == [16, 24, 11, 11, 11]
+
+
+@pytest.mark.parametrize("rounds, passed", [(4, True), (3, False)])
+def test_kink_needing_four_rounds(rounds, passed):
+    # 0.125 is the fourth midpoint taken: 0.3, 0.2, 0.15, 0.125
+    result = refine(AXIS_1, AXIS_2, Model(kinked((0.125, 10.0))), TABLES, rounds=rounds)
+    assert len(result.added_1) == rounds and result.passed is passed
+
+
+def test_kink_needing_five_rounds_misses():
+    # 0.1125 would be the fifth midpoint; [0.1, 0.125] still misses there by 10 (0.1125 - 0.1) / 2 = 62.5 ps
+    result = refine(AXIS_1, AXIS_2, Model(kinked((0.1125, 10.0))), TABLES)
+    assert result.added_1 == [pytest.approx(x) for x in (0.3, 0.2, 0.15, 0.125)]
+    assert not result.passed
+    miss = result.worst["cell_rise"]
+    assert miss.error_ns == pytest.approx(0.0625, rel=1e-9)
+    assert miss.point == (pytest.approx(0.1125), 0.001)
+    assert miss.ratio == pytest.approx(0.0625 / (0.05 * plane(0.1125, 0.001)), rel=1e-9)
+
+
+def test_full_axis_gains_no_thirteenth():
+    # the slew kink at 0.27 misses by 10 (0.3 - 0.27) / 2 = 0.15 ns at 0.25; the load axis still gains 0.03
+    def f(x, y):
+        return plane(x, y) + 10.0 * max(0.0, x - 0.27) + 10.0 * max(0.0, y - 0.03)
+    model = Model(f)
+    result = refine(AXIS_12, AXIS_2, model, TABLES)
+    assert result.index_1 == AXIS_12 and result.added_1 == []
+    assert result.added_2 == [pytest.approx(0.03)]
+    assert not result.passed
+    assert result.worst["cell_rise"].error_ns == pytest.approx(0.15, rel=1e-9)
+    assert result.worst["cell_rise"].point == (pytest.approx(0.25), 0.001)
+    # no slew beyond the axis and its midpoints is simulated
+    midpoints = {0.5 * (a + b) for a, b in zip(AXIS_12, AXIS_12[1:])}
+    assert {x for x, _ in model.asked} <= set(AXIS_12) | midpoints
+
+
+@pytest.mark.parametrize("kinks, added", [(((0.25, 2.0), (0.7, 1.0)), 0.25), (((0.25, 1.0), (0.7, 2.0)), 0.7)],
+                         ids=["first worse", "second worse"])
+def test_last_point_goes_to_the_worst_interval(kinks, added):
+    # at 11 points both kinks miss by over half the bound, and only the worse one's midpoint fits
+    result = refine(AXIS_11, AXIS_2, Model(kinked(*kinks)), TABLES)
+    assert result.added_1 == [pytest.approx(added)] and len(result.index_1) == 12
+
+
+# ---------------------------------------------------------------------------
+# fixed grid
+# ---------------------------------------------------------------------------
+
+def test_fixed_grid_simulates_the_grid_only():
+    f = kinked((0.16, 10.0))
+    model = Model(f)
+    result = refine(AXIS_1, AXIS_2, model, TABLES, fixed=True)
+    assert sorted(model.asked) == sorted((x, y) for x in AXIS_1 for y in AXIS_2)
+    assert len(model.calls) == 1 and result.simulated == 16
+    assert (result.index_1, result.index_2) == (AXIS_1, AXIS_2) and result.added_1 == result.added_2 == []
+    # nothing was checked: no worst midpoint, and passed stands for the committed grid
+    assert result.fixed and result.worst == {} and result.passed
+    expected = np.array([[f(x, y) for y in AXIS_2] for x in AXIS_1])
+    assert np.allclose(result.table("cell_rise"), expected, rtol=1e-12, atol=0)
+
+
+def test_fixed_grid_reuses_known_points():
+    model = Model(plane)
+    known = {(0.01, 0.001): {"cell_rise": 1.0, "rise_transition": 2.0}}
+    result = refine(AXIS_1, AXIS_2, model, TABLES, known=known, fixed=True)
+    assert (0.01, 0.001) not in model.asked and result.simulated == 15
+    assert result.table("cell_rise")[0, 0] == 1.0
+
+
+def test_fixed_grid_missing_point_fails():
+    def simulate(points):
+        return {p: {"cell_rise": 0.1, "rise_transition": 0.1} for p in points if p != (1.5, 0.2)}
+    with pytest.raises(RefineError, match=r"^simulation returned no value at slew 1\.5 ns, load 0\.2 pF$"):
+        refine(AXIS_1, AXIS_2, simulate, TABLES, fixed=True)
+
+
+def test_fixed_grid_over_cap_fails():
+    with pytest.raises(RefineError, match="a starting axis holds more than 12 points"):
+        refine(AXIS_12 + [2.0], AXIS_2, Model(plane), TABLES, fixed=True)
+
+
+def test_unchecked_grid_does_not_pass():
+    assert not Refined(AXIS_1, AXIS_2, {}).passed
+    assert Refined(AXIS_1, AXIS_2, {}, fixed=True).passed
+
+
+def test_no_table_fails():
+    with pytest.raises(RefineError, match="no table to refine"):
+        refine(AXIS_1, AXIS_2, Model(plane), [])
+
+
+# ---------------------------------------------------------------------------
 # arcs in the build
 # ---------------------------------------------------------------------------
 
-def _refinement(ratios, passed):
+def _group(state, when, ratios, passed):
     worst = {t: {"ratio": r, "error_ps": 10.0 * r, "slew": 0.35, "load": 0.001} for t, r in ratios.items()}
-    return {"passed": passed, "worst": worst}
+    return {"state": state, "when": when, "sdf_cond": when and "x", "passed": passed, "worst": worst}
 
 
-def _result(refinement):
-    spec = load(CELLS / "dlclkp_1.toml")
-    result = ArcResult(spec.cell, spec.arcs[0], np.array(AXIS_1), np.array(AXIS_2), {})
-    result.refinement = refinement
+def _result(name, groups):
+    spec = load(CELLS / name)
+    result = ArcResult(spec.cell, spec.arcs[0], np.array(AXIS_1), np.array(AXIS_2), [])
+    result.refinement = {"passed": all(group["passed"] for group in groups), "groups": groups}
     return result
 
 
 def test_passed_arc_is_no_miss():
-    assert miss_of(_result(_refinement({"cell_rise": 0.4, "cell_fall": 0.9}, True)), "tt_025C_1v80") is None
+    result = _result("dlclkp_1.toml", [_group("GATE=1", None, {"cell_rise": 0.4, "cell_fall": 0.9}, True)])
+    assert miss_of(result, "tt_025C_1v80") is None
 
 
 @pytest.mark.parametrize("ratios, table", [({"cell_rise": 1.2, "cell_fall": 3.5}, "cell_fall"),
                                            ({"cell_rise": 3.5, "cell_fall": 1.2}, "cell_rise")])
 def test_miss_names_worst_table(ratios, table):
-    line = miss_of(_result(_refinement(ratios, False)), "tt_025C_1v80")
+    line = miss_of(_result("dlclkp_1.toml", [_group("GATE=1", None, ratios, False)]), "tt_025C_1v80")
     assert line == (f"miss:dlclkp_1:CLK_GCLK_combinational  sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80: {table} misses its "
                     "bound by 3.50 times (35.00 ps at slew 0.35 ns, load 0.001 pF) after refinement; "
                     "left out of the library")
+
+
+@pytest.mark.parametrize("ratio, listed", [(1.01, True), (0.99, False)])
+def test_one_group_just_past_bound_leaves_arc_out(ratio, listed):
+    groups = [_group("GATE=1 SCE=0", "GATE&!SCE", {"cell_rise": 0.5}, True),
+              _group("GATE=0 SCE=1", "!GATE&SCE", {"cell_rise": ratio}, ratio <= 1.0),
+              _group("GATE=1 SCE=1", "GATE&SCE", {"cell_rise": 0.2}, True)]
+    line = miss_of(_result("sdlclkp_4.toml", groups), "tt_025C_1v80")
+    assert (line is not None) is listed
+    if listed:
+        assert line.startswith("miss:sdlclkp_4:CLK_GCLK_combinational  sky130_fd_sc_hd__sdlclkp_4 "
+                               "CLK_GCLK_combinational at tt_025C_1v80: cell_rise of the group when !GATE&SCE "
+                               "misses its bound by 1.01 times")
+        assert line.endswith("left out of the library with all 3 groups of the arc")
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_miss_names_worst_group_in_either_order(first, second):
+    groups = [_group("GATE=1 SCE=0", "GATE&!SCE", {"cell_rise": first, "fall_transition": 0.3}, False),
+              _group("GATE=0 SCE=1", "!GATE&SCE", {"cell_rise": 0.3, "fall_transition": second}, False),
+              _group("GATE=1 SCE=1", "GATE&SCE", {"cell_rise": 0.2}, True)]
+    line = miss_of(_result("sdlclkp_4.toml", groups), "tt_025C_1v80")
+    worst = "cell_rise of the group when GATE&!SCE" if first > second else \
+        "fall_transition of the group when !GATE&SCE"
+    assert f"tt_025C_1v80: {worst} misses its bound by 2.50 times (25.00 ps" in line
+
+
+def test_group_without_checked_midpoint_is_a_miss():
+    line = miss_of(_result("dlclkp_1.toml", [_group("GATE=1", None, {}, False)]), "tt_025C_1v80")
+    assert line.endswith("no midpoint was checked; left out of the library")
 
 
 GRID_1 = [0.01, 0.1, 0.5]
@@ -369,9 +436,10 @@ class FakeRunner:
 ENERGY_PJ = (0.010, 0.020, 0.030)      # internal energy of each state's rising output; falling is twice that
 
 
-def _state_model(rise, fall, k, kink=0.0):
+def _state_model(rise, fall, k, kink=0.0, at=0.1125):
+    # a kink at 0.1125 ns is never a midpoint the rounds reach, so it stays a miss
     def model(x, y):
-        return {"cell_rise": rise + 0.5 * x + 3.0 * y + 2.0 * x * y + kink * max(0.0, x - 0.35),
+        return {"cell_rise": rise + 0.5 * x + 3.0 * y + 2.0 * x * y + kink * max(0.0, x - at),
                 "rise_transition": 0.04 + 0.01 * k + 0.3 * x + 5.0 * y,
                 "cell_fall": fall + 0.4 * x + 2.5 * y + x * y,
                 "fall_transition": 0.06 + 0.01 * k + 0.2 * x + 4.0 * y,
@@ -380,62 +448,85 @@ def _state_model(rise, fall, k, kink=0.0):
     return model
 
 
-def test_arc_flow_takes_slowest_state_per_edge(tmp_path, corner, kit, kit_liberty):
+def _expected(model, name, result):
+    return np.array([[model(x, y)[name] for y in result.index_2] for x in result.index_1])
+
+
+def test_arc_flow_writes_every_state(tmp_path, corner, kit, kit_liberty):
     spec = load(CELLS / "sdlclkp_4.toml")
     arc = spec.arcs[0]
-    # rise is slowest in the first state, fall in the second; the third has the largest rise transition
+    # rise is slowest in the first state, fall in the second; the third has the largest transitions
     models = {"GATE=1 SCE=0": _state_model(0.30, 0.20, 0), "GATE=0 SCE=1": _state_model(0.20, 0.35, 1),
               "GATE=1 SCE=1": _state_model(0.25, 0.25, 2)}
     runner = FakeRunner(tmp_path, models)
     result = arc_flow(spec, arc, corner, kit, kit_liberty.thresholds, GRID_1, GRID_2, runner)
 
-    assert result.refinement["chosen"] == {"rise": "GATE=1 SCE=0", "fall": "GATE=0 SCE=1"}
-    assert result.states == {"rise": arc.states[0], "fall": arc.states[1]}
-    probes = [(0.01, 0.001), (0.01, 0.05), (0.5, 0.001), (0.5, 0.05), (0.1, 0.01)]
-    for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
-        expected = [sum(model(*p)[table] for p in probes) / 5 for model in models.values()]
-        assert result.refinement["state_scores_ns"][edge] == pytest.approx(expected, rel=1e-9)
-    for table, state in (("cell_rise", "GATE=1 SCE=0"), ("rise_transition", "GATE=1 SCE=0"),
-                         ("cell_fall", "GATE=0 SCE=1"), ("fall_transition", "GATE=0 SCE=1")):
-        expected = np.array([[models[state](x, y)[table] for y in GRID_2] for x in GRID_1])
-        assert np.allclose(result.tables[table], expected, rtol=1e-9, atol=0), table
-    # the five probe points are grid points here, so they are not simulated again
-    assert result.refinement["passed"] and result.refinement["simulated"] == 9 + 12 - 5
-    assert result.refinement["runs"] == 5 * 3 + (9 + 12 - 5) * 2
-    assert result.refinement["points"] == [3, 3] and result.refinement["kit_points"] == [3, 3]
+    # every table and energy of a group comes from its own state, on the one grid of the arc
+    assert [group.state for group in result.groups] == arc.states
+    for group, model in zip(result.groups, models.values()):
+        for table in arc.tables:
+            assert np.allclose(group.tables[table], _expected(model, table, result), rtol=1e-9, atol=0), table
+        for edge in ("rise", "fall"):
+            assert np.allclose(group.energy[edge], _expected(model, f"energy_{edge}", result), rtol=1e-9, atol=0)
+            assert group.windows[edge].shape == (3, 3)
+    refinement = result.refinement
+    assert refinement["passed"] and refinement["points"] == [3, 3] and refinement["kit_points"] == [3, 3]
+    assert [(g["state"], g["when"], g["sdf_cond"], g["passed"]) for g in refinement["groups"]] == [
+        ("GATE=1 SCE=0", "GATE&!SCE", "GATE == 1'b1 && SCE == 1'b0", True),
+        ("GATE=0 SCE=1", "!GATE&SCE", "GATE == 1'b0 && SCE == 1'b1", True),
+        ("GATE=1 SCE=1", "GATE&SCE", "GATE == 1'b1 && SCE == 1'b1", True)]
+    assert all(sorted(g["worst"]) == sorted(arc.tables) for g in refinement["groups"])
+    # the grid and its midpoints, each in every state
+    assert refinement["simulated"] == 9 + 12 and refinement["runs"] == (9 + 12) * 3
     assert miss_of(result, corner.name) is None
-    # energy comes from the state written for its own edge
-    for edge, state in (("rise", "GATE=1 SCE=0"), ("fall", "GATE=0 SCE=1")):
-        expected = np.array([[models[state](x, y)[f"energy_{edge}"] for y in GRID_2] for x in GRID_1])
-        assert np.allclose(result.energy[edge], expected, rtol=1e-9, atol=0), edge
-        assert result.windows[edge].shape == (3, 3)
-    # one run folder per session
+    # one run folder per session, and every session in one state
     assert len(set(runner.labels)) == len(runner.labels)
-    assert sum(label.endswith(("__state0", "__state1", "__state2")) for label in runner.labels) == 3
+    assert sorted(label.split("__")[-2] for label in runner.labels) == ["s0", "s0", "s1", "s1", "s2", "s2"]
 
 
-def test_arc_flow_bend_left_out(tmp_path, corner, kit, kit_liberty):
+@pytest.mark.parametrize("bent", [0, 2])
+def test_arc_flow_one_state_missing_leaves_arc_out(tmp_path, corner, kit, kit_liberty, bent):
+    spec = load(CELLS / "sdlclkp_4.toml")
+    arc = spec.arcs[0]
+    models = {state.describe(): _state_model(0.30, 0.20, k, kink=10.0 if k == bent else 0.0)
+              for k, state in enumerate(arc.states)}
+    result = arc_flow(spec, arc, corner, kit, kit_liberty.thresholds, GRID_1, GRID_2, FakeRunner(tmp_path, models))
+
+    # the grid is refined for the bent state, and every state is simulated on it
+    refinement = result.refinement
+    assert refinement["added_slews"] and refinement["points"][0] > 3
+    assert not refinement["passed"]
+    assert [g["passed"] for g in refinement["groups"]] == [k != bent for k in range(3)]
+    for group, model in zip(result.groups, models.values()):
+        assert np.allclose(group.tables["cell_rise"], _expected(model, "cell_rise", result), rtol=1e-9, atol=0)
+    worst = refinement["groups"][bent]["worst"]["cell_rise"]
+    line = miss_of(result, corner.name)
+    assert line.startswith(f"miss:sdlclkp_4:CLK_GCLK_combinational  sky130_fd_sc_hd__sdlclkp_4 "
+                           f"CLK_GCLK_combinational at tt_025C_1v80: cell_rise of the group when "
+                           f"{arc.states[bent].when} misses its bound by {worst['ratio']:.2f} times")
+    assert line.endswith("left out of the library with all 3 groups of the arc")
+
+
+def test_arc_flow_single_state_bend_left_out(tmp_path, corner, kit, kit_liberty):
     spec = load(CELLS / "dlclkp_1.toml")
     arc = spec.arcs[0]
-    runner = FakeRunner(tmp_path, {"GATE=1": _state_model(0.30, 0.20, 0, kink=10.0)})
+    model = _state_model(0.30, 0.20, 0, kink=10.0)
+    runner = FakeRunner(tmp_path, {"GATE=1": model})
     result = arc_flow(spec, arc, corner, kit, kit_liberty.thresholds, GRID_1, GRID_2, runner)
 
-    # one state: no probe sessions
-    assert not any("__state" in label for label in runner.labels)
-    # 0.3 and 0.4 are added; [0.3, 0.4] still misses by 0.025 k at 0.35, where the table is 0.4787 ns
-    assert result.refinement["added_slews"] == [pytest.approx(0.3), pytest.approx(0.4)]
-    assert not result.refinement["passed"]
+    (group,) = result.refinement["groups"]
+    assert (group["when"], group["sdf_cond"]) == (None, None)
+    assert result.refinement["added_slews"] and not result.refinement["passed"] and not group["passed"]
+    assert result.refinement["runs"] == result.refinement["simulated"]
     # energy follows the refined grid
-    model = _state_model(0.30, 0.20, 0, kink=10.0)
     for edge in ("rise", "fall"):
-        expected = np.array([[model(x, y)[f"energy_{edge}"] for y in result.index_2] for x in result.index_1])
-        assert result.energy[edge].shape == (5, 3)
-        assert np.allclose(result.energy[edge], expected, rtol=1e-9, atol=0), edge
-    worst = result.refinement["worst"]["cell_rise"]
-    assert worst["error_ps"] == pytest.approx(250.0, rel=1e-6)
-    ratio = 0.25 / (0.05 * 0.4787)
-    assert worst["ratio"] == pytest.approx(ratio, rel=1e-6)
+        assert result.groups[0].energy[edge].shape == (len(result.index_1), 3)
+        assert np.allclose(result.groups[0].energy[edge], _expected(model, f"energy_{edge}", result), rtol=1e-9,
+                           atol=0), edge
+    worst = group["worst"]["cell_rise"]
+    assert worst["ratio"] > 1.0
     line = miss_of(result, corner.name)
-    assert line.startswith(f"miss:dlclkp_1:CLK_GCLK_combinational  sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational at tt_025C_1v80: cell_rise misses "
-                           f"its bound by {ratio:.2f} times (250.00 ps at slew 0.35 ns, load 0.001 pF)")
+    assert line.startswith(f"miss:dlclkp_1:CLK_GCLK_combinational  sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational "
+                           f"at tt_025C_1v80: cell_rise misses its bound by {worst['ratio']:.2f} times "
+                           f"({worst['error_ps']:.2f} ps at slew {worst['slew']:g} ns, load {worst['load']:g} pF)")
     assert line.endswith("left out of the library")

@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
-# test_report.py: kit comparison report from signoff's files
+# test_report.py: report modules and their command line
 # ---------------------------------------------------------------------------
 
 import json
 
 import pytest
 
+from uvula.report import constraints, kit, power, states
+from uvula.report.command import run_report
 from uvula.report.constraints import ReportError as ConstraintsError, bench_rows, constraints_report
 from uvula.report.kit import ReportError, kit_report, relative_errors
 from uvula.report.states import ReportError as StatesError, states_report
@@ -13,11 +15,11 @@ from uvula.report.states import ReportError as StatesError, states_report
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
 
-def _signoff_folder(tmp_path, rows, figure, arcs=()):
+def _signoff_folder(tmp_path, rows, figure, arcs=(), kinds=("plain",)):
     folder = tmp_path / "uvula"
     (folder / "models").mkdir(parents=True)
     (folder / "models" / "reference.tt_025C_1v80.csv").write_text(HEADER + "".join(rows))
-    report = {"figures": {"kit_median_error_tt_025C_1v80_plain_pct": figure},
+    report = {"figures": {f"kit_median_error_tt_025C_1v80_{kind}_pct": figure for kind in kinds},
               "checks": {"arcs": {"items": list(arcs)}}}
     (folder / "report.json").write_text(json.dumps(report))
     return folder
@@ -40,6 +42,19 @@ def test_report_matches_signoff_median(tmp_path):
     text = kit_report(folder, "tt_025C_1v80", "signoff run x", "abc123")
     assert "| c | A-Y | combinational | cell_rise | 2 | 20.0 | 30.0 |" in text
     assert "25.0%" in text and "abc123" in text and "signoff run x" in text
+
+
+def test_extracted_netlists_take_their_own_bound(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, kinds=("extracted",))
+    text = kit_report(folder, "tt_025C_1v80", "c", "x")
+    assert "bound of 10% for extracted netlists" in text and "signoff extract" in text
+
+
+@pytest.mark.parametrize("kinds", [(), ("plain", "extracted")])
+def test_kit_median_figure_must_be_single(tmp_path, kinds):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, kinds=kinds)
+    with pytest.raises(ReportError, match="no single kit median figure"):
+        kit_report(folder, "tt_025C_1v80", "c", "x")
 
 
 def test_pooled_median_differing_from_signoff_fails(tmp_path):
@@ -79,23 +94,67 @@ def test_empty_table_fails(tmp_path):
 # side-state and grid report
 # ---------------------------------------------------------------------------
 
-def _summary(tmp_path, worst):
-    arc = {"cell": "c", "arc": "A_Y_combinational", "states": ["S=0", "S=1"], "chosen": {"rise": "S=1"},
-           "state_scores_ns": {"rise": [0.100, 0.104]}, "kit_points": [7, 7], "points": [8, 7],
-           "added_slews": [0.4665], "added_loads": [], "simulated": 135, "probes": [[0.01, 0.0005]] * 5,
-           "runs": 150, "passed": True, "worst": worst}
+def _summary(tmp_path, worsts, passed=(True, True)):
+    groups = [{"state": state, "when": when, "sdf_cond": cond, "passed": ok, "worst": worst}
+              for (state, when, cond), worst, ok in zip((("S=0", "!S", "S == 1'b0"), ("S=1", "S", "S == 1'b1")),
+                                                        worsts, passed)]
+    arc = {"cell": "c", "arc": "A_Y_combinational", "kit_points": [7, 7], "points": [8, 7],
+           "added_slews": [0.4665], "added_loads": [], "simulated": 140, "runs": 280, "passed": all(passed),
+           "groups": groups}
     path = tmp_path / "summary.json"
     path.write_text(json.dumps({"corner": "tt_025C_1v80", "cpu_seconds": 12.0, "sessions": 3, "arcs": [arc]}))
     return path
 
 
+def _worst(ratios):
+    return {t: {"ratio": r, "error_ps": r * 2, "slew": 0.1, "load": 0.01} for t, r in ratios.items()}
+
+
 @pytest.mark.parametrize("order", [("cell_rise", "rise_transition"), ("rise_transition", "cell_rise")])
 def test_states_report_picks_worst_table(tmp_path, order):
     ratios = {"cell_rise": 0.4, "rise_transition": 0.7}
-    worst = {t: {"ratio": ratios[t], "error_ps": ratios[t] * 2, "slew": 0.1, "load": 0.01} for t in order}
-    text = states_report(_summary(tmp_path, worst), "make library", "abc")
-    assert "| c | A_Y_combinational | rise | S=0; S=1 | 100.0, 104.0 | S=1 | 4.00 |" in text
-    assert "| 7 x 7 | 8 x 7 | 0.4665 | none | 140 | 150 | rise_transition | 1.40 | 0.70 | yes |" in text
+    worst = _worst({t: ratios[t] for t in order})
+    text = states_report(_summary(tmp_path, [worst, _worst({"cell_rise": 0.1})]), "make library", "abc")
+    assert "| c | A_Y_combinational | S=0 | !S | S == 1'b0 | rise_transition | 1.40 | 0.70 | yes |" in text
+    assert "| c | A_Y_combinational | S=1 | S | S == 1'b1 | cell_rise | 0.20 | 0.10 | yes |" in text
+    assert "| c | A_Y_combinational | 2 | 7 x 7 | 8 x 7 | 0.4665 | none | 140 | 280 | !S | rise_transition | 0.70 | " \
+           "yes |" in text
+
+
+@pytest.mark.parametrize("ratios", [(0.3, 1.2), (1.2, 0.3)])
+def test_states_report_names_worst_group(tmp_path, ratios):
+    worsts = [_worst({"cell_fall": r}) for r in ratios]
+    text = states_report(_summary(tmp_path, worsts, passed=tuple(r <= 1 for r in ratios)), "c", "x")
+    when = "!S" if ratios[0] > ratios[1] else "S"
+    assert f"| 140 | 280 | {when} | cell_fall | 1.20 | no |" in text
+
+
+def test_states_report_single_state_arc(tmp_path):
+    path = _summary(tmp_path, [_worst({"cell_rise": 0.2})])
+    summary = json.loads(path.read_text())
+    summary["arcs"][0]["groups"][0].update({"when": None, "sdf_cond": None})
+    path.write_text(json.dumps(summary))
+    text = states_report(path, "c", "x")
+    assert "| c | A_Y_combinational | S=0 | none | none | cell_rise | 0.40 | 0.20 | yes |" in text
+    assert "| 1 | 7 x 7 |" in text and "| the only one | cell_rise |" in text
+
+
+@pytest.mark.parametrize("change", ["groups", "worst", "when", "ratio"])
+def test_states_report_incomplete_summary_fails(tmp_path, change):
+    path = _summary(tmp_path, [_worst({"cell_rise": 0.2}), _worst({"cell_rise": 0.3})])
+    summary = json.loads(path.read_text())
+    arc = summary["arcs"][0]
+    if change == "groups":
+        arc["groups"] = []
+    elif change == "worst":
+        arc["groups"][1]["worst"] = {}
+    elif change == "when":
+        del arc["groups"][0]["when"]
+    else:
+        arc["groups"][1]["worst"]["cell_rise"]["ratio"] = "high"
+    path.write_text(json.dumps(summary))
+    with pytest.raises(StatesError):
+        states_report(path, "c", "x")
 
 
 def test_states_report_missing_summary_fails(tmp_path):
@@ -183,3 +242,110 @@ def test_kit_report_leaves_constraint_rows_out(tmp_path):
     rows = ROWS + ["c,D-CLK,setup_rising,rise_constraint,0 0,40,-121.3\n"]
     folder = _signoff_folder(tmp_path, rows, 25.0)
     assert "rise_constraint" not in kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+
+class _Refused(Exception):
+    pass
+
+
+def _build(*arguments):
+    if "bad" in arguments:
+        raise _Refused("input bad")
+    return " ".join(arguments) + "\n"
+
+
+@pytest.mark.parametrize("argv", [["a"], ["a", "b", "c"]])
+def test_command_with_wrong_argument_count_prints_usage(tmp_path, capsys, argv):
+    status = run_report(argv + [str(tmp_path / "out.md")], "python -m x A B OUT", (3,), "x report", _Refused, _build)
+    assert status == 2
+    assert capsys.readouterr().err == "usage: python -m x A B OUT\n"
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_command_writes_report_without_its_output_argument(tmp_path):
+    out = tmp_path / "out.md"
+    assert run_report(["a", "b", str(out)], "python -m x A B OUT", (3,), "x report", _Refused, _build) == 0
+    assert out.read_text() == "a b\n"
+
+
+def test_command_takes_output_from_its_position(tmp_path):
+    out = tmp_path / "out.md"
+    usage = "python -m x A OUT [C]"
+    assert run_report(["a", str(out), "c"], usage, (2, 3), "x report", _Refused, _build, out=1) == 0
+    assert out.read_text() == "a c\n"
+    assert run_report(["b", str(out)], usage, (2, 3), "x report", _Refused, _build, out=1) == 0
+    assert out.read_text() == "b\n"
+
+
+def test_command_error_exits_nonzero_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "out.md"
+    assert run_report(["bad", str(out)], "python -m x A OUT", (2,), "x report", _Refused, _build) == 1
+    assert capsys.readouterr().err == "x report: error: input bad\n"
+    assert not out.exists()
+
+
+def test_command_lets_other_faults_through(tmp_path):
+    def broken(*arguments):
+        raise KeyError("figures")
+    with pytest.raises(KeyError):
+        run_report(["a", str(tmp_path / "out.md")], "python -m x A OUT", (2,), "x report", _Refused, broken)
+    assert not (tmp_path / "out.md").exists()
+
+
+MODULES = [
+    (kit,         "python -m uvula.report.kit SIGNOFF_FOLDER CORNER COMMAND COMMIT OUT", 5),
+    (power,       "python -m uvula.report.power SUMMARY_JSON SIGNOFF_FOLDER COMMAND COMMIT OUT", 5),
+    (states,      "python -m uvula.report.states SUMMARY_JSON COMMAND COMMIT OUT", 4),
+    (constraints, "python -m uvula.report.constraints SUMMARY_JSON BENCH_LOG COMMAND COMMIT OUT [MISSES]", 5),
+]
+
+
+@pytest.mark.parametrize("module, usage, count", MODULES, ids=[m[0].__name__ for m in MODULES])
+def test_module_argument_counts_just_past_the_limits(capsys, module, usage, count):
+    highest = count + 1 if module is constraints else count
+    for wrong in (count - 1, highest + 1):
+        assert module.main(["x"] * wrong) == 2
+        assert capsys.readouterr().err == f"usage: {usage}\n"
+
+
+# arguments before OUT, with every input file absent
+ABSENT = [
+    (kit,         ["folder", "tt_025C_1v80", "make library", "abc"]),
+    (power,       ["summary.json", "folder", "make library", "abc"]),
+    (states,      ["summary.json", "make library", "abc"]),
+    (constraints, ["summary.json", "bench.log", "make library", "abc"]),
+]
+
+
+@pytest.mark.parametrize("module, arguments", ABSENT, ids=[m[0].__name__ for m in ABSENT])
+def test_module_missing_input_exits_one_and_writes_nothing(tmp_path, capsys, module, arguments):
+    out = tmp_path / "out.md"
+    argv = [str(tmp_path / a) if "." in a or a == "folder" else a for a in arguments] + [str(out)]
+    assert module.main(argv) == 1
+    label = module.__name__.rsplit(".", 1)[1]
+    error = capsys.readouterr().err
+    assert error.startswith(f"{label} report: error: ") and "missing" in error
+    assert not out.exists()
+
+
+def test_kit_module_writes_its_report(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0)
+    out = tmp_path / "kit.md"
+    assert kit.main([str(folder), "tt_025C_1v80", "signoff run x", "abc123", str(out)]) == 0
+    assert out.read_text() == kit_report(folder, "tt_025C_1v80", "signoff run x", "abc123")
+
+
+def test_constraints_module_passes_misses_after_its_output(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text(BENCH_LINES)
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    misses = tmp_path / "misses.txt"
+    misses.write_text("miss:c:D_hold_rising:rise_constraint  left out\n")
+    out = tmp_path / "constraints.md"
+    assert constraints.main([str(path), str(log), "make library", "abc", str(out), str(misses)]) == 0
+    assert "| miss:c:D_hold_rising:rise_constraint | left out |" in out.read_text()

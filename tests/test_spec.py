@@ -94,6 +94,17 @@ def test_clock_gate_states_listed():
                                                        {"GATE": 1, "SCE": 1}]
 
 
+def test_state_conditions_name_side_levels():
+    arc = load(CELLS / "dfrtp_2.toml").arcs[1]
+    assert [state.when for state in arc.states] == ["!CLK&D", "!CLK&!D", "CLK&D", "CLK&!D"]
+    assert arc.states[0].sdf_cond == "CLK == 1'b0 && D == 1'b1"
+    assert arc.states[3].sdf_cond == "CLK == 1'b1 && D == 1'b0"
+    # the data pin of a scan flop state is switched, so it is no part of the condition
+    scan = load(CELLS / "sdfxtp_1.toml").arcs[0]
+    assert [state.when for state in scan.states] == ["!SCE&!SCD", "!SCE&SCD", "SCE&!D", "SCE&D"]
+    assert State({}).when == "" and State({}).sdf_cond == ""
+
+
 # ---------------------------------------------------------------------------
 # specifications that fail
 # ---------------------------------------------------------------------------
@@ -205,6 +216,24 @@ side         = { GATE = 0 }
 
 [[capacitance]]
 pin    = "CLK"'''
+
+
+@pytest.mark.parametrize("states, message", [
+    ("[{ CLK = 0, D = 1 }, { CLK = 0, D = 1 }, { CLK = 1, D = 1 }, { CLK = 1, D = 0 }]", "two states have the same "
+     "side levels"),
+    ('[{ CLK = 0, D = 1 }, { D = 1, CLK = 0, data = "D" }]', "two states have the same side levels"),
+])
+def test_states_sharing_a_when_fail(tmp_path, states, message):
+    path = _cell_variant(tmp_path, "dfrtp_2.toml", CLEAR_STATES, f"states = {states}")
+    with pytest.raises(SpecError, match=re.escape(f"{path}: arc 2: {message}")):
+        load(path)
+
+
+def test_empty_state_among_several_fails(tmp_path):
+    path = _cell_variant(tmp_path, "sdlclkp_4.toml", "states       = [{ GATE = 1, SCE = 0 }, ",
+                         "states       = [{}, ")
+    with pytest.raises(SpecError, match=re.escape(f"{path}: arc 1: a state of several gives no side level")):
+        load(path)
 
 
 def test_arcs_with_one_name_fail(tmp_path):

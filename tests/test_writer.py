@@ -11,7 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from uvula.char.capacitance import PinCapacitance
-from uvula.char.delay import ArcResult
+from uvula.char.delay import ArcResult, StateGroup
 from uvula.char.spec import Arc, CapacitanceSpec, CellSpec, State, load
 from uvula.liberty import writer
 from uvula.liberty import constraints as constraint_groups
@@ -45,9 +45,13 @@ def _spec(cell=CELL):
     return CellSpec(Path("synthetic.toml"), cell, "and2", 2.0, 1.0, pins, [arc], capacitance)
 
 
+def _one_group(arc, tables):
+    return [StateGroup(arc.states[0], tables)]
+
+
 def _cell_text(spec):
     tables = {name: _table(k) for k, name in enumerate(TABLES)}
-    result = ArcResult(spec.cell, spec.arcs[0], INDEX_1, INDEX_2, tables)
+    result = ArcResult(spec.cell, spec.arcs[0], INDEX_1, INDEX_2, _one_group(spec.arcs[0], tables))
     capacitances = {"A": PinCapacitance("A", 0.0021, 0.0019, {"B": 0}, {"B": 0}),
                     "B": PinCapacitance("B", 0.0012, 0.0016, {"A": 0}, {"A": 0})}
     return "\n".join(writer.cell_lines(spec, 6.25, [result], capacitances)) + "\n"
@@ -142,9 +146,12 @@ def test_pin_limits_from_unequal_grids(reverse):
     from_b = dataclasses.replace(spec.arcs[0], related_pin="B", states=[State({"A": 1})])
     spec = dataclasses.replace(spec, arcs=[spec.arcs[0], from_b])
     tables = {name: np.ones((2, 2)) for name in TABLES}
-    arcs = [ArcResult(CELL, spec.arcs[0], np.array([0.01, 0.5]), np.array([0.001, 0.3]), tables),
-            ArcResult(CELL, spec.arcs[1], np.array([0.01, 1.5]), np.array([0.001, 0.1]), tables),
-            ArcResult(CELL, spec.arcs[0], np.array([0.01, 0.7]), np.array([0.001, 0.2]), tables)]
+    arcs = [ArcResult(CELL, spec.arcs[0], np.array([0.01, 0.5]), np.array([0.001, 0.3]),
+                      _one_group(spec.arcs[0], tables)),
+            ArcResult(CELL, spec.arcs[1], np.array([0.01, 1.5]), np.array([0.001, 0.1]),
+                      _one_group(spec.arcs[1], tables)),
+            ArcResult(CELL, spec.arcs[0], np.array([0.01, 0.7]), np.array([0.001, 0.2]),
+                      _one_group(spec.arcs[0], tables))]
     if reverse:
         arcs.reverse()
     capacitances = {pin: PinCapacitance(pin, 0.001, 0.001, {}, {}) for pin in ("A", "B")}
@@ -224,7 +231,7 @@ def test_latch_and_falling_edge_arc():
     spec = load(CELLS / "dlxtn_1.toml")
     arc = spec.arcs[1]
     tables = {name: _table(k) for k, name in enumerate(TABLES)}
-    result = ArcResult(spec.cell, arc, INDEX_1, INDEX_2, tables)
+    result = ArcResult(spec.cell, arc, INDEX_1, INDEX_2, _one_group(arc, tables))
     cell = _parse_cell(writer.cell_lines(spec, 12.5, [result], _capacitances(spec)))
     latch = cell.get_groups("latch")[0]
     assert (_text(latch["enable"]), _text(latch["data_in"])) == ("!GATE_N", "D")
@@ -233,6 +240,64 @@ def test_latch_and_falling_edge_arc():
     assert (_text(timing[0]["related_pin"]), _text(timing[0]["timing_type"]),
             _text(timing[0]["timing_sense"])) == ("GATE_N", "falling_edge", "non_unate")
     assert float(cell.get_groups("pin", "GATE_N")[0]["max_transition"]) == pytest.approx(0.1)
+
+
+# ---------------------------------------------------------------------------
+# one timing group per side state
+# ---------------------------------------------------------------------------
+
+CLEAR_WHENS = [("!CLK&D", "CLK == 1'b0 && D == 1'b1"), ("!CLK&!D", "CLK == 1'b0 && D == 1'b0"),
+               ("CLK&D", "CLK == 1'b1 && D == 1'b1"), ("CLK&!D", "CLK == 1'b1 && D == 1'b0")]
+
+
+def _state_tables(arc, k):
+    # every state's tables differ, so a group written from another state's runs shows
+    return {name: _table(n) + 0.05 * (k + 1) for n, name in enumerate(arc.tables)}
+
+
+def _clear_result(spec, order=None):
+    arc = spec.arcs[1]
+    order = range(len(arc.states)) if order is None else order
+    groups = [StateGroup(arc.states[k], _state_tables(arc, k)) for k in order]
+    return ArcResult(spec.cell, arc, INDEX_1, INDEX_2, groups)
+
+
+def test_side_states_written_as_groups():
+    spec = load(CELLS / "dfrtp_2.toml")
+    cell = _parse_cell(writer.cell_lines(spec, 25.0, [_clear_result(spec)], _capacitances(spec)))
+    groups = _timing(cell, "Q", "RESET_B", "clear")
+    assert [(_text(g["when"]), _text(g["sdf_cond"])) for g in groups] == CLEAR_WHENS
+    for k, group in enumerate(groups):
+        assert _text(group["timing_sense"]) == "positive_unate"
+        assert sorted(table.group_name for table in group.groups) == ["cell_fall", "fall_transition"]
+        for n, name in enumerate(("cell_fall", "fall_transition")):
+            values = np.array(group.get_groups(name)[0].get_array("values"))
+            assert np.allclose(values, _table(n) + 0.05 * (k + 1), rtol=1e-7, atol=0), (k, name)
+
+
+def test_scan_flop_groups_name_their_data_state():
+    spec = load(CELLS / "sdfxtp_1.toml")
+    arc = spec.arcs[0]
+    result = ArcResult(spec.cell, arc, INDEX_1, INDEX_2,
+                       [StateGroup(state, _state_tables(arc, k)) for k, state in enumerate(arc.states)])
+    cell = _parse_cell(writer.cell_lines(spec, 30.0, [result], _capacitances(spec)))
+    groups = _timing(cell, "Q", "CLK", "rising_edge")
+    assert [_text(g["when"]) for g in groups] == ["!SCE&!SCD", "!SCE&SCD", "SCE&!D", "SCE&D"]
+    assert _text(groups[2]["sdf_cond"]) == "SCE == 1'b1 && D == 1'b0"
+    cell_rise = [np.array(g.get_groups("cell_rise")[0].get_array("values"))[0, 0] for g in groups]
+    assert cell_rise == pytest.approx([0.05, 0.10, 0.15, 0.20], rel=1e-7)
+
+
+def test_single_state_arc_has_no_when():
+    text = _cell_text(_spec())
+    assert "when :" not in text and "sdf_cond" not in text
+
+
+@pytest.mark.parametrize("order", [[1, 0, 2, 3], [0, 1, 2], [0, 1, 2, 3, 3]], ids=["swapped", "partial", "repeated"])
+def test_groups_not_matching_states_fail(order):
+    spec = load(CELLS / "dfrtp_2.toml")
+    with pytest.raises(writer.WriterError, match="sky130_fd_sc_hd__dfrtp_2 RESET_B_Q_clear: groups for"):
+        writer.cell_lines(spec, 25.0, [_clear_result(spec, order)], _capacitances(spec))
 
 
 # ---------------------------------------------------------------------------
@@ -289,20 +354,43 @@ def test_committed_library_cells(committed):
     assert sorted(committed) == SIX
 
 
-def test_committed_arcs_or_pending(committed):
-    # an arc left out for missing its bound must stand in signoff/pending by cell and arc
+def _committed_arcs(committed, several):
+    """Arcs of one or of several side states, each with its timing groups; a left-out arc must stand in
+    signoff/pending by cell and arc."""
     pending = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.strip() and not line.startswith("#")]
+    arcs = []
     for path in sorted(CELLS.glob("*.toml")):
         spec = load(path)
         for arc in spec.arcs:
+            if (len(arc.states) > 1) != several:
+                continue
             found = _timing(committed[spec.cell], arc.pin, arc.related_pin, arc.timing_type)
             if not found:
                 assert any(spec.short in line and arc.name in line for line in pending), (spec.cell, arc.name)
                 continue
-            assert len(found) == 1, (spec.cell, arc.name)
-            assert sorted(group.group_name for group in found[0].groups) == sorted(arc.tables), (spec.cell, arc.name)
-            assert _text(found[0]["timing_sense"]) == arc.timing_sense
+            for group in found:
+                assert sorted(table.group_name for table in group.groups) == sorted(arc.tables), (spec.cell, arc.name)
+                assert _text(group["timing_sense"]) == arc.timing_sense
+            arcs.append((spec.cell, arc, found))
+    return arcs
+
+
+def test_committed_arcs_or_pending(committed):
+    arcs = _committed_arcs(committed, several=False)
+    assert arcs
+    for cell, arc, found in arcs:
+        assert len(found) == 1 and found[0]["when"] is None, (cell, arc.name)
+
+
+@pytest.mark.xfail(strict=True, reason="lib/ was written with one timing group per arc, before side states became "
+                                       "groups of their own; remove this mark once lib/ is rebuilt")
+def test_committed_side_state_groups(committed):
+    arcs = _committed_arcs(committed, several=True)
+    assert arcs
+    for cell, arc, found in arcs:
+        assert [(_text(g["when"]), _text(g["sdf_cond"])) for g in found] == \
+            [(state.when, state.sdf_cond) for state in arc.states], (cell, arc.name)
 
 
 def test_committed_scan_flop_test_cell(committed):

@@ -8,8 +8,10 @@ from pathlib import Path
 
 from .char.build import characterise, copy_committed, merge
 from .char.decks import DeckError
-from .char.spec import SpecError
-from .kit.paths import KitError
+from .char.sample import SampleError, plan
+from .char.spec import SpecError, load
+from .kit.extract import extract, extract_key, pending_keys
+from .kit.paths import EXTRACTED, KitError
 from .spice.session import SpiceError
 
 # the CI sample: cell specification and corner
@@ -31,12 +33,34 @@ def unlisted(misses_file, pending=PENDING):
     return [line for line in lines if line.split()[0] not in keys]
 
 
-def _build(groups, build, workers, base_from_build):
-    """Builds each corner; returns the misses that signoff/pending does not list."""
+def _plans(specs, corner_name, committed="lib"):
+    """The committed grid of every sample table, so that CI simulates exactly what lib/ holds."""
+    listed = pending_keys(PENDING)
+    library = Path(committed) / corner_name / f"uvula_ladder__{corner_name}.lib"
+    plans = {}
+    for path in specs:
+        spec = load(path)
+        plans[spec.cell] = plan(spec, library, listed)
+        for key, row in plans[spec.cell].listed.items():
+            print(f"passed over: {spec.short} {' '.join(key[1:])}, listed in {PENDING} as {row}", flush=True)
+    return plans
+
+
+def _build(groups, build, workers, base_from_build, committed=None):
+    """Builds each corner; returns the misses that signoff/pending does not list.
+
+    With `committed`, every table is simulated on the grid of the committed library there."""
     missing = []
+    listed = pending_keys(PENDING)
     for corner_name, specs in groups.items():
+        # a cell that Magic could not match stands in the pending list and is left out
+        kept = [spec for spec in specs if extract_key(load(spec).cell) not in listed]
+        for spec in sorted(set(specs) - set(kept)):
+            print(f"left out: {spec}, listed in {PENDING} as not extracted", flush=True)
+        specs = kept
         print(f"characterising {len(specs)} cell(s) at {corner_name}", flush=True)
-        fragments, kitlib, corner = characterise(specs, corner_name, build, workers)
+        plans = None if committed is None else _plans(specs, corner_name, committed)
+        fragments, kitlib, corner = characterise(specs, corner_name, build, workers, plans=plans)
         base = Path(build) / "lib" / corner_name / f"uvula_ladder__{corner_name}.lib" if base_from_build else None
         target = merge(corner, kitlib, fragments, build, base)
         print(f"wrote {target}", flush=True)
@@ -44,17 +68,37 @@ def _build(groups, build, workers, base_from_build):
     return missing
 
 
+def _extract(cells, to):
+    """A cell that fails stops the build unless signoff/pending lists it as left out."""
+    try:
+        failed = extract(cells, to)
+    except KitError as error:
+        print(f"uvula: error: {error}", file=sys.stderr)
+        return 1
+    listed = pending_keys(PENDING)
+    unlisted = [cell for cell in failed if extract_key(cell) not in listed]
+    for cell in unlisted:
+        print(f"uvula: error: {cell} was not extracted ({failed[cell]}), and {PENDING} has no row "
+              f"{extract_key(cell)}", file=sys.stderr)
+    return 1 if unlisted else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uvula", description="sky130 clock-tree cell characterisation")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     commands = parser.add_subparsers(dest="command", required=True)
+    pull = commands.add_parser("extract", help="write each cell's netlist from the kit's layout, one cell at a time")
+    pull.add_argument("--to", default=EXTRACTED, help=f"folder for CELL.spice (default: {EXTRACTED})")
+    pull.add_argument("cells", nargs="+")
     commands.add_parser("library", help="characterise every cell at every corner into build/lib")
     commands.add_parser("sample", help="copy lib/ to build/lib and characterise the CI sample afresh")
     one = commands.add_parser("cell", help="characterise given cell specifications at one corner")
     one.add_argument("corner")
     one.add_argument("specs", nargs="+")
     args = parser.parse_args(argv)
+    if args.command == "extract":
+        return _extract(args.cells, args.to)
     try:
         if args.command == "library":
             missing = _build({c: list(s) for c, s in LIBRARY.items()}, args.build, args.jobs, False)
@@ -63,10 +107,10 @@ def main(argv=None):
             groups = {}
             for spec, corner_name in SAMPLE:
                 groups.setdefault(corner_name, []).append(spec)
-            missing = _build(groups, args.build, args.jobs, True)
+            missing = _build(groups, args.build, args.jobs, True, committed="lib")
         else:
             missing = _build({args.corner: args.specs}, args.build, args.jobs, True)
-    except (KitError, SpecError, SpiceError, DeckError, ValueError) as error:
+    except (KitError, SpecError, SpiceError, DeckError, SampleError, ValueError) as error:
         print(f"uvula: error: {error}", file=sys.stderr)
         return 1
     # a part left out of the library must stand in the pending list by name

@@ -19,7 +19,6 @@ from ..spice.session import SpiceError
 from . import capacitance, constraint, delay, energy, leakage
 from .refine import refine
 from .spec import load
-from .states import probe_points, slowest
 
 CHUNK = 40       # table points per session, so that one arc can use several cores
 
@@ -30,62 +29,50 @@ def _chunks(points, size=CHUNK):
     return [points[i:i + step] for i in range(0, len(points), step)]
 
 
-def _edge(table):
-    return "rise" if "rise" in table else "fall"
-
-
-def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner):
-    """Side-state choice, the kit grid and its refinement for one arc."""
+def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner, fixed=False):
+    """Every side state of one arc over the kit grid and its refinement; one table group per state."""
     base = f"{corner.name}__{spec.short}__{arc.name}"
     numbers = count()
-    flags, scores, seed, runs = [], {}, {}, [0]
-    if len(arc.states) > 1:
-        probes = probe_points(index_1, index_2)
-        sessions = [delay.point_session(spec, arc, state, corner, kit, thresholds, probes, f"{base}__state{k}")
-                    for k, state in enumerate(arc.states)]
-        runner.run_many(sessions)
-        runs[0] += len(probes) * len(sessions)
-        results = [delay.point_values(spec, arc, state, corner, s, thresholds)[0]
-                   for state, s in zip(arc.states, sessions)]
-        choice, scores = slowest(results, arc.edges, probes)
-        # the probe points of the chosen states start the grid, energies included
-        seed = {p: {t: results[choice[_edge(t)]][p][t] for t in results[0][p]} for p in probes}
-    else:
-        choice = {edge: 0 for edge in arc.edges}
+    flags, runs = [], [0]
 
+    # one grid for all states: a midpoint joins its axis where any state's table misses
     def simulate(points):
+        chunks = _chunks(list(points))
+        sessions = [(k, delay.point_session(spec, arc, state, corner, kit, thresholds, chunk,
+                                            f"{base}__s{k}__{next(numbers)}"))
+                    for k, state in enumerate(arc.states) for chunk in chunks]
+        runner.run_many([session for _, session in sessions])
+        runs[0] += len(points) * len(arc.states)
         merged = {p: {} for p in points}
-        for k in sorted(set(choice.values())):
-            state = arc.states[k]
-            sessions = [delay.point_session(spec, arc, state, corner, kit, thresholds, chunk,
-                                            f"{base}__s{k}__{next(numbers)}") for chunk in _chunks(list(points))]
-            runner.run_many(sessions)
-            runs[0] += len(points)
-            for s in sessions:
-                values, found = delay.point_values(spec, arc, state, corner, s, thresholds)
-                flags.extend(found)
-                for p, tables in values.items():
-                    for table, value in tables.items():
-                        if choice[_edge(table)] == k:
-                            merged[p][table] = value
+        for k, session in sessions:
+            values, found = delay.point_values(spec, arc, arc.states[k], corner, session, thresholds)
+            flags.extend(found)
+            for p, tables in values.items():
+                merged[p].update({(k, table): value for table, value in tables.items()})
         return merged
 
-    refined = refine(index_1, index_2, simulate, arc.tables, known=seed)
-    result = delay.ArcResult(spec.cell, arc, refined.index_1, refined.index_2,
-                             {t: refined.table(t) for t in arc.tables}, flags)
-    result.states = {edge: arc.states[k] for edge, k in choice.items()}
+    checked = [(k, table) for k in range(len(arc.states)) for table in arc.tables]
+    refined = refine(index_1, index_2, simulate, checked, fixed=fixed)
+
     # energy follows the grid that the delay and transition tables decided
-    result.energy = {edge: refined.table(f"energy_{edge}") for edge in arc.edges}
-    result.windows = {edge: refined.table(f"window_{edge}") for edge in arc.edges}
+    groups = [delay.StateGroup(state, {t: refined.table((k, t)) for t in arc.tables},
+                               {edge: refined.table((k, f"energy_{edge}")) for edge in arc.edges},
+                               {edge: refined.table((k, f"window_{edge}")) for edge in arc.edges})
+              for k, state in enumerate(arc.states)]
+    result = delay.ArcResult(spec.cell, arc, refined.index_1, refined.index_2, groups, flags)
+    several = len(arc.states) > 1
     result.refinement = {
         "kit_points": [len(index_1), len(index_2)], "points": [len(refined.index_1), len(refined.index_2)],
-        "added_slews": refined.added_1, "added_loads": refined.added_2, "simulated": refined.simulated, "probes": [list(p) for p in seed],
+        "added_slews": refined.added_1, "added_loads": refined.added_2, "simulated": refined.simulated,
         "runs": runs[0],
         "passed": refined.passed,
-        "worst": {t: {"ratio": m.ratio, "error_ps": m.error_ns * 1e3, "slew": m.point[0], "load": m.point[1]}
-                  for t, m in refined.worst.items()},
-        "state_scores_ns": scores, "states": [s.describe() for s in arc.states],
-        "chosen": {edge: arc.states[k].describe() for edge, k in choice.items()},
+        "groups": [
+            {"state": state.describe(), "when": state.when if several else None,
+             "sdf_cond": state.sdf_cond if several else None,
+             "passed": all(m.ratio <= 1.0 for (n, _), m in refined.worst.items() if n == k),
+             "worst": {t: {"ratio": m.ratio, "error_ps": m.error_ns * 1e3, "slew": m.point[0], "load": m.point[1]}
+                       for (n, t), m in refined.worst.items() if n == k}}
+            for k, state in enumerate(arc.states)],
     }
     return result
 
@@ -96,18 +83,33 @@ def miss_key(cell, *items):
 
 
 def miss_of(result, corner_name):
-    """None for an arc whose refined grid holds its bound, else the line that lists it as a miss."""
-    if result.refinement["passed"]:
+    """None for an arc whose refined grid holds its bound, else the line that lists it as a miss.
+
+    An arc with several side states is left out whole when any group misses, because a partial set of
+    when groups would let a timing tool miss the slow state; the line names the worst group."""
+    groups = result.refinement["groups"]
+    if result.refinement["passed"] and all(group["passed"] for group in groups):
         return None
-    table, worst = max(result.refinement["worst"].items(), key=lambda item: item[1]["ratio"])
+    misses = [(worst["ratio"], -k, table, worst, group) for k, group in enumerate(groups)
+              for table, worst in group["worst"].items()]
+    if not misses:
+        return (f"{miss_key(result.cell, result.arc.name)}  {result.cell} {result.arc.name} at {corner_name}: "
+                "no midpoint was checked; left out of the library")
+    _, _, table, worst, group = max(misses, key=lambda miss: miss[:2])
+    which = table if group["when"] is None else f"{table} of the group when {group['when']}"
+    tail = "left out of the library" if len(groups) == 1 else \
+        f"left out of the library with all {len(groups)} groups of the arc"
     return (f"{miss_key(result.cell, result.arc.name)}  "
-            f"{result.cell} {result.arc.name} at {corner_name}: {table} misses its bound by {worst['ratio']:.2f} "
+            f"{result.cell} {result.arc.name} at {corner_name}: {which} misses its bound by {worst['ratio']:.2f} "
             f"times ({worst['error_ps']:.2f} ps at slew {worst['slew']:g} ns, load {worst['load']:g} pF) after "
-            "refinement; left out of the library")
+            f"refinement; {tail}")
 
 
-def characterise(spec_paths, corner_name, build="build", workers=None, kit=None, out=None):
-    """Characterises each cell at one corner; writes one fragment per cell under build/cells/CORNER."""
+def characterise(spec_paths, corner_name, build="build", workers=None, kit=None, out=None, plans=None):
+    """Characterises each cell at one corner; writes one fragment per cell under build/cells/CORNER.
+
+    `plans` ({cell: sample.Plan}) puts each table on its committed grid without refinement, and passes
+    over the tables that the pending list names as misses."""
     corner = find_corner(corner_name)
     kit = kit or Kit()
     specs = [load(path) for path in spec_paths]
@@ -117,11 +119,15 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
     runner = Runner(build / "run", workers, **({"out": out} if out else {}))
     tasks = []
     for spec in specs:
+        plan = None if plans is None else plans[spec.cell]
         grids = []
         for arc in spec.arcs:
             index_1, index_2 = kitlib.grid(spec.cell, arc.pin, arc.related_pin, arc.timing_type, arc.tables[0])
             grids.append(index_1)
-            tasks.append(("arc", spec, arc, index_1, index_2))
+            if plan is None:
+                tasks.append(("arc", spec, arc, index_1, index_2))
+            elif ("arc", arc.name) in plan.grids:
+                tasks.append(("arc", spec, arc, *plan.grids[("arc", arc.name)]))
         middle = grids[0][len(grids[0]) // 2]
         for s in capacitance.capacitance_sessions(spec, corner, kit, thresholds, middle):
             tasks.append(("cap", spec, s, None, None))
@@ -131,6 +137,10 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         tasks.append(("pins", spec, energy.pin_energy_session(spec, corner, kit, thresholds, slews), None, None))
         for c in spec.constraints:
             for table in c.tables:
+                if plan is not None:
+                    if ("con", c.name, table) in plan.grids:
+                        tasks.append(("con", spec, (c, table), *plan.grids[("con", c.name, table)]))
+                    continue
                 index_1, index_2 = kitlib.grid(spec.cell, c.pin, c.related_pin, c.timing_type, table,
                                                one_axis=c.kind == "pulse")
                 tasks.append(("con", spec, (c, table), index_1, index_2))
@@ -138,12 +148,14 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
 
     def run(task):
         kind, spec, item, index_1, index_2 = task
+        fixed = plans is not None
         if kind == "arc":
-            return arc_flow(spec, item, corner, kit, thresholds, index_1, index_2, runner)
+            return arc_flow(spec, item, corner, kit, thresholds, index_1, index_2, runner, fixed=fixed)
         if kind == "con":
             # an unresolved search leaves its table out and is listed, so the other tables still finish
             try:
-                return constraint.constraint_flow(spec, *item, corner, kit, thresholds, index_1, index_2, runner)
+                return constraint.constraint_flow(spec, *item, corner, kit, thresholds, index_1, index_2, runner,
+                                                  fixed=fixed)
             except SpiceError as error:
                 if runner.failed.is_set():
                     raise

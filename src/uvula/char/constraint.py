@@ -11,11 +11,16 @@ from .delay import FAST_SLEW_NS
 
 PUSHOUT = 1.10            # violation_delay_degrade_pct of 10
 GLITCH = 0.10             # share of the swing an output that should stand may move
-TOLERANCE_PS = 0.25       # bracket width at which the search stops
-MAX_RUNS = 20             # transients per point after the relaxed one
-FIRST_RUNS = 24           # the same for a session's first point, which has no neighbour to start from
 LOAD_PF = 0.002           # output load during constraint searches
-START_WIDTH_NS = 0.04     # first bracket around the neighbouring point's result
+
+# search
+TOLERANCE_PS   = 0.25     # bracket width under which the search stops
+PAST_PS        = 0.12     # Newton and secant steps land this far past the predicted root
+EDGE_RUNS      = 16       # transients per point after the relaxed one, with an intended output edge
+STAY_RUNS      = 24       # the same with no intended output edge
+FIRST_RUNS     = 24       # the same for a session's first point, which has no neighbour to start from
+EDGE_STEP_NS   = 0.02     # first widening step from the neighbour's value, then twice as long each
+STAY_HALF_NS   = 0.002    # bracket either side of the predicted value where no edge is intended
 FIRST_WIDTH_NS = 0.2      # first bracket of a session, around the scenario's guess
 
 
@@ -78,7 +83,7 @@ def _setup_hold(f, r, cr, kind, guess, **rule):
 
 
 def flop_data(spec, c, kind, table, r, cr, fast, state=None):
-    """Setup or hold of a data pin against a rising clock; the flop stores the other level first."""
+    """Setup or hold of a data pin against a rising clock."""
     clock, data = c.related_pin, c.pin
     rising = table == "rise_constraint"
     # a setup table's edge brings the captured level; a hold table's late edge must leave it alone
@@ -89,12 +94,13 @@ def flop_data(spec, c, kind, table, r, cr, fast, state=None):
     if kind == "setup":
         # edge 0 stores the other level, then the data moves x before the clock
         waves[data] = [(0, 0, other), *_ramp(f.tc50, -1, cr, other, captured)]
-    else:
-        # edge 0 stores the other level, the data then settles, and moves again x after the clock
-        waves[data] = [(0, 0, other), (1.0, 0, other), (1.0 + fast, 0, captured), *_ramp(f.tc50, 1, cr, captured, other)]
-    edge = "rise" if captured else "fall"
-    return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=(edge, clock, "rise", f.tc50, 0),
-                       hold_until=(f.tend, 0))
+        edge = "rise" if captured else "fall"
+        return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=(edge, clock, "rise", f.tc50, 0),
+                           hold_until=(f.tend, 0))
+    # hold intends no output edge: the flop already holds the level the clock takes, and the
+    # data moves away x after the clock; any glitch on the output fails
+    waves[data] = [(0, 0, captured), *_ramp(f.tc50, 1, cr, captured, other)]
+    return _setup_hold(f, r, cr, kind, 0.05, waves=waves, stay=(captured, (f.tc50 - r / 2, 0), (f.tend, 0)))
 
 
 def _stored_then_clocked(tc50, r, fast):
@@ -201,7 +207,8 @@ def flop_select(spec, c, kind, table, r, cr, fast, state=None):
     at_edge = (1 if rising else 0) if kind == "setup" else (0 if rising else 1)
     picked, unpicked = (high, low) if at_edge else (low, high)
     levels = {picked: captured, unpicked: other}
-    stays = picked == "state"
+    # a hold, like a select that keeps the state, intends no output edge
+    stays = picked == "state" or kind == "hold"
     stored = captured if stays else other
     f = _frame(spec, kind, r, cr, 1.3 + fast)
     tc50 = f.tc50
@@ -283,22 +290,27 @@ def scenario(spec, c, table, related_slew, constrained_slew, thresholds, state=N
 def _time(a, b):
     """A time in seconds as a control-language expression of x."""
     if b == 0:
-        return f"{a * 1e-9:.9e}"
-    return f"{a * 1e-9:.9e} + {b:g} * x"
+        return f"{a * 1e-9:.17g}"
+    return f"{a * 1e-9:.17g} + {b:g} * x"
 
 
 def _stimulus(s, vdd, measure_lines):
+    # Hand corner times to ngspice as a vector at full precision. A corner rounded to 10 digits can
+    # land 1e-19 s after one of the simulator's own time points, and the transient then stops with
+    # "timestep too small". A time substituted as $&name keeps only 6 digits.
     lines = []
     for node, corners in s.waves.items():
-        values = []
+        name = f"w_{decks.node(node)}"
+        values, moving = [], []
         for k, (a, b, level) in enumerate(corners):
             if b == 0:
-                values.append(f"{a * 1e-9:.9e}")
+                values.append(f"{a * 1e-9:.17g}")
             else:
-                lines.append(f"  let t_{decks.node(node)}_{k} = {_time(a, b)}")
-                values.append(f"$&t_{decks.node(node)}_{k}")
+                values.append("0")
+                moving.append(f"  let {name}[{2 * k}] = {_time(a, b)}")
             values.append(f"{level * vdd:g}")
-        lines.append(f"  alter @v{decks.node(node)}[pwl] = [ {' '.join(values)} ]")
+        lines += [f"  compose {name} values {' '.join(values)}", *moving,
+                  f"  alter @v{decks.node(node)}[pwl] = {name}"]
     return "\n".join(lines + measure_lines)
 
 
@@ -313,8 +325,40 @@ def _margin_of(name, level, vdd):
     return f"{GLITCH} - ({vdd:g} - {name}) / {vdd:g}"
 
 
-def point_blocks(s, thresholds, vdd, out, p, tmax):
-    """The fields of one point: stimulus, relaxed run, measurements and margin."""
+def search_fields(edge, trend=0.0):
+    """Search settings of one point; `trend` extrapolates from the two points before it along a table line."""
+    if edge:
+        step, grow, half, most = EDGE_STEP_NS, 2, 0.0, EDGE_RUNS
+        first_step = FIRST_WIDTH_NS
+    else:
+        # the bracket doubles outward, so each widening step is twice the width before it
+        step, grow, half, most = 4 * STAY_HALF_NS, 2, STAY_HALF_NS, STAY_RUNS
+        first_step = 2 * FIRST_WIDTH_NS
+    return {
+        "edge": "1" if edge else "0", "trend": f"{0.0 if edge else trend:.6g}",
+        "past": f"{PAST_PS * 1e-12:.4e}", "half": f"{half * 1e-9:.4e}", "step": f"{step * 1e-9:.4e}",
+        "grow": str(grow), "max_runs": str(most),
+        "first_half": f"{FIRST_WIDTH_NS / 2 * 1e-9:.4e}", "first_step": f"{first_step * 1e-9:.4e}",
+        "first_runs": str(FIRST_RUNS),
+    }
+
+
+def session_fields(guess):
+    """Search fields shared by every point of a session."""
+    # bisection from a 4 ps bracket lands on exactly 0.25 ps, which rounding must not pass as under it
+    return {"first_guess": f"{guess * 1e-9:.6e}", "tolerance": f"{TOLERANCE_PS * 1e-12 * (1 - 1e-6):.9e}"}
+
+
+def run_limit(s, first):
+    """The transient count at which the search of a point gives up."""
+    return FIRST_RUNS if first else EDGE_RUNS if s.cross else STAY_RUNS
+
+
+def point_blocks(s, thresholds, vdd, out, p, tmax, trend=0.0, predict=None):
+    """The fields of one point: stimulus, relaxed run, measurements, margin and search settings.
+
+    `predict` (ns) is the value interpolated between searched points on either side of this one,
+    which replaces the neighbour's value as the start."""
     half = {"rise": thresholds.output_rise / 100 * vdd, "fall": thresholds.output_fall / 100 * vdd}
     relaxed_measure, relaxed_keep, checks, measure, margin = [], [], [], [], []
     terms = []
@@ -324,16 +368,27 @@ def point_blocks(s, thresholds, vdd, out, p, tmax):
         low = thresholds.slew_lower_rise if edge == "rise" else thresholds.slew_upper_fall
         high = thresholds.slew_upper_rise if edge == "rise" else thresholds.slew_lower_fall
         vin = (thresholds.input_rise if ref_edge == "rise" else thresholds.input_fall) / 100 * vdd
+        delay = (f"trig v({decks.node(reference)}) val={vin:.6g} {ref_edge}=1 td=TD "
+                 f"targ v({out}) val={half[edge]:.6g} {edge}=1 td=TD")
         relaxed_measure += [
-            f"meas tran {p}_d0 trig v({decks.node(reference)}) val={vin:.6g} {ref_edge}=1 td={start * 1e-9:.9e} "
-            f"targ v({out}) val={half[edge]:.6g} {edge}=1 td={start * 1e-9:.9e}",
+            f"meas tran {p}_d0 {delay.replace('TD', f'{start * 1e-9:.9e}')}",
             f"meas tran {p}_tr0 trig v({out}) val={low / 100 * vdd:.6g} {edge}=1 td={start * 1e-9:.9e} "
             f"targ v({out}) val={high / 100 * vdd:.6g} {edge}=1 td={start * 1e-9:.9e}"]
         relaxed_keep += [f"let {p}_relaxed = {{$tp}}.{p}_d0", f"let tr0 = {{$tp}}.{p}_tr0"]
-        checks += [f"  let tchk = {_time(a, b)} + {PUSHOUT} * {p}_relaxed"]
-        measure += ["  meas tran vchk find v(" + out + ") at=$&tchk"]
-        sign = "" if edge == "rise" else "-"
-        margin += [f"  let m = {sign}(vchk_of - {half[edge]:.6g}) / {vdd:g}".replace("vchk_of", "{$tp}.vchk")]
+        checks += [f"  let tref = {_time(a, b)}", "  let tseek = tref - 0.5e-9",
+                   f"  let tchk = tref + {PUSHOUT} * {p}_relaxed"]
+        # an output that never crosses is given the end of the window as its delay
+        beyond = ">" if edge == "rise" else "<"
+        peak = "max" if edge == "rise" else "min"
+        measure += [f"  meas tran vpeak {peak} v({out}) from=$&tseek to={s.tstop * 1e-9:.9e}",
+                    f"  let dly = {s.tstop * 1e-9:.9e} - tref",
+                    "  let nocross = 1",
+                    f"  if vpeak {beyond} {half[edge]:.6g}",
+                    f"    meas tran dq {delay.replace('TD', '$&tseek')}",
+                    "    let dly = dq",
+                    "    let nocross = 0",
+                    "  end"]
+        margin += [f"  let m = {PUSHOUT} * {p}_relaxed - {{$tp}}.dly", "  let sat = {$tp}.nocross"]
         if s.hold_until:
             rail = 1 if edge == "rise" else 0
             checks += ["  let tlate = tchk + 2 * tr0", f"  let tuntil = {_time(*s.hold_until)}"]
@@ -357,9 +412,10 @@ def point_blocks(s, thresholds, vdd, out, p, tmax):
         measure += [f"  meas tran vreach {'min' if level == 0 else 'max'} v({out}) from=$&tfrom2 to=$&tto2"]
         terms.append(f"{GLITCH} - {{$tp}}.vreach / {vdd:g}" if level == 0 else
                      f"{GLITCH} - ({vdd:g} - {{$tp}}.vreach) / {vdd:g}")
-    # a guard term only counts where it fails, so that m keeps the slope of the main rule
+    # a guard term only counts where it fails, and its margin then says no more than fail
     for k, term in enumerate(terms):
-        margin += [f"  let m{k} = {term}", f"  if (m{k} < 0) & (m{k} < m)", f"    let m = m{k}", "  end"]
+        margin += [f"  let m{k} = {term}", f"  if (m{k} < 0) & (m{k} < m)", f"    let m = m{k}", "    let sat = 1",
+                   "  end"]
     if not margin:
         raise ConstraintError("a scenario needs a cross or a stay rule")
     # the relaxed run measures before any check time is known
@@ -377,8 +433,17 @@ def point_blocks(s, thresholds, vdd, out, p, tmax):
         "margin": "\n".join(margin),
         "x_min": f"{s.x_min * 1e-9:.9e}", "x_max": f"{s.x_max * 1e-9:.9e}",
         "tstop": f"{s.tstop * 1e-9:.9e}", "tmax": f"{tmax * 1e-9:.4e}",
-        "start_width": f"{START_WIDTH_NS * 1e-9:.4e}", "first_width": f"{FIRST_WIDTH_NS * 1e-9:.4e}",
+        **search_fields(s.cross is not None, trend),
+        "predict": _predict_lines(s, predict),
     }
+
+
+def _predict_lines(s, predict):
+    if predict is None:
+        return "* no prediction: start from the neighbour"
+    fields = search_fields(s.cross is not None)
+    start = min(max(predict, s.x_min), s.x_max)
+    return "\n".join([f"let x0 = {start * 1e-9:.9e}", f"let half = {fields['half']}", f"let wid = {fields['step']}"])
 
 
 # ---------------------------------------------------------------------------
@@ -395,8 +460,26 @@ class Point:
     constrained: float | None       # ns; None for a pulse width
 
 
-def table_session(spec, c, table, corner, kit, thresholds, points, label, models=None, netlist=None, state=None):
-    """One session searching each point of one constraint table in turn.
+def line_trend(points, k):
+    """Share of the step from point k-2 to k-1 that carries on to point k, where all three lie on one table line."""
+    if k < 2:
+        return 0.0
+    a, b, c = points[k - 2], points[k - 1], points[k]
+    if a.related == b.related == c.related:
+        coords = (a.constrained, b.constrained, c.constrained)
+    elif a.constrained == b.constrained == c.constrained:
+        coords = (a.related, b.related, c.related)
+    else:
+        return 0.0
+    if None in coords or coords[1] == coords[0]:
+        return 0.0
+    return (coords[2] - coords[1]) / (coords[1] - coords[0])
+
+
+def table_session(spec, c, table, corner, kit, thresholds, points, label, models=None, netlist=None, state=None,
+                  guesses=None):
+    """One session searching each point of one constraint table in turn; `guesses` holds a predicted value
+    in ns, or None, per point.
 
     `models` and `netlist` replace the kit's model library and cell netlist, as a bench run by signoff needs."""
     state = state if state is not None else c.states[0]
@@ -415,14 +498,14 @@ def table_session(spec, c, table, corner, kit, thresholds, points, label, models
                              + [side_sources(spec, set(nodes), levels, corner.vdd, where)]),
         "out": out, "cload": f"{LOAD_PF * 1e-12:.4e}",
         "saved": " ".join(f"v({decks.node(n)})" for n in [*nodes, c.output]),
-        "first_guess": f"{scenarios[0].guess * 1e-9:.6e}",
-        "tolerance": f"{TOLERANCE_PS * 1e-12:.3e}", "max_runs": str(MAX_RUNS), "first_runs": str(FIRST_RUNS),
+        **session_fields(scenarios[0].guess),
     })
     blocks, expected = [], {}
     for k, (point, s) in enumerate(zip(points, scenarios)):
         shortest = min(thresholds.ramp_time(point.related), thresholds.ramp_time(point.constrained or point.related))
         tmax = min(10e-3, max(5e-3, shortest / 20))
-        blocks.append(point_blocks(s, thresholds, corner.vdd, out, f"p{k}", tmax))
+        blocks.append(point_blocks(s, thresholds, corner.vdd, out, f"p{k}", tmax, line_trend(points, k),
+                                   None if guesses is None else guesses[k]))
         context = (f"{where} at {corner.name}, related slew {point.related:g} ns"
                    + (f", constrained slew {point.constrained:g} ns" if point.constrained is not None else ""))
         for name in ("value", "width", "runs", "phase", "relaxed"):
@@ -451,11 +534,17 @@ def table_values(spec, c, table, session):
         if values["relaxed"] <= 0 and not s.cross:
             raise SpiceError(f"{where}: the cell fails even at the relaxed offset")
         value = values["value"] * 1e9
-        resolved = values["phase"] == 2 and values["width"] <= TOLERANCE_PS * 1e-12 * 1.0001
+        resolved = values["phase"] == 2 and values["width"] < TOLERANCE_PS * 1e-12
         at_floor = s.floor and values["phase"] == 3 and value <= s.x_min + 1e-6
         if not (resolved or at_floor):
-            raise SpiceError(f"{where}: search unresolved after {values['runs']:.0f} transients "
-                             f"(bracket {values['width'] * 1e12:.3g} ps wide at {value:.4g} ns)")
+            limit = run_limit(s, k == 0)
+            why = (f"its count limit of {limit}" if values["runs"] >= limit else
+                   "the end of its offset range")
+            found = (f"bracket {values['width'] * 1e12:.3g} ps wide at {value:.4g} ns" if values["phase"] == 2 else
+                     f"passing at {value:.4g} ns, no failing offset found" if values["phase"] == 3 else
+                     "no passing offset found")
+            raise SpiceError(f"{where}: search unresolved after {values['runs']:.0f} transients, "
+                             f"at {why} ({found})")
         results[(point.related, point.constrained)] = {table: value}
     return results
 
@@ -501,36 +590,84 @@ def snake(points):
     return ordered
 
 
-def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, runner):
-    """Searches one constraint table on the kit's grid, then refines it like a delay table."""
-    from .refine import refine     # refine imports the table lookup, which imports nothing of ours
+def between(known, point):
+    """A value for `point` interpolated from the nearest searched points on either side of it along
+    one table line, the closer pair of the two lines; None where no line holds such a pair."""
+    related, constrained = point
+    pairs = []
+    lines = [(related, [(b, v) for (a, b), v in known.items() if a == related and b is not None], constrained)]
+    if constrained is not None:
+        lines.append((constrained, [(a, v) for (a, b), v in known.items() if b == constrained], related))
+    else:
+        lines = [(None, [(a, v) for (a, b), v in known.items()], related)]
+    for _, line, at in lines:
+        below = [(x, v) for x, v in line if x < at]
+        above = [(x, v) for x, v in line if x > at]
+        if below and above:
+            (x0, v0), (x1, v1) = max(below), min(above)
+            pairs.append((x1 - x0, v0 + (v1 - v0) * (at - x0) / (x1 - x0)))
+    if not pairs:
+        return None
+    return min(pairs)[1]
+
+
+def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, runner, fixed=False):
+    """Searches one constraint table on the kit's grid, then refines it like a delay table.
+
+    With `fixed` the grid is taken as given (the committed library's) and searched without refinement."""
+    # refine imports the table lookup, which imports nothing of ours
+    from .breakpoint import place, ramp_floor
+    from .refine import refine
 
     base = f"{corner.name}__{spec.short}__{c.name}__{table}"
     one_axis = index_2 is None
     numbers = iter(range(10_000))
 
     searched = {}     # a pulse width's stand-in axis maps many points onto one search
+    by_state = [{} for _ in c.states]
+    transients = []   # per searched point and state, after the relaxed run
 
     def simulate(points):
         wanted = snake({(s, None if one_axis else load) for s, load in points} - set(searched))
         sessions = []
-        for state in c.states:
+        for k, state in enumerate(c.states):
             for start in range(0, len(wanted), CHUNK):
                 chunk = [Point(*p) for p in wanted[start:start + CHUNK]]
-                sessions.append(table_session(spec, c, table, corner, kit, thresholds, chunk,
-                                              f"{base}__{next(numbers)}", state=state))
+                guesses = [between(by_state[k], (p.related, p.constrained)) for p in chunk]
+                session = table_session(spec, c, table, corner, kit, thresholds, chunk, f"{base}__{next(numbers)}",
+                                        state=state, guesses=guesses)
+                session.state_number = k
+                sessions.append(session)
         if sessions:
             runner.run_many(sessions)
         # every state must be served, so the largest requirement is written
         found = {}
         for session in sessions:
+            transients.extend(int(session.values[f"p{k}_runs"]) for k in range(len(session.points)))
             for point, value in table_values(spec, c, table, session).items():
+                by_state[session.state_number][point] = value[table]
                 if point not in found or value[table] > found[point][table]:
                     found[point] = value
         searched.update(found)
         return {p: searched[(p[0], None if one_axis else p[1])] for p in points}
 
-    refined = refine(index_1, ONE_AXIS if one_axis else index_2, simulate, [table])
+    # pulse-width floor breakpoint
+    slews = sorted(float(s) for s in index_1)
+    breakpoint = None
+    if c.kind == "pulse" and fixed:
+        breakpoint = {"slew": None, "why": "fixed grid, which holds any breakpoint already"}
+    elif c.kind == "pulse":
+        share = 1.0 / thresholds.ramp_time(1.0)
+        first = scenario(spec, c, table, slews[0], None, thresholds, c.states[0])
+        if not first.floor or abs(first.x_min - ramp_floor(slews[0], share)) > 1e-9:
+            raise ConstraintError(f"{spec.cell} {c.name} {table}: the scenario's shortest pulse is not its "
+                                  "ramp floor, so no breakpoint can be placed")
+        found = place(slews, simulate, table, ONE_AXIS[0], share=share)
+        if found.slew is not None:
+            slews = sorted(slews + [found.slew])
+        breakpoint = found.record()
+
+    refined = refine(slews, ONE_AXIS if one_axis else index_2, simulate, [table], fixed=fixed)
     values = refined.table(table)
     result = ConstraintResult(spec.cell, c, table, refined.index_1, None if one_axis else refined.index_2,
                               values[:, 0] if one_axis else values)
@@ -538,8 +675,14 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
         "kit_points": [len(index_1), 0 if one_axis else len(index_2)],
         "points": [len(refined.index_1), 0 if one_axis else len(refined.index_2)],
         "added_related": refined.added_1, "added_constrained": [] if one_axis else refined.added_2,
+        "fixed": refined.fixed,
         "passed": refined.passed,
+        "edge": scenario(spec, c, table, slews[0], None if one_axis else float(index_2[0]), thresholds,
+                         c.states[0]).cross is not None,
+        "transients": transients,
         "worst": {t: {"ratio": m.ratio, "error_ps": m.error_ns * 1e3, "related": m.point[0],
                       "constrained": None if one_axis else m.point[1]} for t, m in refined.worst.items()},
     }
+    if breakpoint is not None:
+        result.refinement["breakpoint"] = breakpoint
     return result

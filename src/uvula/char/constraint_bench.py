@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from ..corners import HEADER_TABLE, corner as find_corner
@@ -34,6 +35,26 @@ def off_grid(axis):
     return a + SHARE * (b - a)
 
 
+def _numbers(lut, name, where):
+    """Rows of one table attribute; get_array would read an empty entry as -1, so it is refused here."""
+    raw = lut[name]
+    if raw is None:
+        raise BenchError(f"{where}: no {name}")
+    rows = []
+    for line in (raw if isinstance(raw, list) else [raw]):
+        text = str(line).replace("\\\n", "").strip().strip('"')
+        entries = [entry.strip() for entry in text.split(",")]
+        if not all(entries):
+            raise BenchError(f"{where}: {name} has an empty entry (\"{text}\")")
+        try:
+            rows.append([float(entry) for entry in entries])
+        except ValueError:
+            raise BenchError(f"{where}: {name} has an entry that is not a number (\"{text}\")") from None
+    if len({len(row) for row in rows}) != 1:
+        raise BenchError(f"{where}: {name} has rows of unequal length")
+    return np.array(rows)
+
+
 def read_tables(path, cells):
     """{(cell, pin, related_pin, timing_type, table): (index_1, index_2 or None, values)} of the constraints."""
     try:
@@ -57,11 +78,12 @@ def read_tables(path, cells):
                     lut = _group(timing, name)
                     if lut is None:
                         continue
-                    index_1 = [float(v) for v in lut.get_array("index_1").ravel()]
-                    two = lut["index_2"] is not None
-                    index_2 = [float(v) for v in lut.get_array("index_2").ravel()] if two else None
-                    values = lut.get_array("values")
                     key = (cell, str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind, name)
+                    where = f"{path}: {cell} pin {key[1]} {kind} {name}"
+                    index_1 = [float(v) for v in _numbers(lut, "index_1", where).ravel()]
+                    two = lut["index_2"] is not None
+                    index_2 = [float(v) for v in _numbers(lut, "index_2", where).ravel()] if two else None
+                    values = _numbers(lut, "values", where)
                     found[key] = (index_1, index_2, values if two else values.ravel())
     return found
 

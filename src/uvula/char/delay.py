@@ -17,18 +17,24 @@ BACKTRACK = 0.05          # share of the swing a crossed output may fall back be
 
 
 @dataclass
+class StateGroup:
+    """The tables of one side state, all from that state's own runs."""
+    state: object                     # State
+    tables: dict                      # table name -> array in ns, [slew][load]
+    energy: dict = field(default_factory=dict)      # output edge -> array in pJ, leakage not yet taken off
+    windows: dict = field(default_factory=dict)     # output edge -> array of window lengths in ns
+
+
+@dataclass
 class ArcResult:
     cell: str
     arc: object
     index_1: np.ndarray
     index_2: np.ndarray
-    tables: dict                      # table name -> array in ns, [slew][load]
+    groups: list                      # StateGroup per side state, in the specification's order, on one grid
     flags: list = field(default_factory=list)
     cpu_seconds: float = 0.0
-    states: dict = field(default_factory=dict)      # output edge -> State used
     refinement: dict = field(default_factory=dict)  # what grid refinement did
-    energy: dict = field(default_factory=dict)      # output edge -> array in pJ, leakage not yet taken off
-    windows: dict = field(default_factory=dict)     # output edge -> array of window lengths in ns
 
 
 def window_ns(spec, slew_ns, ramp_ns, load_pf):
@@ -66,7 +72,9 @@ def flop_point(spec, arc, state, thresholds, vdd, slew, load):
     ti = thresholds.ramp_time(slew, inactive)
     tf = thresholds.ramp_time(FAST_SLEW_NS, active)
     w = window_ns(spec, slew, ta, load)
-    t1 = 1.0 + spec.setup_ns
+    # edge 0 gets a settle window too: a flop that powers up in the other state must reach
+    # its rail before edge 1, which at a large load takes longer than the setup time
+    t1 = max(1.0 + spec.setup_ns, 0.3 + tf + window_ns(spec, FAST_SLEW_NS, tf, load))
     end1 = t1 + ta + w
     data_fall = end1 + ti + 0.1
     t2 = data_fall + spec.setup_ns

@@ -22,14 +22,15 @@ class PinEnergy:
     index_1: list        # slews in ns
     rise: list           # pJ per slew
     fall: list
+    when: str = ""       # the other inputs' and the outputs' levels while the pin toggles
 
 
 @dataclass
 class CellPower:
     """What the writer needs for one cell's leakage and internal power groups."""
     leakage: object                                  # Leakage
-    pins: dict = field(default_factory=dict)         # input pin -> PinEnergy
-    arcs: dict = field(default_factory=dict)         # arc name -> {"rise_power"/"fall_power": array in pJ}
+    pins: dict = field(default_factory=dict)         # input pin -> PinEnergy per state
+    arcs: dict = field(default_factory=dict)         # arc name -> {"rise_power"/"fall_power": array in pJ} per group
 
 
 def _max_step_ns(ramp_ns):
@@ -57,7 +58,7 @@ def toggle_point(spec, state, thresholds, vdd, slew):
 
 
 def pin_energy_session(spec, corner, kit, thresholds, slews):
-    """One session for the cell: every input pin at every slew of its axis (slews by pin)."""
+    """One session for the cell: every input pin in each of its states at every slew of its axis (slews by pin)."""
     where = f"{spec.cell} pin energy"
     common = common_fields(spec, corner, kit, spec.pin_energy[0].pin)
     common["input_sources"] = input_lines(spec)
@@ -73,7 +74,7 @@ def pin_energy_session(spec, corner, kit, thresholds, slews):
             values.update({"p": p, "input_alters": alter_lines(waves), "tmax": f"{tmax * NS:.4e}",
                            "output_checks": checks})
             points.append(values)
-            context = f"{where} {state.pin} ({state.when}) at {corner.name}, slew {slew:g} ns"
+            context = f"{where} {state.pin} ({state.pin_when}) at {corner.name}, slew {slew:g} ns"
             for name in ("charge_first", "charge_second"):
                 expected[f"{p}_{name}"] = context
             for out in spec.outputs():
@@ -86,14 +87,14 @@ def pin_energy_session(spec, corner, kit, thresholds, slews):
 
 
 def pin_energy_result(spec, corner, session, thresholds, leakage_watts):
-    """Energy per input pin and edge in pJ, less the leakage over each window."""
+    """Energy per input pin, state and edge in pJ, less the leakage over each window."""
     values, vdd = session.values, corner.vdd
-    result = {}
+    result = {pin: [] for pin in spec.inputs()}
     for i, state in enumerate(spec.pin_energy):
         rise, fall = [], []
         for j, slew in enumerate(session.slews[state.pin]):
             p = f"e{i}s{j}"
-            where = (f"{spec.cell} pin {state.pin} energy ({state.when}) at {corner.name}, slew {slew:g} ns "
+            where = (f"{spec.cell} pin {state.pin} energy ({state.pin_when}) at {corner.name}, slew {slew:g} ns "
                      f"(deck {session.folder}/deck.sp)")
             for out, level in state.expect.items():
                 before = values[f"{p}_before_{decks.node(out)}"]
@@ -109,7 +110,7 @@ def pin_energy_result(spec, corner, session, thresholds, leakage_watts):
             edges = {first: energies["first"], ("fall" if first == "rise" else "rise"): energies["second"]}
             rise.append(edges["rise"])
             fall.append(edges["fall"])
-        result[state.pin] = PinEnergy(state.pin, list(session.slews[state.pin]), rise, fall)
+        result[state.pin].append(PinEnergy(state.pin, list(session.slews[state.pin]), rise, fall, state.pin_when))
     return result
 
 
@@ -118,10 +119,13 @@ def pin_energy_result(spec, corner, session, thresholds, leakage_watts):
 # ---------------------------------------------------------------------------
 
 def arc_energy(result, leakage_watts):
-    """rise_power and fall_power tables in pJ on the arc's final grid, less leakage over each window."""
-    tables = {}
-    for edge in result.arc.edges:
-        energy = np.asarray(result.energy[edge], dtype=float)
-        window = np.asarray(result.windows[edge], dtype=float)
-        tables[f"{edge}_power"] = energy - leakage_watts * window * NS / PJ
-    return tables
+    """rise_power and fall_power tables in pJ per group on the arc's final grid, less leakage over each window."""
+    groups = []
+    for group in result.groups:
+        tables = {}
+        for edge in result.arc.edges:
+            energy = np.asarray(group.energy[edge], dtype=float)
+            window = np.asarray(group.windows[edge], dtype=float)
+            tables[f"{edge}_power"] = energy - leakage_watts * window * NS / PJ
+        groups.append(tables)
+    return groups

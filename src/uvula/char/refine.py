@@ -10,7 +10,7 @@ import numpy as np
 from ..liberty.table import lookup
 
 SHARE, FLOOR_NS = 0.05, 0.002      # arc bound: 5% or 2 ps, whichever is larger
-ROUNDS, CAP = 2, 12                # refinement rounds, points per axis
+ROUNDS, CAP     = 4, 12            # refinement rounds, points per axis
 
 
 class RefineError(Exception):
@@ -34,10 +34,14 @@ class Refined:
     added_2: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)   # table -> Miss at the worst midpoint of the final grid
     simulated: int = 0
+    fixed: bool = False                 # simulated on a given grid only, so `worst` holds nothing measured
 
     @property
     def passed(self):
-        return all(miss.ratio <= 1.0 for miss in self.worst.values())
+        # a fixed grid was accepted when it was refined; anywhere else an unchecked grid fails
+        if self.fixed:
+            return True
+        return bool(self.worst) and all(miss.ratio <= 1.0 for miss in self.worst.values())
 
     def table(self, name):
         return np.array([[self.values[(x1, x2)][name] for x2 in self.index_2] for x1 in self.index_1])
@@ -47,13 +51,17 @@ def bound(value, share=SHARE, floor=FLOOR_NS):
     return max(share * abs(value), floor)
 
 
-def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHARE, floor=FLOOR_NS, known=None):
+def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHARE, floor=FLOOR_NS, known=None,
+           fixed=False):
     """Simulates the grid, then adds each interval midpoint whose bilinear value misses by over half the bound.
 
-    `known` holds points already simulated, which are not simulated again."""
+    `known` holds points already simulated, which are not simulated again. With `fixed` the grid alone is
+    simulated, as it stands in a committed library, and nothing is checked or added."""
     axes = [sorted(float(x) for x in index_1), sorted(float(x) for x in index_2)]
     if len(axes[0]) > cap or len(axes[1]) > cap:
         raise RefineError(f"a starting axis holds more than {cap} points")
+    if not tables:
+        raise RefineError("no table to refine")
     known = dict(known or {})
     result = Refined([], [], known)
 
@@ -69,6 +77,11 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
         result.simulated += len(todo)
 
     need(list(product(*axes)))
+    if fixed:
+        result.index_1, result.index_2 = axes
+        result.fixed = True
+        return result
+
     checked = {}    # (axis, low, high) -> {table: Miss}
     for round_number in range(rounds + 1):
         fresh = [(n, low, high) for n in (0, 1) for low, high in zip(axes[n], axes[n][1:])

@@ -32,6 +32,16 @@ class State:
             words.append(f"data {self.data}")
         return " ".join(words) or "no side pins"
 
+    @property
+    def when(self):
+        """Liberty condition of the side levels, in the order the specification gives them."""
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.levels.items())
+
+    @property
+    def sdf_cond(self):
+        """The same condition in SDF syntax."""
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.levels.items())
+
 
 @dataclass
 class Arc:
@@ -116,6 +126,11 @@ class SetState:
         words = [name if levels[name] else f"!{name}" for name in self.steps[0]]
         words += [name if level else f"!{name}" for name, level in self.expect.items()]
         return "&".join(words)
+
+    @property
+    def pin_when(self):
+        """The condition of a pin-energy entry: its state without the toggled pin."""
+        return "&".join(word for word in self.when.split("&") if word.lstrip("!") != self.pin)
 
 
 @dataclass
@@ -221,10 +236,17 @@ def _power_states(data, where, pins):
     for i, table in enumerate(data.get("pin_energy", [])):
         at = f"{where}: pin_energy {i + 1}"
         energy.append(_set_state(table, at, pins, _need(table, "pin", at, str)))
-    counted = [entry.pin for entry in energy]
+    seen = {}
+    for i, entry in enumerate(energy):
+        key = (entry.pin, frozenset(entry.pin_when.split("&")))
+        if key in seen:
+            raise SpecError(f"{where}: pin_energy {i + 1} repeats the state {entry.pin_when} of {entry.pin} in "
+                            f"pin_energy {seen[key]}")
+        seen[key] = i + 1
+    counted = {entry.pin for entry in energy}
     for name, pin in pins.items():
-        if pin["direction"] == "input" and counted.count(name) != 1:
-            raise SpecError(f"{where}: input {name} needs exactly one pin_energy entry")
+        if pin["direction"] == "input" and name not in counted:
+            raise SpecError(f"{where}: input {name} needs at least one pin_energy entry")
     return leakage, energy
 
 
@@ -278,6 +300,11 @@ def load(path):
                 driven = {arc.related_pin, state.data or arc.data, arc.clock} & set(state.levels)
                 if driven:
                     raise SpecError(f"{at}: a state gives a level to driven pin {', '.join(sorted(driven))}")
+        # each state of several becomes a timing group of its own, named by its when
+        if len(states) > 1 and not all(state.levels for state in states):
+            raise SpecError(f"{at}: a state of several gives no side level, so its group would have no when")
+        if len({frozenset(state.levels.items()) for state in states}) < len(states):
+            raise SpecError(f"{at}: two states have the same side levels, so their groups would share a when")
         if any(arc.name == other.name for other in arcs):
             raise SpecError(f"{at}: a second arc {arc.name}")
         if deck == "flop_delay" and any((s.data or arc.data) is None for s in states):

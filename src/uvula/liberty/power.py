@@ -5,6 +5,10 @@
 import re
 
 
+class PowerError(Exception):
+    pass
+
+
 def _number(value):
     return f"{value:.7g}"
 
@@ -36,16 +40,19 @@ def leakage_lines(power, indent=8):
 
 
 def input_lines(power, pin, indent=12):
-    entry = power.pins.get(pin)
-    if entry is None:
-        return []
+    """One internal_power group per state the pin was toggled in, each with its when."""
     pad = " " * indent
-    name = input_template_name(len(entry.index_1))
-    lines = [f"{pad}internal_power () {{"]
-    for edge, values in (("rise_power", entry.rise), ("fall_power", entry.fall)):
-        lines += [f'{pad}    {edge} ("{name}") {{', f"{pad}        index_1 ({_row(entry.index_1)});",
-                  f"{pad}        values ({_row(values)});", f"{pad}    }}"]
-    return lines + [f"{pad}}}"]
+    lines = []
+    for entry in power.pins.get(pin, []):
+        if not entry.when:
+            raise PowerError(f"pin {pin}: an input energy state has no when condition")
+        name = input_template_name(len(entry.index_1))
+        lines += [f"{pad}internal_power () {{", f'{pad}    when : "{entry.when}";']
+        for edge, values in (("rise_power", entry.rise), ("fall_power", entry.fall)):
+            lines += [f'{pad}    {edge} ("{name}") {{', f"{pad}        index_1 ({_row(entry.index_1)});",
+                      f"{pad}        values ({_row(values)});", f"{pad}    }}"]
+        lines.append(f"{pad}}}")
+    return lines
 
 
 def _table(name, template, index_1, index_2, values, indent):
@@ -58,19 +65,28 @@ def _table(name, template, index_1, index_2, values, indent):
 
 
 def output_lines(power, results, indent=12):
-    """One internal_power group per arc of the pin, on the arc's final grid."""
+    """One internal_power group per arc of the pin and side state, on the arc's final grid.
+
+    An arc with several states gets each state's group with its when, as its timing groups do."""
     pad = " " * indent
     lines = []
     for result in results:
-        tables = power.arcs.get(result.arc.name)
-        if not tables:
+        groups = power.arcs.get(result.arc.name)
+        if not groups:
             continue
+        if len(groups) != len(result.groups):
+            raise PowerError(f"{result.cell} {result.arc.name}: {len(groups)} energy groups for "
+                             f"{len(result.groups)} side states")
+        several = len(result.arc.states) > 1
         template = output_template_name(len(result.index_1), len(result.index_2))
-        lines += [f"{pad}internal_power () {{", f'{pad}    related_pin : "{result.arc.related_pin}";']
-        for name in ("rise_power", "fall_power"):
-            if name in tables:
-                lines += _table(name, template, result.index_1, result.index_2, tables[name], indent + 4)
-        lines.append(f"{pad}}}")
+        for group, tables in zip(result.groups, groups):
+            lines += [f"{pad}internal_power () {{", f'{pad}    related_pin : "{result.arc.related_pin}";']
+            if several:
+                lines.append(f'{pad}    when : "{group.state.when}";')
+            for name in ("rise_power", "fall_power"):
+                if name in tables:
+                    lines += _table(name, template, result.index_1, result.index_2, tables[name], indent + 4)
+            lines.append(f"{pad}}}")
     return lines
 
 

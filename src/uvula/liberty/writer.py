@@ -22,6 +22,10 @@ PIN_FLAGS = ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_ga
              "clock_gate_out_pin")
 
 
+class WriterError(Exception):
+    pass
+
+
 def number(value):
     return f"{value:.7g}"
 
@@ -163,6 +167,29 @@ def _test_cell_lines(test_cell):
     return lines + ["        }"]
 
 
+def _timing_lines(result):
+    """One timing group per side state; with several states each names its own by when and sdf_cond."""
+    arc = result.arc
+    states = [group.state for group in result.groups]
+    # a partial set of when groups would let a tool without case analysis miss the slow state
+    if states != list(arc.states):
+        raise WriterError(f"{result.cell} {arc.name}: groups for {len(states)} of its {len(arc.states)} side "
+                          "states, or out of order")
+    lines = []
+    for group in result.groups:
+        lines += ["            timing () {", f'                related_pin : "{arc.related_pin}";',
+                  f'                timing_sense : "{arc.timing_sense}";',
+                  f'                timing_type : "{arc.timing_type}";']
+        if len(arc.states) > 1:
+            lines += [f'                when : "{group.state.when}";',
+                      f'                sdf_cond : "{group.state.sdf_cond}";']
+        for name in TABLE_ORDER:
+            if name in group.tables:
+                lines += _table(name, result.index_1, result.index_2, group.tables[name], 16)
+        lines.append("            }")
+    return lines
+
+
 def cell_lines(spec, area, arcs, capacitances, power=None, constraints=()):
     """One cell group; arcs are ArcResult, capacitances PinCapacitance by pin, power a CellPower."""
     lines = [f'    cell ("{spec.cell}") {{', f"        area : {number(area)};"]
@@ -223,14 +250,7 @@ def cell_lines(spec, area, arcs, capacitances, power=None, constraints=()):
         lines += ['            power_down_function : "(!VPWR + VGND)";', '            related_ground_pin : "VGND";',
                   '            related_power_pin : "VPWR";']
         for result in own:
-            arc = result.arc
-            lines += ["            timing () {", f'                related_pin : "{arc.related_pin}";',
-                      f'                timing_sense : "{arc.timing_sense}";',
-                      f'                timing_type : "{arc.timing_type}";']
-            for name in TABLE_ORDER:
-                if name in result.tables:
-                    lines += _table(name, result.index_1, result.index_2, result.tables[name], 16)
-            lines.append("            }")
+            lines += _timing_lines(result)
         if power is not None:
             lines += power_groups.output_lines(power, own)
         lines.append("        }")

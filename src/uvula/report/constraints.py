@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from uvula.report.command import run_report
+
 _BENCH = re.compile(r"^\* (\S+) (\S+) (\S+) at (.+?): table (-?[\d.]+) ps, ngspice (-?[\d.]+) ps, ratio ([\d.]+)$")
 
 
@@ -93,19 +95,8 @@ def constraints_report(summary_path, bench_log, command, commit, misses_path=Non
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (5, 6):
-        print("usage: python -m uvula.report.constraints SUMMARY_JSON BENCH_LOG COMMAND COMMIT OUT [MISSES]",
-              file=sys.stderr)
-        return 2
-    summary, log, command, commit, out = argv[:5]
-    try:
-        text = constraints_report(summary, log, command, commit, argv[5] if len(argv) == 6 else None)
-    except ReportError as error:
-        print(f"constraints report: error: {error}", file=sys.stderr)
-        return 1
-    Path(out).write_text(text)
-    return 0
+    return run_report(argv, "python -m uvula.report.constraints SUMMARY_JSON BENCH_LOG COMMAND COMMIT OUT [MISSES]",
+                      (5, 6), "constraints report", ReportError, constraints_report, out=4)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import math
 import sys
 from pathlib import Path
 
+from uvula.report.command import run_report
+
 
 class ReportError(Exception):
     pass
@@ -94,18 +96,8 @@ def power_report(summary_path, signoff_folder, command, commit):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 5:
-        print("usage: python -m uvula.report.power SUMMARY_JSON SIGNOFF_FOLDER COMMAND COMMIT OUT", file=sys.stderr)
-        return 2
-    summary, folder, command, commit, out = argv
-    try:
-        text = power_report(summary, folder, command, commit)
-    except ReportError as error:
-        print(f"power report: error: {error}", file=sys.stderr)
-        return 1
-    Path(out).write_text(text)
-    return 0
+    return run_report(argv, "python -m uvula.report.power SUMMARY_JSON SIGNOFF_FOLDER COMMAND COMMIT OUT", (5,),
+                      "power report", ReportError, power_report)
 
 
 if __name__ == "__main__":

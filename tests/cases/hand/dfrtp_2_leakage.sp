@@ -27,7 +27,7 @@ vclk  clk  0 0
 xdut clk d rstb vgnd vnb vpb vpwr q sky130_fd_sc_hd__dfrtp_2
 
 * the slave holds a one: its storage node high, the node driving Q low
-.nodeset v(q)='vdd' v(xdut.a_1108_47#)='vdd' v(xdut.a_1283_21#)=0
+.nodeset v(q)='vdd' v(xdut.a_1108_47)='vdd' v(xdut.a_1283_21)=0
 
 .control
 op
