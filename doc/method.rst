@@ -10,7 +10,11 @@ The thresholds and the slew derate are read from the header of the kit's tt Libe
 2. Sessions
 ===========
 
-A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, up to 40 points of one constraint table in one state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the tt section of sky130.lib.spice and the kit's cell netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
+Every deck simulates the netlist that `signoff extract signoff/uvula.toml CELL` writes to build/extracted/CELL.spice from the kit's layout of the cell. It is flat, keeps the kit's port order and carries the capacitances that Magic extracts from the layout, which the kit's own tables also include. make extract writes it one cell at a time, and make test, make sample and make library run that target first. The kit reader gives every deck and test this one file per cell and stops where it is missing. A cell that Magic cannot match is left out of the build only where signoff/pending lists it under extract:CELL, and otherwise stops the build.
+
+signoff simulates the same netlists (parasitics = "c" in signoff/uvula.toml) and holds the pooled median error against the kit's tables to 10%.
+
+A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, up to 40 points of one constraint table in one state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the tt section of sky130.lib.spice and the cell's extracted netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
 
 Results leave ngspice only as "name = value" lines. The parser requires every expected name with a finite value, and a zero exit status. A missing or failed value stops the job with a message that names the cell, arc, point and deck.
 
@@ -30,7 +34,7 @@ Three deck templates measure the delay and transition tables. Table 1 gives the 
      - stimulus per point
    * - flop_delay
      - CLK to Q of dfrtp_2, edfxtp_1 and sdfxtp_1, and GATE_N to Q of dlxtn_1
-     - Edge 0, a fast pulse on the related pin, stores a zero. The data pin rises, and active edge 1 at the table slew captures a one (Q rises). The related pin returns at the table slew, the data pin falls, and active edge 2 captures a zero (Q falls). The data pin changes setup_ns of the cell specification (1 ns) before each measured edge begins.
+     - Edge 0, a fast pulse on the related pin, stores a zero. The data pin rises, and active edge 1 at the table slew captures a one (Q rises). The related pin returns at the table slew, the data pin falls, and active edge 2 captures a zero (Q falls). The data pin changes setup_ns of the cell specification (1 ns) before each measured edge begins. Edge 1 also waits for the settle window of section 4 after edge 0 at the point's load, because an extracted flip-flop can power up storing a one (dfrtp_2 does), and at large loads its output needs longer than setup_ns to reach the stored zero.
    * - unate_delay
      - CLK to GCLK of dlclkp_1 and sdlclkp_4, and D to Q of dlxtn_1
      - The side pins hold the path open. The related pin rises and then falls at the table slew, and the positive-unate output rises, then falls.
@@ -148,7 +152,7 @@ Each state is written as a leakage_power group whose when condition names the in
 
 The delay decks integrate the current of the VPWR source over each measured edge's window, from the start of the input ramp to the end of its settle window (section 4), in the same transient that measures the delay. The internal energy of the edge is that charge times VDD, less the energy that the load drew from VPWR where the output rises (the load times VDD times the output's measured swing over the window), less the cell's cell_leakage_power times the window. Leakage over a window comes to at most about 0.0003 fJ (25 pW over 12 ns).
 
-Each output arc gets an internal_power group in its output pin, with related_pin and a rise_power and fall_power table (fall_power only for the clear arc). Energy is in pJ, the header's voltage_unit times its capacitive_load_unit. Each edge's energy comes from the side state written for that edge (section 5). Grid refinement (section 6) decides the grid on the delay and transition tables alone, and the energy tables simply follow the arc's final grid, with a power template named after its size (for example power_template_8x9).
+Each output arc gets an internal_power group in its output pin, with related_pin and a rise_power and fall_power table (fall_power only for the clear arc). Energy is in pJ, the header's voltage_unit times its capacitive_load_unit. An arc with several side states gets one internal_power group per state, with the when condition of its timing group, and each holds the energy of that state's own runs (section 5). Grid refinement (section 6) decides the grid on the delay and transition tables alone, and the energy tables simply follow the arc's final grid, with a power template named after its size (for example power_template_8x9).
 
 8.3 Internal energy of input pins
 ---------------------------------
@@ -233,11 +237,13 @@ Setup, hold, recovery, removal and minimum pulse width are each found as the bou
 
 The constraint deck searches one constraint table in one state, and a session holds up to 40 points of it, taken in turn. Each table and each refinement step (section 9.7) starts sessions of its own. Every point first runs at a relaxed offset of 1 ns plus both ramp times (for a pulse, 2 ns above its ramp floor). This run measures the relaxed delay d0 from the reference edge's 50% crossing to the output's 50% crossing, where the reference edge is the edge that should switch the output (Table 5). Where the point intends no output edge, the relaxed run must pass the point's rule instead, or the job stops.
 
-The search works on a margin m that is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay from the reference edge's 50% crossing to the output's first 50% crossing after it. An output that does not cross before the end of the transient is given that end as its delay. A guard of section 9.3 that fails takes the place of m. Such a run, like a run with no crossing, tells only that the point fails. Where the point intends no output edge, m is the glitch margin of section 9.3, which also tells only pass or fail.
+The search works on a margin m that is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay from the reference edge's 50% crossing to the output's first 50% crossing after it. An output that does not cross before the end of the transient is given that end as its delay. The crossing is sought from 0.5 ns before the reference edge, and an output that is already past its threshold there (GCLK of a clock gate, still high from the clock pulse before the one measured) must first come back across it, so that only a later crossing counts. A guard of section 9.3 that fails takes the place of m. Such a run, like a run with no crossing, tells only that the point fails. Where the point intends no output edge, m is the glitch margin of section 9.3, which also tells only pass or fail.
 
-A point with an intended output edge starts at the value of the point before it. A Newton step follows with the slope of the margin over that point's final bracket. Later steps are secant steps through the last two runs, or through the bracket's ends where one of the last two runs tells only pass or fail. Each step is placed 0.12 ps past the predicted root, on the side away from the last run, so that successive runs lie on both sides of the root and the bracket closes. The midpoint is taken instead where the step would leave the bracket, where neither pair of runs gives a secant, or after two secant steps in a row that landed on the same side as the run before them. Until one end passes and the other fails, a step that cannot be predicted, or that would move further than the current widening step, widens the search outward by 20 ps, and each widening step is twice as long as the one before.
+A point that lies between two points already searched on one table line starts from the value interpolated between them. Every midpoint of refinement (section 6) and every point on a grid line that refinement adds is such a point, and where both lines through the point hold such a pair, the closer pair is used. Each side state keeps its own values for this. The rules below apply where no such pair exists, which is the case on the kit's grid.
 
-A point with no intended output edge starts from a bracket 2 ps either side of a predicted value. Where the two points before it lie on the same table line as the point, the prediction is the straight line through their values. Otherwise it is the value of the point before. Where both ends pass, or both fail, the next end is placed outward from the end nearer the boundary by twice the bracket's width, so each new bracket is twice as wide as the one before. Once one end passes and the other fails, the bracket is closed by bisection.
+A point with an intended output edge starts at its interpolated value or at the value of the point before it. A Newton step follows with the slope of the margin over that point's final bracket. Later steps are secant steps through the last two runs, or through the bracket's ends where one of the last two runs tells only pass or fail. Each step is placed 0.12 ps past the predicted root, on the side away from the last run, so that successive runs lie on both sides of the root and the bracket closes. The midpoint is taken instead where the step would leave the bracket, where neither pair of runs gives a secant, or after two secant steps in a row that landed on the same side as the run before them. Until one end passes and the other fails, a step that cannot be predicted, or that would move further than the current widening step, widens the search outward by 20 ps, and each widening step is twice as long as the one before.
+
+A point with no intended output edge starts from a bracket 2 ps either side of a predicted value, which is its interpolated value where it has one. Otherwise, where the two points before it lie on the same table line as the point, the prediction is the straight line through their values. Otherwise it is the value of the point before. Where both ends pass, or both fail, the next end is placed outward from the end nearer the boundary by twice the bracket's width, so each new bracket is twice as wide as the one before. Once one end passes and the other fails, the bracket is closed by bisection.
 
 A session's first point has no neighbour. It starts from a bracket 200 ps wide, centred on a guess set per scenario. With an intended edge it then widens by 200 ps and by twice the step before, and with none the bracket doubles as above. The search ends when the bracket is narrower than 0.25 ps, and the bracket's passing end is written. A bracket of exactly 0.25 ps, which bisection from a 4 ps bracket produces, does not end the search, whatever the rounding of its ends.
 
@@ -246,7 +252,7 @@ The offset is searched from -(0.5 ns plus both ramp times) to 1.5 ns plus both r
 9.3 Pass rule
 -------------
 
-The margin m of a point is positive where the cell works. Where the point intends an output edge, m is the output's distance past its 50% point, as a share of the swing, at the check time. The check time is the reference edge's 50% crossing plus 1.10 d0, which is the library's violation_delay_degrade_pct of 10. The output must then stay within 10% of the swing of its new rail, from two relaxed output transitions after the check time to the end of the point, or on a clock gate until CLK falls.
+The margin m of a point is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay to the output's first 50% crossing (section 9.2), so a point passes when its delay is no more than 10% over the relaxed delay, the library's violation_delay_degrade_pct of 10. The output must then stay within 10% of the swing of its new rail, from two relaxed output transitions after that time to the end of the point, or on a clock gate until CLK falls.
 
 Where the point intends no output edge, m is 0.1 less the largest excursion of the output from its rail as a share of the swing, which is the glitch limit. The window runs from the start of the related edge to the end of the point, or to the falling CLK edge on a clock gate. This applies to setup as it does to hold and removal, so a runt that still ends at the right level fails the point.
 
@@ -266,7 +272,7 @@ The cell specification's constraint entries name a scenario for each constraint 
      - stimulus and intended output
    * - flop_data
      - setup and hold against CLK of D on dfrtp_2 (RESET_B high), D on edfxtp_1 (DE high), D on sdfxtp_1 (SCE and SCD low) and SCD on sdfxtp_1 (SCE high, D low)
-     - Edge 0, a fast clock pulse, stores the level other than the one that the measured edge is to capture. For setup the data pin moves to the captured level x before the measured CLK edge. For hold it reaches the captured level at 1 ns and leaves it x after the edge. Q must take the captured level, with the CLK edge as reference.
+     - For setup, edge 0, a fast clock pulse, stores the level other than the one that the measured edge is to capture, and the data pin moves to the captured level x before the measured CLK edge. Q must take the captured level, with the CLK edge as reference. For hold the data pin holds the captured level from the start, so edge 0 stores it already, and it leaves that level x after the measured edge. Q has no intended edge and must keep the level, judged by the glitch limit.
    * - flop_clear
      - recovery and removal of RESET_B against CLK on dfrtp_2 (D high), and the RESET_B low pulse
      - RESET_B is low from the start, so Q is low. For recovery RESET_B rises x before the CLK edge and Q must rise. For removal it rises x after the edge, and Q has no intended edge and must stay low. For the pulse a fast clock pulse stores a one, RESET_B falls at the table slew and rises x later, and Q must fall, with RESET_B's falling edge as reference.
@@ -294,7 +300,7 @@ The cell specification's constraint entries name a scenario for each constraint 
 
 DE of edfxtp_1 and SCE of sdfxtp_1 decide the captured level together with data. DE high picks D, and DE low keeps the stored level. SCE high picks SCD and SCE low picks D, and D and SCD are held at unequal levels. Liberty holds one rise_constraint and one fall_constraint table per pin, so a search in one data state can understate what another needs. Each table is therefore searched for both captured levels, in sessions of their own, and the larger requirement is written at each point.
 
-Edge 0 stores the level other than the captured one, and the pin picked at the measured edge shows the captured level. Where DE is low at the measured edge, Q must keep the stored level instead. Edge 0 then stores the captured level, D shows the other, and Q is judged by the glitch limit. The off-grid bench (section 9.8) searches the same states.
+For setup, edge 0 stores the level other than the captured one, and the pin picked at the measured edge shows the captured level. Where DE is low at the measured edge, and for every hold whose select moves on to another pin, Q must keep the stored level instead. Edge 0 then stores the captured level, the pin picked at the measured edge shows it too, the other source shows the other level, and Q is judged by the glitch limit. A hold of DE that falls after the edge hands over to the stored level, which could never differ from a captured level stored first, so that check keeps the intended edge of the setup: edge 0 stores the other level, and Q must take the level that D shows at the edge. The off-grid bench (section 9.8) searches the same states.
 
 9.6 Time step, load and transient count
 ---------------------------------------
@@ -358,9 +364,9 @@ The spec row constraint_offgrid in signoff/uvula.toml requires the figure constr
 10. Outputs
 ===========
 
-Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and its flag list CELL.flags. Each corner gets misses.txt and summary.json. The summary holds the CPU time and point count of every session and, for every arc, its states, the mean probe delay of each state, the state written per output edge, the kit and final grid sizes, the points added, the number of points simulated and the worst midpoint error per table. For every constraint table it holds the kit and final grid sizes, the points added on each axis, whether the table holds its bound and its worst midpoint error. The reports on side states and grids and on the error against the kit's tables are generated from the summary and from signoff's report (uvula.report.states and uvula.report.kit).
+Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and its flag list CELL.flags. Each corner gets misses.txt and summary.json. The summary holds the CPU time and point count of every session and, for every arc, the kit and final grid sizes, the points added, the number of points simulated and, per side-state group, its when and sdf_cond, whether it holds its bound and its worst midpoint error per table. For every constraint table it holds the kit and final grid sizes, the points added on each axis, any pulse-width breakpoint, whether the table holds its bound, its worst midpoint error, whether its points intend an output edge, and the transients each searched point used after its relaxed run. The reports on side states and grids and on the error against the kit's tables are generated from the summary and from signoff's report (uvula.report.states and uvula.report.kit).
 
-The fragments are merged into build/lib/CORNER/uvula_ladder__CORNER.lib, whose header repeats the kit header's attributes with the corner's operating conditions. Its first lines name the generator, the command and the commit. make sample keeps the cells of the committed library and replaces those of the sample.
+The fragments are merged into build/lib/CORNER/uvula_ladder__CORNER.lib, whose header repeats the kit header's attributes with the corner's operating conditions. Its first lines name the generator, the command and the commit. make sample keeps the cells of the committed library and replaces those of the sample. It simulates every table of the sample on the grid that lib/ holds for it, with no midpoint checks and no points added. A table that lib/ leaves out and signoff/pending lists under its miss key is passed over, and a table in neither stops the run.
 
 Every output is written to a temporary name and renamed when complete, so an interrupted run leaves no partial file.
 

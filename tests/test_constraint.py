@@ -326,8 +326,26 @@ def test_delay_without_crossing_is_the_window_end(dfrtp, kit_liberty):
     simulate = block["simulate"].splitlines()
     assert f"  let dly = {end} - tref" in simulate and "  let nocross = 1" in simulate
     # the delay is measured only where the output got past its 50% point after the reference edge
-    assert simulate.index("  if vpeak > 0.9") < simulate.index("    let dly = dq")
+    assert simulate.index("    if vpeak > 0.9") < simulate.index("      let dly = dq")
+    # an output already high when the window opens must come back below 0.9 V first
+    assert simulate.index("  if vstart > 0.9") < simulate.index("    if vback < 0.9")
+    assert simulate.index("      meas tran tback when v(q)=0.9 fall=1 td=$&tseek") < simulate.index("  if open = 1")
+    assert "td=$&tfrom3" in [line for line in simulate if "meas tran dq" in line][0]
     assert "let sat = {$tp}.nocross" in block["margin"]
+
+
+def test_gate_clock_pulse_point_resolves(tmp_path, kit, kit_liberty, corner, real_ngspice):
+    # GCLK is still high from the first CLK pulse when the search window opens; a pulse too short
+    # for GCLK to fall once made the delay measurement fail with "trig(TARG): out of interval"
+    spec = load(CELLS / "dlclkp_1.toml")
+    c = next(c for c in spec.constraints if c.name == "CLK_min_pulse_width")
+    item = C.table_session(spec, c, "fall_constraint", corner, kit, kit_liberty.thresholds,
+                           [C.Point(0.01, None), C.Point(0.5, None)], "gate_pulse")
+    spice.run(item, tmp_path)
+    found = C.table_values(spec, c, "fall_constraint", item)
+    assert 0.1 < found[(0.01, None)]["fall_constraint"] < 0.5
+    # at 0.5 ns the pulse works at its ramp floor
+    assert found[(0.5, None)]["fall_constraint"] == pytest.approx(kit_liberty.thresholds.ramp_time(0.5) + 0.002)
 
 
 def test_stimulus_times_keep_full_precision(dfrtp, kit_liberty):
@@ -704,3 +722,16 @@ def test_no_edge_search_from_an_interpolated_start(tmp_path, offset_ps):
     result, item = _search(tmp_path, [_plateaus(160.0)], 0.0, edge=False, predictions=[0.16 + offset_ps * 1e-3])
     assert 0.16 <= _values(result)[0] < 0.16 + C.TOLERANCE_PS * 1e-3
     assert item.values["p0_runs"] <= 7
+
+
+def test_enable_hold_into_the_kept_state_intends_an_edge(kit_liberty):
+    # DE falling after the clock hands over to the stored level, so the flop must first store the
+    # other level; held equal, the check could never fail (edfxtp_1 searched to the end of its range)
+    spec = load(CELLS / "edfxtp_1.toml")
+    c = next(c for c in spec.constraints if c.name == "DE_hold_rising")
+    for captured in (0, 1):
+        fall = C.scenario(spec, c, "fall_constraint", 0.01, 0.01, kit_liberty.thresholds, {"captured": captured})
+        assert fall.cross is not None and fall.stay is None
+        assert fall.waves["D"][-1][2] == captured
+        rise = C.scenario(spec, c, "rise_constraint", 0.01, 0.01, kit_liberty.thresholds, {"captured": captured})
+        assert rise.cross is None and rise.stay[0] == captured

@@ -64,6 +64,14 @@ TIMING_CASES = [
     ("sdlclkp_4_clk_gclk",    "fall_transition", SDLCLKP, "GCLK", "CLK",     "combinational", "fall_transition"),
 ]
 
+# side-state levels that a deck holds, for arcs written as one timing group per state
+DECK_STATES = {
+    "dfrtp_2_reset_q_clear": {"CLK": 0, "D": 1},
+    "sdfxtp_1_clk_q_rise":   {"SCE": 1, "D": 1},
+    "sdfxtp_1_clk_q_fall":   {"SCE": 1, "D": 0},
+    "sdlclkp_4_clk_gclk":    {"GATE": 1, "SCE": 0},
+}
+
 # deck, edge, cell, pin
 CAPACITANCE_CASES = [
     ("dlclkp_1_clk_capacitance", "rise", DLCLKP, "CLK"),
@@ -219,12 +227,22 @@ def grid_index(axis, value, what):
     pytest.fail(f"{what} {value} is not on the library grid {list(axis)}")
 
 
-def table_value(cell, pin, related, timing_type, table, slew_ns, load_pf):
+def literals(when):
+    """A Liberty condition such as "SCE&!D" as {pin: level}."""
+    return {word.lstrip("!"): 0 if word.startswith("!") else 1 for word in when.strip('"').split("&")}
+
+
+def table_value(cell, pin, related, timing_type, table, slew_ns, load_pf, levels=None):
+    """One entry; where an arc has one timing group per side state, the group whose when names `levels`."""
     cell_group = only(library().get_groups("cell", cell), f"cell {cell}")
     pin_group  = only(cell_group.get_groups("pin", pin), f"pin {pin} of {cell}")
     arcs = [arc for arc in pin_group.get_groups("timing")
             if arc["related_pin"] == related and arc["timing_type"] == timing_type]
-    arc  = only(arcs, f"{related} to {pin} {timing_type} arc of {cell}")
+    if len(arcs) > 1:
+        if levels is None:
+            pytest.fail(f"{related} to {pin} of {cell} has {len(arcs)} state groups, and the case names no state")
+        arcs = [arc for arc in arcs if arc["when"] is not None and literals(str(arc["when"])) == levels]
+    arc  = only(arcs, f"{related} to {pin} {timing_type} arc of {cell}" + (f" when {levels}" if levels else ""))
     data = only(arc.get_groups(table), f"{table} table of {related} to {pin}")
 
     i = grid_index(data.get_array("index_1")[0], slew_ns, "slew (ns)")
@@ -266,7 +284,7 @@ def leakage_value(cell, when):
 def test_timing_point(run_folder, deck, name, cell, pin, related, timing_type, table):
     params = deck_params(deck)
     expected = 1e-9 * table_value(cell, pin, related, timing_type, table,
-                                  params["tslew"] * 1e9, params["cload"] * 1e12)
+                                  params["tslew"] * 1e9, params["cload"] * 1e12, DECK_STATES.get(deck))
     value = measurement(run_folder, deck, name)
 
     assert abs(value - expected) <= TIME_TOLERANCE, (
@@ -360,3 +378,9 @@ def test_deck_without_exactly_one_cell_fails(tmp_path, lines, count):
     deck.write_text("odd deck\n.include {netlist}\n" + lines)
     with pytest.raises(pytest.fail.Exception, match=f"odd.sp instantiates {count} kit cells"):
         deck_cell(deck)
+
+
+def test_state_group_is_found_by_its_levels():
+    assert literals('"SCE&!D"') == {"SCE": 1, "D": 0}
+    assert literals("!D&SCE") == literals("SCE&!D")
+    assert literals("SCE&D") != literals("SCE&!D")

@@ -190,7 +190,8 @@ worst_ratio = 0.75
 def _constraint_summary(tmp_path, tables):
     entries = [{"cell": "sky130_fd_sc_hd__c", "constraint": name, "table": table, "kit_points": [3, n2],
                 "points": [4, n2], "added_related": [0.255], "added_constrained": [], "passed": True,
-                "worst": {table: {"ratio": 0.3, "error_ps": 0.6}}} for name, table, n2 in tables]
+                "worst": {table: {"ratio": 0.3, "error_ps": 0.6}}, "edge": n2 > 0,
+                "transients": [5, 9, 6] if n2 else [8, 7, 12, 7]} for name, table, n2 in tables]
     jobs = [{"label": "tt_025C_1v80__c__D_setup_rising__rise_constraint__0", "cpu_seconds": 30.0},
             {"label": "tt_025C_1v80__c__D_setup_rising__rise_constraint__1", "cpu_seconds": 12.5},
             {"label": "tt_025C_1v80__c__D_setup_rising__fall_constraint__0", "cpu_seconds": 99.0}]
@@ -205,10 +206,26 @@ def test_constraint_report_rows(tmp_path):
     path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
                                           ("CLK_min_pulse_width", "rise_constraint", 0)])
     text = constraints_report(path, log, "make library", "abc")
-    assert "| sky130_fd_sc_hd__c | D_setup_rising | rise_constraint | 3x3 | 4x3 | 0.255 | none | 0.30 | 42 | " in text
-    assert ("| sky130_fd_sc_hd__c | CLK_min_pulse_width | rise_constraint | 3 | 4 | 0.255 | none | 0.30 | 0 | "
-            "related 0.19 ns | 90.00 | 91.50 | 0.750 |") in text
+    assert ("| sky130_fd_sc_hd__c | D_setup_rising | rise_constraint | 3x3 | 4x3 | 0.255 | none | 0.30 | yes | 6 | "
+            "42 | ") in text
+    assert ("| sky130_fd_sc_hd__c | CLK_min_pulse_width | rise_constraint | 3 | 4 | 0.255 | none | 0.30 | no | 7.5 | "
+            "0 | related 0.19 ns | 90.00 | 91.50 | 0.750 |") in text
     assert "The bench's worst ratio is 0.750 (1.50 ps)" in text
+    # the medians of each kind, with the least and most picked over unequal counts
+    assert "| with an intended output edge | 3 | 6 | 5 | 9 |" in text
+    assert "| with no intended output edge | 4 | 7.5 | 7 | 12 |" in text
+
+
+def test_constraint_report_needs_transient_counts(tmp_path):
+    log = tmp_path / "bench.log"
+    log.write_text(BENCH_LINES)
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    summary = json.loads(path.read_text())
+    del summary["constraints"][1]["transients"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(ConstraintsError, match="has no transient counts"):
+        constraints_report(path, log, "make library", "abc")
 
 
 def test_constraint_report_refuses_a_bench_table_the_build_lacks(tmp_path):

@@ -207,8 +207,9 @@ def flop_select(spec, c, kind, table, r, cr, fast, state=None):
     at_edge = (1 if rising else 0) if kind == "setup" else (0 if rising else 1)
     picked, unpicked = (high, low) if at_edge else (low, high)
     levels = {picked: captured, unpicked: other}
-    # a hold, like a select that keeps the state, intends no output edge
-    stays = picked == "state" or kind == "hold"
+    # a hold, like a select that keeps the state, intends no output edge, except where the select
+    # moves on to keep the state: a stored level equal to the captured one could then never fail
+    stays = picked == "state" or (kind == "hold" and unpicked != "state")
     stored = captured if stays else other
     f = _frame(spec, kind, r, cr, 1.3 + fast)
     tc50 = f.tc50
@@ -377,16 +378,35 @@ def point_blocks(s, thresholds, vdd, out, p, tmax, trend=0.0, predict=None):
         relaxed_keep += [f"let {p}_relaxed = {{$tp}}.{p}_d0", f"let tr0 = {{$tp}}.{p}_tr0"]
         checks += [f"  let tref = {_time(a, b)}", "  let tseek = tref - 0.5e-9",
                    f"  let tchk = tref + {PUSHOUT} * {p}_relaxed"]
-        # an output that never crosses is given the end of the window as its delay
-        beyond = ">" if edge == "rise" else "<"
-        peak = "max" if edge == "rise" else "min"
-        measure += [f"  meas tran vpeak {peak} v({out}) from=$&tseek to={s.tstop * 1e-9:.9e}",
-                    f"  let dly = {s.tstop * 1e-9:.9e} - tref",
+        # an output that never crosses is given the end of the window as its delay; an output
+        # already past its threshold when the search window opens (a clock gate's GCLK still high
+        # from the pulse before) must first come back, and only a crossing after that counts
+        beyond, before = (">", "<") if edge == "rise" else ("<", ">")
+        peak, trough = ("max", "min") if edge == "rise" else ("min", "max")
+        other = "fall" if edge == "rise" else "rise"
+        level, end = f"{half[edge]:.6g}", f"{s.tstop * 1e-9:.9e}"
+        measure += [f"  meas tran vstart find v({out}) at=$&tseek",
+                    "  let tfrom3 = tseek",
+                    "  let open = 1",
+                    f"  if vstart {beyond} {level}",
+                    f"    meas tran vback {trough} v({out}) from=$&tseek to={end}",
+                    "    let open = 0",
+                    f"    if vback {before} {level}",
+                    f"      meas tran tback when v({out})={level} {other}=1 td=$&tseek",
+                    "      let tfrom3 = tback",
+                    "      let open = 1",
+                    "    end",
+                    "  end",
+                    f"  let dly = {end} - tref",
                     "  let nocross = 1",
-                    f"  if vpeak {beyond} {half[edge]:.6g}",
-                    f"    meas tran dq {delay.replace('TD', '$&tseek')}",
-                    "    let dly = dq",
-                    "    let nocross = 0",
+                    "  if open = 1",
+                    f"    meas tran vpeak {peak} v({out}) from=$&tfrom3 to={end}",
+                    f"    if vpeak {beyond} {level}",
+                    f"      meas tran dq trig v({decks.node(reference)}) val={vin:.6g} {ref_edge}=1 td=$&tseek "
+                    f"targ v({out}) val={level} {edge}=1 td=$&tfrom3",
+                    "      let dly = dq",
+                    "      let nocross = 0",
+                    "    end",
                     "  end"]
         margin += [f"  let m = {PUSHOUT} * {p}_relaxed - {{$tp}}.dly", "  let sat = {$tp}.nocross"]
         if s.hold_until:

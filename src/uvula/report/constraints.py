@@ -4,6 +4,7 @@
 
 import json
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -56,9 +57,11 @@ def constraints_report(summary_path, bench_log, command, commit, misses_path=Non
         "bench's result at its point off the grid in both axes. A pulse-width table has one axis.",
         "",
         "| cell | constraint | table | kit grid | final grid | added related (ns) | added constrained (ns) | "
-        "worst midpoint ratio | CPU (s) | bench point | table (ps) | ngspice (ps) | bench ratio |",
-        "|---|---|---|---|---|---|---|---:|---:|---|---:|---:|---:|",
+        "worst midpoint ratio | output edge | transients per point | CPU (s) | bench point | table (ps) | "
+        "ngspice (ps) | bench ratio |",
+        "|---|---|---|---|---|---|---|---:|---|---:|---:|---|---:|---:|---:|",
     ]
+    counts = {True: [], False: []}
     jobs = summary.get("jobs", [])
     for entry in entries:
         key = (entry["cell"], entry["constraint"], entry["table"])
@@ -75,13 +78,26 @@ def constraints_report(summary_path, bench_log, command, commit, misses_path=Non
             tail = f"{point} | {stated:.2f} | {direct:.2f} | {ratio:.3f}"
         else:
             tail = "not in the bench | - | - | -"
+        transients = entry.get("transients")
+        if not transients or "edge" not in entry:
+            raise ReportError(f"{path}: {key[0]} {key[1]} {key[2]} has no transient counts")
+        counts[bool(entry["edge"])] += transients
         lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {kit} | {final} | {added_1} | {added_2} | {worst:.2f} | "
-                     f"{cpu:.0f} | {tail} |")
+                     f"{'yes' if entry['edge'] else 'no'} | {statistics.median(transients):g} | {cpu:.0f} | {tail} |")
     missing = sorted(set(bench) - {(e["cell"], e["constraint"], e["table"]) for e in entries})
     if missing:
         raise ReportError(f"the bench judged tables the build did not write: {missing}")
     worst = max(bench.values(), key=lambda row: row[3])
     lines += ["", f"The bench's worst ratio is {worst[3]:.3f} ({abs(worst[1] - worst[2]):.2f} ps); 1 or less passes."]
+    lines += ["", "Transients per searched point, after the relaxed run, over every point searched in the build "
+              "(grid points, refinement midpoints and breakpoint tests, each side state counted apart):", ""]
+    lines += ["| tables | points | median | least | most |", "|---|---:|---:|---:|---:|"]
+    for edge, name in ((True, "with an intended output edge"), (False, "with no intended output edge")):
+        found = counts[edge]
+        if found:
+            lines.append(f"| {name} | {len(found)} | {statistics.median(found):g} | {min(found)} | {max(found)} |")
+        else:
+            lines.append(f"| {name} | 0 | - | - | - |")
     if misses_path is not None:
         misses = [line for line in Path(misses_path).read_text().splitlines() if line.strip()]
         lines += ["", "## 2. Tables left out", "",

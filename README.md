@@ -4,7 +4,7 @@
 
 uvula-ladder models radiation-tolerant clock trees on sky130A. It characterises sky130_fd_sc_hd sequential cells as drivers and receivers, models a wide upper-metal clock spine as an RLC tree built from the kit's layer data, and joins the two through an effective-capacitance driver model. The aim is to tell when such a spine stops behaving as an RC net and what the clock gates and flip-flops at its far end see.
 
-Every number the kit writes comes from its own ngspice runs on the kit's transistor netlists and device models. No table is copied from a shipped library, and a failed run stops the job instead of leaving a default value.
+Every number the kit writes comes from its own ngspice runs on the kit's device models and on netlists extracted from the kit's cell layouts. No table is copied from a shipped library, and a failed run stops the job instead of leaving a default value.
 
 ## 2. Set-up on a fresh machine
 
@@ -15,9 +15,9 @@ make
 make test
 ```
 
-`make` creates a virtual environment in build/venv with Python 3.11 and the pinned packages, then runs the main job on its embedded default, which is `make sample`. The sample step copies lib/ to build/lib/ and characterises the CI sample afresh into it (sky130_fd_sc_hd__dfrtp_2 and sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80). The main job will also run the default wire study and its report, but the wire models are not built yet, so `make` ends after the sample library.
+`make` creates a virtual environment in build/venv with Python 3.11 and the pinned packages, extracts the six cells' netlists from the kit's layouts (`make extract`), then runs the main job on its embedded default, which is `make sample`. The sample step copies lib/ to build/lib/ and characterises the CI sample afresh into it (sky130_fd_sc_hd__dfrtp_2 and sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80), each table on the grid that lib/ holds for it. The main job will also run the default wire study and its report, but the wire models are not built yet, so `make` ends after the sample library.
 
-`make test` sets up the same environment and runs the pytest suites in tests/.
+`make test` sets up the same environment, extracts the netlists and runs the pytest suites in tests/.
 
 ## 3. Make targets
 
@@ -27,7 +27,8 @@ The Makefile has the targets below.
 |----------------|-----------------------------------------------------------------------------------------|
 | `make`         | the same as `make sample`                                                               |
 | `make setup`   | creates build/venv and installs the kit with its pinned packages                        |
-| `make sample`  | copies lib/ to build/lib/, then characterises the CI sample afresh into build/lib/      |
+| `make extract` | writes build/extracted/CELL.spice for each cell with `signoff extract`, one cell at a time |
+| `make sample`  | copies lib/ to build/lib/, then characterises the CI sample afresh into build/lib/ on the committed grids |
 | `make library` | characterises every cell at every corner into build/lib/, then copies build/lib/ to lib/ |
 | `make test`    | sets up and runs the tests                                                              |
 | `make signoff` | runs `signoff run signoff/uvula.toml` on build/lib/ as it stands                         |
@@ -48,7 +49,8 @@ The kit needs the tools and settings below.
 | ngspice          | every simulation, in batch mode (the variable UVULA_NGSPICE can name another command) |
 | OpenSTA (`sta`)  | reads the written Liberty during sign-off                                             |
 | Yosys            | reads the written Liberty during sign-off                                             |
-| signoff          | judges the written libraries                                                          |
+| signoff          | judges the written libraries, and writes the extracted netlists (`signoff extract`)   |
+| Magic, Netgen    | used by `signoff extract` to extract each cell's layout and match it to its schematic |
 | make, git        | build targets, and the commit named in each generated file                            |
 
 signoff is an external command on this machine, and the project cannot be signed off without it. `signoff run signoff/uvula.toml` judges build/lib/ and writes its report to build/signoff/uvula/. Only the last line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failure stands on the pending list, which is not a sign-off.
@@ -63,7 +65,7 @@ The specification names lctime for the comparison with another characteriser. lc
 
 The driver stage is built for the six cells at tt_025C_1v80. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, seven deck templates, six cell specifications, the side-state search, grid refinement, leakage and internal energy, the constraint search and its off-grid bench, the table lookup and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
 
-The written arcs, constraints and power groups are listed below. Each delay table starts on the kit's 7 by 7 grid for its arc and each constraint table on the kit's 3 by 3 grid (pulse widths on the kit's three slews), and both gain points where interpolation misses (*Characterisation method*, sections 6 and 9). Where an arc lists several side states, the slowest is written for each output edge (section 5 of the same note). Where a constraint depends on the captured level, the larger requirement is written (section 9).
+The written arcs, constraints and power groups are listed below. Each delay table starts on the kit's 7 by 7 grid for its arc and each constraint table on the kit's 3 by 3 grid (pulse widths on the kit's three slews), and both gain points where interpolation misses (*Characterisation method*, sections 6 and 9). Where an arc lists several side states, each state is written as its own timing group, with a when and a matching sdf_cond and tables from that state's runs, and all groups of an arc share one refined grid (section 5 of the same note). A timing tool without case analysis takes the worst of them. Where a constraint depends on the captured level, the larger requirement is written (section 9).
 
 | cell                       | arc or constraint (timing_type)                  | side states                                                                   | tables                                                    |
 |----------------------------|--------------------------------------------------|-------------------------------------------------------------------------------|-----------------------------------------------------------|
@@ -94,8 +96,8 @@ The written arcs, constraints and power groups are listed below. Each delay tabl
 | sky130_fd_sc_hd__sdfxtp_1  | SCE to CLK (setup_rising, hold_rising)           | D and SCD unequal, both captured levels, the larger written                   | rise_constraint, fall_constraint                          |
 | sky130_fd_sc_hd__sdfxtp_1  | CLK (min_pulse_width)                            | SCE low, SCD low                                                              | rise_constraint, fall_constraint (high and low pulse)     |
 | every cell                 | every input pin                                  | as its specification lists                                                    | capacitance, rise_capacitance, fall_capacitance           |
-| every cell                 | every input pin                                  | one state where no output switches                                            | internal_power (rise_power, fall_power on the slew axis)  |
-| every cell                 | every output arc above                           | the state written for each output edge                                        | internal_power (rise_power, fall_power on the arc's grid) |
+| every cell                 | every input pin                                  | every state in which the pin toggles and no output switches, one group each   | internal_power with when (rise_power, fall_power on the slew axis) |
+| every cell                 | every output arc above                           | the side states of the arc, one group each                                    | internal_power (rise_power, fall_power on the arc's grid) |
 | every cell                 | cell                                             | every state the function allows                                               | leakage_power per state, cell_leakage_power               |
 
 The constraint rows name what is specified and searched. Of the 52 constraint tables, 21 meet their bound after refinement and are written; the other 31 are left out of the library and stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md lists both).
@@ -112,12 +114,12 @@ The folders in use now are listed below.
 
 | folder            | contents                                                                                   |
 |-------------------|--------------------------------------------------------------------------------------------|
-| src/uvula/kit     | locating kit files under $PDK_ROOT, reading the Liberty header and index grids and LEF sizes |
+| src/uvula/kit     | locating kit files under $PDK_ROOT, reading the Liberty header and index grids and LEF sizes, extraction one cell at a time |
 | src/uvula/spice   | ngspice session runner, strict result parser, runner that holds all arcs to -j processes   |
 | src/uvula/decks   | SPICE deck templates: flop_delay.sp, unate_delay.sp, clear_delay.sp, pin_capacitance.sp, leakage.sp, pin_energy.sp, constraint.sp |
-| src/uvula/char    | cell specifications, side states, delay, capacitance, leakage, energy and constraint measurement, grid refinement, the off-grid constraint bench, the build of one corner |
+| src/uvula/char    | cell specifications, delay, capacitance, leakage, energy and constraint measurement, grid refinement and pulse-width breakpoints, the off-grid constraint bench, the sample plan, the build of one corner |
 | src/uvula/liberty | Liberty writer, table lookup (OpenSTA's bilinear rule) and cell-group merge                |
-| src/uvula/report  | errors against the kit's tables (from signoff's report), side states and grids (from the build summary) |
+| src/uvula/report  | errors against the kit's tables (from signoff's report), side states and grids, constraints and power (from the build summary) |
 | src/uvula/wires   | wire models (not built yet)                                                                |
 | src/uvula/drive   | driver-into-line stage (not built yet)                                                     |
 | cells/            | one TOML specification per cell (dfrtp_2, dlclkp_1, sdlclkp_4, edfxtp_1, dlxtn_1, sdfxtp_1) |
@@ -125,7 +127,7 @@ The folders in use now are listed below.
 | lib/              | committed Liberty per corner, generated, with its generator, command and commit in its first lines |
 | reports/          | committed short reports, each naming the run that made it                                  |
 | doc/              | method note and design review table (reStructuredText)                                     |
-| tests/            | pytest suites, with project-written inputs in tests/cases/                                 |
+| tests/            | pytest suites, with project-written inputs in tests/cases/ (hand decks, sample, constraint cases) |
 | .ci/run           | CI entry                                                                                   |
 | build/            | virtual environment, run folders, cell fragments and built libraries (not committed)       |
 
