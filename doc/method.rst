@@ -302,6 +302,8 @@ DE of edfxtp_1 and SCE of sdfxtp_1 decide the captured level together with data.
 
 For setup, edge 0 stores the level other than the captured one, and the pin picked at the measured edge shows the captured level. Where DE is low at the measured edge, and for every hold whose select moves on to another pin, Q must keep the stored level instead. Edge 0 then stores the captured level, the pin picked at the measured edge shows it too, the other source shows the other level, and Q is judged by the glitch limit. A hold of DE that falls after the edge hands over to the stored level, which could never differ from a captured level stored first, so that check keeps the intended edge of the setup: edge 0 stores the other level, and Q must take the level that D shows at the edge. The off-grid bench (section 9.8) searches the same states.
 
+Some tables are searched in states beyond those of the cell specification, and the larger requirement is written at each point, as for the select pins. A hold of a flip-flop's data, or of SCE on sdfxtp_1, is searched from either stored level: with the captured level stored first, where Q has no intended edge and is judged by the glitch limit, and with the other level stored, where Q must take the captured level within the pushout rule and keep it while the pin moves away. A clock pulse of a flip-flop and the GATE_N pulse of dlxtn_1 are searched capturing a one and capturing a zero, and the RESET_B pulse of dfrtp_2 with CLK low and with CLK high. signoff's arcs check had found the tables searched in one state short of what the other state needs, by 8 to 22 ps on five hold tables and by 10 to 12 ps on three pulse tables.
+
 9.6 Time step, load and transient count
 ---------------------------------------
 

@@ -317,7 +317,8 @@ def test_flow_places_the_breakpoint(tmp_path, corner, kit, kit_liberty):
     assert result.refinement["added_related"] == [] and result.refinement["passed"]
     assert result.values == pytest.approx([0.090, floor(0.0528), floor(0.5), floor(1.5)], rel=1e-9)
     # the axis, the two floor tests, the breakpoint, then the three midpoints, each searched once
-    assert len(runner.slews) == len(set(runner.slews)) == 3 + 2 + 1 + 3
+    # each slew is searched once in each of the two states (capturing a one and a zero)
+    assert len(set(runner.slews)) == 3 + 2 + 1 + 3 and len(runner.slews) == 2 * (3 + 2 + 1 + 3)
 
 
 def test_same_table_without_breakpoint_misses():
@@ -342,7 +343,7 @@ def test_flow_on_a_fixed_grid(tmp_path, corner, kit, kit_liberty):
     runner = PulseRunner(tmp_path, flat(0.090))
     grid = [0.01, 0.0528, 0.5, 1.5]
     result = C.constraint_flow(spec, c, TABLE, corner, kit, kit_liberty.thresholds, grid, None, runner, fixed=True)
-    assert sorted(runner.slews) == grid
+    assert sorted(set(runner.slews)) == grid and len(runner.slews) == 2 * len(grid)
     assert result.index_1 == grid and result.refinement["fixed"] and result.refinement["worst"] == {}
     assert result.refinement["passed"] and result.refinement["breakpoint"]["slew"] is None
 

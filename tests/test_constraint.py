@@ -735,3 +735,42 @@ def test_enable_hold_into_the_kept_state_intends_an_edge(kit_liberty):
         assert fall.waves["D"][-1][2] == captured
         rise = C.scenario(spec, c, "rise_constraint", 0.01, 0.01, kit_liberty.thresholds, {"captured": captured})
         assert rise.cross is None and rise.stay[0] == captured
+
+
+# ---------------------------------------------------------------------------
+# states searched for each table
+# ---------------------------------------------------------------------------
+
+def test_hold_is_searched_from_either_stored_level(dfrtp, kit_liberty):
+    c = next(c for c in dfrtp.constraints if c.name == "D_hold_rising")
+    states = C.search_states(c)
+    assert states == [{"stored": "captured"}, {"stored": "other"}]
+    same, other = (C.scenario(dfrtp, c, "fall_constraint", 0.01, 0.01, kit_liberty.thresholds, s) for s in states)
+    # the late D fall must leave a stored one alone, or let a one captured over a stored zero stand
+    assert same.cross is None and same.stay[0] == 1 and same.waves["D"][0] == (0, 0, 1)
+    assert other.cross[0] == "rise" and other.waves["D"][0] == (0, 0, 0) and other.waves["D"][-1][2] == 0
+
+
+def test_pulse_is_searched_for_either_captured_level(dfrtp, kit_liberty):
+    c = next(c for c in dfrtp.constraints if c.name == "CLK_min_pulse_width")
+    states = C.search_states(c)
+    assert states == [{"captured": 1}, {"captured": 0}]
+    one, zero = (C.scenario(dfrtp, c, "rise_constraint", 0.05, None, kit_liberty.thresholds, s) for s in states)
+    assert one.cross[0] == "rise" and one.waves["D"][-1][2] == 1
+    assert zero.cross[0] == "fall" and zero.waves["D"][0] == (0, 0, 1) and zero.waves["D"][-1][2] == 0
+
+
+def test_clear_pulse_is_searched_under_either_clock_level(dfrtp, kit_liberty):
+    c = next(c for c in dfrtp.constraints if c.name == "RESET_B_min_pulse_width")
+    low, high = (C.scenario(dfrtp, c, "fall_constraint", 0.05, None, kit_liberty.thresholds, s)
+                 for s in C.search_states(c))
+    assert low.waves["CLK"][-1][2] == 0 and high.waves["CLK"][-1][2] == 1
+
+
+def test_select_that_keeps_the_state_gets_no_second_level(kit_liberty):
+    enable = next(c for c in load(CELLS / "edfxtp_1.toml").constraints if c.name == "DE_hold_rising")
+    assert C.search_states(enable) == [{"captured": 0}, {"captured": 1}]
+    scan = next(c for c in load(CELLS / "sdfxtp_1.toml").constraints if c.name == "SCE_hold_rising")
+    assert len(C.search_states(scan)) == 4
+    setup = next(c for c in load(CELLS / "sdfxtp_1.toml").constraints if c.name == "SCE_setup_rising")
+    assert C.search_states(setup) == [{"captured": 0}, {"captured": 1}]

@@ -190,8 +190,9 @@ worst_ratio = 0.75
 def _constraint_summary(tmp_path, tables):
     entries = [{"cell": "sky130_fd_sc_hd__c", "constraint": name, "table": table, "kit_points": [3, n2],
                 "points": [4, n2], "added_related": [0.255], "added_constrained": [], "passed": True,
-                "worst": {table: {"ratio": 0.3, "error_ps": 0.6}}, "edge": n2 > 0,
-                "transients": [5, 9, 6] if n2 else [8, 7, 12, 7]} for name, table, n2 in tables]
+                "worst": {table: {"ratio": 0.3, "error_ps": 0.6}},
+                "transients": {"edge": [5, 9, 6], "none": []} if n2 else {"edge": [], "none": [8, 7, 12, 7]}}
+               for name, table, n2 in tables]
     jobs = [{"label": "tt_025C_1v80__c__D_setup_rising__rise_constraint__0", "cpu_seconds": 30.0},
             {"label": "tt_025C_1v80__c__D_setup_rising__rise_constraint__1", "cpu_seconds": 12.5},
             {"label": "tt_025C_1v80__c__D_setup_rising__fall_constraint__0", "cpu_seconds": 99.0}]
@@ -222,7 +223,7 @@ def test_constraint_report_needs_transient_counts(tmp_path):
     path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
                                           ("CLK_min_pulse_width", "rise_constraint", 0)])
     summary = json.loads(path.read_text())
-    del summary["constraints"][1]["transients"]
+    summary["constraints"][1]["transients"] = {"edge": [], "none": []}
     path.write_text(json.dumps(summary))
     with pytest.raises(ConstraintsError, match="has no transient counts"):
         constraints_report(path, log, "make library", "abc")

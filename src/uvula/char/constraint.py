@@ -97,7 +97,14 @@ def flop_data(spec, c, kind, table, r, cr, fast, state=None):
         edge = "rise" if captured else "fall"
         return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=(edge, clock, "rise", f.tc50, 0),
                            hold_until=(f.tend, 0))
-    # hold intends no output edge: the flop already holds the level the clock takes, and the
+    if (state or {}).get("stored") == "other":
+        # edge 0 stores the other level, the data then settles, and moves again x after the clock
+        waves[data] = [(0, 0, other), (1.0, 0, other), (1.0 + fast, 0, captured),
+                       *_ramp(f.tc50, 1, cr, captured, other)]
+        edge = "rise" if captured else "fall"
+        return _setup_hold(f, r, cr, kind, 0.05, waves=waves, cross=(edge, clock, "rise", f.tc50, 0),
+                           hold_until=(f.tend, 0))
+    # the flop already holds the level the clock takes, so no output edge is intended, and the
     # data moves away x after the clock; any glitch on the output fails
     waves[data] = [(0, 0, captured), *_ramp(f.tc50, 1, cr, captured, other)]
     return _setup_hold(f, r, cr, kind, 0.05, waves=waves, stay=(captured, (f.tc50 - r / 2, 0), (f.tend, 0)))
@@ -122,26 +129,30 @@ def flop_recovery(spec, c, kind, table, r, cr, fast, state=None):
 
 
 def flop_clock_pulse(spec, c, kind, table, r, cr, fast, state=None):
-    """Shortest clock pulse after which the flop still captures a one."""
+    """Shortest clock pulse after which the flop still captures a new level (a one unless the state says 0)."""
     clock, data = c.related_pin, c.data
+    captured = (state or {}).get("captured", 1)
     x_min, x_max = r + 0.002, r + 3.0
     w = _window(spec, r)
     tc50 = 1.6 + r / 2
     tend = tc50 + x_max + r + w
+    # edge 0 stores the other level, then the data moves to the captured one
+    moves = [(0, 0, 1 - captured), (1.0, 0, 1 - captured), (1.0 + fast, 0, captured)]
     if table == "rise_constraint":
         # high pulse: the rising edge captures, the falling edge follows x later
         waves = {clock: [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), (0.8, 0, 1), (0.8 + fast, 0, 0),
                          *_ramp(tc50, 0, r, 0, 1), *_ramp(tc50, 1, r, 1, 0)],
-                 data: [(0, 0, 0), (1.0, 0, 0), (1.0 + fast, 0, 1)]}
+                 data: moves}
         reference = (tc50, 0)
     else:
         # low pulse: the master must take the data while the clock is low
         waves = {clock: [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), *_ramp(tc50, 0, r, 1, 0),
                          *_ramp(tc50, 1, r, 0, 1)],
-                 data: [(0, 0, 0), (1.0, 0, 0), (1.0 + fast, 0, 1)]}
+                 data: moves}
         reference = (tc50, 1)
     return Scenario(waves, relaxed=x_min + 2.0, x_min=x_min, x_max=x_max, guess=x_min + 0.1, tstop=tend + 0.01,
-                    cross=("rise", clock, "rise", *reference), hold_until=(tend, 0), floor=True)
+                    cross=("rise" if captured else "fall", clock, "rise", *reference), hold_until=(tend, 0),
+                    floor=True)
 
 
 def flop_clear_pulse(spec, c, kind, table, r, cr, fast, state=None):
@@ -151,8 +162,11 @@ def flop_clear_pulse(spec, c, kind, table, r, cr, fast, state=None):
     w = _window(spec, r)
     tc50 = 1.6 + r / 2
     tend = tc50 + x_max + r + w
+    # a fast clock edge stores the one; the clock then stays high or returns low, as the state says
+    high = (state or {}).get("clock", 0)
+    clocked = [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1)] + ([] if high else [(0.8, 0, 1), (0.8 + fast, 0, 0)])
     waves = {clear: [(0, 0, 1), *_ramp(tc50, 0, r, 1, 0), *_ramp(tc50, 1, r, 0, 1)],
-             clock: [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), (0.8, 0, 1), (0.8 + fast, 0, 0)],
+             clock: clocked,
              data: [(0, 0, 1)]}
     return Scenario(waves, relaxed=x_min + 2.0, x_min=x_min, x_max=x_max, guess=x_min + 0.1, tstop=tend + 0.01,
                     cross=("fall", clear, "fall", tc50, 0), hold_until=(tend, 0), floor=True)
@@ -209,7 +223,8 @@ def flop_select(spec, c, kind, table, r, cr, fast, state=None):
     levels = {picked: captured, unpicked: other}
     # a hold, like a select that keeps the state, intends no output edge, except where the select
     # moves on to keep the state: a stored level equal to the captured one could then never fail
-    stays = picked == "state" or (kind == "hold" and unpicked != "state")
+    stays = picked == "state" or (kind == "hold" and unpicked != "state"
+                                  and (state or {}).get("stored") != "other")
     stored = captured if stays else other
     f = _frame(spec, kind, r, cr, 1.3 + fast)
     tc50 = f.tc50
@@ -256,11 +271,34 @@ def latch_pulse(spec, c, kind, table, r, cr, fast, state=None):
     w = _window(spec, r)
     tc50 = 1.6 + r / 2
     tend = tc50 + x_max + r + w
+    captured = (state or {}).get("captured", 1)
     waves = {enable: [(0, 0, 1), (0.3, 0, 1), (0.3 + fast, 0, 0), (0.8, 0, 0), (0.8 + fast, 0, 1),
                       *_ramp(tc50, 0, r, 1, 0), *_ramp(tc50, 1, r, 0, 1)],
-             data: [(0, 0, 0), (1.0, 0, 0), (1.0 + fast, 0, 1)]}
+             data: [(0, 0, 1 - captured), (1.0, 0, 1 - captured), (1.0 + fast, 0, captured)]}
     return Scenario(waves, relaxed=x_min + 2.0, x_min=x_min, x_max=x_max, guess=x_min + 0.1, tstop=tend + 0.01,
-                    cross=("rise", enable, "fall", tc50, 0), hold_until=(tend, 0), floor=True)
+                    cross=("rise" if captured else "fall", enable, "fall", tc50, 0), hold_until=(tend, 0),
+                    floor=True)
+
+
+# states searched beside the specification's own for each table, the largest requirement written:
+# a hold from either stored level, and a pulse that captures either level or clears under either clock
+STORED   = [{"stored": "captured"}, {"stored": "other"}]
+EXTRA    = {
+    ("flop_data", "hold"):     STORED,
+    ("flop_select", "hold"):   STORED,
+    ("flop_clock", "pulse"):   [{"captured": 1}, {"captured": 0}],
+    ("flop_clear", "pulse"):   [{"clock": 0}, {"clock": 1}],
+    ("latch_enable", "pulse"): [{"captured": 1}, {"captured": 0}],
+}
+
+
+def search_states(c):
+    """Every state one constraint table is searched in."""
+    extra = EXTRA.get((c.scenario, c.kind))
+    # a select that keeps the state fixes what is stored, so there is no second level to try
+    if extra is None or (c.scenario == "flop_select" and "state" in (c.select_high, c.select_low)):
+        return [dict(state) for state in c.states]
+    return [{**state, **more} for state in c.states for more in extra]
 
 
 SCENARIOS = {
@@ -505,7 +543,7 @@ def table_session(spec, c, table, corner, kit, thresholds, points, label, models
     state = state if state is not None else c.states[0]
     where = f"{spec.cell} {c.name} {table}" + (f" ({_describe(state)})" if state else "")
     scenarios = [scenario(spec, c, table, p.related, p.constrained, thresholds, state) for p in points]
-    levels = {**c.side, **{k: v for k, v in state.items() if k != "captured"}}
+    levels = {**c.side, **{k: v for k, v in state.items() if k in spec.pins}}
     nodes = list(scenarios[0].waves)
     out = decks.node(c.output)
     common = common_fields(spec, corner, kit, c.related_pin)
@@ -644,13 +682,14 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
     numbers = iter(range(10_000))
 
     searched = {}     # a pulse width's stand-in axis maps many points onto one search
-    by_state = [{} for _ in c.states]
-    transients = []   # per searched point and state, after the relaxed run
+    states = search_states(c)
+    by_state = [{} for _ in states]
+    transients = {"edge": [], "none": []}   # per searched point and state, after the relaxed run
 
     def simulate(points):
         wanted = snake({(s, None if one_axis else load) for s, load in points} - set(searched))
         sessions = []
-        for k, state in enumerate(c.states):
+        for k, state in enumerate(states):
             for start in range(0, len(wanted), CHUNK):
                 chunk = [Point(*p) for p in wanted[start:start + CHUNK]]
                 guesses = [between(by_state[k], (p.related, p.constrained)) for p in chunk]
@@ -663,7 +702,8 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
         # every state must be served, so the largest requirement is written
         found = {}
         for session in sessions:
-            transients.extend(int(session.values[f"p{k}_runs"]) for k in range(len(session.points)))
+            kind = "edge" if session.scenarios[0].cross is not None else "none"
+            transients[kind].extend(int(session.values[f"p{k}_runs"]) for k in range(len(session.points)))
             for point, value in table_values(spec, c, table, session).items():
                 by_state[session.state_number][point] = value[table]
                 if point not in found or value[table] > found[point][table]:
@@ -697,8 +737,7 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
         "added_related": refined.added_1, "added_constrained": [] if one_axis else refined.added_2,
         "fixed": refined.fixed,
         "passed": refined.passed,
-        "edge": scenario(spec, c, table, slews[0], None if one_axis else float(index_2[0]), thresholds,
-                         c.states[0]).cross is not None,
+        "states": [_describe(state) for state in states],
         "transients": transients,
         "worst": {t: {"ratio": m.ratio, "error_ps": m.error_ns * 1e3, "related": m.point[0],
                       "constrained": None if one_axis else m.point[1]} for t, m in refined.worst.items()},

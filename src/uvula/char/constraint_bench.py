@@ -128,7 +128,7 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
                 sessions = [C.table_session(spec, c, table, corner, kit, thresholds, [point],
                                             f"bench__{spec.short}__{c.name}__{table}__{k}",
                                             models=f'.include "{header}"', netlist=netlist, state=state)
-                            for k, state in enumerate(c.states)]
+                            for k, state in enumerate(C.search_states(c))]
                 jobs.append((spec, c, table, point, stated, sessions))
     if not jobs:
         raise BenchError(f"{library}: no constraint table to judge")

@@ -78,12 +78,15 @@ def constraints_report(summary_path, bench_log, command, commit, misses_path=Non
             tail = f"{point} | {stated:.2f} | {direct:.2f} | {ratio:.3f}"
         else:
             tail = "not in the bench | - | - | -"
-        transients = entry.get("transients")
-        if not transients or "edge" not in entry:
+        found = entry.get("transients")
+        if not isinstance(found, dict) or not (found.get("edge") or found.get("none")):
             raise ReportError(f"{path}: {key[0]} {key[1]} {key[2]} has no transient counts")
-        counts[bool(entry["edge"])] += transients
+        counts[True] += found.get("edge", [])
+        counts[False] += found.get("none", [])
+        kinds = " and ".join(name for name, flag in (("yes", "edge"), ("no", "none")) if found.get(flag))
+        every = found.get("edge", []) + found.get("none", [])
         lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {kit} | {final} | {added_1} | {added_2} | {worst:.2f} | "
-                     f"{'yes' if entry['edge'] else 'no'} | {statistics.median(transients):g} | {cpu:.0f} | {tail} |")
+                     f"{kinds} | {statistics.median(every):g} | {cpu:.0f} | {tail} |")
     missing = sorted(set(bench) - {(e["cell"], e["constraint"], e["table"]) for e in entries})
     if missing:
         raise ReportError(f"the bench judged tables the build did not write: {missing}")
