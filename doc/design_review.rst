@@ -152,7 +152,7 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - high
      - A check with no intended output edge starts from a bracket of 2 ps either side of the value predicted from the neighbouring points, doubles it outward until it encloses the boundary and closes it by bisection, within 8 transients per point.
      - The search tests on a margin with two plateaus in tests/test_constraint.py, and the transient counts in reports/budget.md.
-     - Built at tt_025C_1v80 with a wider bracket and a larger transient limit. The search starts from a 40 ps bracket centred on the neighbouring point's result, steps outward four times further each time, and takes the midpoint wherever a margin lies near saturation, so on these plateaus it runs as bisection (*Characterisation method*, section 9.2). A point may use 20 transients after its relaxed run, not 8. The tests run the deck's own search from either side on a margin with plateaus at 0.1 and -0.9 (test_step_margin_converges_from_either_side), widen the bracket in both directions, and fail a search that leaves its range or uses up its transients. They check the value found, not the number of transients. reports/budget.md gives the transients per constraint point over all tables, not per kind of table.
+     - Built. A point with no intended output edge starts from a 2 ps bracket either side of its predicted value, doubles it outward and closes it by bisection (*Characterisation method*, section 9.2). The prediction is interpolated between searched points on either side along a table line wherever such points exist, which holds for every refinement midpoint. The tests run the deck's own search on a two-plateau margin with a step under 1 ps, from a prediction within 2 ps (at most 7 transients) and 10 ps off (8 from above). From 10 ps below the search needs 9, which stays in as an expected failure listed as test:no_edge_search_10ps_low. reports/constraints_tt.md and reports/budget.md give the transients per point of the full build for each kind of table.
    * - R11
      - A dfrtp_2 table that still misses after the last round is left out of lib/ and listed in signoff/pending, as the specification requires. make sample then finds no committed grid for it and, by the first wording of the sample rule, stops with an error on every run.
      - high
@@ -170,7 +170,7 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - medium
      - Table 9 of *uvula-ladder architecture*, section 12, is recounted from the measured cost of a constraint transient, 150 searched points per table and 7 transients per point, for both corners and for the CI sample on committed grids.
      - reports/budget.md, which sets each run's measured figures beside Table 9.
-     - reports/budget.md names its runs and sets the full build and the CI run at tt_025C_1v80 beside the first counts of Table 9. It has not been rewritten against the recounted budgets. The 125 C corner is not built (corners:tt_125C_1v80).
+     - reports/budget.md sets the full build on extracted netlists at tt_025C_1v80 and the clean-clone CI run beside the recounted Table 9, with the transients per constraint point for each kind of table. The 125 C corner is not built (corners:tt_125C_1v80).
    * - R14
      - The flow's sky130hd power grid places its VDD and VSS straps on met5 half a pitch apart, so the nearest strap is at most a quarter pitch away. Taking half a pitch as the distance puts about a third too much inductance at the top of the inductance bracket, a geometry that no wire on this grid can have.
      - medium
@@ -188,13 +188,13 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - high
      - Extraction is a make target of its own, on which test, sample, library and charlib depend, and the kit reader hands every consumer the netlist from that one path. A missing file fails.
      - The hand-deck tests in a clean-clone CI run, and a test that the kit reader refuses a missing extracted netlist.
-     - make test, make sample and make library depend on make extract, and make charlib is not built (report:charlib). The kit reader returns build/extracted/CELL.spice and fails with the file's name and the command that writes it (tests/test_extract.py, test_missing_extracted_netlist_fails). Each deck in tests/cases/hand/ includes the extracted netlist of its own cell through the kit reader, so a missing file fails the hand-deck tests with the kit reader's message (tests/test_hand_decks.py). These tests hold only once lib/ is built from the extracted netlists. The clean-clone CI run in reports/budget.md was made before extraction.
+     - make test, make sample and make library depend on make extract, and make charlib is not built (report:charlib). The kit reader returns build/extracted/CELL.spice and fails with the file's name and the command that writes it (tests/test_extract.py, test_missing_extracted_netlist_fails). Each deck in tests/cases/hand/ includes the extracted netlist of its own cell through the kit reader, so a missing file fails the hand-deck tests with the kit reader's message (tests/test_hand_decks.py). lib/ is built from the extracted netlists, and the hand-deck tests run against it in make test.
    * - R17
      - On extracted netlists the rise transitions came out more than 10% above the kit on dfrtp_2, dlxtn_1 and sdfxtp_1. The pooled median can still pass only because the delays and fall transitions pull it down, and signoff refuses a missed median as a pending row.
      - medium
      - The pooled median is measured on the full tt delay tables before the change is relied on. A cell that alone pushes it past 10% is characterised on its plain netlist under its own [[cell]] parasitics setting, judged at 25% and listed.
      - signoff's reference check on every CI run, and the first full build's report on the error against the kit's tables (reports/kit_tt.md).
-     - signoff/uvula.toml sets parasitics = "c" for the library, and the reference check gates the pooled median on every signoff run. reports/kit_tt.md still comes from the build on plain netlists and will be generated again from the first full build on extracted netlists. No cell is characterised on its plain netlist, so there is no [[cell]] parasitics entry.
+     - signoff/uvula.toml sets parasitics = "c" for the library, and the reference check gates the pooled median on every signoff run. reports/kit_tt.md gives the median per table and the pooled median from the first full build on extracted netlists. No cell pushes the pooled median past 10%, so none is characterised on its plain netlist and there is no [[cell]] parasitics entry.
    * - R18
      - `signoff extract` exits with an error for the whole call when one cell fails to match, so make library would stop for all six cells.
      - low

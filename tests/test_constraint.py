@@ -639,9 +639,6 @@ def test_bracket_widens_upwards_when_both_ends_fail(tmp_path):
 LIBRARY = Path(__file__).resolve().parents[1] / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="the table misses its refinement bound and is left out of the library; listed in "
-                          "signoff/pending as miss:dfrtp_2:D_setup_rising:rise_constraint")
 def test_r1_setup_between_grid_points(tmp_path, dfrtp, kit, kit_liberty, corner):
     """dfrtp_2 D setup at CLK slew 0.255 ns and D slew 0.01 ns: the written table against a direct search."""
     index_1, index_2, values = bench.read_tables(LIBRARY, [dfrtp.cell])[

@@ -383,8 +383,6 @@ def test_committed_arcs_or_pending(committed):
         assert len(found) == 1 and found[0]["when"] is None, (cell, arc.name)
 
 
-@pytest.mark.xfail(strict=True, reason="lib/ was written with one timing group per arc, before side states became "
-                                       "groups of their own; remove this mark once lib/ is rebuilt")
 def test_committed_side_state_groups(committed):
     arcs = _committed_arcs(committed, several=True)
     assert arcs

@@ -100,13 +100,13 @@ The written arcs, constraints and power groups are listed below. Each delay tabl
 | every cell                 | every output arc above                           | the side states of the arc, one group each                                    | internal_power (rise_power, fall_power on the arc's grid) |
 | every cell                 | cell                                             | every state the function allows                                               | leakage_power per state, cell_leakage_power               |
 
-The constraint rows name what is specified and searched. Of the 52 constraint tables, 21 meet their bound after refinement and are written; the other 31 are left out of the library and stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md lists both).
+The constraint rows name what is specified and searched. Of the 52 constraint tables, 50 meet their bound after refinement and are written. The other 2 are left out of the library and stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md lists both). Holds of the flip-flops are searched from either stored level, and clock, enable and clear pulses for either captured level or clock level, with the larger requirement written (*Characterisation method*, section 9.5).
 
 Each cell group also carries its ff, latch or statetable group, pg_pin groups and area from the kit LEF. The two clock gates carry clock_gating_integrated_cell and the clock_gate_* pin attributes, and sdfxtp_1 carries a test_cell group.
 
-The committed library in lib/tt_025C_1v80/ names the command and commit that wrote it in its first lines. `signoff run signoff/uvula.toml` judges it, and its spec row constraint_offgrid runs the off-grid constraint bench on all six cells. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables, reports/side_states_tt.md the side states and grids, reports/power_tt.md the leakage per state and signoff's leakage and energy items, reports/constraints_tt.md the constraint tables, their grids and the bench, and reports/budget.md the CPU time. signoff judges only what is built.
+The committed library in lib/tt_025C_1v80/ names the command and commit that wrote it in its first lines. It is characterised from the extracted netlists, and signoff's reference check gives a pooled median error of 4.3% against the kit's tables (bound 10%); the off-grid constraint bench's worst ratio is 0.617 (1 or less passes). `signoff run signoff/uvula.toml` judges it, and its spec row constraint_offgrid runs the off-grid constraint bench on all six cells. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables, reports/side_states_tt.md the side states and grids, reports/power_tt.md the leakage per state and signoff's leakage and energy items, reports/constraints_tt.md the constraint tables, their grids and the bench, and reports/budget.md the CPU time. signoff judges only what is built.
 
-Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the constraint tables left out, the tt_125C_1v80 corner, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc or constraint table whose refined grid still misses its bound is left out of the library and must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
+Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the constraint tables left out, one test case kept as a listed miss, the tt_125C_1v80 corner, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc or constraint table whose refined grid still misses its bound is left out of the library and must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
 
 ## 7. Repository layout
 

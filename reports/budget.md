@@ -1,60 +1,51 @@
 # Budget of the CI run and the build
 
-Figures below come from three runs on this machine, which has eight cores. The full build is `python -m uvula -j 8 library` at commit 3aaa2f9, on all eight cores. The CI run is `taskset -c 0,1 env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY CI=true bash .ci/run` in a clean clone of commit e95a048, pinned to two cores. The first CI run, at commit c672f69 before constraints, refinement and power existed, is kept in section 4 for comparison. CPU seconds are user plus system time of the step and its children, as bash's `time` and each ngspice session's `wait4` report them.
+Figures below come from runs on this machine, which has eight cores. The full build is `make JOBS=8 library` (which runs `python -m uvula -j 8 library`) in a clean clone of commit 55cef20, on the extracted netlists. Its figures are read from build/cells/tt_025C_1v80/summary.json of that run. CPU seconds are each ngspice session's user plus system time as `wait4` reports it. The clean-clone CI run is reported in section 3.
 
 ## 1. Full build at tt_025C_1v80
 
-The full build of the six cells took 31 min 21 s wall and 14,714 CPU s in 454 ngspice sessions (245 CPU min for the whole process). Table 1 splits the CPU time by kind of job, from build/cells/tt_025C_1v80/summary.json.
+The full build of the six cells took 4,519 s wall (75 min) and 35,271 CPU s of ngspice in 677 sessions. Table 1 splits the CPU time by kind of job.
 
 | jobs | CPU (s) | note |
 |---|---:|---|
-| delay and transition tables, 8 arcs with side states and refinement | 831 | |
-| constraint tables, 52 tables with refinement | 13,719 | 264 s per table on average |
-| pin capacitance | 72 | |
-| leakage | 31 | |
-| input pin energy | 62 | |
+| delay and transition tables, 8 arcs, 16 side-state groups, refinement | 3,297 | every state over the whole grid |
+| constraint tables, 52 tables with refinement | 30,946 | the two tables left out included |
+| pin capacitance | 142 | |
+| leakage | 69 | |
+| input pin energy, 113 states | 817 | |
 
 Table 2 gives the constraint CPU time per cell.
 
-| cell | constraint tables | CPU (s) |
+| cell | constraint tables written | CPU (s) |
 |---|---:|---:|
-| sky130_fd_sc_hd__dfrtp_2 | 9 | 1,709 |
-| sky130_fd_sc_hd__dlclkp_1 | 5 | 798 |
-| sky130_fd_sc_hd__sdlclkp_4 | 9 | 1,972 |
-| sky130_fd_sc_hd__edfxtp_1 | 10 | 4,087 |
-| sky130_fd_sc_hd__dlxtn_1 | 5 | 567 |
-| sky130_fd_sc_hd__sdfxtp_1 | 14 | 4,585 |
+| sky130_fd_sc_hd__dfrtp_2 | 9 of 9 | 5,246 |
+| sky130_fd_sc_hd__dlclkp_1 | 5 of 5 | 1,691 |
+| sky130_fd_sc_hd__sdlclkp_4 | 9 of 9 | 3,015 |
+| sky130_fd_sc_hd__edfxtp_1 | 8 of 10 | 5,326 |
+| sky130_fd_sc_hd__dlxtn_1 | 5 of 5 | 1,359 |
+| sky130_fd_sc_hd__sdfxtp_1 | 14 of 14 | 14,308 |
 
-reports/constraints_tt.md gives the CPU time of each table. Over the 5,957 constraint points searched (grid points and refinement midpoints), the search used 1 to 20 transients after the relaxed run, 11 at the median, against the plan's 6. A written constraint grid holds 5 to 64 points, 35 on average, where the plan counted 36 at most, and the midpoints checked come on top.
+Over the 8,985 searches of a point in one state (grid points, refinement midpoints and breakpoint tests), the search used the transients below after each point's relaxed run. A written table cost 611 CPU s on average, 296 s at the median and 4,830 s at most (sdfxtp_1's SCE hold, searched in four states).
 
-## 2. CI on two cores
+| searches | count | median | least | most |
+|---|---:|---:|---:|---:|
+| with an intended output edge | 5,199 | 4 | 1 | 16 |
+| with no intended output edge | 3,786 | 7 | 7 | 19 |
 
-The CI run took 31 min 48 s wall in all against the 60-minute limit, and signoff ended SIGNOFF PASS. Table 2a gives its steps.
+## 2. Against the plan
 
-| step | wall (s) | CPU (s) | content |
-|---|---:|---:|---|
-| make test | 53.2 | 73.1 | venv and pinned packages from PyPI, then 427 tests and one expected failure (29.9 s) |
-| make sample | 1,750.3 | 3,439.2 | dfrtp_2 and dlclkp_1 at tt_025C_1v80, every table of each, constraints included |
-| signoff run | 104.2 | 205.2 | liberty, logic, arcs (144 items), reference, rebuilt and the constraint bench over all six cells |
-| whole .ci/run | 1,907.8 | 3,717.5 | |
+Table 3 sets the measured figures beside the budgets of *uvula-ladder architecture*, Table 9.
 
-The sample's long pole is the chain of refinement steps of single constraint tables, which run one after another; the sample cost 2,833 CPU s of ngspice in the full build, and the two cores were busy for most of the 29 minutes.
-
-## 3. Against the plan
-
-Table 3 sets the measured figures beside the plan's budgets (architecture, Table 9).
-
-| item | plan | measured | note |
+| item | budget | measured | note |
 |---|---|---|---|
-| unit cost of a transient | 0.5 to 0.75 CPU s | 0.33 to 0.69 CPU s for delays | measured in the first CI run |
-| delay tables, one corner | 900 CPU s | 831 CPU s | six cells, side states and refinement |
-| constraint tables, one corner | 4,600 CPU s for 42 tables | 13,719 CPU s for 52 tables | 3 times the plan |
-| pulse width, capacitance, leakage, power | 500 CPU s | 165 CPU s, pulse widths excluded (they are among the constraint tables) | |
-| full build, both corners | about 12,000 CPU s, 30 min on 8 cores | 14,714 CPU s, 31 min on 8 cores for one corner | the 125 C corner is not built |
-| CI sample | about 1,600 CPU s, 15 min on 2 cores | 3,439 CPU s, 29 min on 2 cores | the whole CI run took 32 min |
+| transients per constraint point | 7 on average, 8 without an intended edge | median 4 with an edge, 7 without | |
+| delay tables, one corner | 2,000 CPU s | 3,297 CPU s | 16 groups, each state over the whole grid |
+| constraint tables, one corner | 11,000 CPU s (52 x 150 x 7 x 0.21) | 30,946 CPU s | 8,985 searches, 65,000 transients |
+| capacitance, leakage, power, one corner | 300 CPU s | 1,028 CPU s | input energy in 113 states |
+| full build, both corners | 27,000 CPU s, 60 min on 8 cores | 35,271 CPU s, 75 min on 8 cores for one corner | the 125 C corner is not built |
 
-The plan was wrong in three places, and CI keeps within its hour with little room for the 125 C corner that the sample is to add. Loading the models takes about 5 CPU s per session, which the per-transient figure leaves out. A constraint point needs 11 transients at the median rather than 6, because near the boundary the margin is close to a step and the search is bound by bisection (*Characterisation method*, section 9.6). Refinement re-checks every interval along each new grid line, so a refined table holds more points than the plan's 36. With both corners the full build would take about an hour on 8 cores, twice the plan's 30 minutes.
+The transient counts meet the plan, and the CPU time misses it by a factor of 2.8 on constraints. Three causes were measured. A constraint transient on the extracted netlists costs about 0.48 CPU s against the 0.21 CPU s of the plain netlists (30,946 CPU s over some 65,000 transients, relaxed runs included). Holds are searched from either stored level and the select pins of sdfxtp_1 in both captured levels, so 8,985 searches were made where 52 x 150 = 7,800 points were planned, and hold windows run to the end of the offset range. sdfxtp_1 alone took 14,308 CPU s. Both corners would take about 2.5 hours on 8 cores at this cost. The search's count is at or under the plan, so the next saving must come from shorter windows and fewer states per point, not from the search.
 
-## 4. First CI run, before constraints
+## 3. CI
 
-The CI run at commit c672f69 took 109 s: make test 43.0 s (53.2 CPU s), make sample 60.7 s (116.6 CPU s for three arcs and five pins), and signoff run 4.3 s.
+The clean-clone run of .ci/run on this commit had not been measured when this report was written. From the full build, the CI sample (dfrtp_2 and dlclkp_1 on their committed grids, with no midpoint checks) holds about 1,200 constraint searches and 500 delay points, which at the measured unit costs comes to about 4,500 CPU s, so about 10 minutes on 8 cores and 40 minutes on 2. These two figures are estimates from counts, not measurements.
