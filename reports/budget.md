@@ -48,4 +48,13 @@ The transient counts meet the plan, and the CPU time misses it by a factor of 2.
 
 ## 3. CI
 
-The clean-clone run of .ci/run on this commit had not been measured when this report was written. From the full build, the CI sample (dfrtp_2 and dlclkp_1 on their committed grids, with no midpoint checks) holds about 1,200 constraint searches and 500 delay points, which at the measured unit costs comes to about 4,500 CPU s, so about 10 minutes on 8 cores and 40 minutes on 2. These two figures are estimates from counts, not measurements.
+The CI run is `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY CI=true bash .ci/run` in a clean clone of commit b50d514, on all eight cores. It took 824 s wall in all, and signoff ended SIGNOFF OPEN, with the one open arcs item standing in signoff/pending. Table 4 gives its steps.
+
+| step | wall (s) | CPU (s) | content |
+|---|---:|---:|---|
+| make test | 200 | 252 | venv and pinned packages, extraction of six cells, 590 tests and one expected failure (135 s) |
+| make sample | 539 | 3,790 | dfrtp_2 and dlclkp_1 at tt_025C_1v80 on the committed grids, every table of each |
+| signoff run | 86 | 609 | rebuilt, liberty, reference, logic, arcs (225 items) and the constraint bench over all six cells |
+| whole .ci/run | 824 | | |
+
+No run on two cores was made. From the CPU seconds above, the same run would take about 40 minutes on two cores (make test about 3 minutes, the sample about 32 and signoff about 5), which is an estimate from this run and stays under the hour.
