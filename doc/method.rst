@@ -44,6 +44,8 @@ Three deck templates measure the delay and transition tables. Table 1 gives the 
 
 flop_delay and unate_delay yield the rising and the falling output from one transient per point.
 
+Every delay deck also measures the ECSM waveform of each output edge it yields. The output's crossing times at 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.98 of the swing are taken from the input's 50% crossing, by the same trigger as the delay. A fraction counts the share of the swing travelled, so on a falling output 0.2 is the crossing of 80% of VDD. The thresholds are those of the kit header, so the 0.5 entry is the delay, and the 0.8 entry less the 0.2 entry is the transition. Crossing times that do not rise with the fraction stop the job. The waveforms ride on the grid that the delay and transition tables decide (section 6) and are not refined on their own.
+
 The active edge of flop_delay is the rising edge of CLK for the flip-flops. For dlxtn_1 the related pin is GATE_N and its waveform is inverted, so the latch opens on each falling edge of GATE_N and the delay is measured from that edge. The data pin is D, or SCD in the states of sdfxtp_1 with SCE high.
 
 In unate_delay a clock gate's enabling side pins (GATE, SCE or both) are held high, so its latch is open while CLK is low and GCLK follows CLK. On dlxtn_1 GATE_N is held low, so the latch is open and Q follows D.
@@ -302,7 +304,7 @@ DE of edfxtp_1 and SCE of sdfxtp_1 decide the captured level together with data.
 
 For setup, edge 0 stores the level other than the captured one, and the pin picked at the measured edge shows the captured level. Where DE is low at the measured edge, and for every hold whose select moves on to another pin, Q must keep the stored level instead. Edge 0 then stores the captured level, the pin picked at the measured edge shows it too, the other source shows the other level, and Q is judged by the glitch limit. A hold of DE that falls after the edge hands over to the stored level, which could never differ from a captured level stored first, so that check keeps the intended edge of the setup: edge 0 stores the other level, and Q must take the level that D shows at the edge. The off-grid bench (section 9.8) searches the same states.
 
-Some tables are searched in states beyond those of the cell specification, and the larger requirement is written at each point, as for the select pins. A hold of a flip-flop's data, or of SCE on sdfxtp_1, is searched from either stored level: with the captured level stored first, where Q has no intended edge and is judged by the glitch limit, and with the other level stored, where Q must take the captured level within the pushout rule and keep it while the pin moves away. A clock pulse of a flip-flop and the GATE_N pulse of dlxtn_1 are searched capturing a one and capturing a zero, and the RESET_B pulse of dfrtp_2 with CLK low and with CLK high. signoff's arcs check had found the tables searched in one state short of what the other state needs, by 8 to 22 ps on five hold tables and by 10 to 12 ps on three pulse tables.
+Some tables are searched in states beyond those of the cell specification, and the larger requirement is written at each point, as for the select pins. A hold of a flip-flop's data, or of SCE on sdfxtp_1, is searched from either stored level: with the captured level stored first, where Q has no intended edge and is judged by the glitch limit, and with the other level stored, where Q must take the captured level within the pushout rule and keep it while the pin moves away. A clock pulse of a flip-flop and the GATE_N pulse of dlxtn_1 are searched capturing a one and capturing a zero, and the RESET_B pulse of dfrtp_2 with CLK low and with CLK high. The CLK low pulse of a clock gate is searched with its enable held high, where GCLK falls with CLK, and with the enable raised late. In the late state the latch closed on a low enable, so GCLK stayed low through the high phase, and the enable rose while the latch was shut. The low pulse must then open the latch long enough to pass the new level before CLK rises. signoff's arcs check had found the tables searched in one state short of what the other state needs, by 8 to 22 ps on five hold tables and by 10 to 12 ps on three pulse tables, and by 6.2 ps on the CLK low pulse of dlclkp_1 at 10 ps slew (130.3 ps from the late state against 124.1 ps written).
 
 9.6 Time step, load and transient count
 ---------------------------------------
@@ -311,7 +313,7 @@ The output carries 2 fF during every constraint search, and each point's settle 
 
 Every corner time of the stimulus reaches ngspice at full double precision, as a vector. A corner time rounded to 10 digits can lie 1e-19 s from a time point of ngspice's own, and the transient then stops with the error timestep too small. This happened on sdfxtp_1 D setup rise at related slew 0.3775 ns and constrained slew 0.01 ns with the kit's netlist, where the clock edge began 3e-19 s after a time point.
 
-The number of transients after the relaxed run is limited per point. A point with an intended output edge may use 16 transients after its relaxed run, a point with none 24, and a session's first point 24. A search with no intended output edge is budgeted at 8 transients per point. From a prediction 10 ps above the boundary it needs 8, and from one 10 ps below it needs 9, because both ends of the first bracket must then be run. Its limit lies well above the budget because neighbouring values on the kit's 3 by 3 grid lie up to 300 ps apart, and a prediction 300 ps off needs up to 19 transients.
+The number of transients after the relaxed run is limited per point. A point with an intended output edge may use 20 transients after its relaxed run, a point with none 24, and a session's first point 24. At 16, two points of edfxtp_1's D and DE hold fall tables (related slew 0.01 ns, constrained slew 1.5 ns) stopped with brackets of 0.251 ps in the tt_025C_1v80 build at commit 55cef20, because secant steps placed 0.12 ps past the root close a bracket by little more than that per step. A search with no intended output edge is budgeted at 8 transients per point. From a prediction 10 ps above the boundary it needs 8, and from one 10 ps below it needs 9, because both ends of the first bracket must then be run. Its limit lies well above the budget because neighbouring values on the kit's 3 by 3 grid lie up to 300 ps apart, and a prediction 300 ps off needs up to 19 transients.
 
 9.7 Grids and Liberty groups
 ----------------------------
@@ -371,6 +373,37 @@ Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and it
 The fragments are merged into build/lib/CORNER/uvula_ladder__CORNER.lib, whose header repeats the kit header's attributes with the corner's operating conditions. Its first lines name the generator, the command and the commit. make sample keeps the cells of the committed library and replaces those of the sample. It simulates every table of the sample on the grid that lib/ holds for it, with no midpoint checks and no points added. A table that lib/ leaves out and signoff/pending lists under its miss key is passed over, and a table in neither stops the run.
 
 Every output is written to a temporary name and renamed when complete, so an interrupted run leaves no partial file.
+
+10.1 ECSM sidecar
+-----------------
+
+Each cell at a corner gets an ECSM sidecar build/lib/CORNER/ecsm/CELL.ecsm beside the library. Timing tools do not read it. It is written in Liberty syntax, and its first lines name the generator, the command and the commit. Table 7 gives its groups and attributes.
+
+.. list-table:: Table 7. ECSM sidecar
+   :header-rows: 1
+   :widths: 26 74
+
+   * - group or attribute
+     - content
+   * - library
+     - named uvula_ladder__CORNER__ecsm, with time_unit, voltage_unit, capacitive_load_unit, the threshold attributes and slew_derate_from_library of the kit header, and nom_voltage and nom_temperature of the corner
+   * - cell, pin
+     - one cell, and a pin group per output that has delay arcs
+   * - timing
+     - one per timing group of the library, with its related_pin, timing_sense and timing_type, and its when and sdf_cond where the arc has several side states
+   * - ecsm_waveform_set ("rise") and ("fall")
+     - one per output edge of the timing group. index_1 holds the 13 fractions of the swing travelled.
+   * - ecsm_waveform ("k")
+     - one per point of the group's delay tables, in table order (slew first, then load, k counting from 0). input_net_transition and total_output_net_capacitance give the point, and values the 13 crossing times in ns from the input's 50% crossing.
+
+The reader (uvula.liberty.ecsm) requires this structure, a full grid in table order, fractions that rise inside 0 to 1 and times that do not fall. A file that breaks any of these fails with its name and line. Between grid points each fraction's time is interpolated bilinearly on the table's grid, as the delay tables are (section 6). Because each corner waveform rises with the fraction and the weights are not negative, the interpolated waveform rises too. The reader refuses a point outside the grid instead of extrapolating it.
+
+10.2 ECSM playback
+------------------
+
+Every sidecar is played back after the build at two points per timing group, off the grid in both axes. The first lies 37% into the middle interval of each axis, and the second 63% into the last interval of each. At each point the cell's extracted netlist runs in the delay deck of its arc and side state, and each of the 13 crossing times is compared with the waveform interpolated from the sidecar. The bound is 5% of the delay that ngspice gives at that point, or 2 ps, whichever is larger. An arc whose worst crossing misses the bound is cut from the sidecar, with all its timing groups, and listed under miss:CELL:ARC:ecsm:CORNER with its measured error. The rows of the playback go to build/cells/CORNER/playback.json, and the misses to ecsm_misses.txt beside it. make library plays back every cell, and make sample the cells of the sample.
+
+The ECSM bench (python -m uvula.char.ecsm_bench) runs the same playback as a [[bench]] command of signoff at each corner, with signoff's model header and cell netlist. An arc absent from a sidecar must have its row in signoff/pending. It prints one line per timing group, edge and point, then the worst ratio to the bound (worst_ratio), the error at that row in percent of its delay (worst_pct) and in ps (worst_ps). The spec row ecsm_playback requires ecsm.worst_ratio to be at most 1.
 
 11. Rules for parts not yet built
 =================================

@@ -214,17 +214,17 @@ def test_count_limit_fails(tmp_path):
         _search(tmp_path, ["0.5 * tanh((x - 800e-9) / 1e-16) - 0.4"], -0.9, x_min_ns=-1.0, x_max_ns=1000.0)
 
 
-@pytest.mark.parametrize("edge, offset_ps, runs", [(True, 298.4, 15), (False, 2040.0, 23)],
+@pytest.mark.parametrize("edge, offset_ps, runs", [(True, 1258.4, 19), (False, 2040.0, 23)],
                          ids=["edge", "no edge"])
 def test_search_just_inside_its_count_limit(tmp_path, edge, offset_ps, runs):
-    # widening and bisection alone, from the pinned prediction at 0.1 ns; the widening steps reach 300 ps
-    # (20, 40, 80 and 160 ps) and 2042 ps (2 ps, then 8 to 1024 ps) above it
+    # widening and bisection alone, from the pinned prediction at 0.1 ns; the widening steps reach 1260 ps
+    # (20 to 640 ps) and 2042 ps (2 ps, then 8 to 1024 ps) above it
     result, item = _search(tmp_path, [_step(100.0 + offset_ps, edge)], 0.0, edge=edge, x_max_ns=6.0, pin_ns=0.1)
     assert item.values["p1_runs"] == runs < (C.EDGE_RUNS if edge else C.STAY_RUNS)
     assert _values(result)[1] == pytest.approx((100.0 + offset_ps) * 1e-3, abs=C.TOLERANCE_PS * 1e-3)
 
 
-@pytest.mark.parametrize("edge, offset_ps", [(True, 301.0), (False, 2045.0)], ids=["edge", "no edge"])
+@pytest.mark.parametrize("edge, offset_ps", [(True, 1261.0), (False, 2045.0)], ids=["edge", "no edge"])
 def test_search_just_past_its_count_limit_fails(tmp_path, edge, offset_ps):
     # a few ps further, one more widening step and one more halving need one transient over the limit
     limit = C.EDGE_RUNS if edge else C.STAY_RUNS

@@ -12,7 +12,7 @@ import pytest
 from uvula.char import decks
 from uvula.char.capacitance import capacitance_result, capacitance_sessions
 from uvula.char.decks import DeckError
-from uvula.char.delay import clear_point, flop_point, point_session, point_values, unate_point
+from uvula.char.delay import FRACTIONS, clear_point, flop_point, point_session, point_values, unate_point
 from uvula.char.spec import CapacitanceSpec, SpecError, State, load
 from uvula.spice.session import Session, SpiceError
 
@@ -262,7 +262,7 @@ def test_point_session_deck(gate, corner, kit, kit_liberty):
     assert "{{" not in session.deck
     assert "xdut clk gate vgnd vgnd vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_1" in session.deck
     assert "vgate gate 0 1.8" in session.deck
-    assert len(session.expected) == 4 * (4 + 2 * 5)
+    assert len(session.expected) == 4 * (4 + 2 * (5 + len(FRACTIONS)))
     assert "meas tran p3_charge_fall integ i(vvpwr) from=" in session.deck
     assert session.expected["p2_cell_fall"] == \
         "sky130_fd_sc_hd__dlclkp_1 CLK_GCLK_combinational (GATE=1) at tt_025C_1v80, slew 0.5 ns, load 0.001 pF"
@@ -333,6 +333,11 @@ def _session(folder, points):
         # VPWR charge: the load's share on the rise plus an internal part that differs per point and edge
         values[f"{p}_charge_rise"] = -(load * 1e-12 * VDD + _internal("rise", i, j) / VDD)
         values[f"{p}_charge_fall"] = -_internal("fall", i, j) / VDD
+        # a straight output ramp through the table's delay, with its transition between 20% and 80%
+        for edge in ("rise", "fall"):
+            d, tr = _expected_table(f"cell_{edge}")[i, j], _expected_table(f"{edge}_transition")[i, j]
+            for n, fraction in enumerate(FRACTIONS):
+                values[f"{p}_ecsm_{edge}_{n:02d}"] = (d + (fraction - 0.5) / 0.6 * tr) * NS
     session = Session("corner__gate__arc", "", {})
     session.values, session.folder, session.points = values, folder, list(points)
     session.windows = [{"rise": 1.0 + k, "fall": 2.0 + k} for k in range(len(points))]
@@ -383,6 +388,29 @@ def test_point_values_load_energy_from_measured_swing(gate, corner, delay_sessio
     slew, load = POINTS[1]
     expected = _internal("rise", 0, 1) + load * 1e-12 * VDD * VDD * 0.02
     assert results[(slew, load)]["energy_rise"] == pytest.approx(expected / 1e-12, rel=1e-9)
+
+
+def test_point_values_keep_ecsm_crossings(gate, corner, delay_session):
+    results, _ = _values(gate, corner, delay_session)
+    slew, load = POINTS[2]
+    i, j = INDEX_1.index(slew), INDEX_2.index(load)
+    for edge in ("rise", "fall"):
+        times = [results[(slew, load)][f"ecsm_{edge}_{n:02d}"] for n in range(len(FRACTIONS))]
+        assert times[FRACTIONS.index(0.5)] == pytest.approx(_expected_table(f"cell_{edge}")[i, j], rel=1e-12)
+        assert times[FRACTIONS.index(0.8)] - times[FRACTIONS.index(0.2)] == \
+            pytest.approx(_expected_table(f"{edge}_transition")[i, j], rel=1e-12)
+
+
+def test_ecsm_crossings_out_of_order_fail(gate, corner, delay_session):
+    delay_session.values["p1_ecsm_fall_04"] = delay_session.values["p1_ecsm_fall_05"] + 1e-12
+    with pytest.raises(SpiceError, match="fall crossing times at the ECSM fractions do not increase"):
+        _values(gate, corner, delay_session)
+
+
+def test_missing_ecsm_crossing_fails(gate, corner, delay_session):
+    del delay_session.values["p0_ecsm_rise_12"]
+    with pytest.raises(KeyError):
+        _values(gate, corner, delay_session)
 
 
 def test_missing_charge_fails(gate, corner, delay_session):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from uvula.char.build import arc_flow, miss_of
-from uvula.char.delay import ArcResult
+from uvula.char.delay import FRACTIONS, ArcResult
 from uvula.char.refine import CAP, ROUNDS, Refined, RefineError, bound, refine
 from uvula.char.spec import load
 from uvula.liberty.table import lookup
@@ -429,6 +429,12 @@ class FakeRunner:
                 values.update({f"{p}_before_rise": 0.0, f"{p}_after_rise": VDD, f"{p}_back_rise": VDD,
                                f"{p}_at_rise": NS, f"{p}_before_fall": VDD, f"{p}_after_fall": 0.0,
                                f"{p}_back_fall": 0.0, f"{p}_at_fall": 3 * NS})
+                # ECSM crossings of a straight output ramp through the delay
+                tables = model[0](slew, load)
+                for edge in ("rise", "fall"):
+                    for n, fraction in enumerate(FRACTIONS):
+                        time = tables[f"cell_{edge}"] + (fraction - 0.5) / 0.6 * tables[f"{edge}_transition"]
+                        values[f"{p}_ecsm_{edge}_{n:02d}"] = time * NS
             session.values, session.folder = values, self.folder
         return sessions
 
@@ -469,6 +475,10 @@ def test_arc_flow_writes_every_state(tmp_path, corner, kit, kit_liberty):
         for edge in ("rise", "fall"):
             assert np.allclose(group.energy[edge], _expected(model, f"energy_{edge}", result), rtol=1e-9, atol=0)
             assert group.windows[edge].shape == (3, 3)
+            # each state's waveforms, on the arc's grid, through that state's own delays
+            assert group.ecsm[edge].shape == (3, 3, len(FRACTIONS))
+            assert np.allclose(group.ecsm[edge][:, :, FRACTIONS.index(0.5)], _expected(model, f"cell_{edge}", result),
+                               rtol=1e-9, atol=0)
     refinement = result.refinement
     assert refinement["passed"] and refinement["points"] == [3, 3] and refinement["kit_points"] == [3, 3]
     assert [(g["state"], g["when"], g["sdf_cond"], g["passed"]) for g in refinement["groups"]] == [

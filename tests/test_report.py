@@ -15,12 +15,14 @@ from uvula.report.states import ReportError as StatesError, states_report
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
 
-def _signoff_folder(tmp_path, rows, figure, arcs=(), kinds=("plain",)):
+def _signoff_folder(tmp_path, rows, figure, arcs=(), kinds=("plain",), reference=None):
     folder = tmp_path / "uvula"
     (folder / "models").mkdir(parents=True)
     (folder / "models" / "reference.tt_025C_1v80.csv").write_text(HEADER + "".join(rows))
     report = {"figures": {f"kit_median_error_tt_025C_1v80_{kind}_pct": figure for kind in kinds},
               "checks": {"arcs": {"items": list(arcs)}}}
+    if reference is not None:
+        report["checks"]["reference"] = reference
     (folder / "report.json").write_text(json.dumps(report))
     return folder
 
@@ -65,10 +67,56 @@ def test_pooled_median_differing_from_signoff_fails(tmp_path):
 
 @pytest.mark.parametrize("states", [[100.0, 104.0], [104.0, 100.0]])
 def test_error_taken_against_slowest_state(tmp_path, states):
-    item = {"name": "c/tt/delay/A-Y/rise", "table_ps": 103.0, "ngspice_ps": states}
+    item = {"name": "c/tt_025C_1v80/delay/A-Y/rise", "table_ps": 103.0, "ngspice_ps": states}
     folder = _signoff_folder(tmp_path, ROWS, 25.0, [item])
     text = kit_report(folder, "tt_025C_1v80", "c", "x")
-    assert "| c/tt/delay/A-Y/rise | 103.00 | 100.00 to 104.00 | -1.00 | -0.96 |" in text
+    assert "| c/tt_025C_1v80/delay/A-Y/rise | 103.00 | 100.00 to 104.00 | -1.00 | -0.96 |" in text
+
+
+HOT_ITEMS = [{"name": "c/tt_025C_1v80/delay/A-Y/rise", "table_ps": 103.0, "ngspice_ps": [104.0]},
+             {"name": "c/tt_125C_1v80/delay/A-Y/rise", "table_ps": 121.0, "ngspice_ps": [120.0]},
+             {"name": "c/tt_125C_1v80/leakage/mean", "status": "pass"}]
+REFERENCE = {"items": [{"name": "tt_025C_1v80/plain"}], "notes": ["corner tt_025C_1v80: constraints are not judged"]}
+
+
+def test_corner_without_kit_table_is_listed(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, HOT_ITEMS, reference=REFERENCE)
+    text = kit_report(folder, "tt_025C_1v80", "c", "x")
+    assert text.endswith("| tt_125C_1v80 | not comparable to a kit table | the kit ships no Liberty at this corner, "
+                         "so it is held to signoff's direct ngspice checks (arcs) | 2 |\n")
+    assert "## 3. Corners with no kit table" in text and "| tt_025C_1v80 | not comparable" not in text
+    assert "| c/tt_125C_1v80/delay/A-Y/rise | 121.00 | 120.00 | +1.00 | +0.83 |" in text
+
+
+def test_corner_named_by_reference_note_needs_arcs_items(tmp_path):
+    reference = {"items": REFERENCE["items"], "notes": REFERENCE["notes"] + ["corner tt_125C_1v80: no kit table"]}
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, HOT_ITEMS[:1], reference=reference)
+    with pytest.raises(ReportError, match="tt_125C_1v80 has neither a kit figure nor an arcs item"):
+        kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+def test_single_corner_report_lists_no_other_corner(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, HOT_ITEMS[:1], reference=REFERENCE)
+    text = kit_report(folder, "tt_025C_1v80", "c", "x")
+    assert text.endswith("## 3. Corners with no kit table\n\nEvery corner in signoff's report has a kit table.\n")
+
+
+def test_corner_with_kit_figure_is_not_listed(tmp_path):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, HOT_ITEMS, reference=REFERENCE)
+    report = json.loads((folder / "report.json").read_text())
+    report["figures"]["kit_median_error_tt_125C_1v80_plain_pct"] = 30.0
+    (folder / "report.json").write_text(json.dumps(report))
+    assert "Every corner in signoff's report has a kit table." in kit_report(folder, "tt_025C_1v80", "c", "x")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("c/nokit/delay/A-Y/rise", "corners the project does not know: nokit"),
+    ("c-tt_125C_1v80", "names no corner"),
+])
+def test_unknown_corner_in_arcs_item_fails(tmp_path, name, message):
+    folder = _signoff_folder(tmp_path, ROWS, 25.0, [{"name": name, "table_ps": 1.0, "ngspice_ps": [1.0]}])
+    with pytest.raises(ReportError, match=message):
+        kit_report(folder, "tt_025C_1v80", "c", "x")
 
 
 def test_missing_reference_table_fails(tmp_path):

@@ -3,21 +3,26 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from .char.build import characterise, copy_committed, merge
+from .char.ecsm_bench import PlaybackError, prune, worst
 from .char.decks import DeckError
 from .char.sample import SampleError, plan
 from .char.spec import SpecError, load
 from .kit.extract import extract, extract_key, pending_keys
 from .kit.paths import EXTRACTED, KitError
+from .liberty.ecsm import EcsmError
+from .liberty.writer import write_atomic
 from .spice.session import SpiceError
 
 # the CI sample: cell specification and corner
-SAMPLE = (("cells/dfrtp_2.toml", "tt_025C_1v80"), ("cells/dlclkp_1.toml", "tt_025C_1v80"))
-LIBRARY = {"tt_025C_1v80": ("cells/dfrtp_2.toml", "cells/dlclkp_1.toml", "cells/sdlclkp_4.toml",
-                            "cells/edfxtp_1.toml", "cells/dlxtn_1.toml", "cells/sdfxtp_1.toml")}
+SAMPLE = (("cells/dfrtp_2.toml", "tt_025C_1v80"), ("cells/dlclkp_1.toml", "tt_125C_1v80"))
+CELL_SPECS = ("cells/dfrtp_2.toml", "cells/dlclkp_1.toml", "cells/sdlclkp_4.toml",
+              "cells/edfxtp_1.toml", "cells/dlxtn_1.toml", "cells/sdfxtp_1.toml")
+LIBRARY = {"tt_025C_1v80": CELL_SPECS, "tt_125C_1v80": CELL_SPECS}
 
 
 PENDING = Path("signoff/pending")
@@ -60,12 +65,31 @@ def _build(groups, build, workers, base_from_build, committed=None):
         specs = kept
         print(f"characterising {len(specs)} cell(s) at {corner_name}", flush=True)
         plans = None if committed is None else _plans(specs, corner_name, committed)
-        fragments, kitlib, corner = characterise(specs, corner_name, build, workers, plans=plans)
+        fragments, sidecars, kitlib, corner = characterise(specs, corner_name, build, workers, plans=plans)
         base = Path(build) / "lib" / corner_name / f"uvula_ladder__{corner_name}.lib" if base_from_build else None
-        target = merge(corner, kitlib, fragments, build, base)
+        target = merge(corner, kitlib, fragments, build, base, sidecars)
         print(f"wrote {target}", flush=True)
         missing += unlisted(Path(build) / "cells" / corner_name / "misses.txt")
+        missing += _playback(build, corner_name, [s for s in specs if load(s).cell in sidecars], workers)
     return missing
+
+
+def _playback(build, corner_name, specs, workers):
+    """Plays back the fresh sidecars off grid and leaves out each arc that misses."""
+    if not specs:
+        return []
+    print(f"playing back the ECSM waveforms of {len(specs)} cell(s) at {corner_name}", flush=True)
+    rows, lines = prune(build, corner_name, specs, Path(build) / "run" / f"playback__{corner_name}", workers)
+    folder = Path(build) / "cells" / corner_name
+    write_atomic(folder / "playback.json", json.dumps([{**vars(row), "error_ps": row.error_ps} for row in rows],
+                                                      indent=1) + "\n")
+    write_atomic(folder / "ecsm_misses.txt", "\n".join(lines) + ("\n" if lines else ""))
+    for line in lines:
+        print(f"miss: {line}", flush=True)
+    top = worst(rows)
+    print(f"playback at {corner_name}: worst ratio {top.ratio:.3f} ({top.error_ps:.2f} ps), {len(rows)} rows",
+          flush=True)
+    return unlisted(folder / "ecsm_misses.txt")
 
 
 def _extract(cells, to):
@@ -93,6 +117,9 @@ def main(argv=None):
     pull.add_argument("cells", nargs="+")
     commands.add_parser("library", help="characterise every cell at every corner into build/lib")
     commands.add_parser("sample", help="copy lib/ to build/lib and characterise the CI sample afresh")
+    again = commands.add_parser("playback", help="play back the sidecars of build/lib off grid, leaving out misses")
+    again.add_argument("corner")
+    again.add_argument("specs", nargs="+")
     one = commands.add_parser("cell", help="characterise given cell specifications at one corner")
     one.add_argument("corner")
     one.add_argument("specs", nargs="+")
@@ -108,9 +135,11 @@ def main(argv=None):
             for spec, corner_name in SAMPLE:
                 groups.setdefault(corner_name, []).append(spec)
             missing = _build(groups, args.build, args.jobs, True, committed="lib")
+        elif args.command == "playback":
+            missing = _playback(args.build, args.corner, args.specs, args.jobs)
         else:
             missing = _build({args.corner: args.specs}, args.build, args.jobs, True)
-    except (KitError, SpecError, SpiceError, DeckError, SampleError, ValueError) as error:
+    except (KitError, SpecError, SpiceError, DeckError, SampleError, PlaybackError, EcsmError, ValueError) as error:
         print(f"uvula: error: {error}", file=sys.stderr)
         return 1
     # a part left out of the library must stand in the pending list by name

@@ -9,11 +9,13 @@ from concurrent.futures import ThreadPoolExecutor
 from itertools import count
 from pathlib import Path
 
+import numpy as np
+
 from ..corners import HEADER_TABLE, corner as find_corner
 from ..kit.lef import cell_size
 from ..kit.liberty import KitLiberty
 from ..kit.paths import Kit
-from ..liberty import writer
+from ..liberty import ecsm, writer
 from ..spice.pool import Runner
 from ..spice.session import SpiceError
 from . import capacitance, constraint, delay, energy, leakage
@@ -57,7 +59,10 @@ def arc_flow(spec, arc, corner, kit, thresholds, index_1, index_2, runner, fixed
     # energy follows the grid that the delay and transition tables decided
     groups = [delay.StateGroup(state, {t: refined.table((k, t)) for t in arc.tables},
                                {edge: refined.table((k, f"energy_{edge}")) for edge in arc.edges},
-                               {edge: refined.table((k, f"window_{edge}")) for edge in arc.edges})
+                               {edge: refined.table((k, f"window_{edge}")) for edge in arc.edges},
+                               {edge: np.stack([refined.table((k, delay.ecsm_name(edge, j)))
+                                                for j in range(len(delay.FRACTIONS))], axis=-1)
+                                for edge in arc.edges})
               for k, state in enumerate(arc.states)]
     result = delay.ArcResult(spec.cell, arc, refined.index_1, refined.index_2, groups, flags)
     several = len(arc.states) > 1
@@ -178,7 +183,7 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
     results = [f.result() for f in futures]
     wall = time.monotonic() - started
 
-    fragments, misses = {}, []
+    fragments, sidecars, misses = {}, {}, []
     summary = {"corner": corner.name, "wall_seconds": round(wall, 1),
                "cpu_seconds": round(runner.cpu_seconds, 1), "sessions": len(runner.sessions), "arcs": []}
     folder = build / "cells" / corner.name
@@ -226,6 +231,9 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         width, height = cell_size(kit.lef, spec.cell)
         text = "\n".join(writer.cell_lines(spec, width * height, arcs, caps, power, constraints)) + "\n"
         writer.write_atomic(folder / f"{spec.cell}.lib", text)
+        waves = ecsm.sidecar_text(spec.cell, corner, kitlib.copied_header(), arcs, delay.FRACTIONS)
+        writer.write_atomic(folder / f"{spec.cell}.ecsm", waves)
+        sidecars[spec.cell] = waves
         flags = [flag for result in arcs for flag in result.flags]
         writer.write_atomic(folder / f"{spec.cell}.flags", "\n".join(flags) + ("\n" if flags else ""))
         for flag in flags:
@@ -237,17 +245,23 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
     summary["jobs"] = [{"label": s.label, "cpu_seconds": round(s.cpu_seconds, 2),
                         "points": len({name.split("_", 1)[0] for name in s.expected})} for s in runner.sessions]
     writer.write_atomic(folder / "summary.json", json.dumps(summary, indent=1) + "\n")
-    return fragments, kitlib, corner
+    return fragments, sidecars, kitlib, corner
 
 
-def merge(corner, kitlib, fragments, build="build", base=None):
-    """Writes the corner's library: cells of `base` (if given) with fresh fragments in their place."""
+def merge(corner, kitlib, fragments, build="build", base=None, sidecars=None):
+    """Writes the corner's library: cells of `base` (if given) with fresh fragments in their place, and
+    each fresh cell's ECSM sidecar beside it."""
     target = Path(build) / "lib" / corner.name / f"uvula_ladder__{corner.name}.lib"
     cells = {}
     if base is not None and Path(base).is_file():
         cells.update(writer.split_cells(Path(base).read_text()))
     cells.update(fragments)
     writer.write_atomic(target, writer.library_text(kitlib, corner, cells))
+    if base is None:
+        # a full build leaves no sidecar of a cell it did not characterise
+        shutil.rmtree(target.parent / "ecsm", ignore_errors=True)
+    for cell, text in (sidecars or {}).items():
+        writer.write_atomic(ecsm.sidecar_path(build, corner.name, cell), text)
     return target
 
 

@@ -16,7 +16,7 @@ LOAD_PF = 0.002           # output load during constraint searches
 # search
 TOLERANCE_PS   = 0.25     # bracket width under which the search stops
 PAST_PS        = 0.12     # Newton and secant steps land this far past the predicted root
-EDGE_RUNS      = 16       # transients per point after the relaxed one, with an intended output edge
+EDGE_RUNS      = 20       # transients per point after the relaxed one, with an intended output edge
 STAY_RUNS      = 24       # the same with no intended output edge
 FIRST_RUNS     = 24       # the same for a session's first point, which has no neighbour to start from
 EDGE_STEP_NS   = 0.02     # first widening step from the neighbour's value, then twice as long each
@@ -197,7 +197,11 @@ def gate_enable(spec, c, kind, table, r, cr, fast, state=None):
 
 
 def gate_clock_pulse(spec, c, kind, table, r, cr, fast, state=None):
-    """Shortest low clock pulse that the gated clock still follows, enable held on."""
+    """Shortest low clock pulse after which the gated clock follows the clock, enable on.
+
+    With the enable held on, the latch already shows it and GCLK falls with the clock. With a late
+    enable, the latch closed on a low enable, so GCLK stayed low through the high phase, and the
+    enable rose after it closed; the low pulse must then open the latch long enough to pass it."""
     clock = c.related_pin
     x_min, x_max = r + 0.002, r + 3.0
     w = _window(spec, r)
@@ -205,6 +209,11 @@ def gate_clock_pulse(spec, c, kind, table, r, cr, fast, state=None):
     tend = tc50 + x_max + r + w
     waves = {clock: [(0, 0, 0), (0.3, 0, 0), (0.3 + fast, 0, 1), *_ramp(tc50, 0, r, 1, 0),
                      *_ramp(tc50, 1, r, 0, 1)]}
+    if (state or {}).get("enable") == "late":
+        enable = next((pin for pin, level in c.side.items() if level == 1), None)
+        if enable is None:
+            raise ConstraintError(f"{spec.path}: {c.name} holds no enable pin at 1 to raise late")
+        waves[enable] = [(0, 0, 0), (0.6, 0, 0), (0.6 + fast, 0, 1)]
     return Scenario(waves, relaxed=x_min + 2.0, x_min=x_min, x_max=x_max, guess=x_min + 0.1, tstop=tend + 0.01,
                     cross=("rise", clock, "rise", tc50, 1), hold_until=(tend, 0),
                     reach=(0, (tc50 - r / 2, 0), (tc50, 1)), floor=True)
@@ -281,7 +290,8 @@ def latch_pulse(spec, c, kind, table, r, cr, fast, state=None):
 
 
 # states searched beside the specification's own for each table, the largest requirement written:
-# a hold from either stored level, and a pulse that captures either level or clears under either clock
+# a hold from either stored level, a pulse that captures either level or clears under either clock,
+# and a clock gate's low pulse with its enable held or raised late
 STORED   = [{"stored": "captured"}, {"stored": "other"}]
 EXTRA    = {
     ("flop_data", "hold"):     STORED,
@@ -289,6 +299,7 @@ EXTRA    = {
     ("flop_clock", "pulse"):   [{"captured": 1}, {"captured": 0}],
     ("flop_clear", "pulse"):   [{"clock": 0}, {"clock": 1}],
     ("latch_enable", "pulse"): [{"captured": 1}, {"captured": 0}],
+    ("gate_clock", "pulse"):   [{"enable": "held"}, {"enable": "late"}],
 }
 
 

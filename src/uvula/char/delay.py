@@ -8,12 +8,15 @@ import numpy as np
 
 from ..spice.session import Session, SpiceError
 from . import decks
-from .decks import common_fields, side_sources
+from .decks import common_fields, connections, side_sources
 
 NS = 1e-9
 FAST_SLEW_NS = 0.01       # slew of edges that only set up a state
 SETTLED = 0.02            # share of the swing an output may lie off its rail at a window's end
 BACKTRACK = 0.05          # share of the swing a crossed output may fall back before it is flagged
+
+# ECSM waveform: output crossing times at these shares of the swing travelled, from the input's 50%
+FRACTIONS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98)
 
 
 @dataclass
@@ -23,6 +26,7 @@ class StateGroup:
     tables: dict                      # table name -> array in ns, [slew][load]
     energy: dict = field(default_factory=dict)      # output edge -> array in pJ, leakage not yet taken off
     windows: dict = field(default_factory=dict)     # output edge -> array of window lengths in ns
+    ecsm: dict = field(default_factory=dict)        # output edge -> array in ns, [slew][load][fraction]
 
 
 @dataclass
@@ -140,14 +144,45 @@ WINDOWS = {
 }
 PJ = 1e-12
 
+# input edge and start time of each output edge; None is the arc's active edge
+TRIGGERS = {
+    "flop_delay": {"rise": (None, "t1"), "fall": (None, "t2")},
+    "unate_delay": {"rise": ("rise", "t1"), "fall": ("fall", "t2")},
+    "clear_delay": {"fall": ("fall", "t1")},
+}
 
-def point_session(spec, arc, state, corner, kit, thresholds, points, label):
-    """One session over a list of (slew, load) points in one side state."""
+
+def ecsm_name(edge, k):
+    return f"ecsm_{edge}_{k:02d}"
+
+
+def ecsm_measures(arc, p, values, related, out, thresholds, vdd):
+    """Crossing times of the output at every ECSM fraction, from the input's 50% crossing."""
+    lines = []
+    for edge in arc.edges:
+        direction, start = TRIGGERS[arc.deck][edge]
+        direction = direction or arc.active
+        share = thresholds.input_rise if direction == "rise" else thresholds.input_fall
+        td = values[start]
+        for k, fraction in enumerate(FRACTIONS):
+            level = fraction * vdd if edge == "rise" else (1 - fraction) * vdd
+            lines.append(f"meas tran {p}_{ecsm_name(edge, k)} trig v({related}) val={share / 100 * vdd:.6g} "
+                         f"{direction}=1 td={td} targ v({out}) val={level:.6g} {edge}=1 td={td}")
+    return "\n".join(lines)
+
+
+def point_session(spec, arc, state, corner, kit, thresholds, points, label, models=None, netlist=None):
+    """One session over a list of (slew, load) points in one side state.
+
+    `models` and `netlist` replace the kit's model library and cell netlist, as a bench run by signoff needs."""
     where = f"{spec.cell} {arc.name} ({state.describe()})"
     data = state.data or arc.data
     driven = {arc.related_pin, data, arc.clock} - {None}
     common = common_fields(spec, corner, kit, arc.related_pin)
     common.update(thresholds_volts(thresholds, corner.vdd))
+    common["header"] = models if models is not None else f'.lib "{kit.models}" {corner.process}'
+    if netlist is not None:
+        common.update({"netlist": netlist, "connections": connections(spec, decks.subckt_ports(netlist, spec.cell))})
     common.update({
         "out": decks.node(arc.pin),
         "data": decks.node(data) if data else "",
@@ -165,6 +200,7 @@ def point_session(spec, arc, state, corner, kit, thresholds, points, label):
         ramp = min(thresholds.ramp_time(slew, "rise"), thresholds.ramp_time(slew, "fall"))
         values.update({"p": p, "cload": f"{load * 1e-12:.6e}",
                        "tmax": f"{max_step_ns(spec, ramp, load) * NS:.4e}"})
+        values["ecsm"] = ecsm_measures(arc, p, values, common["related"], common["out"], thresholds, corner.vdd)
         stimulus.append(values)
         context = f"{where} at {corner.name}, slew {slew:g} ns, load {load:g} pF"
         for table in arc.tables:
@@ -172,6 +208,8 @@ def point_session(spec, arc, state, corner, kit, thresholds, points, label):
         for edge in arc.edges:
             for what in ("at", "back", "before", "after", "charge"):
                 expected[f"{p}_{what}_{edge}"] = context
+            for k in range(len(FRACTIONS)):
+                expected[f"{p}_{ecsm_name(edge, k)}"] = context
     deck = decks.expand(decks.template(arc.deck), common, stimulus, where)
     session = Session(label, deck, expected)
     session.points = list(points)
@@ -213,5 +251,11 @@ def point_values(spec, arc, state, corner, session, thresholds=None):
                 supply -= load * 1e-12 * vdd * (values[f"{p}_after_rise"] - values[f"{p}_before_rise"])
             point[f"energy_{edge}"] = supply / PJ
             point[f"window_{edge}"] = session.windows[k][edge]
+            times = [values[f"{p}_{ecsm_name(edge, j)}"] / NS for j in range(len(FRACTIONS))]
+            if any(b < a for a, b in zip(times, times[1:])):
+                raise SpiceError(f"{where}: {edge} crossing times at the ECSM fractions do not increase: "
+                                 + ", ".join(f"{t * 1e3:.2f}" for t in times) + " ps")
+            for j, time in enumerate(times):
+                point[ecsm_name(edge, j)] = time
         results[(slew, load)] = point
     return results, flags

@@ -1,6 +1,6 @@
 * uvula-ladder clear_delay: active-low clear to output fall, a one stored
 * {{cell}} {{related}} to {{out}} at {{corner}}
-.lib "{{models}}" {{process}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}
@@ -30,6 +30,7 @@ meas tran {{p}}_back_fall max v({{out}}) from=$&{{p}}_at_fall to={{end1}}
 meas tran {{p}}_before_fall find v({{out}}) at={{t1}}
 meas tran {{p}}_after_fall find v({{out}}) at={{end1}}
 meas tran {{p}}_charge_fall integ i(vvpwr) from={{t1}} to={{end1}}
+{{ecsm}}
 destroy all
 * end point
 .endc

@@ -1,6 +1,6 @@
 * uvula-ladder flop_delay: active clock edge to output, rising then falling output per point
 * {{cell}} {{related}} to {{out}} at {{corner}}
-.lib "{{models}}" {{process}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}
@@ -35,6 +35,7 @@ meas tran {{p}}_before_fall find v({{out}}) at={{t2}}
 meas tran {{p}}_after_fall find v({{out}}) at={{end2}}
 meas tran {{p}}_charge_rise integ i(vvpwr) from={{t1}} to={{end1}}
 meas tran {{p}}_charge_fall integ i(vvpwr) from={{t2}} to={{end2}}
+{{ecsm}}
 destroy all
 * end point
 .endc

@@ -1,6 +1,6 @@
 * uvula-ladder unate_delay: input rises then falls, a positive-unate output follows
 * {{cell}} {{related}} to {{out}} at {{corner}}
-.lib "{{models}}" {{process}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}
@@ -33,6 +33,7 @@ meas tran {{p}}_before_fall find v({{out}}) at={{t2}}
 meas tran {{p}}_after_fall find v({{out}}) at={{end2}}
 meas tran {{p}}_charge_rise integ i(vvpwr) from={{t1}} to={{end1}}
 meas tran {{p}}_charge_fall integ i(vvpwr) from={{t2}} to={{end2}}
+{{ecsm}}
 destroy all
 * end point
 .endc

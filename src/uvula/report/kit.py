@@ -4,11 +4,13 @@
 
 import csv
 import json
+import re
 import statistics
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+from uvula.corners import CORNERS
 from uvula.report.command import run_report
 
 
@@ -25,6 +27,28 @@ NETLISTS = {
 
 class ReportError(Exception):
     pass
+
+
+def report_corners(data, where):
+    """{corner: arcs items at it} over the corners that signoff's reference and arcs checks name."""
+    checks = data.get("checks", {})
+    reference = checks.get("reference", {})
+    found = {}
+    for item in reference.get("items", []):
+        found.setdefault(item["name"].split("/")[0], 0)
+    for note in reference.get("notes", []):
+        match = re.match(r"corner (\S+):", note)
+        if match:
+            found.setdefault(match.group(1), 0)
+    for item in checks.get("arcs", {}).get("items", []):
+        parts = item["name"].split("/")
+        if len(parts) < 3:
+            raise ReportError(f"{where}: arcs item {item['name']} names no corner")
+        found[parts[1]] = found.get(parts[1], 0) + 1
+    unknown = sorted(set(found) - set(CORNERS))
+    if unknown:
+        raise ReportError(f"{where}: names corners the project does not know: {', '.join(unknown)}")
+    return found
 
 
 def relative_errors(rows, where):
@@ -97,6 +121,25 @@ def kit_report(signoff_folder, corner, command, commit):
         shown = f"{slowest:.2f}" if low == slowest else f"{low:.2f} to {slowest:.2f}"
         lines.append(f"| {name} | {table_ps:.2f} | {shown} | {table_ps - slowest:+.2f} | "
                      f"{(table_ps - slowest) / slowest * 100:+.2f} |")
+
+    # corners without a kit table
+    others = {name: count for name, count in report_corners(data, report).items() if name != corner
+              and not any(key.startswith(f"kit_median_error_{name}_") for key in data["figures"])}
+    for name in sorted(others):
+        if CORNERS[name].kit_table is not None:
+            raise ReportError(f"{report}: the kit has a table at {name}, but signoff's report has no kit figure there")
+        if not others[name]:
+            raise ReportError(f"{report}: {name} has neither a kit figure nor an arcs item")
+    lines += ["", "## 3. Corners with no kit table", ""]
+    if others:
+        lines += ["The table below lists the other corners of signoff's report, which have no kit figure. The last "
+                  "column counts each corner's arcs items, and those that compare a table entry are listed in "
+                  "section 2.", "",
+                  "| corner | against the kit | reason | arcs items |", "|---|---|---|---:|"]
+        lines += [f"| {name} | not comparable to a kit table | the kit ships no Liberty at this corner, so it is held "
+                  f"to signoff's direct ngspice checks (arcs) | {count} |" for name, count in sorted(others.items())]
+    else:
+        lines.append("Every corner in signoff's report has a kit table.")
     return "\n".join(lines) + "\n"
 
 
