@@ -401,7 +401,7 @@ The reader (uvula.liberty.ecsm) requires this structure, a full grid in table or
 10.2 ECSM playback
 ------------------
 
-Every sidecar is played back after the build at two points per timing group, off the grid in both axes. The first lies 37% into the middle interval of each axis, and the second 63% into the last interval of each. At each point the cell's extracted netlist runs in the delay deck of its arc and side state, and each of the 13 crossing times is compared with the waveform interpolated from the sidecar. The bound is 5% of the delay that ngspice gives at that point, or 2 ps, whichever is larger. An arc whose worst crossing misses the bound is cut from the sidecar, with all its timing groups, and listed under miss:CELL:ARC:ecsm:CORNER with its measured error. The rows of the playback go to build/cells/CORNER/playback.json, and the misses to ecsm_misses.txt beside it. make library plays back every cell, and make sample the cells of the sample.
+Every sidecar is played back after the build at two points per timing group, off the grid in both axes. The first lies in the middle interval of each axis, 37% along the slew interval and 63% along the load interval. The second lies in the last interval of each, 63% along the slew interval and 37% along the load interval. Unequal shares on the two axes let the playback catch an interpolation that swaps them. At each point the cell's extracted netlist runs in the delay deck of its arc and side state, and each of the 13 crossing times is compared with the waveform interpolated from the sidecar. The bound is 5% of the delay that ngspice gives at that point, or 2 ps, whichever is larger. An arc whose worst crossing misses the bound is cut from the sidecar, with all its timing groups, and listed under miss:CELL:ARC:ecsm:CORNER with its measured error. The rows of the playback go to build/cells/CORNER/playback.json, and the misses to ecsm_misses.txt beside it. make library plays back every cell, and make sample the cells of the sample.
 
 The ECSM bench (python -m uvula.char.ecsm_bench) runs the same playback as a [[bench]] command of signoff at each corner, with signoff's model header and cell netlist. An arc absent from a sidecar must have its row in signoff/pending. It prints one line per timing group, edge and point, then the worst ratio to the bound (worst_ratio), the error at that row in percent of its delay (worst_pct) and in ps (worst_ps). The spec row ecsm_playback requires ecsm.worst_ratio to be at most 1.
 

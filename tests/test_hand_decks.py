@@ -13,11 +13,14 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from uvula.char.delay import FRACTIONS
 from uvula.kit.paths import Kit, KitError
+from uvula.liberty.ecsm import EcsmError, read_sidecar, waveform_at
 
-ROOT    = Path(__file__).resolve().parents[1]
-DECKS   = ROOT / "tests" / "cases" / "hand"
-LIBRARY = ROOT / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
+ROOT     = Path(__file__).resolve().parents[1]
+DECKS    = ROOT / "tests" / "cases" / "hand"
+LIBRARY  = ROOT / "lib" / "tt_025C_1v80" / "uvula_ladder__tt_025C_1v80.lib"
+SIDECARS = ROOT / "lib" / "tt_025C_1v80" / "ecsm"
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -25,6 +28,7 @@ VDD            = 1.8
 TIME_TOLERANCE  = 0.5e-12
 CAP_TOLERANCE   = 0.02
 POWER_TOLERANCE = 0.02
+ECSM_TOLERANCE  = 1e-12
 WORKERS        = 2
 DECK_TIMEOUT   = 300
 
@@ -64,6 +68,11 @@ TIMING_CASES = [
     ("sdlclkp_4_clk_gclk",    "fall_transition", SDLCLKP, "GCLK", "CLK",     "combinational", "fall_transition"),
 ]
 
+# deck, cell, output pin, related pin, timing type, output edge; one measurement per ECSM fraction
+ECSM_CASES = [
+    ("dfrtp_2_clk_q_fall_ecsm", DFRTP, "Q", "CLK", "rising_edge", "fall"),
+]
+
 # side-state levels that a deck holds, for arcs written as one timing group per state
 DECK_STATES = {
     "dfrtp_2_reset_q_clear": {"CLK": 0, "D": 1},
@@ -99,19 +108,20 @@ LEAKAGE_CASES = [
 
 # deck, measurement, level the output must hold (before the measured edge, or throughout)
 HELD_STATES = [
-    ("dfrtp_2_clk_q_fall",    "q_loaded",    1),
-    ("dfrtp_2_reset_q_clear", "q_loaded",    1),
-    ("dlxtn_1_gate_q",        "q_held_zero", 0),
-    ("dlxtn_1_gate_q",        "q_held_one",  1),
-    ("sdfxtp_1_clk_q_rise",   "q_loaded",    0),
-    ("sdfxtp_1_clk_q_fall",   "q_loaded",    1),
-    ("dfrtp_2_leakage",       "q_level",     1),
-    ("dlclkp_1_clk_capacitance", "gclk0_high", 0),
-    ("sdlclkp_4_clk_pin_energy", "gclk_high",  0),
+    ("dfrtp_2_clk_q_fall",       "q_loaded",    1),
+    ("dfrtp_2_clk_q_fall_ecsm",  "q_loaded",    1),
+    ("dfrtp_2_reset_q_clear",    "q_loaded",    1),
+    ("dlxtn_1_gate_q",           "q_held_zero", 0),
+    ("dlxtn_1_gate_q",           "q_held_one",  1),
+    ("sdfxtp_1_clk_q_rise",      "q_loaded",    0),
+    ("sdfxtp_1_clk_q_fall",      "q_loaded",    1),
+    ("dfrtp_2_leakage",          "q_level",     1),
+    ("dlclkp_1_clk_capacitance", "gclk0_high",  0),
+    ("sdlclkp_4_clk_pin_energy", "gclk_high",   0),
 ]
 
 DECK_NAMES = sorted({case[0] for case in TIMING_CASES + CAPACITANCE_CASES + HELD_STATES + ENERGY_CASES
-                     + PIN_ENERGY_CASES + LEAKAGE_CASES})
+                     + PIN_ENERGY_CASES + LEAKAGE_CASES + ECSM_CASES})
 
 SCALE       = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 PARAM_LINE  = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)([fpn]?)\s*$", re.I | re.M)
@@ -276,6 +286,41 @@ def leakage_value(cell, when):
 
 
 # ---------------------------------------------------------------------------
+# reading the ECSM sidecar
+# ---------------------------------------------------------------------------
+
+@functools.cache
+def sidecar(cell):
+    try:
+        return read_sidecar(SIDECARS / f"{cell}.ecsm")
+    except EcsmError as error:
+        pytest.fail(f"committed sidecar: {error}")
+
+
+def crossings(cell, pin, related, timing_type, edge, slew_ns, load_pf, levels=None):
+    """ns from the related pin's 50% crossing to each ECSM fraction, from the group table_value would pick."""
+    name = f"{cell}.ecsm"
+    groups = [group for group in sidecar(cell).groups
+              if (group.pin, group.related_pin, group.timing_type) == (pin, related, timing_type)]
+    if len(groups) > 1:
+        if levels is None:
+            pytest.fail(f"{related} to {pin} in {name} has {len(groups)} state groups, and the case names no state")
+        groups = [group for group in groups if group.when is not None and literals(group.when) == levels]
+    if len(groups) != 1:
+        pytest.fail(f"expected one {related} to {pin} {timing_type} group in {name}, found {len(groups)}")
+    waves = groups[0].sets.get(edge)
+    if waves is None:
+        pytest.fail(f"{related} to {pin} in {name} holds no {edge} waveforms")
+    if tuple(waves.fractions) != FRACTIONS:
+        pytest.fail(f"{name} measures the fractions {waves.fractions}, not {list(FRACTIONS)}")
+
+    # the deck's point must be a grid point, so that no interpolation error enters
+    grid_index(waves.slews, slew_ns, "slew (ns)")
+    grid_index(waves.loads, load_pf, "load (pF)")
+    return waveform_at(waves, slew_ns, load_pf)
+
+
+# ---------------------------------------------------------------------------
 # tests
 # ---------------------------------------------------------------------------
 
@@ -290,6 +335,21 @@ def test_timing_point(run_folder, deck, name, cell, pin, related, timing_type, t
     assert abs(value - expected) <= TIME_TOLERANCE, (
         f"{cell} {related} to {pin} {table}: deck {value * 1e12:.3f} ps, "
         f"library {expected * 1e12:.3f} ps, differ by {(value - expected) * 1e12:+.3f} ps")
+
+
+@pytest.mark.parametrize("deck, cell, pin, related, timing_type, edge", ECSM_CASES,
+                         ids=[case[0] for case in ECSM_CASES])
+def test_ecsm_crossings(run_folder, deck, cell, pin, related, timing_type, edge):
+    params = deck_params(deck)
+    stored = 1e-9 * crossings(cell, pin, related, timing_type, edge, params["tslew"] * 1e9, params["cload"] * 1e12,
+                              DECK_STATES.get(deck))
+    measured_times = [measurement(run_folder, deck, f"ecsm_{edge}_{k:02d}") for k in range(len(FRACTIONS))]
+
+    off = [(fraction, value, expected) for fraction, value, expected in zip(FRACTIONS, measured_times, stored)
+           if abs(value - expected) > ECSM_TOLERANCE]
+    assert not off, f"{cell} {related} to {pin} {edge}, {len(off)} of {len(FRACTIONS)} crossings off: " + "; ".join(
+        f"{fraction:g} at deck {value * 1e12:.3f} ps, sidecar {expected * 1e12:.3f} ps"
+        for fraction, value, expected in off)
 
 
 @pytest.mark.parametrize("deck, edge, cell, pin", CAPACITANCE_CASES,

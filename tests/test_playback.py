@@ -31,13 +31,19 @@ def test_points_hit_the_middle_and_the_last_interval():
     slews = [0.01, 0.05, 0.2, 0.6, 1.5]
     loads = [0.0005, 0.002, 0.01, 0.05]
     (s1, c1), (s2, c2) = B.playback_points(slews, loads)
-    assert s1 == pytest.approx(0.05 + 0.37 * 0.15) and c1 == pytest.approx(0.002 + 0.37 * 0.008)
-    assert s2 == pytest.approx(0.6 + 0.63 * 0.9) and c2 == pytest.approx(0.01 + 0.63 * 0.04)
+    assert s1 == pytest.approx(0.05 + 0.37 * 0.15) and c1 == pytest.approx(0.002 + 0.63 * 0.008)
+    assert s2 == pytest.approx(0.6 + 0.63 * 0.9) and c2 == pytest.approx(0.01 + 0.37 * 0.04)
 
 
 def test_two_point_axis_uses_its_one_interval():
     (s1, c1), (s2, c2) = B.playback_points([0.0, 1.0], [0.0, 2.0])
-    assert (s1, c1) == pytest.approx((0.37, 0.74)) and (s2, c2) == pytest.approx((0.63, 1.26))
+    assert (s1, c1) == pytest.approx((0.37, 1.26)) and (s2, c2) == pytest.approx((0.63, 0.74))
+
+
+def test_points_lie_at_unequal_shares_of_their_two_intervals():
+    # equal shares would let an interpolation that swaps the axes pass unnoticed
+    for slew, load in B.playback_points([0.0, 1.0, 2.0], [0.0, 10.0, 20.0]):
+        assert slew % 1.0 != pytest.approx((load % 10.0) / 10.0)
 
 
 def test_one_point_axis_fails():

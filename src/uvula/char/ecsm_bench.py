@@ -22,8 +22,9 @@ from .build import miss_key
 from .refine import bound
 from .spec import SpecError, load
 
-# where in an interval each played-back point lies; refinement midpoints sit at 0.5
-POINTS = ((0.37, "middle"), (0.63, "last"))
+# where in its intervals each played-back point lies, on the slew and the load axis; refinement
+# midpoints sit at 0.5, and unequal shares catch an interpolation that swaps the axes
+POINTS = ((0.37, 0.63, "middle"), (0.63, 0.37, "last"))
 
 
 class PlaybackError(Exception):
@@ -60,9 +61,10 @@ def off_grid(axis, where):
 def playback_points(slews, loads):
     """Two points per waveform set, off the grid in both axes: one in the middle intervals, one in the last."""
     found = []
-    for share, where in POINTS:
+    for along_slew, along_load, where in POINTS:
         i, j = off_grid(slews, where), off_grid(loads, where)
-        found.append((slews[i] + share * (slews[i + 1] - slews[i]), loads[j] + share * (loads[j + 1] - loads[j])))
+        found.append((slews[i] + along_slew * (slews[i + 1] - slews[i]),
+                      loads[j] + along_load * (loads[j + 1] - loads[j])))
     return found
 
 
