@@ -252,7 +252,7 @@ def main(argv=None):
         sidecars, left_out = bench_sidecars(args.specs, corner_name, args.build)
         rows = playback(sidecars, corner_name, folder, header, netlist, args.jobs)
         top = worst(rows)
-    except (PlaybackError, ecsm.EcsmError, KitError, SpecError, SpiceError, ValueError) as error:
+    except (PlaybackError, ecsm.EcsmError, KitError, SpecError, SpiceError, OSError, ValueError) as error:
         print(f"ecsm bench: error: {error}", file=sys.stderr)
         return 1
     for row in rows:
