@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` creates a virtual environment in build/venv with Python 3.11 and the pinned packages, extracts the six cells' netlists from the kit's layouts (`make extract`), then runs the main job on its embedded default, which is `make sample`. The sample step copies lib/ to build/lib/ and characterises the CI sample afresh into it (sky130_fd_sc_hd__dfrtp_2 and sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80), each table on the grid that lib/ holds for it. The main job will also run the default wire study and its report, but the wire models are not built yet, so `make` ends after the sample library.
+`make` creates a virtual environment in build/venv with Python 3.11 and the pinned packages, extracts the six cells' netlists from the kit's layouts (`make extract`), then runs the main job on its embedded default, which is `make sample`. The sample step copies lib/ to build/lib/ and characterises the CI sample afresh into it (sky130_fd_sc_hd__dfrtp_2 at tt_025C_1v80 and sky130_fd_sc_hd__dlclkp_1 at tt_125C_1v80), each table on the grid that lib/ holds for it, and plays back the sample's ECSM waveforms. The main job will also run the default wire study and its report, but the wire models are not built yet, so `make` ends after the sample library.
 
 `make test` sets up the same environment, extracts the netlists and runs the pytest suites in tests/.
 
@@ -29,12 +29,12 @@ The Makefile has the targets below.
 | `make setup`   | creates build/venv and installs the kit with its pinned packages                        |
 | `make extract` | writes build/extracted/CELL.spice for each cell with `signoff extract`, one cell at a time |
 | `make sample`  | copies lib/ to build/lib/, then characterises the CI sample afresh into build/lib/ on the committed grids |
-| `make library` | characterises every cell at every corner into build/lib/, then copies build/lib/ to lib/ |
+| `make library` | characterises every cell at both corners into build/lib/, plays back every ECSM sidecar, then copies build/lib/ to lib/ |
 | `make test`    | sets up and runs the tests                                                              |
 | `make signoff` | runs `signoff run signoff/uvula.toml` on build/lib/ as it stands                         |
 | `make clean`   | removes build/                                                                          |
 
-The number of parallel ngspice runs defaults to the number of cores. It is set with `JOBS=N` on the make command line (for example `make JOBS=4 sample`) or with `-j N` on the kit's own command line, `build/venv/bin/python -m uvula [-j N] {sample | library | cell CORNER SPEC ...}`. The Makefile sets PDK_ROOT to /opt/pdk when it is not already set. The command line does not, and stops when PDK_ROOT is missing.
+The number of parallel ngspice runs defaults to the number of cores. It is set with `JOBS=N` on the make command line (for example `make JOBS=4 sample`) or with `-j N` on the kit's own command line, `build/venv/bin/python -m uvula [-j N] {sample | library | cell CORNER SPEC ... | playback CORNER SPEC ...}`. The Makefile sets PDK_ROOT to /opt/pdk when it is not already set. The command line does not, and stops when PDK_ROOT is missing.
 
 .ci/run is the CI entry. It checks that the tools of section 4 are on PATH, installs Python 3.11 with apt where it is missing, runs `make test` and `make sample`, runs `signoff run signoff/uvula.toml` whole, prints signoff/pending and exits with signoff's status.
 
