@@ -599,9 +599,10 @@ def _parse(lines):
 
 SUMMARY = {"corner": "tt_025C_1v80",
            "leakage": {"cell_b": {"A&Y": 0.012, "!A&!Y": 0.006}, "cell_a": {"A": 0.003, "!A": 0.009, "B": 0.006}}}
-ITEMS = [{"name": "cell_a/tt/leakage/A", "status": "pass", "text": "Liberty gives 3 pW"},
-         {"name": "cell_a/tt/energy/Y", "status": "pass", "text": "a | b"},
-         {"name": "cell_a/tt/delay/A-Y/rise", "status": "pass", "text": "delay"}]
+ITEMS = [{"name": "cell_a/tt_025C_1v80/leakage/A", "status": "pass", "text": "Liberty gives 3 pW"},
+         {"name": "cell_a/tt_025C_1v80/energy/Y", "status": "pass", "text": "a | b"},
+         {"name": "cell_a/tt_025C_1v80/delay/A-Y/rise", "status": "pass", "text": "delay"},
+         {"name": "cell_a/tt_125C_1v80/leakage/A", "status": "pass", "text": "hot corner"}]
 
 
 def _report_inputs(tmp_path, summary=SUMMARY, items=ITEMS):
@@ -618,12 +619,15 @@ def test_report_leakage_and_items(tmp_path):
     assert "| cell_a | 3 | 3.000 | 9.000 | 6.000 |" in text
     assert "| cell_b | 2 | 6.000 | 12.000 | 9.000 |" in text
     assert "| cell_b | !A&!Y | 6.000 |" in text
-    assert "| cell_a/tt/energy/Y | pass | a / b |" in text
+    assert "| cell_a/tt_025C_1v80/energy/Y | pass | a / b |" in text
     assert "delay" not in text.split("## 3.")[1]
+    # the other corner's items belong to its own report
+    assert "hot corner" not in text
 
 
 @pytest.mark.parametrize("summary, message", [
     ({"corner": "tt"}, "no leakage section"),
+    ({"leakage": {"cell_a": {"A": 0.003}}}, "no corner"),
     ({"leakage": {"cell_a": {}}}, "cell_a lists no leakage state"),
     ({"leakage": {"cell_a": {"A": -0.001}}}, "cell_a state A has leakage -0.001"),
     ({"leakage": {"cell_a": {"A": "x"}}}, "cell_a state A has leakage 'x'"),
@@ -635,7 +639,7 @@ def test_report_garbled_summary_fails(tmp_path, summary, message):
 
 
 def test_report_without_power_items_fails(tmp_path):
-    with pytest.raises(ReportError, match="no leakage or energy item"):
+    with pytest.raises(ReportError, match="no leakage or energy item at tt_025C_1v80"):
         power_report(*_report_inputs(tmp_path, items=ITEMS[2:]), "c", "x")
 
 

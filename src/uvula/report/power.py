@@ -43,15 +43,16 @@ def leakage_states(summary, where):
     return result
 
 
-def power_items(report, where):
-    """signoff's arcs items on leakage and energy, by name."""
+def power_items(report, where, corner):
+    """signoff's arcs items on leakage and energy at one corner (named CELL/CORNER/...), by name."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
         raise ReportError(f"{where}: no arcs items") from None
-    chosen = [item for item in items if "leakage" in item.get("name", "") or "energy" in item.get("name", "")]
+    chosen = [item for item in items if item.get("name", "").split("/")[1:2] == [corner]
+              and ("leakage" in item["name"] or "energy" in item["name"])]
     if not chosen:
-        raise ReportError(f"{where}: no leakage or energy item")
+        raise ReportError(f"{where}: no leakage or energy item at {corner}")
     return sorted(chosen, key=lambda item: item["name"])
 
 
@@ -59,8 +60,10 @@ def power_report(summary_path, signoff_folder, command, commit):
     summary = _read(summary_path, "build the library")
     report = _read(Path(signoff_folder) / "report.json", "run signoff")
     cells = leakage_states(summary, summary_path)
-    items = power_items(report, Path(signoff_folder) / "report.json")
-    corner = summary.get("corner", "?")
+    corner = summary.get("corner")
+    if not isinstance(corner, str):
+        raise ReportError(f"{summary_path}: no corner")
+    items = power_items(report, Path(signoff_folder) / "report.json", corner)
     lines = [
         f"# Leakage and internal energy at {corner}",
         "",
