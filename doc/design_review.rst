@@ -22,13 +22,13 @@ Design review findings
      - high
      - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
      - The off-grid constraint bench (one point off grid in both axes per table), run by signoff as the spec row constraint_offgrid. Delay tables are covered by signoff's arcs items between grid points.
-     - Built at tt_025C_1v80, and the finding still holds for most tables. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). Two rounds were not enough for 31 of the 52 tables, which stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md). The dfrtp_2 D setup rise table of this finding is one of them, and tests/test_constraint.py keeps its case as an expected failure. The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells. The 125 C corner is not built (corners:tt_125C_1v80).
+     - Built at tt_025C_1v80, and the finding still holds for most tables. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). Two rounds were not enough for 31 of the 52 tables, which stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md). The dfrtp_2 D setup rise table of this finding is one of them, and tests/test_constraint.py keeps its case as an expected failure. The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells at both corners.
    * - R2
      - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
      - high
      - One job per constraint table and refinement step, a secant search guarded by bisection and warm-started from the neighbouring point, budgets restated from counts, and a fixed CI sample (dfrtp_2 at tt_025C_1v80, dlclkp_1 at tt_125C_1v80).
      - The CI time and full-build time that each run records in reports/, against the budgets.
-     - Built at tt_025C_1v80, with a larger transient limit than planned. The margins are close to step functions near the boundary, so the search is bound by bisection, and a point may use 20 transients after its relaxed run (24 for a session's first point) instead of 12, as the constraint deck sets them. *Characterisation method*, section 9.6, still gives 16 and 20. Each job's CPU time is written to build/cells/CORNER/summary.json, and reports/budget.md sets the measured jobs against the budgets. The sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
+     - Built at both corners, with larger transient limits than planned. The margins are close to step functions near the boundary, so the search is bound by bisection, and a point may use 20 transients after its relaxed run with an intended output edge, and 24 without one or as a session's first point, instead of 12 (*Characterisation method*, section 9.6). Each job's CPU time is written to build/cells/CORNER/summary.json, and reports/budget.md sets the measured jobs against the budgets. The sample is dfrtp_2 at tt_025C_1v80 and dlclkp_1 at tt_125C_1v80.
    * - R3
      - A fault case chosen by a line's own damping (equation 1) can be heavily overdamped once the driving cell's resistance is counted, so dropping the inductance moves the sink delay by far less than the bound and the fault is not caught. The mutual-inductance sign fault has the same weakness on cell-driven coupled lines.
      - medium
@@ -158,13 +158,13 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - high
      - A sample table that stands in signoff/pending as a miss is not simulated in CI, and make library refreshes its listed error. Only a table that is in neither lib/ nor the pending list is an error.
      - A test of the sample planner with a table in lib/, a listed miss and a table in neither (tests/test_sample.py).
-     - The sample planner takes each table's grid from the committed library and passes over a table listed as a miss. A table in neither stops the plan with its name and the pending key it lacks (test_committed_table_listed_miss_and_neither), and a table in lib/ is simulated even where an old pending row still names it. The sample holds dlclkp_1 at tt_025C_1v80 until the hot corner exists (sample:dlclkp_1_at_125C).
+     - The sample planner takes each table's grid from the committed library and passes over a table listed as a miss. A table in neither stops the plan with its name and the pending key it lacks (test_committed_table_listed_miss_and_neither), and a table in lib/ is simulated even where an old pending row still names it. The sample is dfrtp_2 at tt_025C_1v80 and dlclkp_1 at tt_125C_1v80.
    * - R12
      - On dfrtp_2 RESET_B to Q fall the delay table was to come from the side state with the slowest delay and the transition table from the state with the slowest transition, which is another state. The ECSM waveform of each point comes from one state, so it misses either the NLDM delay or the NLDM transition, and the Thevenin fit inherits a waveform that matches no table.
      - medium
      - An arc whose delay depends on the level of an input it does not switch is written as one timing group per side state, with when and sdf_cond, and each group holds its own tables and ECSM set.
      - The tests of one timing group per side state in tests/test_writer.py, signoff's arcs items per when condition, and the ECSM consistency tests per timing group.
-     - The Liberty writer writes one timing group per side state, with when and sdf_cond wherever the arc has more than one, and refuses a result that lacks a state or holds them out of order. ECSM waveforms are not built, so their consistency tests wait for them (ecsm:capture and ecsm:sidecar).
+     - The Liberty writer writes one timing group per side state, with when and sdf_cond wherever the arc has more than one, and refuses a result that lacks a state or holds them out of order. Each timing group carries its own ECSM set from its own runs, and tests/test_ecsm.py holds every committed sidecar point to the 0.5 entry equal to the delay and the 0.2 to 0.8 span equal to the transition of its own group (test_committed_sidecars_match_their_tables). A sidecar with its rise and fall sets swapped is caught (test_swapped_rise_and_fall_are_caught).
    * - R13
      - The first counts of the constraint budget left almost nothing for the midpoint checks, which outnumber the grid points, and costed the tables with no intended output edge like the others. Scaled from the measured CPU time of the constraint searches, the full build needed far more than the time budgeted.
      - medium

@@ -304,7 +304,7 @@ DE of edfxtp_1 and SCE of sdfxtp_1 decide the captured level together with data.
 
 For setup, edge 0 stores the level other than the captured one, and the pin picked at the measured edge shows the captured level. Where DE is low at the measured edge, and for every hold whose select moves on to another pin, Q must keep the stored level instead. Edge 0 then stores the captured level, the pin picked at the measured edge shows it too, the other source shows the other level, and Q is judged by the glitch limit. A hold of DE that falls after the edge hands over to the stored level, which could never differ from a captured level stored first, so that check keeps the intended edge of the setup: edge 0 stores the other level, and Q must take the level that D shows at the edge. The off-grid bench (section 9.8) searches the same states.
 
-Some tables are searched in states beyond those of the cell specification, and the larger requirement is written at each point, as for the select pins. A hold of a flip-flop's data, or of SCE on sdfxtp_1, is searched from either stored level: with the captured level stored first, where Q has no intended edge and is judged by the glitch limit, and with the other level stored, where Q must take the captured level within the pushout rule and keep it while the pin moves away. A clock pulse of a flip-flop and the GATE_N pulse of dlxtn_1 are searched capturing a one and capturing a zero, and the RESET_B pulse of dfrtp_2 with CLK low and with CLK high. The CLK low pulse of a clock gate is searched with its enable held high, where GCLK falls with CLK, and with the enable raised late. In the late state the latch closed on a low enable, so GCLK stayed low through the high phase, and the enable rose while the latch was shut. The low pulse must then open the latch long enough to pass the new level before CLK rises. signoff's arcs check had found the tables searched in one state short of what the other state needs, by 8 to 22 ps on five hold tables and by 10 to 12 ps on three pulse tables, and by 6.2 ps on the CLK low pulse of dlclkp_1 at 10 ps slew (130.3 ps from the late state against 124.1 ps written).
+Some tables are searched in states beyond those of the cell specification, and the larger requirement is written at each point, as for the select pins. A hold of a flip-flop's data, or of SCE on sdfxtp_1, is searched from either stored level: with the captured level stored first, where Q has no intended edge and is judged by the glitch limit, and with the other level stored, where Q must take the captured level within the pushout rule and keep it while the pin moves away. A clock pulse of a flip-flop and the GATE_N pulse of dlxtn_1 are searched capturing a one and capturing a zero, and the RESET_B pulse of dfrtp_2 with CLK low and with CLK high. The CLK low pulse of a clock gate is searched with its enable held high, where GCLK falls with CLK, and with the enable raised late. In the late state the latch closed on a low enable, so GCLK stayed low through the high phase, and the enable rose while the latch was shut. The low pulse must then open the latch long enough to pass the new level before CLK rises. signoff's arcs check had found the tables searched in one state short of what the other state needs, by 8 to 22 ps on five hold tables and by 10 to 12 ps on three pulse tables, and by 6.2 ps on the CLK low pulse of dlclkp_1 at 10 ps slew (130.3 ps from the late state against 124.1 ps written). With the late state searched, that pulse is 226.7 ps at tt_025C_1v80 (124.1 ps with the enable held), and the CLK low pulse of sdlclkp_4 is 240.2 ps (149.9 ps). The late state takes longer because the latch must pass a new level to its output before CLK rises, within the pushout rule, where with the enable held it only has to keep one.
 
 9.6 Time step, load and transient count
 ---------------------------------------

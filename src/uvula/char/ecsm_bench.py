@@ -12,6 +12,7 @@ import numpy as np
 
 from ..corners import HEADER_TABLE, corner as find_corner
 from ..kit.liberty import KitLiberty
+from ..kit.extract import pending_keys
 from ..kit.paths import Kit, KitError
 from ..liberty import ecsm
 from ..liberty.writer import write_atomic
@@ -25,6 +26,9 @@ from .spec import SpecError, load
 # where in its intervals each played-back point lies, on the slew and the load axis; refinement
 # midpoints sit at 0.5, and unequal shares catch an interpolation that swaps the axes
 POINTS = ((0.37, 0.63, "middle"), (0.63, 0.37, "last"))
+
+
+PENDING = Path("signoff/pending")
 
 
 class PlaybackError(Exception):
@@ -204,16 +208,9 @@ def prune(build, corner_name, spec_paths, folder, workers=None, kit=None):
 # signoff bench
 # ---------------------------------------------------------------------------
 
-def listed(pending=Path("signoff/pending")):
-    if not pending.is_file():
-        return set()
-    return {line.split()[0] for line in pending.read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
-
-
 def bench_sidecars(spec_paths, corner_name, build="build"):
     """Each cell's sidecar; an arc missing from it, or a missing sidecar, must stand in the pending list."""
-    keys = listed()
+    keys = pending_keys(PENDING)
     sidecars, left_out = {}, []
     for path in spec_paths:
         spec = load(path)
