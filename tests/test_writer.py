@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 from uvula.char.capacitance import PinCapacitance
 from uvula.char.delay import ArcResult, StateGroup
 from uvula.char.spec import Arc, CapacitanceSpec, CellSpec, State, load
+from uvula.corners import CORNERS
 from uvula.liberty import writer
 from uvula.liberty import constraints as constraint_groups
 
@@ -97,6 +98,16 @@ def test_header_from_kit(parsed, kit_liberty):
     assert float(parsed["slew_lower_threshold_pct_rise"]) == kit_liberty.thresholds.slew_lower_rise
     assert _text(parsed["default_operating_conditions"]) == "tt_025C_1v80"
     assert parsed.get_groups("lu_table_template", "delay_template_2x3")
+
+
+def test_hot_corner_states_its_own_nominal_conditions(kit_liberty):
+    # the header comes from the kit's 25 C table, but a 125 C library must not claim 25 C
+    hot = CORNERS["tt_125C_1v80"]
+    parsed = parse_liberty(writer.library_text(kit_liberty, hot, {}))
+    assert float(parsed["nom_temperature"]) == 125.0 and float(parsed["nom_voltage"]) == 1.8
+    conditions = parsed.get_groups("operating_conditions", "tt_125C_1v80")[0]
+    assert float(conditions["temperature"]) == float(parsed["nom_temperature"])
+    assert _text(parsed["default_operating_conditions"]) == "tt_125C_1v80"
 
 
 def test_tables_slew_by_load(parsed):

@@ -8,12 +8,14 @@ import sys
 from pathlib import Path
 
 from .char.build import characterise, copy_committed, merge
+from .corners import HEADER_TABLE, corner as find_corner
 from .char.ecsm_bench import PlaybackError, prune, worst
 from .char.decks import DeckError
 from .char.sample import SampleError, plan
 from .char.spec import SpecError, load
 from .kit.extract import extract, extract_key, pending_keys
-from .kit.paths import EXTRACTED, KitError
+from .kit.liberty import KitLiberty
+from .kit.paths import EXTRACTED, Kit, KitError
 from .liberty.ecsm import EcsmError
 from .liberty.writer import write_atomic
 from .spice.session import SpiceError
@@ -74,6 +76,20 @@ def _build(groups, build, workers, base_from_build, committed=None):
     return missing
 
 
+def _merge(build, corner_name, workers):
+    """The corner's library and sidecars from the fragments of a finished build, played back again."""
+    folder = Path(build) / "cells" / corner_name
+    fragments = {path.stem: path.read_text() for path in sorted(folder.glob("*.lib"))}
+    sidecars = {path.stem: path.read_text() for path in sorted(folder.glob("*.ecsm"))}
+    if not fragments or set(fragments) != set(sidecars):
+        raise KitError(f"{folder}: no cell fragments, or fragments and sidecars of different cells")
+    corner = find_corner(corner_name)
+    kitlib = KitLiberty(Kit().liberty(HEADER_TABLE), list(fragments))
+    print(f"wrote {merge(corner, kitlib, fragments, build, None, sidecars)}", flush=True)
+    specs = [path for path in CELL_SPECS if load(path).cell in fragments]
+    return _playback(build, corner_name, specs, workers)
+
+
 def _playback(build, corner_name, specs, workers):
     """Plays back the fresh sidecars off grid and leaves out each arc that misses."""
     if not specs:
@@ -117,6 +133,8 @@ def main(argv=None):
     pull.add_argument("cells", nargs="+")
     commands.add_parser("library", help="characterise every cell at every corner into build/lib")
     commands.add_parser("sample", help="copy lib/ to build/lib and characterise the CI sample afresh")
+    remerge = commands.add_parser("merge", help="write build/lib/CORNER again from the fragments under build/cells/CORNER")
+    remerge.add_argument("corner")
     again = commands.add_parser("playback", help="play back the sidecars of build/lib off grid, leaving out misses")
     again.add_argument("corner")
     again.add_argument("specs", nargs="+")
@@ -135,6 +153,8 @@ def main(argv=None):
             for spec, corner_name in SAMPLE:
                 groups.setdefault(corner_name, []).append(spec)
             missing = _build(groups, args.build, args.jobs, True, committed="lib")
+        elif args.command == "merge":
+            missing = _merge(args.build, args.corner, args.jobs)
         elif args.command == "playback":
             missing = _playback(args.build, args.corner, args.specs, args.jobs)
         else:

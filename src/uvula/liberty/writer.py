@@ -109,8 +109,10 @@ def delay_template_name(n1, n2):
 
 def header_lines(kitlib, corner, sizes):
     lines = []
+    # the nominal voltage and temperature are the corner's, whichever kit table gave the header
+    own = {"nom_voltage": corner.vdd, "nom_temperature": corner.temp}
     for name, value in kitlib.copied_header():
-        lines.append(_attribute_line(name, getattr(value, "value", value), 4))
+        lines.append(_attribute_line(name, own.get(name, getattr(value, "value", value)), 4))
     lines += [f'    default_operating_conditions : "{corner.name}";',
               f'    operating_conditions ("{corner.name}") {{',
               f"        process : 1;", f"        voltage : {number(corner.vdd)};",

@@ -63,7 +63,7 @@ The specification names lctime for the comparison with another characteriser. lc
 
 ## 6. State of the build
 
-The driver stage is built for the six cells at tt_025C_1v80. It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, seven deck templates, six cell specifications, the side-state search, grid refinement, leakage and internal energy, the constraint search and its off-grid bench, the table lookup and the Liberty writer. The note *Characterisation method* in doc/ describes how each table is measured.
+The driver stage is built for the six cells at both corners of the specification, tt_025C_1v80 and tt_125C_1v80 (tt process, 1.80 V). It contains the kit readers (tt Liberty header and index grids, LEF sizes, every path taken from $PDK_ROOT), the ngspice session runner, seven deck templates, six cell specifications, the side-state search, grid refinement, leakage and internal energy, the constraint search and its off-grid bench, the table lookup, the Liberty writer, and the ECSM sidecar writer, reader and playback bench. The note *Characterisation method* in doc/ describes how each table is measured.
 
 The written arcs, constraints and power groups are listed below. Each delay table starts on the kit's 7 by 7 grid for its arc and each constraint table on the kit's 3 by 3 grid (pulse widths on the kit's three slews), and both gain points where interpolation misses (*Characterisation method*, sections 6 and 9). Where an arc lists several side states, each state is written as its own timing group, with a when and a matching sdf_cond and tables from that state's runs, and all groups of an arc share one refined grid (section 5 of the same note). A timing tool without case analysis takes the worst of them. Where a constraint depends on the captured level, the larger requirement is written (section 9).
 
@@ -100,13 +100,15 @@ The written arcs, constraints and power groups are listed below. Each delay tabl
 | every cell                 | every output arc above                           | the side states of the arc, one group each                                    | internal_power (rise_power, fall_power on the arc's grid) |
 | every cell                 | cell                                             | every state the function allows                                               | leakage_power per state, cell_leakage_power               |
 
-The constraint rows name what is specified and searched. Of the 52 constraint tables, 50 meet their bound after refinement and are written. The other 2 are left out of the library and stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md lists both). Holds of the flip-flops are searched from either stored level, and clock, enable and clear pulses for either captured level or clock level, with the larger requirement written (*Characterisation method*, section 9.5).
+The constraint rows name what is specified and searched. At each corner all 52 constraint tables meet their bound after refinement and are written. Holds of the flip-flops are searched from either stored level, clock, enable and clear pulses for either captured level or clock level, and a clock gate's low pulse with its enable held or raised late, with the larger requirement written (*Characterisation method*, section 9.5).
 
 Each cell group also carries its ff, latch or statetable group, pg_pin groups and area from the kit LEF. The two clock gates carry clock_gating_integrated_cell and the clock_gate_* pin attributes, and sdfxtp_1 carries a test_cell group.
 
-The committed library in lib/tt_025C_1v80/ names the command and commit that wrote it in its first lines. It is characterised from the extracted netlists, and signoff's reference check gives a pooled median error of 4.3% against the kit's tables (bound 10%); the off-grid constraint bench's worst ratio is 0.617 (1 or less passes). `signoff run signoff/uvula.toml` judges it, and its spec row constraint_offgrid runs the off-grid constraint bench on all six cells. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables, reports/side_states_tt.md the side states and grids, reports/power_tt.md the leakage per state and signoff's leakage and energy items, reports/constraints_tt.md the constraint tables, their grids and the bench, and reports/budget.md the CPU time. signoff judges only what is built.
+Every delay arc also carries an ECSM waveform per table point, in a sidecar per cell and corner, lib/CORNER/ecsm/CELL.ecsm (*Characterisation method*, section 10.1). Its 13 crossing times, at fixed shares of the output swing from the input's 50% crossing, come from the same transients as the delay and transition tables. Timing tools do not read the sidecar. It is played back in ngspice at two points per timing group off the grid in both axes, and every crossing must lie within 5% of the delay there or 2 ps (section 10.2).
 
-Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds the constraint tables left out, one test case kept as a listed miss, the tt_125C_1v80 corner, ECSM, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc or constraint table whose refined grid still misses its bound is left out of the library and must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
+The committed libraries in lib/tt_025C_1v80/ and lib/tt_125C_1v80/ name the command and commit that wrote them in their first lines. They are characterised from the extracted netlists. The kit ships a Liberty table at tt_025C_1v80 only, so signoff's median comparison against the kit applies there alone, and the hot corner is held to signoff's direct ngspice checks and the project's benches. `signoff run signoff/uvula.toml` judges both corners. Its spec row constraint_offgrid runs the off-grid constraint bench and its row ecsm_playback the ECSM playback bench, each on all six cells at both corners. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables and the hot corner as not comparable, reports/ecsm.md the playback error per arc and corner, reports/side_states_*.md the side states and grids, reports/power_*.md the leakage per state and signoff's leakage and energy items, reports/constraints_*.md the constraint tables, their grids and the bench, and reports/budget.md the CPU time. signoff judges only what is built.
+
+Everything not built or not met stands in signoff/pending, one row per item with its reason, and that file is the one list. It holds one test case kept as a listed miss, the CharLib comparison, Yosys mapping, the wire models, the driver-into-line stage and the planted faults. An arc or constraint table whose refined grid still misses its bound is left out of the library, and an arc whose ECSM waveforms miss in playback is left out of its sidecar. Either must be added to that list by name with its measured error. The note *Design review findings* in doc/ maps each finding of the design review to its test and, where that is not built, to its pending row.
 
 ## 7. Repository layout
 
@@ -117,14 +119,14 @@ The folders in use now are listed below.
 | src/uvula/kit     | locating kit files under $PDK_ROOT, reading the Liberty header and index grids and LEF sizes, extraction one cell at a time |
 | src/uvula/spice   | ngspice session runner, strict result parser, runner that holds all arcs to -j processes   |
 | src/uvula/decks   | SPICE deck templates: flop_delay.sp, unate_delay.sp, clear_delay.sp, pin_capacitance.sp, leakage.sp, pin_energy.sp, constraint.sp |
-| src/uvula/char    | cell specifications, delay, capacitance, leakage, energy and constraint measurement, grid refinement and pulse-width breakpoints, the off-grid constraint bench, the sample plan, the build of one corner |
-| src/uvula/liberty | Liberty writer, table lookup (OpenSTA's bilinear rule) and cell-group merge                |
-| src/uvula/report  | errors against the kit's tables (from signoff's report), side states and grids, constraints and power (from the build summary) |
+| src/uvula/char    | cell specifications, delay, capacitance, leakage, energy and constraint measurement, grid refinement and pulse-width breakpoints, the off-grid constraint bench, the sample plan, the build of one corner, the ECSM playback |
+| src/uvula/liberty | Liberty writer, table lookup (OpenSTA's bilinear rule), cell-group merge, ECSM sidecar writer and reader, and the sidecar's check against its tables |
+| src/uvula/report  | errors against the kit's tables (from signoff's report), side states and grids, constraints and power (from the build summary), ECSM playback (from the build and signoff's bench) |
 | src/uvula/wires   | wire models (not built yet)                                                                |
 | src/uvula/drive   | driver-into-line stage (not built yet)                                                     |
 | cells/            | one TOML specification per cell (dfrtp_2, dlclkp_1, sdlclkp_4, edfxtp_1, dlxtn_1, sdfxtp_1) |
 | signoff/          | signoff configuration (uvula.toml) and the pending list (pending)                          |
-| lib/              | committed Liberty per corner, generated, with its generator, command and commit in its first lines |
+| lib/              | committed Liberty and ECSM sidecars per corner, generated, with their generator, command and commit in their first lines |
 | reports/          | committed short reports, each naming the run that made it                                  |
 | doc/              | method note and design review table (reStructuredText)                                     |
 | tests/            | pytest suites, with project-written inputs in tests/cases/ (hand decks, sample, constraint cases) |
