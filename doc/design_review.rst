@@ -22,7 +22,7 @@ Design review findings
      - high
      - Grid refinement applies to constraint and pulse-width tables as well as delay tables, and the constraint search resolves to 0.25 ps.
      - The off-grid constraint bench (one point off grid in both axes per table), run by signoff as the spec row constraint_offgrid. Delay tables are covered by signoff's arcs items between grid points.
-     - Built at tt_025C_1v80, and the finding still holds for most tables. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). Two rounds were not enough for 31 of the 52 tables, which stand in signoff/pending under miss:CELL:CONSTRAINT:TABLE with their measured errors (reports/constraints_tt.md). The dfrtp_2 D setup rise table of this finding is one of them, and tests/test_constraint.py keeps its case as an expected failure. The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells at both corners.
+     - Built at both corners. Constraint and pulse-width tables start on the kit's grids and go through the refinement of delay tables with the bound of 5% or 2 ps, in up to four rounds, and a table that still misses is left out and listed (*Characterisation method*, sections 9.2 and 9.7). In the build at fb97867 all 52 tables of each corner meet their bound and are written (reports/constraints_tt.md and reports/constraints_tt_125C.md). The bench is built (section 9.8), and signoff/uvula.toml runs it on all six cells at both corners. Its worst ratio is 0.617 at tt_025C_1v80 and 0.590 at tt_125C_1v80.
    * - R2
      - A bisection search over every constraint table at both corners, with refinement, costs several times the full-build budget. The constraint job of sdfxtp_1, run as one process, alone took longer than the whole build is allowed.
      - high
@@ -170,7 +170,7 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - medium
      - Table 9 of *uvula-ladder architecture*, section 12, is recounted from the measured cost of a constraint transient, 150 searched points per table and 7 transients per point, for both corners and for the CI sample on committed grids.
      - reports/budget.md, which sets each run's measured figures beside Table 9.
-     - reports/budget.md sets the full build on extracted netlists at tt_025C_1v80 and the clean-clone CI run beside the recounted Table 9, with the transients per constraint point for each kind of table. The 125 C corner is not built (corners:tt_125C_1v80).
+     - reports/budget.md sets the full build on extracted netlists at both corners and the clean-clone CI runs beside the recounted Table 9, with the transients per constraint point for each kind of table. The build misses the plan's CPU time by a factor of 2.7, and the report gives the measured causes.
    * - R14
      - The flow's sky130hd power grid places its VDD and VSS straps on met5 half a pitch apart, so the nearest strap is at most a quarter pitch away. Taking half a pitch as the distance puts about a third too much inductance at the top of the inductance bracket, a geometry that no wire on this grid can have.
      - medium
