@@ -575,3 +575,29 @@ def test_cut_of_a_group_from_another_text_fails(text, sidecar):
     stray = ecsm.TimingGroup("Y", "A", "combinational", "positive_unate", line=10_000, end=10_010)
     with pytest.raises(EcsmError, match="no line span"):
         ecsm.without_groups(text, [stray], "stray")
+
+
+# ---------------------------------------------------------------------------
+# cells without waveforms
+# ---------------------------------------------------------------------------
+
+def test_a_cell_without_arcs_gets_no_sidecar(kit_liberty, corner):
+    with pytest.raises(EcsmError, match="no arc to write waveforms of"):
+        ecsm.sidecar_text(CELL, corner, kit_liberty.copied_header(), [], FRACTIONS)
+
+
+def test_merge_drops_the_old_sidecar_of_a_fresh_cell_without_waveforms(kit_liberty, corner, tmp_path):
+    from uvula.char.build import merge
+
+    capacitances = {pin: PinCapacitance(pin, 0.0021, 0.0019, {}, {}) for pin in ("A", "B", "C")}
+    fragment = "\n".join(writer.cell_lines(_spec(), 6.25, [], capacitances)) + "\n"
+    stale = ecsm.sidecar_path(tmp_path, corner.name, CELL)
+    other = ecsm.sidecar_path(tmp_path, corner.name, "sky130_fd_sc_hd__other")
+    for path in (stale, other):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("from before\n")
+    base = tmp_path / "lib" / corner.name / f"uvula_ladder__{corner.name}.lib"
+    base.write_text(writer.library_text(kit_liberty, corner, {}))
+    merge(corner, kit_liberty, {CELL: fragment}, tmp_path, base, sidecars={})
+    # the fresh cell's old waveforms go, a cell the run did not touch keeps its own
+    assert not stale.exists() and other.read_text() == "from before\n"

@@ -81,12 +81,12 @@ def _merge(build, corner_name, workers):
     folder = Path(build) / "cells" / corner_name
     fragments = {path.stem: path.read_text() for path in sorted(folder.glob("*.lib"))}
     sidecars = {path.stem: path.read_text() for path in sorted(folder.glob("*.ecsm"))}
-    if not fragments or set(fragments) != set(sidecars):
-        raise KitError(f"{folder}: no cell fragments, or fragments and sidecars of different cells")
+    if not fragments or not set(sidecars) <= set(fragments):
+        raise KitError(f"{folder}: no cell fragments, or a sidecar without its fragment")
     corner = find_corner(corner_name)
     kitlib = KitLiberty(Kit().liberty(HEADER_TABLE), list(fragments))
     print(f"wrote {merge(corner, kitlib, fragments, build, None, sidecars)}", flush=True)
-    specs = [path for path in CELL_SPECS if load(path).cell in fragments]
+    specs = [path for path in CELL_SPECS if load(path).cell in sidecars]
     return _playback(build, corner_name, specs, workers)
 
 

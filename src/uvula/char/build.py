@@ -231,9 +231,12 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         width, height = cell_size(kit.lef, spec.cell)
         text = "\n".join(writer.cell_lines(spec, width * height, arcs, caps, power, constraints)) + "\n"
         writer.write_atomic(folder / f"{spec.cell}.lib", text)
-        waves = ecsm.sidecar_text(spec.cell, corner, kitlib.copied_header(), arcs, delay.FRACTIONS)
-        writer.write_atomic(folder / f"{spec.cell}.ecsm", waves)
-        sidecars[spec.cell] = waves
+        # a cell whose every arc is left out has no waveforms, so no sidecar
+        (folder / f"{spec.cell}.ecsm").unlink(missing_ok=True)
+        if arcs:
+            waves = ecsm.sidecar_text(spec.cell, corner, kitlib.copied_header(), arcs, delay.FRACTIONS)
+            writer.write_atomic(folder / f"{spec.cell}.ecsm", waves)
+            sidecars[spec.cell] = waves
         flags = [flag for result in arcs for flag in result.flags]
         writer.write_atomic(folder / f"{spec.cell}.flags", "\n".join(flags) + ("\n" if flags else ""))
         for flag in flags:
@@ -260,7 +263,12 @@ def merge(corner, kitlib, fragments, build="build", base=None, sidecars=None):
     if base is None:
         # a full build leaves no sidecar of a cell it did not characterise
         shutil.rmtree(target.parent / "ecsm", ignore_errors=True)
-    for cell, text in (sidecars or {}).items():
+    sidecars = sidecars or {}
+    for cell in fragments:
+        # a fresh cell without waveforms keeps no sidecar from before
+        if cell not in sidecars:
+            ecsm.sidecar_path(build, corner.name, cell).unlink(missing_ok=True)
+    for cell, text in sidecars.items():
         writer.write_atomic(ecsm.sidecar_path(build, corner.name, cell), text)
     return target
 

@@ -104,6 +104,8 @@ def group_lines(pin, related_pin, timing_type, timing_sense, when, sdf_cond, sle
 def sidecar_text(cell, corner, header, arcs, fractions):
     """The sidecar of one cell: `header` is [(name, value)] from the kit, `arcs` are ArcResult whose
     state groups carry their ECSM times."""
+    if not arcs:
+        raise EcsmError(f"{cell}: no arc to write waveforms of")
     library = f"uvula_ladder__{corner.name}__ecsm"
     lines = [generator_comment(f"ECSM waveforms of {cell} at {corner.name}").rstrip("\n"),
              f"/* index_1 holds shares of the output swing travelled (rising and falling edges alike), and\n"
