@@ -14,7 +14,9 @@ Every deck simulates the netlist that `signoff extract signoff/uvula.toml CELL` 
 
 signoff simulates the same netlists (parasitics = "c" in signoff/uvula.toml) and holds the pooled median error against the kit's tables to 10%.
 
-A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, up to 40 points of one constraint table in one state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the tt section of sky130.lib.spice and the cell's extracted netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
+A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, up to 40 points of one constraint table in one state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the device models and the cell's extracted netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
+
+Loading the whole tt section of sky130.lib.spice costs 5.8 CPU s on this machine, more than all the transients of a short session. A deck therefore loads only the files of that section which its netlist needs (src/uvula/kit/models.py). The reader follows the section's includes, takes the file that defines each device type the netlist instantiates (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__special_nfet_01v8 in the six cells), and adds every file that defines a parameter which a loaded line reads, until nothing more is needed. Lines inside subcircuits count only for the devices taken, because ngspice reads the others' parameters only when they are instantiated. The section's own .param lines and its .option scale lines are copied in as lines. For the six cells this gives models_fet.spice, the special nfet's model and mismatch files, models_global.spice and the fet_tt and res_nom parameter files, which load in 0.1 CPU s. A netlist that instantiates a device type outside the subset stops the deck with the device's name. One point of every cell gives the same values to a relative 1e-6 with the subset and with the whole section (tests/test_models.py). signoff's header is not changed, so signoff's checks and the project's benches still load the whole section.
 
 Results leave ngspice only as "name = value" lines. The parser requires every expected name with a finite value, and a zero exit status. A missing or failed value stops the job with a message that names the cell, arc, point and deck.
 
@@ -239,7 +241,7 @@ Setup, hold, recovery, removal and minimum pulse width are each found as the bou
 
 The constraint deck searches one constraint table in one state, and a session holds up to 40 points of it, taken in turn. Each table and each refinement step (section 9.7) starts sessions of its own. Every point first runs at a relaxed offset of 1 ns plus both ramp times (for a pulse, 2 ns above its ramp floor). This run measures the relaxed delay d0 from the reference edge's 50% crossing to the output's 50% crossing, where the reference edge is the edge that should switch the output (Table 5). Where the point intends no output edge, the relaxed run must pass the point's rule instead, or the job stops.
 
-The search works on a margin m that is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay from the reference edge's 50% crossing to the output's first 50% crossing after it. An output that does not cross before the end of the transient is given that end as its delay. The crossing is sought from 0.5 ns before the reference edge, and an output that is already past its threshold there (GCLK of a clock gate, still high from the clock pulse before the one measured) must first come back across it, so that only a later crossing counts. A guard of section 9.3 that fails takes the place of m. Such a run, like a run with no crossing, tells only that the point fails. Where the point intends no output edge, m is the glitch margin of section 9.3, which also tells only pass or fail.
+The search works on a margin m that is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay from the reference edge's 50% crossing to the output's first 50% crossing after it. An output that does not cross before the end of the transient is given that end as its delay. Every run, the relaxed one included, starts from a stored state and ends once its outcome is decided (section 9.9). The crossing is sought from 0.5 ns before the reference edge, and an output that is already past its threshold there (GCLK of a clock gate, still high from the clock pulse before the one measured) must first come back across it, so that only a later crossing counts. A guard of section 9.3 that fails takes the place of m. Such a run, like a run with no crossing, tells only that the point fails. Where the point intends no output edge, m is the glitch margin of section 9.3, which also tells only pass or fail.
 
 A point that lies between two points already searched on one table line starts from the value interpolated between them. Every midpoint of refinement (section 6) and every point on a grid line that refinement adds is such a point, and where both lines through the point hold such a pair, the closer pair is used. Each side state keeps its own values for this. The rules below apply where no such pair exists, which is the case on the kit's grid.
 
@@ -254,9 +256,9 @@ The offset is searched from -(0.5 ns plus both ramp times) to 1.5 ns plus both r
 9.3 Pass rule
 -------------
 
-The margin m of a point is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay to the output's first 50% crossing (section 9.2), so a point passes when its delay is no more than 10% over the relaxed delay, the library's violation_delay_degrade_pct of 10. The output must then stay within 10% of the swing of its new rail, from two relaxed output transitions after that time to the end of the point, or on a clock gate until CLK falls.
+The margin m of a point is positive where the cell works. Where the point intends an output edge, m is 1.10 d0 less the delay to the output's first 50% crossing (section 9.2), so a point passes when its delay is no more than 10% over the relaxed delay, the library's violation_delay_degrade_pct of 10. The output must then stay within 10% of the swing of its new rail, from two relaxed output transitions after that time to the end of the run.
 
-Where the point intends no output edge, m is 0.1 less the largest excursion of the output from its rail as a share of the swing, which is the glitch limit. The window runs from the start of the related edge to the end of the point, or to the falling CLK edge on a clock gate. This applies to setup as it does to hold and removal, so a runt that still ends at the right level fails the point.
+Where the point intends no output edge, m is 0.1 less the largest excursion of the output from its rail as a share of the swing, which is the glitch limit. The window runs from the start of the related edge to the end of the run. This applies to setup as it does to hold and removal, so a runt that still ends at the right level fails the point.
 
 The low CLK pulse of a clock gate also requires GCLK to come within 10% of the swing of low before the rising CLK edge's 50% crossing. Such a guard, like the one on the new rail, enters m only where it fails, so that m keeps the slope of the main rule near the boundary.
 
@@ -283,7 +285,7 @@ The cell specification's constraint entries name a scenario for each constraint 
      - Edge 0 stores a zero, and D then rises. For the high pulse CLK rises at the table slew and falls x later. For the low pulse CLK is already high, falls at the table slew and rises x later. Q must rise, with the last rising CLK edge as reference.
    * - gate_enable
      - setup and hold against CLK of GATE on dlclkp_1, GATE on sdlclkp_4 (SCE low) and SCE on sdlclkp_4 (GATE low)
-     - CLK starts low. A rising enable before the CLK edge (setup, rise_constraint) and a falling one after it (hold, fall_constraint) must give a full GCLK pulse that stays high until CLK falls, with the CLK edge as reference. A falling enable before the edge (setup, fall_constraint) and a rising one after it (hold, rise_constraint) must leave GCLK low, judged by the glitch limit over the whole CLK high phase.
+     - CLK starts low. A rising enable before the CLK edge (setup, rise_constraint) and a falling one after it (hold, fall_constraint) must give a full GCLK pulse that stays high to the end of the run, with the CLK edge as reference. A falling enable before the edge (setup, fall_constraint) and a rising one after it (hold, rise_constraint) must leave GCLK low, judged by the glitch limit to the end of the run. CLK stays high throughout.
    * - gate_clock
      - CLK low pulse of dlclkp_1 (GATE high) and sdlclkp_4 (GATE high, SCE low)
      - CLK rises fast, then falls at the table slew and rises x later. GCLK must come within 10% of low (section 9.3) and then rise, with the second rising CLK edge as reference.
@@ -364,6 +366,17 @@ The templates are named after the final grid's size. constraint_template_NxM has
 The constraint bench (python -m uvula.char.constraint_bench) is a [[bench]] command of signoff, which gives it the corner, a run folder, signoff's model header and signoff's cell netlist. For every constraint table of the cells it is given, it takes one point off the grid in both axes, 37% into the widest interval of each axis, so the point is neither a grid point nor a refinement midpoint. At that point it runs a direct search by the rules of this section, with signoff's header and netlist in every state that the table serves, keeps the largest result and compares it with the table's value there by the lookup of section 6. It judges the tables that the library holds. A table that the library leaves out must have its row in signoff/pending, or the bench fails. It prints one line per table, then the worst error as a ratio to the bound of section 9.7 (worst_ratio), in percent (worst_pct) and in ps (worst_ps).
 
 The spec row constraint_offgrid in signoff/uvula.toml requires the figure constraints.worst_ratio to be at most 1. The same file gives the bench all six cells, so it runs every constraint table of the library, DE and SCE in both data states included.
+
+9.9 Stored state and run frame
+------------------------------
+
+Every scenario of Table 5 begins with edges that only set up a state (a fast clock pulse that stores a level, a data move after it, or nothing where the inputs' levels alone set the state), followed by an idle stretch before the edges the search moves. A search run does not repeat these. The edges up to the end of the set-up (1.0 ns plus one fast ramp on the flip-flops and the latch, 0.6 ns plus one fast ramp on a clock gate's pulse, none on the others) are run once per cell, corner, state and stored level, in a settling run. It reads every internal net of the extracted subcircuit and the output at the time where the search's first run would start at the scenario's starting guess, which is where the deck without stored states began its search and so how long the cell had idled there. Each search run then starts 0.2 ns before its first edge after the set-up, from that state written as .ic on every internal net and the output, with the inputs held at their stored levels. It ends at its last input edge plus the output's settle window of section 4 (0.5 ns, six times the drive resistance into the 2 fF load, and half the longer ramp), which is where its outcome is decided. Every check window that ran to the end of the old transient ends there too, and on a clock gate CLK no longer falls.
+
+A run whose simulated time stops short of its end by more than 0.1 ps, the rounding of its end time, has decided nothing. The search then stops and its point is unresolved, never passed. Before the first point of a session, a 0.2 ns run from the stored state reads the output where the first edge would start. Where it lies more than 10% of the swing from the scenario's stored level, the job stops with the cell, corner, state and level named. The settling run checks the same at its own end. A stored state that lacks an internal net of the cell, or holds a net outside the supplies by more than 0.5 V, stops the job as well (tests/test_stored_state.py).
+
+Settling runs are shared by every table of a build whose inputs went through the same edges to the same time. They are not shared by tables whose states have equal levels but another history. Nets between two transistors that are both off keep what the history left on them, and the relaxed delay of dfrtp_2 at 0.5 ns on both slews came out 0.85 ps apart between a state reached by clearing the flop (458.55 ps) and one reached by clocking it (459.40 ps). Taken from the clocked state, the recovery point moved by 1.96 ps. For the same reason the relaxed run stays with its point: it depends on the slew pair and the state, and it is made once for each, in the point's own session.
+
+The deck before stored states ran the whole scenario from time zero in every run. tests/cases/constraint/expected_points.json holds that deck's value at one point of every constraint table of every cell at tt_025C_1v80, in every state the table is searched in (82 searches), and tests/test_constraint_points.py holds today's deck to each within 0.05 ps. 81 of them agree within 0.03 ps and most exactly. The search of edfxtp_1 DE hold fall_constraint capturing a one comes out 0.055 ps lower, and stands as a listed miss. It lies on the steep pushout of a select hold, where the run's own time points, which now start elsewhere, move the delay at a fixed offset by 0.3 ps, and reading the stored state 1 ns or 3 ns later moved it by a further 0.09 ps and 0.28 ps. The 82 searches took 688 CPU s with the old deck and 131 CPU s with this one.
 
 10. Outputs
 ===========

@@ -18,6 +18,7 @@ from uvula.liberty import constraints as groups
 from uvula.liberty.table import lookup
 from uvula.char.spec import load
 from uvula.spice import session as spice
+from uvula.spice.pool import Runner
 from uvula.spice.session import Session, SpiceError
 
 UNIT  = Path(__file__).resolve().parent / "cases" / "unit"
@@ -88,8 +89,9 @@ def _search(tmp_path, margins, guess_ns, x_min_ns=-1.0, x_max_ns=2.0, floor=Fals
 
     With `pin_ns` a first point is put in front that passes everywhere above pin_ns, so it resolves to
     exactly that offset and the next point's prediction is pin_ns."""
-    common = {"cell": "dummy_cell", "table": "analytic", "corner": "none", "models": "", "netlist": UNIT / "dummy_cell.sp",
-              "temp": "25", "vdd": "1.8", "sources": "", "connections": "vpwr vgnd", "out": "vpwr", "cload": "1e-15",
+    common = {"cell": "dummy_cell", "table": "analytic", "corner": "none", "header": "", "netlist": UNIT / "dummy_cell.sp",
+              "temp": "25", "vdd": "1.8", "sources": "", "sides": "", "initial": "", "state_check": "",
+              "connections": "vpwr vgnd", "out": "vpwr", "cload": "1e-15",
               "saved": "v(vpwr)", **C.session_fields(guess_ns if pin_ns is None else pin_ns)}
     ranges = [(x_min_ns, x_max_ns, floor)] * len(margins)
     if pin_ns is not None:
@@ -99,10 +101,11 @@ def _search(tmp_path, margins, guess_ns, x_min_ns=-1.0, x_max_ns=2.0, floor=Fals
     blocks, expected, scenarios = [], {}, []
     for k, (margin, (low, high, at_floor)) in enumerate(zip(margins, ranges)):
         p = f"p{k}"
-        blocks.append({"p": p, "relaxed": "1e-9", "relaxed_stimulus": "", "relaxed_measure": "",
-                       "relaxed_keep": f"let {p}_relaxed = 1", "stimulus": "", "simulate": "", "discard": "",
+        blocks.append({"p": p, "relaxed": "1e-9", "relaxed_stimulus": "let tstop = 1e-9", "relaxed_measure": "",
+                       "relaxed_keep": f"let {p}_relaxed = 1", "stimulus": "", "simulate": "  let undecided = 0",
+                       "discard": "",
                        "margin": _lines(margin, edge), "x_min": f"{low * 1e-9:.9e}", "x_max": f"{high * 1e-9:.9e}",
-                       "tstop": "1e-9", "tmax": "1e-11", **C.search_fields(edge, C.line_trend(points, k)),
+                       "tmax": "1e-11", **C.search_fields(edge, C.line_trend(points, k)),
                        "predict": C._predict_lines(SimpleNamespace(cross=True if edge else None, x_min=low, x_max=high),
                                                    None if predictions is None else predictions[k])})
         for name in ("value", "width", "runs", "phase", "relaxed"):
@@ -112,9 +115,9 @@ def _search(tmp_path, margins, guess_ns, x_min_ns=-1.0, x_max_ns=2.0, floor=Fals
     item = Session("analytic", deck, expected)
     item.points, item.scenarios = points, scenarios
     spice.run(item, tmp_path)
-    spec = SimpleNamespace(cell="dummy_cell")
-    c = SimpleNamespace(name="analytic")
-    return C.table_values(spec, c, "rise_constraint", item), item
+    setup = SimpleNamespace(spec=SimpleNamespace(cell="dummy_cell"), c=SimpleNamespace(name="analytic"),
+                            table="rise_constraint")
+    return C.table_values(setup, item), item
 
 
 def _values(result):
@@ -322,14 +325,15 @@ def test_pushout_limit_is_ten_percent(dfrtp, kit_liberty):
 
 def test_delay_without_crossing_is_the_window_end(dfrtp, kit_liberty):
     s, block = _blocks(dfrtp, "D_setup_rising", "rise_constraint", kit_liberty.thresholds)
-    end = f"{s.tstop * 1e-9:.9e}"
     simulate = block["simulate"].splitlines()
-    assert f"  let dly = {end} - tref" in simulate and "  let nocross = 1" in simulate
+    # tstop is the run's end: its last input edge plus the settle window, from the run's start
+    assert "    let dly = tstop - tref" in simulate and "    let nocross = 1" in simulate
+    assert f"  let tstop = tlast + {s.window * 1e-9:.9e} - t0" in block["stimulus"].splitlines()
     # the delay is measured only where the output got past its 50% point after the reference edge
-    assert simulate.index("    if vpeak > 0.9") < simulate.index("      let dly = dq")
+    assert simulate.index("      if vpeak > 0.9") < simulate.index("        let dly = dq")
     # an output already high when the window opens must come back below 0.9 V first
-    assert simulate.index("  if vstart > 0.9") < simulate.index("    if vback < 0.9")
-    assert simulate.index("      meas tran tback when v(q)=0.9 fall=1 td=$&tseek") < simulate.index("  if open = 1")
+    assert simulate.index("    if vstart > 0.9") < simulate.index("      if vback < 0.9")
+    assert simulate.index("        meas tran tback when v(q)=0.9 fall=1 td=$&tseek") < simulate.index("    if open = 1")
     assert "td=$&tfrom3" in [line for line in simulate if "meas tran dq" in line][0]
     assert "let sat = {$tp}.nocross" in block["margin"]
 
@@ -339,10 +343,9 @@ def test_gate_clock_pulse_point_resolves(tmp_path, kit, kit_liberty, corner, rea
     # for GCLK to fall once made the delay measurement fail with "trig(TARG): out of interval"
     spec = load(CELLS / "dlclkp_1.toml")
     c = next(c for c in spec.constraints if c.name == "CLK_min_pulse_width")
-    item = C.table_session(spec, c, "fall_constraint", corner, kit, kit_liberty.thresholds,
-                           [C.Point(0.01, None), C.Point(0.5, None)], "gate_pulse")
-    spice.run(item, tmp_path)
-    found = C.table_values(spec, c, "fall_constraint", item)
+    setup = C.setup_for(spec, c, "fall_constraint", corner, kit, kit_liberty.thresholds)
+    item = C.search(setup, [C.Point(0.01, None), C.Point(0.5, None)], Runner(tmp_path, 1), "gate_pulse")
+    found = C.table_values(setup, item)
     assert 0.1 < found[(0.01, None)]["fall_constraint"] < 0.5
     # at 0.5 ns the pulse works at its ramp floor
     assert found[(0.5, None)]["fall_constraint"] == pytest.approx(kit_liberty.thresholds.ramp_time(0.5) + 0.002)
@@ -350,9 +353,14 @@ def test_gate_clock_pulse_point_resolves(tmp_path, kit, kit_liberty, corner, rea
 
 def test_stimulus_times_keep_full_precision(dfrtp, kit_liberty):
     s, block = _blocks(dfrtp, "D_setup_rising", "rise_constraint", kit_liberty.thresholds)
-    written = [line.split() for line in block["stimulus"].splitlines() if line.strip().startswith("compose w_clk")]
-    times = [float(t) for t in written[0][3::2]]
-    assert times == [a * 1e-9 for a, _, _ in s.waves["CLK"]]
+    lines = block["stimulus"].splitlines()
+    # the clock pulse that stores the level is gone: the run starts from the stored state at its level
+    assert [line.split() for line in lines if line.strip().startswith("compose w_clk")][0][3:5] == ["0", "0"]
+    # every corner after it is set on the vector at full precision, less the run's start
+    set_clk = [line.split("=", 1)[1].strip() for line in lines if line.strip().startswith("let w_clk[")]
+    measured = [(a, b) for a, b, _ in s.waves["CLK"] if b != 0 or a > s.stored_by]
+    assert set_clk == [f"{a * 1e-9:.17g} - t0" for a, _ in measured]
+    assert float(set_clk[0].split()[0]) == measured[0][0] * 1e-9
     # corners that move with x are set on the vector, never substituted as text
     assert "$&" not in block["stimulus"] and "let w_d[2] = " in block["stimulus"]
 
@@ -431,9 +439,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "constraint"
 
 def _real_point(tmp_path, spec, name, table, point, corner, kit, thresholds):
     c = next(c for c in spec.constraints if c.name == name)
-    item = C.table_session(spec, c, table, corner, kit, thresholds, [point], "real")
-    spice.run(item, tmp_path)
-    return C.table_values(spec, c, table, item)[(point.related, point.constrained)][table], item
+    setup = C.setup_for(spec, c, table, corner, kit, thresholds)
+    item = C.search(setup, [point], Runner(tmp_path, 1), "real")
+    return C.table_values(setup, item)[(point.related, point.constrained)][table], item
 
 
 def test_real_setup_point_resolves(tmp_path, dfrtp, kit, kit_liberty, corner, real_ngspice):
@@ -453,9 +461,8 @@ def test_point_that_stopped_a_build_resolves(tmp_path, kit, kit_liberty, corner,
                               kit_liberty.thresholds)
     assert item.values["p0_width"] < C.TOLERANCE_PS * 1e-12
     assert "timestep too small" not in (item.folder / "ngspice.log").read_text().lower()
-    # the clock corner reaches ngspice exactly as computed
-    compose = next(line.split() for line in item.deck.splitlines() if line.strip().startswith("compose w_clk"))
-    assert case["clock_start"] in [float(t) for t in compose[3::2]]
+    # the clock corner reaches ngspice exactly as computed, less the run's start
+    assert f"{case['clock_start']:.17g} - t0" in item.deck
 
 
 # ---------------------------------------------------------------------------
@@ -646,9 +653,9 @@ def test_r1_setup_between_grid_points(tmp_path, dfrtp, kit, kit_liberty, corner)
     stated = lookup(index_1, index_2, values, 0.255, 0.01)
     c = next(c for c in dfrtp.constraints if c.name == "D_setup_rising")
     point = C.Point(0.255, 0.01)
-    item = C.table_session(dfrtp, c, "rise_constraint", corner, kit, kit_liberty.thresholds, [point], "r1")
-    spice.run(item, tmp_path)
-    direct = C.table_values(dfrtp, c, "rise_constraint", item)[(0.255, 0.01)]["rise_constraint"]
+    setup = C.setup_for(dfrtp, c, "rise_constraint", corner, kit, kit_liberty.thresholds)
+    item = C.search(setup, [point], Runner(tmp_path, 1), "r1")
+    direct = C.table_values(setup, item)[(0.255, 0.01)]["rise_constraint"]
     # the 3 by 3 kit grid alone misses here by about 12 ps (design review R1)
     assert abs(stated - direct) <= max(0.05 * abs(direct), 0.002), (stated, direct)
 

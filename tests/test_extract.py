@@ -19,7 +19,8 @@ WRONG = "sky130_fd_sc_hd__nokit"
 def project_copy(tmp_path, pending_rows=()):
     """A folder holding the signoff configuration and a pending list, as the project root."""
     (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "uvula.toml", tmp_path / "signoff" / "uvula.toml")
+    for name in ("uvula.toml", "uvula.limits.toml"):
+        shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
     (tmp_path / "signoff" / "pending").write_text("".join(f"{row}\n" for row in pending_rows))
     return tmp_path
 

@@ -246,7 +246,10 @@ def characterise(spec_paths, corner_name, build="build", workers=None, kit=None,
         print(f"miss: {miss}")
     writer.write_atomic(folder / "misses.txt", "\n".join(misses) + ("\n" if misses else ""))
     summary["jobs"] = [{"label": s.label, "cpu_seconds": round(s.cpu_seconds, 2),
-                        "points": len({name.split("_", 1)[0] for name in s.expected})} for s in runner.sessions]
+                        "points": len(s.points) if hasattr(s, "points") else
+                        len({name.split("_", 1)[0] for name in s.expected}),
+                        **({"kind": s.kind, "transients": s.transients} if hasattr(s, "transients") else {})}
+                       for s in runner.sessions]
     writer.write_atomic(folder / "summary.json", json.dumps(summary, indent=1) + "\n")
     return fragments, sidecars, kitlib, corner
 

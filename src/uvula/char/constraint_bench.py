@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -125,17 +126,24 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
                 stated = lookup(index_1, index_2, values, point.related, point.constrained) if index_2 else \
                     lookup(index_1, [0.0, 1.0], [[v, v] for v in values], point.related, 0.0)
                 # every state the table must serve, as the characteriser searches them
-                sessions = [C.table_session(spec, c, table, corner, kit, thresholds, [point],
-                                            f"bench__{spec.short}__{c.name}__{table}__{k}",
-                                            models=f'.include "{header}"', netlist=netlist, state=state)
-                            for k, state in enumerate(C.search_states(c))]
-                jobs.append((spec, c, table, point, stated, sessions))
+                setups = [C.setup_for(spec, c, table, corner, kit, thresholds, state, models=f'.include "{header}"',
+                                      netlist=netlist) for state in C.search_states(c)]
+                jobs.append((spec, c, table, point, stated, setups))
     if not jobs:
         raise BenchError(f"{library}: no constraint table to judge")
-    runner.run_many([session for job in jobs for session in job[-1]])
+    searches = [(setup, f"bench__{spec.short}__{c.name}__{table}__{k}", point)
+                for spec, c, table, point, _, setups in jobs for k, setup in enumerate(setups)]
+    C.settle_ahead([(setup, [point]) for setup, _, point in searches], runner, "bench")
+    with ThreadPoolExecutor(max_workers=len(searches)) as executor:
+        futures = [executor.submit(C.search, setup, [point], runner, label) for setup, label, point in searches]
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise next((e for e in errors if not isinstance(e, RuntimeError)), errors[0])
+    sessions = iter(f.result() for f in futures)
     rows = []
-    for spec, c, table, point, stated, sessions in jobs:
-        direct = max(C.table_values(spec, c, table, s)[(point.related, point.constrained)][table] for s in sessions)
+    for spec, c, table, point, stated, setups in jobs:
+        direct = max(C.table_values(setup, next(sessions))[(point.related, point.constrained)][table]
+                     for setup in setups)
         error = abs(stated - direct)
         rows.append((spec.cell, c.name, table, point, stated, direct, error / bound(direct)))
     worst = max(rows, key=lambda row: row[-1])

@@ -65,6 +65,45 @@ def _subckts(netlist):
     return ports
 
 
+@lru_cache(maxsize=16)
+def _nodes(netlist, cell):
+    nodes, inside, lines = [], False, []
+    for line in Path(netlist).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            inside = line.split()[1] == cell
+            continue
+        if not inside:
+            continue
+        if line.lower().startswith(".ends"):
+            break
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            terminals = [w for w in words[1:] if "=" not in w][:-1]
+        elif kind in "crl":
+            terminals = words[1:3]
+        elif kind in "m":
+            terminals = words[1:5]
+        else:
+            raise DeckError(f"{netlist}: {cell} holds a line this reader does not take: {line.strip()}")
+        nodes += [w for w in terminals if w not in nodes]
+    return tuple(nodes)
+
+
+def subckt_nodes(netlist, cell):
+    """The nets of a cell's subcircuit that are not its ports, in the netlist's order."""
+    ports = set(subckt_ports(netlist, cell))
+    nodes = [node for node in _nodes(str(netlist), cell) if node not in ports]
+    if not nodes:
+        raise DeckError(f"{netlist}: {cell} has no internal node")
+    return nodes
+
+
 def subckt_ports(netlist, cell):
     ports = _subckts(str(netlist)).get(cell)
     if ports is None:
@@ -114,7 +153,8 @@ def side_sources(spec, driven, levels, vdd, where):
 
 def common_fields(spec, corner, kit, related):
     return {
-        "cell": spec.cell, "corner": corner.name, "models": kit.models, "process": corner.process,
+        "cell": spec.cell, "corner": corner.name, "process": corner.process,
+        "header": kit.model_header(corner.process, kit.netlist(spec.cell)),
         "netlist": kit.netlist(spec.cell), "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
         "connections": connections(spec, subckt_ports(kit.netlist(spec.cell), spec.cell)),
         "related": node(related),

@@ -180,7 +180,8 @@ def point_session(spec, arc, state, corner, kit, thresholds, points, label, mode
     driven = {arc.related_pin, data, arc.clock} - {None}
     common = common_fields(spec, corner, kit, arc.related_pin)
     common.update(thresholds_volts(thresholds, corner.vdd))
-    common["header"] = models if models is not None else f'.lib "{kit.models}" {corner.process}'
+    if models is not None:
+        common["header"] = models
     if netlist is not None:
         common.update({"netlist": netlist, "connections": connections(spec, decks.subckt_ports(netlist, spec.cell))})
     common.update({

@@ -1,6 +1,6 @@
 * uvula-ladder constraint: offset search between a constrained pin and its related edge
 * {{cell}} {{table}} at {{corner}}
-{{models}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}
@@ -9,18 +9,28 @@
 vvpwr vpwr 0 {{vdd}}
 vvgnd vgnd 0 0
 {{sources}}
+{{sides}}
 xdut {{connections}} {{cell}}
 cload {{out}} 0 {{cload}}
+
+* every run starts from the stored state, a little before its first edge
+{{initial}}
 
 * x is the offset in seconds, larger x is easier, and the margin m is positive where the
 * cell works. sat = 1 marks a run whose margin tells only pass or fail (no output crossing,
 * a failed guard, or a point with no intended output edge). Newton and secant steps use only
-* runs with sat = 0, and anything else widens the search or bisects.
+* runs with sat = 0, and anything else widens the search or bisects. A run that stops before
+* its settle window ends decides nothing and leaves the point unresolved.
 .control
 set noaskquit
 save {{saved}}
 setplot const
 let vdd = {{vdd}}
+
+* the stored level at the first measured edge
+let x = 0
+{{state_check}}
+
 let last = {{first_guess}}
 let prev = {{first_guess}}
 let slope = 0
@@ -29,7 +39,7 @@ let first = 1
 setplot const
 let x = {{relaxed}}
 {{relaxed_stimulus}}
-tran {{tmax}} {{tstop}} 0 {{tmax}}
+tran {{tmax}} $&tstop 0 {{tmax}}
 {{relaxed_measure}}
 set tp = $curplot
 setplot const
@@ -68,6 +78,7 @@ let sb = 1
 let miss = 0
 let k = 0
 let done = 0
+let cut = 0
 while done = 0
 
   * choose the offset: 0 start, 1 Newton, 2 secant, 3 bisection, 4 widen, 5 upper start end
@@ -142,10 +153,16 @@ while done = 0
 {{simulate}}
   let m = -99
   let sat = 1
+  if undecided = 0
 {{margin}}
+  end
 {{discard}}
   let k = k + 1
   echo trace {{p}} $&k $&how $&x $&m $&sat
+  if undecided = 1
+    let cut = 1
+    let done = 1
+  end
 
   * two secant steps in a row that stay on the last run's side hand over to bisection
   if (how = 2) & (hasl = 1) & (hash = 1)
@@ -204,6 +221,9 @@ let {{p}}_runs = k
 let {{p}}_phase = hasl + 3 * hash
 if (hasl = 1) & (hash = 1)
   let {{p}}_phase = 2
+end
+if cut = 1
+  let {{p}}_phase = -1
 end
 print {{p}}_value {{p}}_width {{p}}_runs {{p}}_phase {{p}}_relaxed
 if (hasl = 1) & (hash = 1) & (sl = 0) & (sh = 0) & (mh > ml)

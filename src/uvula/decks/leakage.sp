@@ -1,6 +1,6 @@
 * uvula-ladder leakage: settled VPWR current in each listed state
 * {{cell}} at {{corner}}
-.lib "{{models}}" {{process}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}

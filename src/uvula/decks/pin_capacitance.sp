@@ -1,6 +1,6 @@
 * uvula-ladder pin_capacitance: charge drawn from the input source over each edge
 * {{cell}} pin {{related}} at {{corner}}
-.lib "{{models}}" {{process}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}

@@ -1,6 +1,6 @@
 * uvula-ladder pin_energy: VPWR charge while an input toggles and no output switches
 * {{cell}} pin {{related}} at {{corner}}
-.lib "{{models}}" {{process}}
+{{header}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}

@@ -40,6 +40,11 @@ class Kit:
     def models(self):
         return self._file("libs.tech/combined/sky130.lib.spice")
 
+    def model_header(self, process, netlist):
+        """Deck lines that load the section's files serving the device types of one netlist."""
+        from .models import subset_for
+        return subset_for(self, process, [netlist]).check(netlist).header()
+
     @property
     def schematic_netlist(self):
         return self._file(f"libs.ref/{self.library}/spice/{self.library}.spice")

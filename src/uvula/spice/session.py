@@ -33,6 +33,7 @@ class Session:
     cpu_seconds: float = 0.0
     values: dict = field(default_factory=dict)
     folder: Path | None = None
+    precheck: object = None         # called with the log text and deck path before the names are read
 
 
 def ngspice_command():
@@ -95,5 +96,7 @@ def run(session, run_root):
     if process.returncode != 0:
         raise SpiceError(f"{session.label}: ngspice exited with status {process.returncode}"
                          f"{_error_for(text, '#')} (deck {deck_path})")
+    if session.precheck is not None:
+        session.precheck(text, deck_path)
     session.values = parse_output(text, session.expected, deck_path)
     return session

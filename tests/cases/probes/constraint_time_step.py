@@ -13,13 +13,13 @@ from uvula.char.spec import load
 from uvula.corners import corner
 from uvula.kit.liberty import KitLiberty
 from uvula.kit.paths import Kit
-from uvula.spice import session
+from uvula.spice.pool import Runner
 
 spec = load(sys.argv[3] if len(sys.argv) > 3 else "cells/dfrtp_2.toml")
 kit = Kit()
 thresholds = KitLiberty(kit.liberty("tt_025C_1v80"), [spec.cell]).thresholds
 c = next(x for x in spec.constraints if x.name == sys.argv[1])
 points = [C.Point(0.01, 0.01), C.Point(0.5, 0.5)]
-probe = C.table_session(spec, c, sys.argv[2], corner("tt_025C_1v80"), kit, thresholds, points, "probe")
-session.run(probe, "build/probe")
-print(C.table_values(spec, c, sys.argv[2], probe))
+setup = C.setup_for(spec, c, sys.argv[2], corner("tt_025C_1v80"), kit, thresholds)
+probe = C.search(setup, points, Runner("build/probe", 1), "probe")
+print(C.table_values(setup, probe))

@@ -1,0 +1,5 @@
+* lvt_inverter: a cell netlist that instantiates a device type the six cells never use
+.subckt lvt_inverter A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
