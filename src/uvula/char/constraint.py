@@ -415,7 +415,11 @@ def _bound_lines(s):
     lines += [f"  let tlast = {lasts[0]}"]
     for term in lasts[1:]:
         lines += [f"  if {term} > tlast", f"    let tlast = {term}", "  end"]
-    lines += [f"  let t0 = t0 - {LEAD_NS * 1e-9:.6e}", f"  let tstop = tlast + {s.window * 1e-9:.9e} - t0"]
+    # The end is rounded up to a whole picosecond, so that the tran line gets it exactly. A settling run
+    # of sdfxtp_1 ending at 3.289166667 ns stopped with timestep too small at its very end, and the same
+    # deck ran through with the end at 3.289 ns, 3.29 ns or at full precision.
+    lines += [f"  let t0 = t0 - {LEAD_NS * 1e-9:.6e}", f"  let tstop = tlast + {s.window * 1e-9:.9e} - t0",
+              "  let tstop = ceil(tstop / 1e-12) * 1e-12"]
     return lines
 
 
@@ -785,7 +789,8 @@ def _settle_session(items, label):
         # the run goes a little past the time it reads, since a find at the very end is out of its interval
         measure = [f"meas tran b{j}_s{k} find v({name}) at={until * 1e-9:.9e}" for k, name in enumerate(names)]
         measure += [f"meas tran b{j}_out find v({out}) at={until * 1e-9:.9e}"]
-        blocks.append({"stimulus": "\n".join(stimulus), "tstop": f"{(until + 0.01) * 1e-9:.9e}",
+        # a whole picosecond of end, as in the search runs
+        blocks.append({"stimulus": "\n".join(stimulus), "tstop": f"{math.ceil((until + 0.01) * 1e3) * 1e-12:.6e}",
                        "measure": "\n".join(measure)})
         for k in range(len(names)):
             expected[f"b{j}_s{k}"] = f"{request.where} at {request.corner.name}, settling run"
