@@ -32,6 +32,7 @@ FIRST_WIDTH_NS = 0.2      # first bracket of a session, around the scenario's gu
 LEAD_NS        = 0.2      # a run starts this long before its first edge, from the stored state
 STATE_STEP_NS  = 5e-3     # largest step of a settling run and of the stored-state check
 DECIDED        = "decided"   # a window that ends where the run ends: its last input edge plus the settle window
+BAND_NS        = 1.0      # state times of the points of one session lie within this
 
 
 class ConstraintError(Exception):
@@ -400,8 +401,12 @@ def frame_check(s):
                                   f"after the stored state is set at {s.stored_by:g} ns")
 
 
-def _bound_lines(s):
-    """Control lines that set t0, the run's start, and tstop, its end from t0, for the current x."""
+def _bound_lines(s, start=None):
+    """Control lines that set t0, the run's start, and tstop, its end from t0, for the current x.
+
+    With `start` (ns), the time the stored state was read, a run starts there and idles until its
+    first edge, so that the state has aged as in the deck that ran every scenario from time zero; a
+    run whose first edge comes sooner starts 0.2 ns before it."""
     groups = {}
     for corners in _moving(s).values():
         for _, a, b, _ in corners:
@@ -418,7 +423,10 @@ def _bound_lines(s):
     # The end is rounded up to a whole picosecond, so that the tran line gets it exactly. A settling run
     # of sdfxtp_1 ending at 3.289166667 ns stopped with timestep too small at its very end, and the same
     # deck ran through with the end at 3.289 ns, 3.29 ns or at full precision.
-    lines += [f"  let t0 = t0 - {LEAD_NS * 1e-9:.6e}", f"  let tstop = tlast + {s.window * 1e-9:.9e} - t0",
+    lines += [f"  let t0 = t0 - {LEAD_NS * 1e-9:.6e}"]
+    if start is not None:
+        lines += [f"  if t0 > {start * 1e-9:.17g}", f"    let t0 = {start * 1e-9:.17g}", "  end"]
+    lines += [f"  let tstop = tlast + {s.window * 1e-9:.9e} - t0",
               "  let tstop = ceil(tstop / 1e-12) * 1e-12"]
     return lines
 
@@ -437,11 +445,11 @@ def _time(when):
     return f"{_absolute(a, b)} - t0"
 
 
-def _stimulus(s, vdd, measure_lines):
+def _stimulus(s, vdd, measure_lines, start=None):
     # Corner times reach ngspice as a vector at full precision. A corner rounded to 10 digits can
     # land 1e-19 s after one of the simulator's own time points, and the transient then stops with
     # "timestep too small". A time substituted as $&name keeps only 6 digits.
-    lines = list(_bound_lines(s))
+    lines = list(_bound_lines(s, start))
     levels = stored_levels(s)
     moving = _moving(s)
     for node in s.waves:
@@ -501,11 +509,11 @@ def run_limit(s, first):
     return FIRST_RUNS if first else EDGE_RUNS if s.cross else STAY_RUNS
 
 
-def point_blocks(s, thresholds, vdd, out, p, tmax, trend=0.0, predict=None):
+def point_blocks(s, thresholds, vdd, out, p, tmax, trend=0.0, predict=None, start=None):
     """The fields of one point: stimulus, relaxed run, measurements, margin and search settings.
 
     `predict` (ns) is the value interpolated between searched points on either side of this one,
-    which replaces the neighbour's value as the start."""
+    which replaces the neighbour's value as the start. `start` (ns) is the time of the stored state."""
     frame_check(s)
     half = {"rise": thresholds.output_rise / 100 * vdd, "fall": thresholds.output_fall / 100 * vdd}
     relaxed_checks, relaxed_measure, relaxed_keep, checks, measure, margin = [], [], [], [], [], []
@@ -562,19 +570,19 @@ def point_blocks(s, thresholds, vdd, out, p, tmax, trend=0.0, predict=None):
             measure += [f"  meas tran vheld {_extreme(rail)} v({out}) from=$&tlate to=$&tuntil"]
             terms.append(_margin_of("{$tp}.vheld", rail, vdd))
     if s.stay:
-        level, start, stop = s.stay
-        checks += [f"  let tfrom = {_time(start)}", f"  let tto = {_time(stop)}"]
+        level, opens, closes = s.stay
+        checks += [f"  let tfrom = {_time(opens)}", f"  let tto = {_time(closes)}"]
         measure += [f"  meas tran vstay {_extreme(level)} v({out}) from=$&tfrom to=$&tto"]
         if s.cross:
             terms.append(_margin_of("{$tp}.vstay", level, vdd))
         else:
             margin += [f"  let m = {_margin_of('{$tp}.vstay', level, vdd)}"]
-            relaxed_checks += [f"let tfrom = {_time(start)}", f"let tto = {_time(stop)}"]
+            relaxed_checks += [f"let tfrom = {_time(opens)}", f"let tto = {_time(closes)}"]
             relaxed_measure += [f"meas tran {p}_r0 {_extreme(level)} v({out}) from=$&tfrom to=$&tto"]
             relaxed_keep += [f"let {p}_relaxed = {_margin_of('{$tp}.' + p + '_r0', level, vdd)}"]
     if s.reach:
-        level, start, stop = s.reach
-        checks += [f"  let tfrom2 = {_time(start)}", f"  let tto2 = {_time(stop)}"]
+        level, opens, closes = s.reach
+        checks += [f"  let tfrom2 = {_time(opens)}", f"  let tto2 = {_time(closes)}"]
         measure += [f"  meas tran vreach {'min' if level == 0 else 'max'} v({out}) from=$&tfrom2 to=$&tto2"]
         terms.append(f"{GLITCH} - {{$tp}}.vreach / {vdd:g}" if level == 0 else
                      f"{GLITCH} - ({vdd:g} - {{$tp}}.vreach) / {vdd:g}")
@@ -596,14 +604,15 @@ def point_blocks(s, thresholds, vdd, out, p, tmax, trend=0.0, predict=None):
                 "  end",
                 "  set tp = $curplot", "  setplot const", "  let undecided = {$tp}.early"]
     # the relaxed run measures before any check time is known
-    relaxed_stimulus = _stimulus(s, vdd, ["  " + line for line in relaxed_checks]).replace("\n  ", "\n").removeprefix("  ")
+    relaxed_stimulus = _stimulus(s, vdd, ["  " + line for line in relaxed_checks], start).replace("\n  ", "\n")
+    relaxed_stimulus = relaxed_stimulus.removeprefix("  ")
     return {
         "p": p,
         "relaxed": f"{s.relaxed * 1e-9:.9e}",
         "relaxed_stimulus": relaxed_stimulus,
         "relaxed_measure": "\n".join(relaxed_measure),
         "relaxed_keep": "\n".join(relaxed_keep),
-        "stimulus": _stimulus(s, vdd, checks),
+        "stimulus": _stimulus(s, vdd, checks, start),
         "simulate": "\n".join(simulate),
         "discard": "  destroy $tp",
         "margin": "\n".join(margin),
@@ -636,6 +645,7 @@ class StoredState:
     voltages: dict                     # node name as the deck writes it (xdut.n or the output) -> V
     output: int
     described: str
+    until: float = 0.0                 # ns, the time the state was read
 
     def ic_lines(self):
         words = [f"v({node})={volts:.9g}" for node, volts in sorted(self.voltages.items())]
@@ -817,7 +827,7 @@ def _settled_state(request, key, session, j):
     voltages = {name: session.values[f"b{j}_s{k}"] for k, name in enumerate(session.names)}
     voltages[out] = reads
     described = f"{_describe(setup.state) or 'its only state'}, output {output}"
-    return StoredState(key, voltages, output, described)
+    return StoredState(key, voltages, output, described, until)
 
 
 def stored_prefix(s):
@@ -905,7 +915,7 @@ def line_trend(points, k):
     return (coords[2] - coords[1]) / (coords[1] - coords[0])
 
 
-def prepare(setup, points, runner, label):
+def prepare(setup, points, runner, label, guesses=None):
     """The scenarios of `points` and the stored state their search starts from, as (scenarios, state);
     runs the settling run where no other table has run the same one."""
     scenarios = [scenario(setup.spec, setup.c, setup.table, p.related, p.constrained, setup.thresholds, setup.state)
@@ -915,8 +925,8 @@ def prepare(setup, points, runner, label):
         raise ConstraintError(f"{setup.where}: the points of one session store their state in different ways")
     for s in scenarios:
         frame_check(s)
-    stored = settle(setup, stored_prefix(scenarios[0]), settle_until(scenarios), scenarios[0].stored_output, runner,
-                    f"{label}__settle")
+    stored = settle(setup, stored_prefix(scenarios[0]), settle_until(scenarios, guesses), scenarios[0].stored_output,
+                    runner, f"{label}__settle")
     return scenarios, stored
 
 
@@ -931,10 +941,36 @@ def settle_ahead(searches, runner, label):
     return settle_many(requests, runner, label)
 
 
-def settle_until(scenarios):
-    """The time the stored state is read: the start of the run at the scenario's first guess, which is
-    where the search of the deck before the stored state began, so the state has idled as long there."""
-    return min(_extremes(s, s.guess)[0] for s in scenarios) - LEAD_NS
+def point_time(s, predict=None):
+    """The time a point's stored state should be read: 0.2 ns before the first edge of its run at the
+    predicted value, or at the scenario's guess where there is none.
+
+    Nets between two transistors that are both off drift for nanoseconds after the state is set. At
+    edfxtp_1 D hold fall_constraint, 1.5 ns on both slews, the value moved from -580.4 ps with the state
+    read at 2.1 ns to -582.3 ps at 10.1 ns and -582.6 ps at 13.1 ns. The deck that ran every scenario
+    from time zero read it where each run began, and this keeps that."""
+    return _extremes(s, s.guess if predict is None else min(max(predict, s.x_min), s.x_max))[0] - LEAD_NS
+
+
+def settle_until(scenarios, guesses=None):
+    """The time the stored state of a session is read: the earliest of its points' own times, so that
+    each point's runs idle from there to their first edge."""
+    guesses = guesses or [None] * len(scenarios)
+    return min(point_time(s, g) for s, g in zip(scenarios, guesses))
+
+
+def bands(points, times, size):
+    """Points in their order, cut into sessions of at most `size` whose state times lie within BAND_NS, so
+    that no run idles for long before its first edge."""
+    chunks, low, high = [], None, None
+    for point, time in zip(points, times):
+        if chunks and len(chunks[-1]) < size and max(high, time) - min(low, time) <= BAND_NS:
+            chunks[-1].append(point)
+            low, high = min(low, time), max(high, time)
+        else:
+            chunks.append([point])
+            low = high = time
+    return chunks
 
 
 def table_session(setup, points, label, prepared, guesses=None):
@@ -958,7 +994,7 @@ def table_session(setup, points, label, prepared, guesses=None):
                        setup.thresholds.ramp_time(point.constrained or point.related))
         tmax = min(10e-3, max(5e-3, shortest / 20))
         blocks.append(point_blocks(s, setup.thresholds, setup.corner.vdd, out, f"p{k}", tmax, line_trend(points, k),
-                                   None if guesses is None else guesses[k]))
+                                   None if guesses is None else guesses[k], stored.until))
         context = (f"{setup.where} at {setup.corner.name}, related slew {point.related:g} ns"
                    + (f", constrained slew {point.constrained:g} ns" if point.constrained is not None else ""))
         for name in ("value", "width", "runs", "phase", "relaxed"):
@@ -975,7 +1011,7 @@ def table_session(setup, points, label, prepared, guesses=None):
 
 def search(setup, points, runner, label, guesses=None):
     """Searches the points of one table in one session; returns the session, run."""
-    prepared = prepare(setup, points, runner, label)
+    prepared = prepare(setup, points, runner, label, guesses)
     session = table_session(setup, points, label, prepared, guesses)
     runner.run_many([session])
     return session
@@ -1108,11 +1144,14 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
         wanted = snake({(s, None if one_axis else load) for s, load in points} - set(searched))
         sessions = []
         for k, setup in enumerate(setups):
-            for start in range(0, len(wanted), CHUNK):
-                chunk = [Point(*p) for p in wanted[start:start + CHUNK]]
-                guesses = [between(by_state[k], (p.related, p.constrained)) for p in chunk]
+            ordered = [Point(*p) for p in wanted]
+            predicted = {(p.related, p.constrained): between(by_state[k], (p.related, p.constrained)) for p in ordered}
+            times = [point_time(scenario(spec, c, table, p.related, p.constrained, thresholds, setup.state),
+                                predicted[(p.related, p.constrained)]) for p in ordered]
+            for chunk in bands(ordered, times, CHUNK):
+                guesses = [predicted[(p.related, p.constrained)] for p in chunk]
                 label = f"{base}__{next(numbers)}"
-                session = table_session(setup, chunk, label, prepare(setup, chunk, runner, label), guesses)
+                session = table_session(setup, chunk, label, prepare(setup, chunk, runner, label, guesses), guesses)
                 session.state_number = k
                 sessions.append(session)
         if sessions:
