@@ -62,7 +62,7 @@ charlib: setup $(CHARLIB_VENV)/.installed $(CHARLIB_NETLISTS)
 	$(PY) -m uvula $(JOBFLAG) charlib
 
 test: setup extract
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --durations=20
 
 signoff:
 	signoff run signoff/uvula.toml

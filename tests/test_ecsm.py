@@ -13,9 +13,9 @@ from uvula.char.capacitance import PinCapacitance
 from uvula.char.constraint_bench import listed_misses
 from uvula.char.delay import FRACTIONS, ArcResult, StateGroup
 from uvula.char.spec import Arc, CellSpec, State
-from uvula.liberty import ecsm, writer
+from uvula.liberty import default_groups, ecsm, writer
 from uvula.liberty.ecsm import EcsmError, parse_sidecar, read_sidecar, waveform_at
-from uvula.liberty.ecsm_tables import arc_name, delay_groups, mismatches, tolerance
+from uvula.liberty.ecsm_tables import arc_name, default_group_mismatches, delay_groups, mismatches, tolerance
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "ecsm"
@@ -266,6 +266,99 @@ def test_missing_edge_and_missing_fraction(sidecar, library_path):
         f"{CELL} A to Y combinational when B&!C: the library holds cell_fall and fall_transition, the sidecar no "
         "fall waveforms",
         f"{CELL} A to Y combinational when B&C: the rise waveforms hold no fraction 0.5 for cell_rise"]
+
+
+# ---------------------------------------------------------------------------
+# the library's group without when
+# ---------------------------------------------------------------------------
+
+def _default_values(text, name):
+    """Line numbers of the value rows of one table in the library's group without when."""
+    cell = writer.split_cells(text)[CELL]
+    groups = [g for g in default_groups.timing_groups(CELL, cell) if g.when is None]
+    assert len(groups) == 1
+    offset = text.index(cell)
+    first = text.count("\n", 0, offset)
+    lines = text.split("\n")
+    start = next(k for k in range(first + groups[0].start, first + groups[0].end)
+                 if lines[k].strip().startswith(f"{name} ("))
+    return [start + 4 + i for i in range(len(SLEWS))]
+
+
+def _edited(library_path, tmp_path, name, i, j, value):
+    text = library_path.read_text()
+    lines = text.split("\n")
+    row = _default_values(text, name)[i]
+    entries = lines[row].strip().rstrip("\\").strip().rstrip(",").strip('"').split(", ")
+    # more digits than the writer prints, so that a value can sit just past a limit
+    entries[j] = f"{value:.12g}"
+    tail = ", \\" if i < len(SLEWS) - 1 else " \\"
+    lines[row] = " " * 24 + '"' + ", ".join(entries) + '"' + tail
+    path = tmp_path / library_path.name
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_group_without_when_stands_in_the_library_alone(sidecar, library_path):
+    groups, _ = delay_groups(library_path, CELL)
+    assert sorted(key[3] or "" for key in groups) == ["", "B&!C", "B&C"]
+    assert all(group.when is not None for group in sidecar.groups)
+    assert mismatches(sidecar, library_path) == []
+
+
+@pytest.mark.parametrize("share, caught", [(0.999, False), (1.001, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_default_delay_just_inside_and_past_tolerance(sidecar, library_path, tmp_path, sign, share, caught):
+    slowest = float(writer.number(_tables(1)["cell_fall"][1, 2]))
+    limit = tolerance(slowest + 1e-5) if caught else tolerance(slowest)
+    value = slowest + sign * share * limit
+    found = mismatches(sidecar, _edited(library_path, tmp_path, "cell_fall", 1, 2, value))
+    assert found == ([f"{CELL} A to Y combinational: cell_fall at slew 0.1 ns, load 0.05 pF is {value:.7g} ns, "
+                      f"the slowest side state gives {slowest:.7g} ns"] if caught else [])
+
+
+def test_default_transition_of_another_state_is_caught(sidecar, library_path, tmp_path):
+    # the faster state's transition beside the slower state's delay
+    other = float(writer.number(_tables(0)["rise_transition"][2, 0]))
+    own = float(writer.number(_tables(1)["rise_transition"][2, 0]))
+    found = mismatches(sidecar, _edited(library_path, tmp_path, "rise_transition", 2, 0, other))
+    assert found == [f"{CELL} A to Y combinational: rise_transition at slew 0.5 ns, load 0.001 pF is {other:.7g} ns, "
+                     f"the slowest side state gives {own:.7g} ns when B&C"]
+
+
+@pytest.mark.parametrize("take", [0, 1])
+def test_default_transition_on_a_tie_may_be_either_state(kit_liberty, corner, tmp_path, take):
+    spec = _spec()
+    result = _result(spec)
+    # both states equally slow at one point, with unequal transitions
+    result.groups[0].tables["cell_rise"][0, 0] = result.groups[1].tables["cell_rise"][0, 0]
+    capacitances = {pin: PinCapacitance(pin, 0.0021, 0.0019, {}, {}) for pin in ("A", "B", "C")}
+    cell = "\n".join(writer.cell_lines(spec, 6.25, [result], capacitances)) + "\n"
+    path = tmp_path / "tie.lib"
+    path.write_text(writer.library_text(kit_liberty, corner, {CELL: cell}))
+    groups, _ = delay_groups(path, CELL)
+    ours = {key[3]: tables for key, tables in groups.items()}
+    assert ours[None]["rise_transition"].values[0, 0] == pytest.approx(_tables(0)["rise_transition"][0, 0], rel=1e-6)
+
+    state = [g for g in groups if g[3] is not None][take]
+    chosen = float(ours[state[3]]["rise_transition"].values[0, 0])
+    states = {key[3]: tables for key, tables in groups.items() if key[3] is not None}
+    plain = dict(ours[None])
+    plain["rise_transition"].values[0, 0] = chosen
+    assert default_group_mismatches("x", states, plain) == []
+    plain["rise_transition"].values[0, 0] = 0.9
+    assert len(default_group_mismatches("x", states, plain)) == 1
+
+
+def test_default_group_lacking_a_transition_is_caught(sidecar, library_path, tmp_path):
+    text = library_path.read_text()
+    lines = text.split("\n")
+    start = _default_values(text, "fall_transition")[0] - 4
+    end = lines.index("                }", start)
+    path = tmp_path / library_path.name
+    path.write_text("\n".join(lines[:start] + lines[end + 1:]))
+    assert mismatches(sidecar, path) == [f"{CELL} A to Y combinational: cell_fall stand beside side states that "
+                                         "lack fall_transition"]
 
 
 def test_units_and_cell_are_checked(sidecar, library_path):

@@ -286,3 +286,64 @@ def test_garbled_rcx_row_fails_with_line():
 def test_missing_rcx_rules_fail(tmp_path):
     with pytest.raises(KitError, match=r"kit file missing: .*rules.openrcx.sky130A.max.calibre"):
         layers.rcx_rules(Kit(root=tmp_path), "max")
+
+
+def test_unknown_rcx_flavour_fails(kit):
+    assert layers.rcx_rules(kit, "nom", "magic").name == "rules.openrcx.sky130A.nom.magic"
+    with pytest.raises(LayerError, match=r"unknown RCX flavour 'spef_extractor'; known flavours: calibre, magic"):
+        layers.rcx_rules(kit, "nom", "spef_extractor")
+
+
+# ---------------------------------------------------------------------------
+# ground capacitance beside neighbours
+# ---------------------------------------------------------------------------
+
+def test_met5_shielded_ground_by_hand(kit):
+    # Metal 6 OVER 0 at 1.6 um: fringe column 1.53269e-05 pF/um, less the area term 6.32063e-06 * 1.6
+    fringe = 1.53269e-05 - 6.32063e-06 * 1.6
+    assert layers.shielded_fringe("met5", 1.6, kit=kit) == pytest.approx(fringe * 1e-12, rel=1e-9, abs=0)
+    area, edge = 6.32063e-06 * 1.6, 3.8851e-05
+    for neighbours, expected in ((0, area + 2 * edge), (1, area + edge + fringe), (2, area + 2 * fringe)):
+        found = layers.ground_capacitance("met5", 1.6, "nom", kit, neighbours, 1.6)
+        assert found == pytest.approx(expected * 1e-12, rel=1e-9, abs=0)
+    # a wider line keeps the table's fringe and widens only its area term
+    wide = layers.ground_capacitance("met5", 4.0, "nom", kit, 2, 1.6)
+    assert wide == pytest.approx((6.32063e-06 * 4.0 + 2 * fringe) * 1e-12, rel=1e-9, abs=0)
+    # between rows 1.6 and 3.2 um the fringe column is interpolated like the coupling
+    between = 1.53269e-05 + 0.5 * (1.99228e-05 - 1.53269e-05) - 6.32063e-06 * 1.6
+    assert layers.shielded_fringe("met5", 2.4, kit=kit) == pytest.approx(between * 1e-12, rel=1e-9, abs=0)
+
+
+def test_neighbours_without_spacing_or_out_of_range_fail(kit):
+    with pytest.raises(LayerError, match=r"met5: a wire with neighbours needs their spacing"):
+        layers.ground_capacitance("met5", 1.6, "nom", kit, 1)
+    with pytest.raises(LayerError, match=r"met5: a wire has 0, 1 or 2 neighbours, not 3"):
+        layers.ground_capacitance("met5", 1.6, "nom", kit, 3, 1.6)
+    with pytest.raises(LayerError, match=r"spacing 16.01 um is outside"):
+        layers.ground_capacitance("met5", 1.6, "nom", kit, 1, 16.01)
+
+
+def test_shielded_fringe_only_on_confirmed_layers(kit):
+    for name in layers.LAYERS:
+        if name in layers.SHIELDED_LAYERS:
+            assert layers.shielded_fringe(name, layers.layer(name).spacing, kit=kit) > 0
+        else:
+            with pytest.raises(LayerError, match=rf"{name}: the RCX rules' shielded fringe is confirmed"):
+                layers.shielded_fringe(name, layers.layer(name).spacing, kit=kit)
+
+
+@pytest.mark.parametrize("fringe, passes", [
+    ("1.68649e-04", True),      # area 65e-6 * 1.61 plus the edge 64e-6 is 1.6865e-4
+    ("1.68651e-04", False),
+    ("1.04651e-04", True),      # the area term alone is 1.0465e-4
+    ("1.04649e-04", False),
+], ids=["below_edge", "past_edge", "above_area", "below_area"])
+def test_shielded_fringe_between_zero_and_edge(small_kit, fringe, passes):
+    path = layers.rcx_rules(small_kit)
+    path.write_text(path.read_text().replace("2 7e-05 2e-05 1e-05", f"2 7e-05 {fringe} 1e-05", 1))
+    if passes:
+        assert layers.shielded_fringe("met5", 2.0, kit=small_kit) == pytest.approx(
+            (float(fringe) - 65e-6 * 1.61) * 1e-12, rel=1e-9, abs=0)
+    else:
+        with pytest.raises(LayerError, match=r"is not between 0 and the LEF's edge value 6.4e-05 pF/um"):
+            layers.shielded_fringe("met5", 2.0, kit=small_kit)

@@ -61,8 +61,8 @@ def test_lumped_tree_keeps_totals():
 def test_cell_driver_takes_the_slope_of_delay_against_load():
     tree = trees.build(CASES / "cell_driven_line.toml")
     from liberty.parser import parse_liberty
-    from uvula.kit.liberty import _group
-    cell = _group(parse_liberty(LIBRARY.read_text()), "cell", "sky130_fd_sc_hd__sdlclkp_4")
+    from uvula.kit.liberty import subgroup
+    cell = subgroup(parse_liberty(LIBRARY.read_text()), "cell", "sky130_fd_sc_hd__sdlclkp_4")
     gclk = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "GCLK"][0]
     timing = [t for t in gclk.get_groups("timing") if str(t["related_pin"]).strip('"') == "CLK"][0]
     lut = timing.get_groups("cell_rise")[0]
@@ -92,6 +92,26 @@ def test_three_coupled_lines_couple_neighbours(tmp_path):
     assert pairs[("a", "b")].m > pairs[("a", "c")].m > 0
     # a loop mutual never exceeds the loop self inductance
     assert pairs[("a", "b")].m < tree.segment("a").l
+
+
+def test_coupled_lines_take_a_shielded_fringe_per_neighbour():
+    tree = trees.build("tests/cases/coupled/magic_met5_1mm.toml")
+    # area 6.32063e-06 * 1.6, open edge 3.8851e-05, shielded fringe 1.53269e-05 less the area, in pF/um
+    area, edge = 6.32063e-06 * 1.6, 3.8851e-05
+    fringe = 1.53269e-05 - area
+    expected = {"first": area + edge + fringe, "middle": area + 2 * fringe, "third": area + edge + fringe}
+    for name, value in expected.items():
+        assert tree.segment(name).c * 1e-6 == pytest.approx(value * 1e-12, rel=1e-9, abs=0)
+    # the middle line's ground is the area and two shielded fringes: 20.54 aF/um against 87.8 alone
+    assert tree.segment("middle").c < 0.25 * layers.ground_capacitance("met5", 1.6) / 1e-6
+    # a line outside every coupled group keeps the isolated value
+    assert trees.build(CASES / "good_line.toml").segments[0].c == pytest.approx(
+        layers.ground_capacitance("met5", 4.0) / 1e-6, rel=1e-12, abs=0)
+
+
+def test_line_in_two_coupled_groups_fails():
+    with pytest.raises(TreeError, match=r"shared_line.toml: coupled 2: segment c is already a line of coupled 1"):
+        trees.build("tests/cases/coupled/shared_line.toml")
 
 
 @pytest.mark.parametrize("path", sorted(Path("trees").glob("*.toml")), ids=lambda p: p.stem)

@@ -14,7 +14,7 @@ from uvula.char.capacitance import PinCapacitance
 from uvula.char.delay import ArcResult, StateGroup
 from uvula.char.spec import Arc, CapacitanceSpec, CellSpec, State, load
 from uvula.corners import CORNERS
-from uvula.liberty import writer
+from uvula.liberty import default_groups, writer
 from uvula.liberty import constraints as constraint_groups
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -196,6 +196,13 @@ def test_generator_comment_under_module_run(monkeypatch):
     assert "command: python -m uvula -j 2 sample\n" in writer.generator_comment("x")
 
 
+def test_generator_comment_names_a_module_of_the_package(monkeypatch):
+    module = Path(writer.__file__).resolve().parent / "rewrite.py"
+    monkeypatch.setattr(sys, "argv", [str(module), "lib/tt_025C_1v80/uvula_ladder__tt_025C_1v80.lib"])
+    assert ("command: python -m uvula.liberty.rewrite lib/tt_025C_1v80/uvula_ladder__tt_025C_1v80.lib\n"
+            in writer.generator_comment("x"))
+
+
 def test_generator_comment_without_argv(monkeypatch):
     monkeypatch.setattr(sys, "argv", [])
     assert "command: " in writer.generator_comment("x")
@@ -312,6 +319,172 @@ def test_groups_not_matching_states_fail(order):
 
 
 # ---------------------------------------------------------------------------
+# a group without when beside the side states
+# ---------------------------------------------------------------------------
+
+def _crossing(k, shift=0):
+    """Tables of state k in which the slowest state moves from point to point, and the slowest state's
+    transition is the least at every point, so a group that took the slowest transition would show."""
+    i, j = np.meshgrid(range(len(INDEX_1)), range(len(INDEX_2)), indexing="ij")
+    rank = (k + shift + i + 2 * j) % 4
+    return {"cell_rise":       0.2 + 0.1 * i + 0.01 * j + 0.001 * rank,
+            "rise_transition": 0.05 + 0.01 * i + 0.001 * j + 0.0001 * (3 - rank),
+            "cell_fall":       0.3 + 0.1 * i + 0.01 * j + 0.001 * ((rank + 1) % 4),
+            "fall_transition": 0.04 + 0.01 * i + 0.001 * j + 0.0001 * (3 - (rank + 1) % 4)}
+
+
+def _scan_cell(tables):
+    """The sdfxtp_1 cell text with tables[k] in the group of its k-th side state."""
+    spec = load(CELLS / "sdfxtp_1.toml")
+    arc = spec.arcs[0]
+    result = ArcResult(spec.cell, arc, INDEX_1, INDEX_2,
+                       [StateGroup(state, tables[k]) for k, state in enumerate(arc.states)])
+    return spec.cell, "\n".join(writer.cell_lines(spec, 30.0, [result], _capacitances(spec))) + "\n"
+
+
+def _library(kit_liberty, corner, cell, text):
+    return writer.library_text(kit_liberty, corner, {cell: text})
+
+
+def _default_group(text, cell="sky130_fd_sc_hd__sdfxtp_1", pin="Q", related="CLK", kind="rising_edge"):
+    groups = _timing(parse_liberty(text).get_groups("cell", cell)[0], pin, related, kind)
+    plain = [g for g in groups if g["when"] is None]
+    assert len(plain) == 1 and groups[-1] is plain[0], [g["when"] for g in groups]
+    return plain[0], [g for g in groups if g["when"] is not None]
+
+
+def _values(group, name):
+    return np.array(group.get_groups(name)[0].get_array("values"))
+
+
+@pytest.mark.parametrize("shift", [0, 1, 2, 3], ids=["order0", "order1", "order2", "order3"])
+def test_default_group_holds_slowest_delay_and_that_states_transition(kit_liberty, corner, shift):
+    # shifting the ranks hands each state's tables to another state, so every order of the states is met
+    cell, text = _scan_cell([_crossing(k, shift) for k in range(4)])
+    plain, states = _default_group(_library(kit_liberty, corner, cell, text))
+    i, j = np.meshgrid(range(len(INDEX_1)), range(len(INDEX_2)), indexing="ij")
+    assert np.allclose(_values(plain, "cell_rise"), 0.2 + 0.1 * i + 0.01 * j + 0.003, rtol=0, atol=1e-9)
+    assert np.allclose(_values(plain, "rise_transition"), 0.05 + 0.01 * i + 0.001 * j, rtol=0, atol=1e-9)
+    assert np.allclose(_values(plain, "cell_fall"), 0.3 + 0.1 * i + 0.01 * j + 0.003, rtol=0, atol=1e-9)
+    assert np.allclose(_values(plain, "fall_transition"), 0.04 + 0.01 * i + 0.001 * j, rtol=0, atol=1e-9)
+    # the slowest transition lies above the one written at every point
+    slowest = np.max([_values(g, "rise_transition") for g in states], axis=0)
+    assert np.all(slowest - _values(plain, "rise_transition") > 2e-4)
+    assert (_text(plain["timing_sense"]), plain["sdf_cond"]) == ("non_unate", None)
+
+
+@pytest.mark.parametrize("slower", [0, 1], ids=["first_state_slower", "second_state_slower"])
+def test_default_group_one_digit_apart(kit_liberty, corner, slower):
+    # two states one unit of the written 7th digit apart: the slower one's transition is taken
+    base = _crossing(0)
+    slow = {name: values.copy() for name, values in base.items()}
+    slow["cell_rise"][1, 2] += 1e-7 * 10 ** np.floor(np.log10(base["cell_rise"][1, 2]) + 1)
+    slow["rise_transition"][1, 2] = 0.5
+    tables = [slow if k == slower else base for k in range(4)]
+    cell, text = _scan_cell(tables)
+    plain, _ = _default_group(_library(kit_liberty, corner, cell, text))
+    assert _values(plain, "cell_rise")[1, 2] == pytest.approx(slow["cell_rise"][1, 2], rel=1e-9)
+    assert _values(plain, "rise_transition")[1, 2] == 0.5
+    assert _values(plain, "rise_transition")[0, 0] == pytest.approx(base["rise_transition"][0, 0], rel=1e-9)
+
+
+def test_default_group_tie_takes_the_first_state(kit_liberty, corner):
+    base = _crossing(0)
+    tables = []
+    for k in range(4):
+        own = {name: values.copy() for name, values in base.items()}
+        own["rise_transition"][0, 1] = 0.1 + 0.01 * k
+        tables.append(own)
+    cell, text = _scan_cell(tables)
+    plain, _ = _default_group(_library(kit_liberty, corner, cell, text))
+    assert _values(plain, "rise_transition")[0, 1] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_slowest_picks_per_point_in_both_orders():
+    delays = np.array([[[1.0, 2.0]], [[1.5, 1.9]]])
+    transitions = np.array([[[0.1, 0.2]], [[0.3, 0.4]]])
+    for order in ([0, 1], [1, 0]):
+        worst, own, pick = default_groups.slowest(delays[order], transitions[order])
+        assert worst.tolist() == [[1.5, 2.0]] and own.tolist() == [[0.3, 0.2]]
+        assert [order[k] for k in pick.ravel()] == [1, 0]
+    with pytest.raises(default_groups.DefaultGroupError, match="are not states of one grid"):
+        default_groups.slowest(delays, transitions[:, :, :1])
+
+
+def test_default_group_from_the_clear_arc(kit_liberty, corner):
+    spec = load(CELLS / "dfrtp_2.toml")
+    cell = "\n".join(writer.cell_lines(spec, 25.0, [_clear_result(spec)], _capacitances(spec))) + "\n"
+    plain, states = _default_group(_library(kit_liberty, corner, spec.cell, cell), spec.cell, "Q", "RESET_B", "clear")
+    assert len(states) == 4 and sorted(table.group_name for table in plain.groups) == ["cell_fall", "fall_transition"]
+    assert np.allclose(_values(plain, "cell_fall"), _table(0) + 0.2, rtol=1e-7, atol=0)
+    assert np.allclose(_values(plain, "fall_transition"), _table(1) + 0.2, rtol=1e-7, atol=0)
+
+
+def test_single_state_arcs_take_no_default_group(written):
+    cells, text = written
+    assert text.count("timing () {") == len(cells)
+
+
+def test_default_group_written_again_from_its_own_cells(kit_liberty, corner):
+    cell, text = _scan_cell([_crossing(k) for k in range(4)])
+    first = _library(kit_liberty, corner, cell, text)
+    split = writer.split_cells(first)
+    assert writer.library_text(kit_liberty, corner, split) == first
+    # a stale group without when is built again from the side states
+    stale = split[cell].replace(writer.quoted_list(_values(_default_group(first)[0], "cell_rise")[0]),
+                                '"9, 9, 9"')
+    assert stale != split[cell]
+    assert writer.library_text(kit_liberty, corner, {cell: stale}) == first
+
+
+def _broken(text, old, new, after="when :"):
+    start = text.index(after)
+    at = text.index(old, start)
+    return text[:at] + new + text[at + len(old):]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('index_2 ("0.001, 0.01, 0.1")', 'index_2 ("0.001, 0.01, 0.2")', "lies on another grid"),
+    ('values ( \\\n                        "0.', 'values ( \\\n                        "0.x', "not a number"),
+    ("                rise_transition (", "                rise_slew (", "rise_transition"),
+    ('"delay_template_2x3"', '"delay_template_3x3"', "lies on another grid"),
+    ('timing_sense : "non_unate"', 'timing_sense : "positive_unate"', "another timing_sense"),
+], ids=["grid", "word", "table_missing", "template", "sense"])
+def test_default_group_refuses_garbled_states(kit_liberty, corner, old, new, message):
+    cell, text = _scan_cell([_crossing(k) for k in range(4)])
+    with pytest.raises(writer.WriterError, match=message):
+        _library(kit_liberty, corner, cell, _broken(text, old, new))
+
+
+def test_default_group_refuses_a_template_unlike_its_grid(kit_liberty, corner):
+    cell, text = _scan_cell([_crossing(k) for k in range(4)])
+    broken = text.replace('"delay_template_2x3"', '"delay_template_3x3"')
+    with pytest.raises(writer.WriterError, match="names template delay_template_3x3 for a 2 by 3 grid"):
+        _library(kit_liberty, corner, cell, broken)
+
+
+def test_default_group_refuses_a_table_out_of_layout(kit_liberty, corner):
+    cell, text = _scan_cell([_crossing(k) for k in range(4)])
+    # values on one line, which the writer never prints
+    at = text.index("values ( \\\n", text.index("when :"))
+    end = text.index("                    );", at)
+    broken = text[:at] + 'values ("1, 2, 3", "4, 5, 6");\n' + text[end + len("                    );\n"):]
+    with pytest.raises(writer.WriterError, match="not in the writer's layout"):
+        _library(kit_liberty, corner, cell, broken)
+
+
+def test_default_group_refuses_an_unclosed_group_and_a_repeated_when(kit_liberty, corner):
+    cell, text = _scan_cell([_crossing(k) for k in range(4)])
+    lines = text.split("\n")
+    opened = max(k for k, line in enumerate(lines) if line == "            timing () {")
+    last = lines.index("            }", opened)
+    with pytest.raises(writer.WriterError, match="never closed"):
+        _library(kit_liberty, corner, cell, "\n".join(lines[:last] + lines[last + 1:]))
+    with pytest.raises(writer.WriterError, match="a when given twice"):
+        _library(kit_liberty, corner, cell, text.replace('when : "!SCE&SCD"', 'when : "!SCE&!SCD"'))
+
+
+# ---------------------------------------------------------------------------
 # atomic writes
 # ---------------------------------------------------------------------------
 
@@ -398,8 +571,26 @@ def test_committed_side_state_groups(committed):
     arcs = _committed_arcs(committed, several=True)
     assert arcs
     for cell, arc, found in arcs:
-        assert [(_text(g["when"]), _text(g["sdf_cond"])) for g in found] == \
+        # the side states in order, then the group without when
+        assert [(_text(g["when"]), _text(g["sdf_cond"])) for g in found[:-1]] == \
             [(state.when, state.sdf_cond) for state in arc.states], (cell, arc.name)
+        assert found[-1]["when"] is None and found[-1]["sdf_cond"] is None, (cell, arc.name)
+
+
+def test_committed_default_groups_hold_the_slowest_state(committed):
+    arcs = _committed_arcs(committed, several=True)
+    assert arcs
+    for cell, arc, found in arcs:
+        plain, states = found[-1], found[:-1]
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            if delay not in arc.tables:
+                continue
+            delays = np.array([_values(g, delay) for g in states])
+            transitions = np.array([_values(g, transition) for g in states])
+            pick = np.argmax(delays, axis=0)
+            assert np.array_equal(_values(plain, delay), delays.max(axis=0)), (cell, arc.name, delay)
+            assert np.array_equal(_values(plain, transition), np.take_along_axis(transitions, pick[None], 0)[0]), \
+                (cell, arc.name, transition)
 
 
 def test_committed_scan_flop_test_cell(committed):

@@ -14,6 +14,7 @@ from .char.decks import DeckError
 from .char.sample import SampleError, plan
 from .char.spec import SpecError, load
 from .kit.extract import extract, extract_key, pending_keys
+from .kit.lef import cell_size
 from .kit.liberty import KitLiberty
 from .kit.paths import EXTRACTED, Kit, KitError
 from .liberty.ecsm import EcsmError
@@ -53,6 +54,30 @@ def _plans(specs, corner_name, committed="lib"):
     return plans
 
 
+def _check_inputs(groups, committed=None):
+    """Every kit file, netlist and committed library a build reads, checked before anything is written."""
+    kit = Kit()
+    if not kit.top.is_dir():
+        raise KitError(f"kit missing: {kit.top} (PDK_ROOT is {kit.root})")
+    if kit.models.stat().st_size == 0:
+        raise KitError(f"{kit.models}: empty")
+    listed = pending_keys(PENDING)
+    cells = []
+    for corner_name, specs in groups.items():
+        find_corner(corner_name)
+        for path in specs:
+            cell = load(path).cell
+            if extract_key(cell) not in listed:
+                kit.netlist(cell)
+                cell_size(kit.lef, cell)
+                cells.append(cell)
+        if committed is not None:
+            library = Path(committed) / corner_name / f"uvula_ladder__{corner_name}.lib"
+            if not library.is_file():
+                raise SampleError(f"{library}: committed library missing")
+    KitLiberty(kit.liberty(HEADER_TABLE), cells)
+
+
 def _build(groups, build, workers, base_from_build, committed=None):
     """Builds each corner; returns the misses that signoff/pending does not list.
 
@@ -78,6 +103,7 @@ def _build(groups, build, workers, base_from_build, committed=None):
 
 def _merge(build, corner_name, workers):
     """The corner's library and sidecars from the fragments of a finished build, played back again."""
+    find_corner(corner_name)
     folder = Path(build) / "cells" / corner_name
     fragments = {path.stem: path.read_text() for path in sorted(folder.glob("*.lib"))}
     sidecars = {path.stem: path.read_text() for path in sorted(folder.glob("*.ecsm"))}
@@ -92,6 +118,7 @@ def _merge(build, corner_name, workers):
 
 def _playback(build, corner_name, specs, workers):
     """Plays back the fresh sidecars off grid and leaves out each arc that misses."""
+    find_corner(corner_name)
     if not specs:
         return []
     print(f"playing back the ECSM waveforms of {len(specs)} cell(s) at {corner_name}", flush=True)
@@ -215,7 +242,35 @@ def main(argv=None):
     one = commands.add_parser("cell", help="characterise given cell specifications at one corner")
     one.add_argument("corner")
     one.add_argument("specs", nargs="+")
-    args = parser.parse_args(argv)
+    rewriting = commands.add_parser("rewrite", help="write libraries again from their own cell groups, each with "
+                                                    "its variant for reading after the kit's library in beside_kit/")
+    rewriting.add_argument("libraries", nargs="+")
+    beside = commands.add_parser("beside-kit", help="read the kit's library and then each given library in "
+                                                    "OpenSTA, failing on any warning or value not its own")
+    beside.add_argument("libraries", nargs="+")
+    beside.add_argument("--values", action="store_true", help="print every value beside the written and kit tables")
+    driving = commands.add_parser("drive", add_help=False,
+                                  help="the driver model into one tree and, with --reference, ngspice")
+    driving.add_argument("rest", nargs=argparse.REMAINDER)
+    timed = commands.add_parser("path", add_help=False,
+                                help="the clock path: the model and, with --reference, ngspice")
+    timed.add_argument("rest", nargs=argparse.REMAINDER)
+    # drive and path take their own options, --help among them
+    args, extra = parser.parse_known_args(argv)
+    if args.command == "drive":
+        from .drive.__main__ import main as drive
+        return drive([*extra, *args.rest])
+    if args.command == "path":
+        from .drive import path
+        return path.main([*extra, *args.rest])
+    if extra:
+        parser.error(f"unrecognized arguments: {' '.join(extra)}")
+    if args.command == "rewrite":
+        from .liberty import rewrite
+        return rewrite.main(["--", *args.libraries])
+    if args.command == "beside-kit":
+        from .liberty import beside_kit
+        return beside_kit.main((["--values"] if args.values else []) + ["--", *args.libraries])
     if args.command == "extract":
         return _extract(args.cells, args.to)
     if args.command == "charlib":
@@ -228,19 +283,24 @@ def main(argv=None):
         return _uncertainty(args)
     try:
         if args.command == "library":
-            missing = _build({c: list(s) for c, s in LIBRARY.items()}, args.build, args.jobs, False)
+            groups = {c: list(s) for c, s in LIBRARY.items()}
+            _check_inputs(groups)
+            missing = _build(groups, args.build, args.jobs, False)
         elif args.command == "sample":
-            copy_committed("lib", args.build)
             groups = {}
             for spec, corner_name in SAMPLE:
                 groups.setdefault(corner_name, []).append(spec)
+            _check_inputs(groups, committed="lib")
+            copy_committed("lib", args.build)
             missing = _build(groups, args.build, args.jobs, True, committed="lib")
         elif args.command == "merge":
             missing = _merge(args.build, args.corner, args.jobs)
         elif args.command == "playback":
             missing = _playback(args.build, args.corner, args.specs, args.jobs)
         else:
-            missing = _build({args.corner: args.specs}, args.build, args.jobs, True)
+            groups = {args.corner: args.specs}
+            _check_inputs(groups)
+            missing = _build(groups, args.build, args.jobs, True)
     except (KitError, SpecError, SpiceError, DeckError, SampleError, PlaybackError, EcsmError, ValueError) as error:
         print(f"uvula: error: {error}", file=sys.stderr)
         return 1

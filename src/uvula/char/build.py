@@ -262,7 +262,9 @@ def merge(corner, kitlib, fragments, build="build", base=None, sidecars=None):
     if base is not None and Path(base).is_file():
         cells.update(writer.split_cells(Path(base).read_text()))
     cells.update(fragments)
-    writer.write_atomic(target, writer.library_text(kitlib, corner, cells))
+    # the variant for reading after the kit's library is derived before either file is written
+    for path, text in writer.library_files(target, writer.library_text(kitlib, corner, cells)):
+        writer.write_atomic(path, text)
     if base is None:
         # a full build leaves no sidecar of a cell it did not characterise
         shutil.rmtree(target.parent / "ecsm", ignore_errors=True)

@@ -12,7 +12,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from ..corners import HEADER_TABLE, corner as find_corner
-from ..kit.liberty import KitLiberty, _group
+from ..kit.liberty import KitLiberty, subgroup
 from ..kit.paths import Kit, KitError
 from ..liberty.table import lookup
 from ..spice.pool import Runner
@@ -66,7 +66,7 @@ def read_tables(path, cells):
         raise BenchError(f"{path}: does not parse ({str(error).splitlines()[0]})") from None
     found = {}
     for cell in cells:
-        group = _group(library, "cell", cell)
+        group = subgroup(library, "cell", cell)
         if group is None:
             raise BenchError(f"{path}: no cell {cell}")
         for pin in group.get_groups("pin"):
@@ -76,7 +76,7 @@ def read_tables(path, cells):
                                 "min_pulse_width"):
                     continue
                 for name in ("rise_constraint", "fall_constraint"):
-                    lut = _group(timing, name)
+                    lut = subgroup(timing, name)
                     if lut is None:
                         continue
                     key = (cell, str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind, name)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..kit.liberty import _group
+from ..kit.liberty import subgroup
 from .build import miss_key
 
 
@@ -22,7 +22,7 @@ class Plan:
     listed: dict       # the same keys -> the pending row that lists them
 
 
-def _axis(lut, name, where):
+def read_index(lut, name, where):
     """One index as floats; an empty entry, which liberty-parser would read as -1, is refused."""
     value = lut[name]
     if value is None:
@@ -49,7 +49,7 @@ def committed_grids(path, cell):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise SampleError(f"{path}: does not parse ({str(error).splitlines()[0]})") from None
-    group = _group(library, "cell", cell)
+    group = subgroup(library, "cell", cell)
     if group is None:
         return {}
     found = {}
@@ -62,7 +62,7 @@ def committed_grids(path, cell):
                 if lut.group_name not in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"):
                     continue
                 where = f"{path}: {cell}/{pin_name} {lut.group_name} from {related} ({kind})"
-                grid = (_axis(lut, "index_1", where), _axis(lut, "index_2", where))
+                grid = (read_index(lut, "index_1", where), read_index(lut, "index_2", where))
                 if grid[0] is None:
                     raise SampleError(f"{where}: no index_1")
                 found.setdefault((pin_name, related, kind, lut.group_name), []).append(grid)

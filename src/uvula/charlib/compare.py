@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ..char.sample import SampleError, _axis
-from ..kit.liberty import _group
+from ..char.sample import SampleError, read_index
+from ..kit.liberty import subgroup
 from .plan import TABLES
 
 INDEX_TOLERANCE = 1e-6        # relative, on CharLib's printed index after the ramp share is taken off
@@ -67,8 +67,8 @@ def _table(group, name, where):
         raise CompareError(f"{where}: {len(found)} {name} tables, expected one")
     lut = found[0]
     try:
-        index_1 = _axis(lut, "index_1", f"{where} {name}")
-        index_2 = _axis(lut, "index_2", f"{where} {name}")
+        index_1 = read_index(lut, "index_1", f"{where} {name}")
+        index_2 = read_index(lut, "index_2", f"{where} {name}")
     except SampleError as error:
         raise CompareError(str(error)) from None
     if index_1 is None or index_2 is None:
@@ -99,7 +99,7 @@ def read_charlib(path, cell, data_pin):
     CharLib 1.0.0 writes the output pin's own name as related_pin, so its groups are found by timing_type."""
     library = _parse(path)
     where = f"{path}: {cell}"
-    group = _group(library, "cell", cell.upper())
+    group = subgroup(library, "cell", cell.upper())
     if group is None:
         raise CompareError(f"{path}: no cell {cell.upper()}")
     pins = {str(p.args[0]).strip('"'): p for p in group.get_groups("pin")}
@@ -120,7 +120,7 @@ def read_charlib(path, cell, data_pin):
 def read_project(path, cell, when=None):
     """The project's CLK to Q tables of one cell, from the timing group of the given side state."""
     library = _parse(path)
-    group = _group(library, "cell", cell)
+    group = subgroup(library, "cell", cell)
     if group is None:
         raise CompareError(f"{path}: no cell {cell}")
     pins = {str(p.args[0]).strip('"'): p for p in group.get_groups("pin")}

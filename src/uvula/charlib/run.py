@@ -26,7 +26,7 @@ from .plan import CORNER, PlanError
 
 VERSIONS = {"charlib": "1.0.0", "PySpice": "1.5"}
 ADAPTER = Path(__file__).with_name("adapter.py")
-SIMULATION = re.compile(r"^adapter: simulation \d+ \(\w+\) took ([0-9.]+) CPU s")
+SIMULATION = re.compile(r"^adapter: simulation (\d+) \((\w+)\) took ([0-9.]+) CPU s$")
 
 
 class CharlibError(Exception):
@@ -53,6 +53,23 @@ def _environment():
     return dict(os.environ, MPLBACKEND="Agg", OMP_NUM_THREADS="1", PYTHONDONTWRITEBYTECODE="1")
 
 
+def logged_simulations(lines, where):
+    """[{kind, cpu_seconds}] of each simulation the adapter logged, in order."""
+    found = []
+    for line in lines:
+        # CharLib's buffered output can run into the adapter's line in the shared log
+        at = line.find("adapter: simulation")
+        if at < 0:
+            continue
+        match = SIMULATION.match(line[at:].strip())
+        if match is None:
+            raise CharlibError(f"{where}: unreadable adapter line {line.strip()!r}")
+        if int(match[1]) != len(found) + 1:
+            raise CharlibError(f"{where}: simulation {match[1]} logged after {len(found)}")
+        found.append({"kind": match[2], "cpu_seconds": float(match[3])})
+    return found
+
+
 def run_process(command, folder):
     """Runs one command in its folder; returns exit status, CPU and wall seconds, and the log's last line."""
     start = time.monotonic()
@@ -61,10 +78,9 @@ def run_process(command, folder):
                                    stdin=subprocess.DEVNULL, env=_environment())
         _, status, usage = os.wait4(process.pid, 0)
     lines = [line for line in (folder / "charlib.log").read_text(errors="replace").splitlines() if line.strip()]
-    simulations = [float(match[1]) for match in map(SIMULATION.match, lines) if match]
     return {"status": os.waitstatus_to_exitcode(status), "cpu_seconds": usage.ru_utime + usage.ru_stime,
             "wall_seconds": time.monotonic() - start, "last_line": lines[-1] if lines else "",
-            "simulation_cpu_seconds": simulations}
+            "simulations": logged_simulations(lines, folder / "charlib.log")}
 
 
 # ---------------------------------------------------------------------------

@@ -57,7 +57,7 @@ class Thresholds:
 _LIBRARY = re.compile(r"\s*(?:/\*.*?\*/\s*|//[^\n]*\n\s*)*library\s*\(", re.S)
 
 
-def _group(parent, name, argument=None):
+def subgroup(parent, name, argument=None):
     """First subgroup of that name (and argument), or None; liberty-parser asserts instead."""
     for group in parent.groups:
         if group.group_name != name:
@@ -118,7 +118,7 @@ class KitLiberty:
                 raise KitError(f"{path}: cell {cell} is cut short") from None
             line = text.count("\n", 0, found.start()) + 1
             wrapped = self._parse(f"library (cell) {{\n{body}\n}}\n", line - 1, f"cell {cell}")
-            self.cells[cell] = _group(wrapped, "cell", cell)
+            self.cells[cell] = subgroup(wrapped, "cell", cell)
         self.attributes = {}
         for attribute in self.library.attributes:
             self.attributes.setdefault(attribute.name, []).append(attribute.value)
@@ -144,7 +144,7 @@ class KitLiberty:
                 raise KitError(f"{path}: threshold {field} out of range")
         if not self.thresholds.slew_derate > 0:
             raise KitError(f"{path}: slew_derate_from_library must be positive")
-        self.driver_waveform = _group(self.library, "normalized_driver_waveform")
+        self.driver_waveform = subgroup(self.library, "normalized_driver_waveform")
         if self.driver_waveform is None:
             raise KitError(f"{path}: header lacks normalized_driver_waveform")
 
@@ -180,13 +180,13 @@ class KitLiberty:
         group = self.cells.get(cell)
         if group is None:
             raise KitError(f"{self.path}: cell {cell} not found among the cells read")
-        pin_group = _group(group, "pin", pin)
+        pin_group = subgroup(group, "pin", pin)
         if pin_group is None:
             raise KitError(f"{self.path}: {cell} has no pin {pin}")
         for timing in pin_group.get_groups("timing"):
             if (str(timing["related_pin"]).strip('"') == related_pin
                     and str(timing["timing_type"]).strip('"') == timing_type):
-                lut = _group(timing, table)
+                lut = subgroup(timing, table)
                 if lut is None:
                     continue
                 try:

@@ -198,6 +198,53 @@ def _compare(prefix, waves, name, table, header, edge):
     return found
 
 
+def _beside_states(theirs, key):
+    """Whether a library group without when stands beside side-state groups of its arc."""
+    return key[3] is None and any(other[:3] == key[:3] and other[3] is not None for other in theirs)
+
+
+def default_group_mismatches(prefix, states, tables):
+    """A group without when against its arc's side-state groups in the same library: at each point the
+    delay of the slowest state, and the transition of that state (of any state within tolerance of it)."""
+    found = []
+    for edge in EDGES:
+        delay_name, transition_name = TABLES[edge]
+        present = [name for name in TABLES[edge] if name in tables]
+        if not present:
+            continue
+        lacking = [f"{name} when {when}" for when, own in states.items() for name in TABLES[edge] if name not in own]
+        if len(present) == 1 or lacking:
+            found.append(f"{prefix}: {' and '.join(present)} stand beside side states that lack "
+                         f"{', '.join(lacking) or TABLES[edge][1 - TABLES[edge].index(present[0])]}")
+            continue
+        delay_table, transition_table = tables[delay_name], tables[transition_name]
+        off = [when for when, own in states.items()
+               if not all(_same_axis(own[name].index_1, delay_table.index_1)
+                          and _same_axis(own[name].index_2, delay_table.index_2) for name in TABLES[edge])]
+        if off or not (_same_axis(transition_table.index_1, delay_table.index_1)
+                       and _same_axis(transition_table.index_2, delay_table.index_2)):
+            found.append(f"{prefix}: {delay_name} lies on another grid than its {edge} tables when "
+                         f"{', '.join(off) or 'none'}")
+            continue
+        for i, slew in enumerate(delay_table.index_1):
+            for j, load in enumerate(delay_table.index_2):
+                where = f"at slew {slew:g} ns, load {load:g} pF"
+                delays = {when: float(own[delay_name].values[i, j]) for when, own in states.items()}
+                slowest = max(delays.values())
+                written = float(delay_table.values[i, j])
+                if abs(written - slowest) > tolerance(written, slowest):
+                    found.append(f"{prefix}: {delay_name} {where} is {written:.7g} ns, the slowest side state "
+                                 f"gives {slowest:.7g} ns")
+                    continue
+                tied = [when for when, value in delays.items() if slowest - value <= tolerance(value, slowest)]
+                own = {when: float(states[when][transition_name].values[i, j]) for when in tied}
+                written = float(transition_table.values[i, j])
+                if not any(abs(written - value) <= tolerance(written, value) for value in own.values()):
+                    found.append(f"{prefix}: {transition_name} {where} is {written:.7g} ns, the slowest side state "
+                                 f"gives {', '.join(f'{v:.7g} ns when {w}' for w, v in own.items())}")
+    return found
+
+
 def mismatches(sidecar, library_path, absent=()):
     """One line per table point, or per group, where a sidecar disagrees with its library's NLDM tables.
 
@@ -236,8 +283,14 @@ def mismatches(sidecar, library_path, absent=()):
         if key not in theirs and not excused(key):
             found.append(f"{cell} {describe(key)}: in the sidecar, not in {library_path}")
     for key in theirs:
-        if key not in ours and not excused(key):
+        if key in ours or excused(key):
+            continue
+        if not _beside_states(theirs, key):
             found.append(f"{cell} {describe(key)}: in {library_path}, not in the sidecar")
+            continue
+        # the group without when is built from its side states, whose own waveforms serve it
+        states = {other[3]: theirs[other] for other in theirs if other[:3] == key[:3] and other[3] is not None}
+        found += default_group_mismatches(f"{cell} {describe(key)}", states, theirs[key])
 
     # tables against waveforms
     for key, group in ours.items():

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +11,12 @@ import numpy as np
 from ..charlib import plan
 from ..charlib.compare import (CompareError, entries, median_pct, per_table, read_charlib, read_project,
                                worst)
+from ..charlib.run import CharlibError, logged_simulations
 from ..liberty.writer import write_atomic
 
-SHARE = 0.6     # the 20% to 80% part of a rail-to-rail ramp
+SHARE    = 0.6      # the 20% to 80% part of a rail-to-rail ramp
+KINDS    = ("ac", "transient")     # PySpice's names of the analyses CharLib runs
+LOG_STEP = 0.01     # CPU s; the adapter logs each simulation to two decimals
 
 # arcs of the compared cells that CharLib 1.0.0 does not measure, and why
 ARCS_NOT_COMPARED = (
@@ -38,7 +42,34 @@ def _load(path):
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"{path}: no CharLib run; `make charlib` makes it")
-    return json.loads(path.read_text())
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CompareError(f"{path}: does not read as JSON ({error})") from None
+    for run in results.get("charlib", []):
+        if "simulations" not in run:
+            run["simulations"] = _from_log(path, run)
+    return results
+
+
+def _from_log(path, run):
+    """Kinds of a run recorded before they were kept, read again from the run's own adapter log."""
+    compared = {c.cell: c for c in plan.COMPARED}
+    if run.get("cell") not in compared:
+        raise CompareError(f"{path}: a run of {run.get('cell')!r}, which the comparison does not hold")
+    name = plan.Job(compared[run["cell"]], run["slew"], run["load"], run.get("ramp", 0.0)).name
+    log = path.parent / "run" / name / "charlib.log"
+    if not log.is_file():
+        raise CompareError(f"{path}: run {name} records no simulation kinds and {log} is missing; "
+                           "`make charlib` records both")
+    lines = [line for line in log.read_text(errors="replace").splitlines() if line.strip()]
+    try:
+        found = logged_simulations(lines, log)
+    except CharlibError as error:
+        raise CompareError(str(error)) from None
+    if [s["cpu_seconds"] for s in found] != run.get("simulation_cpu_seconds"):
+        raise CompareError(f"{log}: its simulations differ from those {path} records for run {name}")
+    return found
 
 
 def _cell(name):
@@ -73,43 +104,125 @@ def comparison(results):
     return found, failed, capacitances, project
 
 
+def simulations(run):
+    """(kind, CPU s) of each simulation of one CharLib process, checked against the process's CPU time."""
+    where = f"CharLib run of {run['cell']} at {run['slew']:g} ns, {run['load']:g} pF"
+    found = []
+    for item in run["simulations"]:
+        kind, seconds = item.get("kind"), item.get("cpu_seconds")
+        if kind not in KINDS:
+            raise CompareError(f"{where}: simulation of unknown kind {kind!r}")
+        if not isinstance(seconds, (int, float)) or not math.isfinite(seconds) or seconds < 0:
+            raise CompareError(f"{where}: simulation with CPU time {seconds!r}")
+        found.append((kind, float(seconds)))
+    if sum(s for _, s in found) > run["cpu_seconds"] + LOG_STEP * len(found):
+        raise CompareError(f"{where}: its simulations took more CPU time than its process "
+                           f"({sum(s for _, s in found):.2f} against {run['cpu_seconds']:.2f} s)")
+    if run["liberty"] and not any(kind == "transient" for kind, _ in found):
+        raise CompareError(f"{where}: wrote a library with no transient logged")
+    return found
+
+
 def throughput(results):
-    """Table points per CPU second of each tool; a point is one slew and load of the arc, both edges."""
-    charlib_runs = results["charlib"]
-    charlib_points = sum(1 for run in charlib_runs if run["liberty"])
-    charlib_cpu = sum(run["cpu_seconds"] for run in charlib_runs)
+    """Table points per CPU second of the project and of CharLib, CharLib's counted four ways.
+
+    A point is one slew and load of the arc, both edges."""
+    runs = results["charlib"]
+    charlib_points = sum(1 for run in runs if run["liberty"])
     project = results["project"]
     project_points = sum(len(cell["points"]) for cell in project["cells"])
     project_cpu = sum(cell["cpu_seconds"] for cell in project["cells"]) + project["driver_cpu_seconds"]
-    if charlib_cpu <= 0 or project_cpu <= 0:
+    measured = sum(run["cpu_seconds"] for run in runs)
+    if measured <= 0 or project_cpu <= 0:
         raise CompareError("a tool reports no CPU time")
-    return {"charlib_points": charlib_points, "charlib_cpu": charlib_cpu,
-            "charlib_rate": charlib_points / charlib_cpu,
-            "project_points": project_points, "project_cpu": project_cpu,
-            "project_rate": project_points / project_cpu}
+    if charlib_points == 0:
+        raise CompareError("no CharLib run wrote a library")
+
+    # each process's own first simulation prices the rest of it
+    count = {"ac": 0, "transient": 0}
+    spent = {"ac": 0.0, "transient": 0.0}
+    first_cost = {"transient": 0.0, "all": 0.0}
+    for run in runs:
+        found = simulations(run)
+        for kind, seconds in found:
+            count[kind] += 1
+            spent[kind] += seconds
+        if found:
+            first = found[0][1]
+            first_cost["transient"] += first * sum(1 for kind, _ in found if kind == "transient")
+            first_cost["all"] += first * len(found)
+    if spent["transient"] <= 0 or first_cost["transient"] <= 0:
+        raise CompareError("CharLib logged no transient with CPU time")
+
+    project_rate = project_points / project_cpu
+    rows = [("whole processes, measured", count["ac"] + count["transient"], measured),
+            ("transients only, measured", count["transient"], spent["transient"]),
+            ("transients only, each at its process's first simulation", count["transient"], first_cost["transient"]),
+            ("every simulation at its process's first simulation", count["ac"] + count["transient"],
+             first_cost["all"])]
+    return {"project_points": project_points, "project_cpu": project_cpu, "project_rate": project_rate,
+            "project_sessions": len(project["cells"]), "charlib_points": charlib_points,
+            "charlib_processes": len(runs), "ac_sweeps": count["ac"], "ac_cpu": spent["ac"],
+            "outside": measured - spent["ac"] - spent["transient"],
+            "charlib": [{"work": work, "simulations": n, "cpu": cpu, "rate": charlib_points / cpu,
+                         "ratio": project_rate / (charlib_points / cpu)}
+                        for work, n, cpu in rows]}
 
 
 def _growth(results):
-    """(k, runs, median CPU s) of the k-th simulation over the CharLib processes."""
+    """(k, runs, AC sweeps, transients, median CPU s) of the k-th simulation over the CharLib processes."""
     by_position = {}
     for run in results["charlib"]:
-        for k, seconds in enumerate(run.get("simulation_cpu_seconds", []), start=1):
-            by_position.setdefault(k, []).append(seconds)
-    return [(k, len(v), float(np.median(v))) for k, v in sorted(by_position.items())]
+        for k, (kind, seconds) in enumerate(simulations(run), start=1):
+            by_position.setdefault(k, []).append((kind, seconds))
+    return [(k, len(v), sum(1 for kind, _ in v if kind == "ac"), sum(1 for kind, _ in v if kind == "transient"),
+             float(np.median([s for _, s in v]))) for k, v in sorted(by_position.items())]
 
 
-def _fresh_deviation(results, project):
-    """Largest difference between the project's values of this run and the committed library, in ps."""
-    largest = 0.0
+def _grid_position(axis, value, where):
+    found = [i for i, entry in enumerate(axis) if math.isclose(entry, value, rel_tol=1e-9, abs_tol=1e-15)]
+    if len(found) != 1:
+        raise CompareError(f"{where}: {value:g} is not an index of the committed table")
+    return found[0]
+
+
+def fresh_deviation(results, project):
+    """[(cell, table, points, largest difference in ps)] of the project's values of this run against the
+    committed library at the same points."""
+    rows = []
     for cell in results["project"]["cells"]:
         tables = project[cell["cell"]][0]
-        for point in cell["points"]:
-            for name in plan.TABLES:
-                table = tables[name]
-                i = min(range(len(table.index_1)), key=lambda k: abs(table.index_1[k] - point["slew"]))
-                j = min(range(len(table.index_2)), key=lambda k: abs(table.index_2[k] - point["load"]))
-                largest = max(largest, abs(point[name] - table.values[i, j]) * 1e3)
-    return largest
+        for name in plan.TABLES:
+            table = tables[name]
+            largest = 0.0
+            for point in cell["points"]:
+                where = f"{cell['cell']} {name}"
+                i = _grid_position(table.index_1, point["slew"], f"{where} slew")
+                j = _grid_position(table.index_2, point["load"], f"{where} load")
+                value = point.get(name)
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise CompareError(f"{where}: this run's value at {point['slew']:g} ns, {point['load']:g} pF "
+                                       f"is {value!r}")
+                largest = max(largest, abs(value - table.values[i, j]) * 1e3)
+            rows.append((cell["cell"], name, len(cell["points"]), largest))
+    return rows
+
+
+def _first_kind(positions):
+    """What the first simulations of the processes were, and so what the first-simulation rows price."""
+    if not positions:
+        raise CompareError("CharLib logged no simulation")
+    _, runs, ac, transients, _ = positions[0]
+    if ac == runs:
+        return ("The first simulation of every process is an AC sweep, so those rows price each transient at the "
+                "cost of a first AC sweep, and a transient that runs first in its process was not measured.")
+    if transients == runs:
+        return "The first simulation of every process is a transient."
+    return f"The first simulation is an AC sweep in {ac} processes and a transient in {transients}."
+
+
+def _ratio(value):
+    return f"{value:.0f}" if value >= 100 else f"{value:.1f}"
 
 
 def report_text(results):
@@ -255,36 +368,60 @@ def report_text(results):
     ]
     lines += [f"| {arc} | {cells} | {reason} |" for arc, cells, reason in ARCS_NOT_COMPARED]
     positions = _growth(results)
+    deviation = fresh_deviation(results, project)
     lines += [
         "",
         "## 7. Throughput",
         "",
-        "Both tools simulated the same 27 points (three cells, nine points each, both output edges per point) "
-        "in this run. The project's three sessions ran first and alone; its figure adds the driver's own CPU "
-        "time to the ngspice sessions'. CharLib's figure is the user and system time of its 27 processes, each of "
-        "which also ran one AC sweep per input pin for the capacitance. Table 7 gives the throughput.",
+        f"The project simulated {rate['project_points']} points in {rate['project_sessions']} ngspice sessions, one "
+        f"per cell, and CharLib's {rate['charlib_processes']} processes of one point each wrote "
+        f"{rate['charlib_points']} of them. A point is one slew and load with both output edges. The project's "
+        "sessions ran first and alone, and its figure adds the driver's own CPU time to the sessions'. A CharLib "
+        "process runs one AC sweep per input pin for the pin capacitance and then, for each edge, a settling "
+        "transient and a delay transient. The adapter logged the kind and the CPU time of each simulation. The "
+        "project's figure holds no capacitance measurement, so CharLib's AC sweeps are counted apart "
+        f"({rate['ac_sweeps']} sweeps, {rate['ac_cpu']:.0f} CPU s), and its transients cover the same points and "
+        "edges as the project's sessions. Because each simulation of a CharLib process costs more than the one "
+        "before it (Table 9), CharLib is also costed with every simulation at the CPU time of its own process's "
+        f"first simulation. {_first_kind(positions)} Table 7 gives the throughput, and the ratio is the project's "
+        "points per CPU second over the row's.",
         "",
         "Table 7. Throughput",
         "",
-        "| tool | points | CPU s | points per CPU s |",
-        "|---|---:|---:|---:|",
-        f"| uvula-ladder | {rate['project_points']} | {rate['project_cpu']:.1f} | {rate['project_rate']:.3f} |",
-        f"| CharLib 1.0.0 | {rate['charlib_points']} | {rate['charlib_cpu']:.0f} | {rate['charlib_rate']:.4f} |",
-        "",
-        f"The project characterised {rate['project_rate'] / rate['charlib_rate']:.0f} times as many points per CPU "
-        "second. The project's values of this run differ from the committed library by at most "
-        f"{_fresh_deviation(results, project):.2f} ps.",
-        "",
-        "Most of CharLib's time goes into reloading the device models, and each reload in one process costs more "
-        "than the one before. Table 8 gives the median CPU time of the k-th simulation of a process over the "
-        "CharLib runs of this comparison, as the adapter logged it.",
-        "",
-        "Table 8. CPU time of CharLib's k-th simulation in one process",
-        "",
-        "| k | runs | median CPU s |",
-        "|---:|---:|---:|",
+        "| tool | work counted | points | simulations | CPU s | points per CPU s | ratio |",
+        "|---|---|---:|---:|---:|---:|---:|",
+        f"| uvula-ladder | ngspice sessions and driver, measured | {rate['project_points']} | "
+        f"{rate['project_sessions']} sessions | {rate['project_cpu']:.1f} | {rate['project_rate']:.3f} | 1 |",
     ]
-    lines += [f"| {k} | {count} | {value:.1f} |" for k, count, value in positions]
+    lines += [f"| CharLib {results['versions']['charlib']} | {row['work']} | {rate['charlib_points']} | "
+              f"{row['simulations']} | {row['cpu']:.0f} | {row['rate']:.4f} | {_ratio(row['ratio'])} |"
+              for row in rate["charlib"]]
+    lines += [
+        "",
+        f"Of CharLib's {rate['charlib'][0]['cpu']:.0f} CPU s, {rate['outside']:.0f} were spent outside the logged "
+        "simulations.",
+        "",
+        "Table 3 takes the project's values from the committed library. Table 8 gives, for each table, the largest "
+        "difference between the values of the project's sessions in this run and the committed library's entries "
+        "at the same points.",
+        "",
+        "Table 8. The project's values of this run against the committed library",
+        "",
+        "| cell | table | points | largest difference (ps) |",
+        "|---|---|---:|---:|",
+    ]
+    lines += [f"| {_cell(cell)} | {name} | {points} | {largest:.2f} |" for cell, name, points, largest in deviation]
+    lines += [
+        "",
+        "Table 9 gives the median CPU time of the k-th simulation of a process over the CharLib processes of this "
+        "comparison, with the kinds of simulation at that position, as the adapter logged them.",
+        "",
+        "Table 9. CPU time of CharLib's k-th simulation in one process",
+        "",
+        "| k | runs | AC sweeps | transients | median CPU s |",
+        "|---:|---:|---:|---:|---:|",
+    ]
+    lines += [f"| {k} | {count} | {ac} | {transients} | {value:.1f} |" for k, count, ac, transients, value in positions]
     lines.append("")
     return "\n".join(lines)
 

@@ -17,8 +17,9 @@ TREE = "trees/coupled_met5_3lines.toml"
 VDD  = 1.8
 
 
-def reference(tree, thresholds, folder, workers=None):
-    """ngspice delay of the middle line's sink for every switching pattern, in s."""
+def reference(tree, thresholds, folder, workers=None, scales=None):
+    """ngspice delay of the middle line's sink for every switching pattern, in s, from the finer ladder of the
+    first halving inside the bound; `scales` takes that ladder's scale per pattern when given."""
     first, middle, third = tree.coupled[0]["segments"]
     sink = [s.name for s in tree.sinks if s.at == middle]
     if len(sink) != 1:
@@ -26,7 +27,10 @@ def reference(tree, thresholds, folder, workers=None):
     found = {}
     for pattern in uncertainty.PATTERNS:
         factors = {first: pattern[0], third: pattern[1]}
-        found[pattern] = ladder.simulate(tree, thresholds, VDD, folder, workers=workers, factors=factors)[1][sink[0]].delay
+        result, scale = ladder.reference(tree, thresholds, VDD, folder, workers=workers, factors=factors)
+        found[pattern] = result[sink[0]].delay
+        if scales is not None:
+            scales[pattern] = scale
     return found
 
 
@@ -39,8 +43,9 @@ def run(folder, path=TREE, workers=None):
     for step in range(inductance.STEPS):
         tree = trees.build(path, inductance_choice=step)
         formula = {p: uncertainty.delay(*uncertainty.time_constants(tree, p)) for p in uncertainty.PATTERNS}
-        measured = reference(tree, thresholds, Path(folder) / f"step{step}", workers)
-        rows.append({"step": step, "l": tree.segments[0].l,
+        scales = {}
+        measured = reference(tree, thresholds, Path(folder) / f"step{step}", workers, scales)
+        rows.append({"step": step, "l": tree.segments[0].l, "scales": sorted(set(scales.values())),
                      "formula": {f"{a:+d},{b:+d}": t for (a, b), t in formula.items()},
                      "ngspice": {f"{a:+d},{b:+d}": t for (a, b), t in measured.items()},
                      "du_formula": uncertainty.uncertainty(formula).ratio,
@@ -48,7 +53,9 @@ def run(folder, path=TREE, workers=None):
     data = {"run": {"command": next(l for l in comment if "command:" in l).split("command:", 1)[1].strip(),
                     "commit": next(l for l in comment if "commit:" in l).split("commit:", 1)[1].strip(" */"),
                     "cores": os.cpu_count(), "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())},
-            "tree": str(path), "wall_seconds": time.monotonic() - start, "rows": rows}
+            "tree": str(path), "wall_seconds": time.monotonic() - start, "rows": rows,
+            "ground": [s.c * trees.UM for s in tree.segments],
+            "coupling": [k.c * trees.UM for k in tree.couplings if k.c > 0]}
     target = Path(folder) / "results.json"
     write_atomic(target, json.dumps(data, indent=1) + "\n")
     return target
@@ -74,6 +81,7 @@ def figure(rows, target):
 def report(results, target):
     data = json.loads(Path(results).read_text())
     rows, run = data["rows"], data["run"]
+    ground, coupling = data["ground"], data["coupling"][0]
     target = Path(target)
     image = f"{target.stem}.png"
     figure(rows, target.parent / image)
@@ -84,22 +92,29 @@ def report(results, target):
         f"finished {run['finished']} on this machine in {data['wall_seconds']:.0f} s wall. The tree is {data['tree']}: "
         "three met5 lines of 1.6 um at 1.6 um spacing, 2 mm long, each behind its own 20 ohm source and 16.7 ps "
         "ramp, with 10 fF at each end. The middle line rises; each neighbour rises (+1), stays low (0) or falls "
-        "(-1). The coupling capacitance comes from the kit's RCX rules at the drawn spacing, and the loop mutual "
-        "inductance from the bracket's partial inductances with one return shared by the three loops.",
+        "(-1). Each line's ground capacitance is its area term plus one fringe per side, the LEF's edge value on "
+        "an open side and the shielded fringe of the kit's Calibre-derived RCX rules on a side with a neighbour: "
+        f"{ground[0] * 1e18:.2f} aF/um on the outer lines and {ground[1] * 1e18:.2f} aF/um on the middle one. The "
+        f"coupling capacitance, {coupling * 1e18:.2f} aF/um between neighbours, comes from the same rules at the "
+        "drawn spacing, and the loop mutual inductance from the bracket's partial inductances with one return "
+        "shared by the three loops.",
         "",
         "Table 1 gives Du, the largest delay of the middle line over the nine patterns divided by the smallest "
         "(equation 9 of On-Chip Inductance Cons and Pros), from equations 10 to 12 and from ngspice, at each of the "
-        "five inductance values of the bracket.",
+        "five inductance values of the bracket. Each ngspice delay is taken from the finer ladder of the first "
+        "halving of section length and time step that moves the middle line's delay and slew by less than 0.2% or "
+        "0.05 ps, whichever is larger. The last column gives the factors, over the nine patterns, by which that "
+        "ladder divides the base ladder's section length and step.",
         "",
         "Table 1. Delay uncertainty across the bracket",
         "",
-        "| step | loop L (pH/um) | Du, equations 9 to 12 | Du, ngspice | least / largest delay, ngspice (ps) |",
-        "|---:|---:|---:|---:|---|",
+        "| step | loop L (pH/um) | Du, equations 9 to 12 | Du, ngspice | least / largest delay, ngspice (ps) | ladder |",
+        "|---:|---:|---:|---:|---|---|",
     ]
     for r in rows:
         least, largest = min(r["ngspice"].values()), max(r["ngspice"].values())
         lines.append(f"| {r['step']} | {r['l'] * 1e6:.3f} | {r['du_formula']:.3f} | {r['du_ngspice']:.3f} | "
-                     f"{least * 1e12:.2f} / {largest * 1e12:.2f} |")
+                     f"{least * 1e12:.2f} / {largest * 1e12:.2f} | {', '.join(f'x{k}' for k in r['scales'])} |")
     falls = lambda key: all(b[key] < a[key] for a, b in zip(rows, rows[1:]))
     lines += ["", f"![Du against inductance]({image})", "",
               f"Du {'falls' if falls('du_formula') else 'does not fall throughout'} as the inductance rises in the "

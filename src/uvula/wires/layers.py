@@ -23,6 +23,12 @@ MODELS   = {"li1":  "sky130_fd_pr__res_generic_l1",
 LEF_TEMPERATURE = 25.0       # C, the LEF's RPERSQ is taken as the value here
 PICOFARAD       = 1e-12      # F
 
+# The Calibre-derived rules are the ones Magic's extraction of three met5 lines confirms; the .magic flavour
+# gives 1.6 times Magic's coupling there. On li1 to met4 the shielded fringe of the rules is not confirmed.
+RCX_FLAVOURS    = ("calibre", "magic")
+RCX_FLAVOUR     = "calibre"
+SHIELDED_LAYERS = ("met5",)
+
 FIELDS = ("RPERSQ", "CPERSQDIST", "EDGECAPACITANCE", "THICKNESS", "WIDTH", "SPACING")
 
 
@@ -51,10 +57,12 @@ def number(text):
 # kit files
 # ---------------------------------------------------------------------------
 
-def rcx_rules(kit, variant="nom"):
-    """The kit's OpenRCX rules of one variant, in the Calibre-derived flavour."""
+def rcx_rules(kit, variant="nom", flavour=RCX_FLAVOUR):
+    """The kit's OpenRCX rules of one variant and flavour."""
     check_variant(variant)
-    return kit._file(f"libs.tech/openlane/rules.openrcx.{kit.name}.{variant}.calibre")
+    if flavour not in RCX_FLAVOURS:
+        raise LayerError(f"unknown RCX flavour {flavour!r}; known flavours: {', '.join(RCX_FLAVOURS)}")
+    return kit._file(f"libs.tech/openlane/rules.openrcx.{kit.name}.{variant}.{flavour}")
 
 
 def read_text(path):
@@ -323,11 +331,20 @@ def resistance(name, width, temperature=LEF_TEMPERATURE, variant="nom", kit=None
     return record.rpersq / width * temperature_factor(name, temperature, kit)
 
 
-def ground_capacitance(name, width, variant="nom", kit=None):
-    """Capacitance to ground (F/um) of a wire of `width` um: area term plus both edges."""
+def ground_capacitance(name, width, variant="nom", kit=None, neighbours=0, spacing=None):
+    """Capacitance to ground (F/um) of a wire of `width` um: the area term plus one fringe per side, the LEF's
+    edge value on an open side and the RCX rules' shielded fringe at `spacing` um on each of `neighbours` sides
+    that have a parallel neighbour."""
     record = layer(name, variant, kit)
     check_width(record, width)
-    return (record.cpersqdist * width + 2.0 * record.edge_capacitance) * PICOFARAD
+    if neighbours not in (0, 1, 2):
+        raise LayerError(f"{name}: a wire has 0, 1 or 2 neighbours, not {neighbours!r}")
+    shielded = 0.0
+    if neighbours:
+        if spacing is None:
+            raise LayerError(f"{name}: a wire with neighbours needs their spacing")
+        shielded = shielded_fringe(name, spacing, variant, kit=kit)
+    return (record.cpersqdist * width + (2 - neighbours) * record.edge_capacitance) * PICOFARAD + neighbours * shielded
 
 
 def loop_resistance(name, width, return_name, return_width, temperature=LEF_TEMPERATURE, variant="nom",
@@ -393,22 +410,18 @@ def _read_rcx(path, _mtime):
     return tables
 
 
-def coupling_capacitance(name, spacing, variant="nom", below=None, kit=None):
-    """Coupling capacitance (F/um) to a parallel neighbour on the same layer at edge spacing `spacing` um.
+def rcx_rows(name, spacing, variant="nom", below=None, kit=None, flavour=RCX_FLAVOUR):
+    """Distance, coupling, fringe and resistance of the RCX rules at edge spacing `spacing` um, interpolated.
 
-    Taken from the kit's OpenRCX rules, table "Metal N OVER k" (N counts li1 as 1 and met5 as 6, k is
-    the plane below: 0 for the substrate, else the layer `below`). Each "DIST count K width W" table
-    holds K rows of four numbers, read by OpenRCX as distance, coupling, fringe and resistance, and
-    was checked against the file itself as follows. The first column starts at the layer's minimum
-    spacing from the LEF and grows, and the second falls with it, as coupling does. At the last row
-    the second column is 0 and the third jumps to the isolated wire's ground capacitance, which is
-    of the order of the LEF's CPERSQDIST w + 2 EDGECAPACITANCE (met5, 1.6 um: 4.68e-5 against
-    8.78e-5). The capacitance columns are pF per um, the LEF's unit: the met5 coupling at 1.6 um
-    (7.4e-5 pF/um, 74 aF/um) is of the order of one EDGECAPACITANCE (3.9e-5 pF/um), where fF/um
-    would be a thousand times too small. The rules give one width per layer, its minimum, so a
-    wider wire takes the same value. The last row, whose coupling is 0, stands for the isolated
-    wire and is not part of the range: spacing is interpolated linearly between rows from the
-    first to the last row with coupling, and refused outside them."""
+    Taken from table "Metal N OVER k" (N counts li1 as 1 and met5 as 6, k is the plane below: 0 for the
+    substrate, else the layer `below`). Each "DIST count K width W" table holds K rows of four numbers, read by
+    OpenRCX as distance, coupling, fringe and resistance, and was checked against the file itself as follows.
+    The first column starts at the layer's minimum spacing from the LEF and grows, and the second falls with
+    it, as coupling does. At the last row the second column is 0 and the third jumps to the isolated wire's
+    value. The capacitance columns are pF per um, the LEF's unit. The rules give one width per layer, its
+    minimum, so a wider wire takes the same value. The last row, whose coupling is 0, stands for the isolated
+    wire and is not part of the range: spacing is interpolated linearly between rows from the first to the
+    last row with coupling, and refused outside them."""
     record = layer(name, variant, kit)
     kit = kit or Kit()
     metal = LAYERS.index(name) + 1
@@ -417,7 +430,7 @@ def coupling_capacitance(name, spacing, variant="nom", below=None, kit=None):
     else:
         check_layer(below)
         context = f"OVER {LAYERS.index(below) + 1}"
-    path = rcx_rules(kit, variant)
+    path = rcx_rules(kit, variant, flavour)
     tables = read_rcx(path)
     if (metal, context) not in tables:
         raise LayerError(f"{path}: no table Metal {metal} {context} for {name}")
@@ -425,6 +438,7 @@ def coupling_capacitance(name, spacing, variant="nom", below=None, kit=None):
     if abs(table.width - record.width) > 1e-9:
         raise LayerError(f"{path} line {table.line}: Metal {metal} width {table.width} um is not "
                          f"{name}'s minimum width {record.width} um")
+
     # rows with coupling, then the isolated wire's row
     count = int(np.argmin(table.rows[:, 1] > 0.0)) if np.any(table.rows[:, 1] <= 0.0) else len(table.rows)
     coupled = table.rows[:count]
@@ -434,4 +448,34 @@ def coupling_capacitance(name, spacing, variant="nom", below=None, kit=None):
     low, high = coupled[0, 0], coupled[-1, 0]
     if not low <= spacing <= high:
         raise LayerError(f"{name}: spacing {spacing} um is outside the RCX table's {low} to {high} um ({path})")
-    return float(np.interp(spacing, coupled[:, 0], coupled[:, 1])) * PICOFARAD
+    row = np.array([np.interp(spacing, coupled[:, 0], coupled[:, k]) for k in range(4)])
+    return row, table, path
+
+
+def coupling_capacitance(name, spacing, variant="nom", below=None, kit=None, flavour=RCX_FLAVOUR):
+    """Coupling capacitance (F/um) to a parallel neighbour on the same layer at edge spacing `spacing` um, the
+    second column of the RCX rules (see rcx_rows)."""
+    row, _, _ = rcx_rows(name, spacing, variant, below, kit, flavour)
+    return float(row[1]) * PICOFARAD
+
+
+def shielded_fringe(name, spacing, variant="nom", below=None, kit=None, flavour=RCX_FLAVOUR):
+    """Fringe capacitance to ground (F/um) on one side of a wire whose neighbour stands at `spacing` um.
+
+    The third column of the Calibre-derived rules holds the area term of the table's width plus the fringe of
+    one side at that distance, so the fringe is that column less CPERSQDIST times the table's width. Magic's
+    extraction of met5 lines of 1.6 um decomposes the same way (area 10.1, shielded fringe 5.0 aF/um at 1.6 um
+    spacing). On met3 and met4 this reading gives several times Magic's shielded fringe, so only the layers of
+    SHIELDED_LAYERS are served. The fringe must lie between zero and the LEF's open edge value."""
+    check_layer(name)
+    if name not in SHIELDED_LAYERS:
+        raise LayerError(f"{name}: the RCX rules' shielded fringe is confirmed against Magic on "
+                         f"{', '.join(SHIELDED_LAYERS)} only")
+    record = layer(name, variant, kit)
+    row, table, path = rcx_rows(name, spacing, variant, below, kit, flavour)
+    fringe = float(row[2]) - record.cpersqdist * table.width
+    if not 0.0 < fringe <= record.edge_capacitance:
+        raise LayerError(f"{path} line {table.line}: fringe {row[2]:g} pF/um at {spacing} um less the area term "
+                         f"{record.cpersqdist * table.width:g} pF/um is not between 0 and the LEF's edge value "
+                         f"{record.edge_capacitance:g} pF/um")
+    return fringe * PICOFARAD

@@ -82,14 +82,14 @@ def _library(tree):
 def cell_pins(library, cells, where):
     """{cell: {pin: direction}} of the named cells, internal pins left out."""
     from liberty.parser import parse_liberty
-    from ..kit.liberty import _group
+    from ..kit.liberty import subgroup
     path = Path(library)
     if not path.is_file():
         raise TreeError(f"{where}: library {path} missing")
     parsed = parse_liberty(path.read_text())
     found = {}
     for cell in cells:
-        group = _group(parsed, "cell", cell)
+        group = subgroup(parsed, "cell", cell)
         if group is None:
             raise TreeError(f"{where}: {path} has no cell {cell}")
         pins = {}

@@ -36,7 +36,7 @@ def figures_text(path, reference=False, folder="build/wires"):
     found = {}
     if reference:
         thresholds = KitLiberty(Kit().liberty(HEADER_TABLE), []).thresholds
-        found = ladder.simulate(tree, thresholds, VDD, Path(folder) / tree.name)[1]
+        found, _ = ladder.reference(tree, thresholds, VDD, Path(folder) / tree.name)
     lines += ["", f"{'sink':<12} {'C fF':>7} {'eq4 zeta':>9} {'eq5 ratio':>9} {'eq13 ps':>8}"
               + (f" {'ngspice ps':>10} {'error %':>8}" if reference else "")]
     for sink in tree.sinks:

@@ -49,8 +49,8 @@ def compare(paths, corner_name, folder, workers=None):
     for path in paths:
         tree = trees.build(path, kit, library=library, temperature=corner.temp)
         model, order = prima.reduce(tree, thresholds=thresholds)
-        reference = ladder.simulate(tree, thresholds, corner.vdd, Path(folder) / corner.name / tree.name,
-                                    workers=workers)[1]
+        reference, _ = ladder.reference(tree, thresholds, corner.vdd, Path(folder) / corner.name / tree.name,
+                                        workers=workers)
         if set(model) != set(reference):
             raise ModelError(f"{path}: the model times sinks {sorted(model)}, the ladder {sorted(reference)}")
         for sink in sorted(reference):

@@ -144,11 +144,11 @@ def _driver(table, source, library):
 
 def _cell_group(library, cell, where):
     from liberty.parser import parse_liberty
-    from ..kit.liberty import _group
+    from ..kit.liberty import subgroup
     path = Path(library)
     if not path.is_file():
         raise TreeError(f"{where}: library {path} missing")
-    group = _group(parse_liberty(path.read_text()), "cell", cell)
+    group = subgroup(parse_liberty(path.read_text()), "cell", cell)
     if group is None:
         raise TreeError(f"{where}: {path} has no cell {cell}")
     return {str(p.args[0]).strip('"'): p for p in group.get_groups("pin")}
@@ -291,13 +291,18 @@ def build(path, kit=None, grid=None, library=None, temperature=None, inductance_
 
 
 def _couplings(tree, kit):
-    found = []
+    """Couplings of each [[coupled]] group; the group's lines take the ground capacitance of a shielded line."""
+    found, taken = [], {}
     for n, table in enumerate(tree.coupled):
         where = f"{tree.source}: coupled {n + 1}"
         names = _field(table, "segments", where, list)
         spacing = _field(table, "spacing", where)
         if len(names) != 3:
             raise TreeError(f"{where}: field segments holds {len(names)} lines; coupled lines come in threes")
+        for name in names:
+            if name in taken:
+                raise TreeError(f"{where}: segment {name} is already a line of coupled {taken[name]}")
+            taken[name] = n + 1
         lines = [tree.segment(name) for name in names]
         if len({(s.layer, s.width, s.length) for s in lines}) != 1:
             raise TreeError(f"{where}: coupled lines must share layer, width and length")
@@ -305,8 +310,13 @@ def _couplings(tree, kit):
         try:
             c = layers.coupling_capacitance(line.layer, spacing, tree.variant, kit=kit) / UM
             record = layers.layer(line.layer, tree.variant, kit)
+            # the outer lines have one neighbour, the middle line two
+            ground = [layers.ground_capacitance(line.layer, line.width, tree.variant, kit, neighbours, spacing) / UM
+                      for neighbours in (1, 2, 1)]
         except KitError as error:
             raise TreeError(f"{where}: {error}") from None
+        for segment, value in zip(lines, ground):
+            segment.c = value
         pitch = line.width + spacing
         bar = (line.width, record.thickness)
         # one return bar for all three loops, a pitch beyond the third line
