@@ -12,6 +12,7 @@ from typing import NamedTuple
 import numpy as np
 import scipy.linalg as linalg
 import scipy.sparse as sparse
+from scipy import signal
 from scipy.sparse.linalg import splu
 
 from .mna import ModelError, flight, quiet_lines, stamp
@@ -28,6 +29,7 @@ WINDOW        = 5          # first run: ramp plus this many Elmore delays or pat
 REACH         = 0.98       # share of the swing every sink must pass within the run
 EXTENSIONS    = 4          # times the run is doubled before a sink that never got there fails
 BREAKDOWN     = 1e-12      # Krylov vector norm, relative, below which the space is exact
+CONDITION     = 1e8        # eigenvector condition number above which a sampled run marches step by step
 
 # the tt Liberty header's thresholds, in percent, for callers without a parsed header
 INPUT_POINT   = 50.0
@@ -148,6 +150,92 @@ def simulate(reduced, outputs, ramp, vdd, t0, step, stop, resistance):
         x = M @ x + b * drive[k]
         waves[k + 1] = rows @ x
     return time, vin, {name: waves[:, n] for n, name in enumerate(names)}
+
+
+def sample_times(start, stop, step):
+    """The integration grid start + k step, from start to the first point at or past stop."""
+    return start + np.arange(math.ceil((stop - start) / step) + 1) * step
+
+
+def sampled_wave(samples, time):
+    """A sampled source on the integration grid: linear between samples and held at the first and last
+    value outside them, as an ngspice PWL source is."""
+    at, values = (np.asarray(a, dtype=float) for a in samples)
+    if at.ndim != 1 or at.shape != values.shape or at.size < 2:
+        raise ModelError(f"source samples: {at.shape} times and {values.shape} values")
+    if not (np.all(np.isfinite(at)) and np.all(np.isfinite(values))):
+        raise ModelError("source samples hold a value that is not finite")
+    if np.any(np.diff(at) <= 0):
+        raise ModelError("source sample times do not rise strictly")
+    return np.interp(time, at, values)
+
+
+def march(M, b, drive, rows):
+    """rows x(n) for x(n+1) = M x(n) + b drive(n) from x(0) = 0, one step at a time."""
+    found = np.zeros((len(drive) + 1, rows.shape[0]))
+    x = np.zeros(M.shape[0])
+    for k in range(len(drive)):
+        x = M @ x + b * drive[k]
+        found[k + 1] = rows @ x
+    return found
+
+
+def march_modes(M, b, drive, rows):
+    """The same recurrence on the eigenvectors of M, each mode a first-order filter; None where the
+    eigenvectors are too close to dependent for the result to keep its digits."""
+    values, vectors = np.linalg.eig(M)
+    if not np.all(np.isfinite(values)) or np.linalg.cond(vectors) > CONDITION:
+        return None
+    weights = np.linalg.solve(vectors, b.astype(complex))
+    seen = rows @ vectors
+    found = np.zeros((len(drive) + 1, rows.shape[0]))
+
+    # one mode at a time, so that memory follows the outputs and not the order
+    for k, (value, weight) in enumerate(zip(values, weights)):
+        mode = weight * signal.lfilter([1.0], [1.0, -value], drive)
+        found[1:] += np.outer(mode.real, seen[:, k].real) - np.outer(mode.imag, seen[:, k].imag)
+    return found
+
+
+def simulate_sampled(reduced, outputs, samples, resistance, step, stop, start=0.0, driver=0):
+    """Trapezoidal rule at a fixed step on the reduced model, at rest at `start`, driven through
+    `resistance` by a sampled source: `samples` holds (times, values), or the values themselves on the
+    grid start + k step. Returns the time points, the source, {output: node voltage} and the current
+    from the source into the driving point, row `driver` of the projection."""
+    for name, value in (("step", step), ("resistance", resistance)):
+        if not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{name} = {value!r} must be finite and above 0")
+    if not math.isfinite(start) or not math.isfinite(stop) or stop <= start + step:
+        raise ModelError(f"run from {start!r} s to {stop!r} s holds no step of {step!r} s")
+    time = sample_times(start, stop, step)
+    if isinstance(samples, tuple):
+        vin = sampled_wave(samples, time)
+    else:
+        vin = np.asarray(samples, dtype=float)
+        if vin.shape != time.shape or not np.all(np.isfinite(vin)):
+            raise ModelError(f"{vin.shape} source values for {time.size} time points, or one not finite")
+    u = vin / resistance
+
+    # x(n+1) = M x(n) + b (u(n) + u(n+1)) / 2
+    left = reduced.C / step + reduced.G / 2
+    try:
+        factor = linalg.lu_factor(left)
+    except (linalg.LinAlgError, ValueError) as error:
+        raise ModelError(f"trapezoidal matrix at step {step:.3e} s: {error}") from None
+    M = linalg.lu_solve(factor, reduced.C / step - reduced.G / 2)
+    b = linalg.lu_solve(factor, reduced.B[:, 0])
+    if not (np.all(np.isfinite(M)) and np.all(np.isfinite(b))):
+        raise ModelError(f"trapezoidal matrix at step {step:.3e} s is singular")
+
+    # march
+    names = list(outputs)
+    rows = reduced.V[[outputs[name] for name in names] + [driver], :]
+    drive = (u[:-1] + u[1:]) / 2
+    waves = march_modes(M, b, drive, rows)
+    if waves is None:
+        waves = march(M, b, drive, rows)
+    current = (vin - waves[:, -1]) / resistance
+    return time, vin, {name: waves[:, n] for n, name in enumerate(names)}, current
 
 
 def _crossing(time, wave, level, what):
