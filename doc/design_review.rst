@@ -168,9 +168,9 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
    * - R13
      - The first counts of the constraint budget left almost nothing for the midpoint checks, which outnumber the grid points, and costed the tables with no intended output edge like the others. Scaled from the measured CPU time of the constraint searches, the full build needed far more than the time budgeted.
      - medium
-     - Table 9 of *uvula-ladder architecture*, section 12, is recounted from the measured cost of a constraint transient, 150 searched points per table and 7 transients per point, for both corners and for the CI sample on committed grids.
-     - reports/budget.md, which sets each run's measured figures beside Table 9.
-     - reports/budget.md sets the full build on extracted netlists at both corners and the clean-clone CI runs beside the recounted Table 9, with the transients per constraint point for each kind of table. The build misses the plan's CPU time by a factor of 2.7, and the report gives the measured causes.
+     - The budgets are recounted from the measured cost of a constraint transient, 150 searched points per table and 7 transients per point, for both corners and for the CI sample on committed grids. *Characterisation method*, section 12, gives the budgets in force.
+     - reports/budget.md, which sets each run's measured figures beside the budgets.
+     - reports/budget.md sets the full build on extracted netlists at both corners and the clean-clone CI runs beside the recounted budgets, with the transients per constraint point for each kind of table. The build misses the plan's CPU time by a factor of 2.7, and the report gives the measured causes.
    * - R14
      - The flow's sky130hd power grid places its VDD and VSS straps on met5 half a pitch apart, so the nearest strap is at most a quarter pitch away. Taking half a pitch as the distance puts about a third too much inductance at the top of the inductance bracket, a geometry that no wire on this grid can have.
      - medium
@@ -207,3 +207,50 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - The figure is quoted from the run.
      - Nothing further.
      - *uvula-ladder architecture*, section 10, quotes per-table medians of 26.5 to 37.9%, the least and greatest over the CLK to Q delay tables of the three flip-flops in reports/kit_tt.md.
+
+4. Findings R20 to R24
+======================
+
+*Design review of the architecture*, section 5, gives five findings on the cost cuts, the coupled lines and the driver-into-line stage, R20 to R24. Table 5 gives the failing case of each in brief, its severity, the fix and the test or run that covers it.
+
+.. list-table:: Table 5. Findings of the review of the cost cuts, the coupled lines and the driver-into-line stage
+   :header-rows: 1
+   :widths: 5 22 7 24 20 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R20
+     - With the output waveform held flat outside its first and last ECSM crossings, the 2% steps at the 0.02 and 0.98 crossings become impulses in the Thevenin source vth = v + Rd Ceff dv/dt. For sdlclkp_4 into a 3 mm met5 spine with eight dfrtp_2 pins, vth peaked at 93 V, the driving point crossed 50% 739 ps early and the next Ceff came out as zero.
+     - high
+     - The waveform is the monotone cubic through the 13 crossings, continued past the first and the last by exponential approaches to the rails that match the cubic's value and slope there, and dv/dt is taken from that form analytically. A lumped Ceff driven by vth must reproduce every crossing within 0.1 ps, and vth must stay between -VDD and 2 VDD.
+     - tests/test_drive_thevenin.py: test_lumped_ceff_driven_by_vth_reproduces_every_crossing (a second simulation in ngspice), test_slope_is_analytic_and_continuous_at_the_ends, test_exponential_end_slopes_against_hand_values and test_vth_bounds_just_past_each_limit.
+     - Built (src/uvula/drive/thevenin.py). ngspice driving a lumped 0.1 pF through Rd with vth reproduces all 13 crossings of sdlclkp_4 at 0.17 ns slew within 0.001 ps on both edges. Into tests/cases/drive_model/spine_met5_3mm_taps.toml vth spans 0 to 2.19 V on the rising edge and -0.56 to 1.8 V on the falling one, inside the bound, and Ceff settles in two steps.
+   * - R21
+     - Ceff started at the total tree capacitance, which for dfrtp_2 into the 3 mm met5 spine with eight CLK pins lies just past its grid's last load, so the point failed at the first step although Ceff settles inside the grid. Line resistance shields little of a met5 load, so the unseen list, which ran to 5 mm, held drivers that leave their grids at every step.
+     - medium
+     - Ceff starts at the smaller of the total and the grid's last load, and only a settled Ceff off the grid is an error. Each driver's unseen points are bounded by its grid's last load, with one case just past the bound that must fail.
+     - tests/test_drive_ceff.py (test_ceff_settling_below_the_grid_fails, test_iteration_needing_twenty_one_steps_fails_naming_the_point and the cases just inside them), tests/test_drive_cases.py (test_cases_that_must_fail_lie_past_their_grid_and_the_others_under_it), and the drive bench, which fails where a case that must fail settles.
+     - Built. dfrtp_2 into the 3 mm spine starts at its last load of 322.28 fF and settles at 320.87 fF on the falling edge in two steps. tests/cases/drive/ holds twelve points on sdlclkp_4, dlclkp_1 and dfrtp_2, three of which lie just past their driver's bound and are refused on both edges at both corners by the drive bench.
+   * - R22
+     - Every line of a coupled group took the LEF's isolated ground capacitance beside the RCX coupling. On three met5 lines of 1.6 um at 1.6 um spacing the middle line then carried 1.41 times the total capacitance of Magic's extraction, and one shielded value for every line would have left the outer lines 32% low. The kit's two flavours of RCX rules differ on the met5 coupling at that spacing by a factor of 1.6.
+     - medium
+     - The ground capacitance of a coupled line is its area term plus one fringe per side, the LEF's edge value on an open side and the shielded fringe of the RCX rules at the drawn spacing on a side with a neighbour. The fringe and the coupling come from the Calibre-derived rules, which Magic's extraction confirms, and *Wire model*, section 3, names the file.
+     - The Magic test of tests/test_extraction.py, which extracts the three met5 lines with the kit's tech file and holds each line's ground and coupling capacitance to Magic's within 10% (test_coupled_met5_lines_hold_magic), with the hand values of tests/test_layers.py and tests/test_trees.py.
+     - Built. The builder lies within 2.2% of Magic on each line and on the coupling (*Wire model*, Table 3), which also settles the unit of the RCX coupling. The isolated value on every line and the coupling of the .magic flavour both miss Magic by more than 10% (test_isolated_ground_on_coupled_lines_misses_magic, test_magic_flavour_of_the_rules_misses_magic). On met3 and met4 the same reading of the rules gives several times Magic's shielded fringe, so a coupled group on any layer but met5 is refused (test_met4_shielded_fringe_misses_magic_and_is_refused).
+   * - R23
+     - The convergence check of the reference ladder compared sink delays only, against 0.2%. Held to slews as well, 0.2% of a 5 ps slew is 10 fs, the size of ngspice's crossing interpolation. On tests/cases/unseen/r5_underdamped.toml the first halving of section length and step moves the sink slew by 2.4%, while the delay moves by less than 0.2%.
+     - medium
+     - Halving the section length and the step must move every sink delay and slew by less than 0.2% or 0.05 ps, whichever is larger, and the finer ladder's values are the reference. A ladder that moves by more is halved again, at most three times, and a tree that still moves is refused. The ladder splits its coupling capacitance over both ends of each section like the ground capacitance, and ngspice runs it at a relative tolerance of 1e-5. Without both, the middle line's slew in the coupled case fell only in proportion to the section length and step, and did not settle within three halvings.
+     - tests/test_ladder.py: the bound just inside and just past its relative and absolute limits, for delay and slew and in both directions, the worst move with unequal values in both orders, the count of halvings on planted ladders, and ngspice on r5_underdamped (test_underdamped_slew_needs_a_second_halving) and on the fault case (test_fault_case_ladder_converges).
+     - Built. The trees bench, the figures table and the delay uncertainty study take the finer ladder of the first halving inside the bound. r5_underdamped needs the second halving and the fault case settles at the first. The wire study still times its points on the base ladder without a halving.
+   * - R24
+     - The budgets of the CI run summed to exactly its 35 minutes, the sample's delay tables were not shortened by the planned cuts, and the driver-into-line bench, run under signoff's header of the whole tt section, would pay a model load of seconds for every reference and every ladder.
+     - low
+     - The sample's budget is 2,000 CPU s and 17 minutes on two cores, and the CI run's 35 minutes before the driver-into-line benches and 40 with them. One corner's references run as disjoint circuits of one netlist in one ngspice session, the ladder's halving check runs in make test, and the model's step follows the shortest flight from the driver to a sink, with a halving check.
+     - reports/budget.md against the budgets of *Characterisation method*, section 12, after the cost cuts and after the driver-into-line stage.
+     - Built. reports/budget.md, section 7, gives the full build and the sample after the cuts, and section 8 the clean-clone CI run with the drive and path benches. The drive bench runs its references in two sessions per corner instead of one, because one session must take the smallest time step of all its circuits: the nine circuits of tt_025C_1v80 in one session cost 105 CPU s and in two sessions, grouped by step, 38 CPU s. The halving checks of the drive cases' ladders and of the path's ladder run in make test (tests/test_drive_reference.py, tests/test_drive_path.py), and the model's halving check runs at every point (src/uvula/drive/ceff.py).
+

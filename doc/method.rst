@@ -16,7 +16,7 @@ signoff simulates the same netlists (parasitics = "c" in signoff/uvula.toml) and
 
 A session is one ngspice batch process. It holds up to 40 table points of one arc in one side state, up to 40 points of one constraint table in one state, or every side state of one input pin's capacitance. The process uses one thread (num_threads=1 and OMP_NUM_THREADS=1) and its own folder under build/run/. The deck loads the device models and the cell's extracted netlist once. Its .control block then takes the points in turn, alters the sources and the load for each, runs one transient and measures it with meas statements.
 
-Loading the whole tt section of sky130.lib.spice costs 5.8 CPU s on this machine, more than all the transients of a short session. A deck therefore loads only the files of that section which its netlist needs (src/uvula/kit/models.py). The reader follows the section's includes, takes the file that defines each device type the netlist instantiates (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__special_nfet_01v8 in the six cells), and adds every file that defines a parameter which a loaded line reads, until nothing more is needed. Lines inside subcircuits count only for the devices taken, because ngspice reads the others' parameters only when they are instantiated. The section's own .param lines and its .option scale lines are copied in as lines. For the six cells this gives models_fet.spice, the special nfet's model and mismatch files, models_global.spice and the fet_tt and res_nom parameter files, which load in 0.1 CPU s. A netlist that instantiates a device type outside the subset stops the deck with the device's name. One point of every cell gives the same values to a relative 1e-6 with the subset and with the whole section (tests/test_models.py). signoff's header is not changed, so signoff's checks and the project's benches still load the whole section.
+Loading the whole tt section of sky130.lib.spice costs about 6 CPU s on this machine, more than all the transients of a short session. A deck therefore loads only the files of that section which its netlist needs (src/uvula/kit/models.py). The reader follows the section's includes, takes the file that defines each device type the netlist instantiates (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__special_nfet_01v8 in the six cells), and adds every file that defines a parameter which a loaded line reads, until nothing more is needed. Lines inside subcircuits count only for the devices taken, because ngspice reads the others' parameters only when they are instantiated. The section's own .param lines and its .option scale lines are copied in as lines. For the six cells this gives models_fet.spice, the special nfet's model and mismatch files, models_global.spice and the fet_tt and res_nom parameter files, which load in 0.11 to 0.17 CPU s where the whole section takes 5.6 to 6.2 CPU s. A netlist that instantiates a device type outside the subset stops the deck with the device's name. One point of every cell gives the same values to a relative 1e-6 with the subset and with the whole section (tests/test_models.py). signoff's header is not changed, so signoff's checks and the project's benches still load the whole section.
 
 Results leave ngspice only as "name = value" lines. The parser requires every expected name with a finite value, and a zero exit status. A missing or failed value stops the job with a message that names the cell, arc, point and deck.
 
@@ -62,6 +62,8 @@ After each measured ramp the deck allows a settle window of 0.5 ns + 6 x drive_k
 The first crossing of each threshold is used. A point is flagged in build/cells/CORNER/CELL.flags where the output, after its 50% crossing, returns past that threshold by more than 5% of the swing within the window.
 
 The maximum time step is one twentieth of the faster of the input ramp and an estimate of the output edge (0.015 ns + 1.4 x drive_kohm x load), clamped to the range 0.5 ps to 5 ps. A probe on dlclkp_1 at 0.01 ns slew and 0.5 fF moved the transition by 0.4 ps between steps of 1 ps and 5 ps, and by 0.03 ps between steps of 0.2 ps and 1 ps.
+
+The step was also checked on the CLK to Q arcs of dfrtp_2 and edfxtp_1 at tt_025C_1v80 by `PDK_ROOT=/opt/pdk build/venv/bin/python tests/cases/probes/clk_q_time_step.py` at commit 071a3d4. The probe builds its sessions with the build's own point_session and runs each one at the rule's step and at a quarter of it. At the table point of 0.650743 ns slew and the fifth load of the grid (37.3 fF for dfrtp_2, 24.5 fF for edfxtp_1), the rule gives its largest step of 5 ps. There the rule's step reproduces the committed cell_rise and cell_fall to their last printed digit, and the quarter step moves them by at most 0.05 ps (0.008%). Off the grid the simulated delays lie above the committed tables' lookup by 7.3 to 7.6 ps (1.1%) at 1.0 ns slew, and by 0.7 to 4.4 ps at the geometric middle of the load interval below. Delay rises ever more slowly with slew above 0.28 ns, so the bilinear lookup between grid slews lies under the curve throughout those intervals. This interpolation, and not the time step, is why simulations at off-grid slews of 0.47 to 1.12 ns all come out above the library. The error stays under the half bound of section 6, so refinement adds no slew there.
 
 5. Side states
 ==============
@@ -370,13 +372,15 @@ The spec row constraint_offgrid in signoff/uvula.toml requires the figure constr
 9.9 Stored state and run frame
 ------------------------------
 
-Every scenario of Table 5 begins with edges that only set up a state (a fast clock pulse that stores a level, a data move after it, or nothing where the inputs' levels alone set the state), followed by an idle stretch before the edges the search moves. A search run does not repeat these. The edges up to the end of the set-up (1.0 ns plus one fast ramp on the flip-flops and the latch, 0.6 ns plus one fast ramp on a clock gate's pulse, none on the others) are run once per cell, corner, state and stored level, in a settling run. It reads every internal net of the extracted subcircuit and the output at the time where the search's first run would start at the scenario's starting guess, which is where the deck without stored states began its search and so how long the cell had idled there. Each search run then starts 0.2 ns before its first edge after the set-up, from that state written as .ic on every internal net and the output, with the inputs held at their stored levels. It ends at its last input edge plus the output's settle window of section 4 (0.5 ns, six times the drive resistance into the 2 fF load, and half the longer ramp), which is where its outcome is decided. Every check window that ran to the end of the old transient ends there too, and on a clock gate CLK no longer falls.
+Every scenario of Table 5 begins with edges that only set up a state (a fast clock pulse that stores a level, a data move after it, or nothing where the inputs' levels alone set the state), followed by an idle stretch before the edges the search moves. A search run does not repeat these. The edges up to the end of the set-up (1.0 ns plus one fast ramp on the flip-flops and the latch, 0.6 ns plus one fast ramp on a clock gate's pulse, none on the others) are run once in a settling run, which reads every internal net of the extracted subcircuit and the output at a chosen time. A search run then starts from that state, written as .ic on every internal net and the output, with the inputs held at their stored levels, and idles until its first edge after the set-up. It ends at its last input edge plus the output's settle window of section 4 (0.5 ns, six times the drive resistance into the 2 fF load, and half the longer ramp), which is where its outcome is decided. Every check window that ran to the end of the old transient ends there too, and on a clock gate CLK no longer falls.
 
-A run whose simulated time stops short of its end by more than 0.1 ps, the rounding of its end time, has decided nothing. The search then stops and its point is unresolved, never passed. Before the first point of a session, a 0.2 ns run from the stored state reads the output where the first edge would start. Where it lies more than 10% of the swing from the scenario's stored level, the job stops with the cell, corner, state and level named. The settling run checks the same at its own end. A stored state that lacks an internal net of the cell, or holds a net outside the supplies by more than 0.5 V, stops the job as well (tests/test_stored_state.py).
+The time at which the state is read matters, because a net between two transistors that are both off drifts for nanoseconds after the set-up. At edfxtp_1 D hold fall_constraint with 1.5 ns on both slews, the searched value moved from -580.4 ps with the state read at 2.1 ns to -582.3 ps at 10.1 ns and -582.6 ps at 13.1 ns. The deck before stored states ran every scenario from time zero, so each of its runs saw the state as it stood 0.2 ns before that run's first edge. Each point therefore has a state time of its own, 0.2 ns before the first edge of its run at the predicted value (or at the scenario's guess where there is none). The points of a table in one state are cut, in their search order, into sessions whose state times lie within 1 ns of each other, up to 40 points. A session's state is read at the earliest of its points' times, and each run idles from there to 0.2 ns before its first edge, so that no run of a point near its boundary idles for more than about 1 ns. A run whose first edge comes before the state's time starts 0.2 ns before that edge.
 
-Settling runs are shared by every table of a build whose inputs went through the same edges to the same time. They are not shared by tables whose states have equal levels but another history. Nets between two transistors that are both off keep what the history left on them, and the relaxed delay of dfrtp_2 at 0.5 ns on both slews came out 0.85 ps apart between a state reached by clearing the flop (458.55 ps) and one reached by clocking it (459.40 ps). Taken from the clocked state, the recovery point moved by 1.96 ps. For the same reason the relaxed run stays with its point: it depends on the slew pair and the state, and it is made once for each, in the point's own session.
+A run whose simulated time stops short of its end by more than 0.1 ps, the rounding of its end time, has decided nothing. The search then stops and its point is unresolved, never passed. Every run ends on a whole picosecond, because one settling run of sdfxtp_1 ending at 3.289166667 ns stopped with timestep too small at its end, and the same deck ran through with its end at 3.289 ns, 3.29 ns or at full precision. Before the first point of a session, a 0.2 ns run from the stored state reads the output where the first edge would start. Where it lies more than 10% of the swing from the scenario's stored level, the job stops with the cell, corner, state and level named. The settling run checks the same at its own end. A stored state that lacks an internal net of the cell, or holds a net outside the supplies by more than 0.5 V, stops the job as well (tests/test_stored_state.py).
 
-The deck before stored states ran the whole scenario from time zero in every run. tests/cases/constraint/expected_points.json holds that deck's value at one point of every constraint table of every cell at tt_025C_1v80, in every state the table is searched in (82 searches), and tests/test_constraint_points.py holds today's deck to each within 0.05 ps. 81 of them agree within 0.03 ps and most exactly. The search of edfxtp_1 DE hold fall_constraint capturing a one comes out 0.055 ps lower, and stands as a listed miss. It lies on the steep pushout of a select hold, where the run's own time points, which now start elsewhere, move the delay at a fixed offset by 0.3 ps, and reading the stored state 1 ns or 3 ns later moved it by a further 0.09 ps and 0.28 ps. The 82 searches took 688 CPU s with the old deck and 131 CPU s with this one.
+Settling runs are shared by every table of a build whose inputs went through the same edges and whose state is read at the same time. They are not shared by tables whose states have equal levels but another history. The relaxed delay of dfrtp_2 at 0.5 ns on both slews came out 0.85 ps apart between a state reached by clearing the flop (458.55 ps) and one reached by clocking it (459.40 ps), and taken from the clocked state the recovery point moved by 1.96 ps. For the same reason the relaxed run stays with its point: it depends on the slew pair and the state, and it is made once for each, in the point's own session.
+
+tests/cases/constraint/expected_points.json holds the value of the deck before stored states at one point of every constraint table of every cell at tt_025C_1v80, in every state the table is searched in (82 searches), and tests/test_constraint_points.py holds today's deck to each within 0.05 ps. 81 of them agree within 0.03 ps and most exactly. The search of edfxtp_1 DE hold fall_constraint capturing a one comes out 0.055 ps lower and stands as a listed miss. It lies on the steep pushout of a select hold, where the run's own time points, which now start elsewhere, move the delay at a fixed offset by 0.3 ps. The 82 searches took 688 CPU s with the old deck and 131 CPU s with this one.
 
 10. Outputs
 ===========
@@ -427,3 +431,35 @@ The rule below binds a part that is not built yet. It stands in signoff/pending 
 --------------------------------
 
 The series resistance of a wire loop is the signal's resistance plus the return bar's resistance. The return bar's resistance is computed from its own width, with the temperature scaling of its own layer. The sum is used in the survey figures, the reduced model and the reference ladder alike. Equation 1 of On-Chip Inductance Cons and Pros (section II) is proportional to resistance, so leaving out the return resistance would halve the damping of a line whose return bar is as wide as the signal. The tree builder, the survey figures and the reference ladder apply it (*Wire model*, section 2). The reduced model is not built, and its pending key is wires:return_resistance_model.
+
+12. Cost budgets
+================
+
+Each simulating job is held to a budget of CPU time, and each step of CI to a budget of wall time on a 2-core machine. CPU time is the user plus system time of the job's ngspice sessions, each of which uses one thread (section 2). Table 8 gives the budgets, and reports/budget.md sets the measured figures of each run beside them.
+
+.. list-table:: Table 8. Budgets
+   :header-rows: 1
+   :widths: 55 45
+
+   * - job
+     - budget
+   * - delay and transition tables, one corner
+     - 3,000 CPU s
+   * - constraint tables, one corner
+     - 12,000 CPU s
+   * - pin capacitance, leakage and internal energy, one corner
+     - 1,000 CPU s
+   * - full build (make library), both corners
+     - 32,000 CPU s, 70 min on 8 cores
+   * - CI, set-up and make test
+     - 4 min
+   * - CI, sample (make sample)
+     - 2,000 CPU s, 17 min on 2 cores
+   * - CI, signoff run with the own benches at both corners and the planted faults
+     - 11 min on 2 cores
+   * - CI, driver-into-line and path benches inside the signoff run
+     - 500 CPU s, 5 min on 2 cores
+   * - CI, whole .ci/run
+     - 35 min on 2 cores, 40 min with the driver-into-line benches
+   * - CharLib comparison (make charlib)
+     - no budget, as it runs apart from CI

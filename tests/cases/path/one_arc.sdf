@@ -1,4 +1,4 @@
-// one_arc.sdf: one clock gate arc, written by hand to hold the SDF writer's layout
+// one_arc.sdf: one clock gate arc, written apart from the SDF writer to hold its layout
 // rise 0.71 ns and fall 0.432 ns of sdlclkp_4 CLK to GCLK, at 1.8 V and 25 C
 (DELAYFILE
   (SDFVERSION "3.0")

@@ -1,4 +1,4 @@
-// one_flop.sdf: a clock gate, its wire and one flop, written by hand to hold the SDF writer's layout
+// one_flop.sdf: a clock gate, its wire and one flop, written apart from the SDF writer to hold its layout
 // gate 0.71 / 0.432 ns, wire 0.0125 / 0.0118 ns, flop CLK to Q 0.3105 / 0.3542 ns (rise / fall), at 125 C
 (DELAYFILE
   (SDFVERSION "3.0")

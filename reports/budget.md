@@ -40,7 +40,7 @@ The two edfxtp_1 hold tables that stopped at the former limit of 16 transients c
 
 ## 2. Against the plan
 
-Table 4 sets the measured figures beside the budgets of *uvula-ladder architecture*, Table 9.
+Table 4 sets the measured figures beside the budgets that stood when this build was made. The budgets in force, raised since, are given in *Characterisation method*, section 12.
 
 | item | budget | measured | note |
 |---|---|---|---|
@@ -69,18 +69,21 @@ On two cores the run took 46.3 minutes, within the 60 allowed but past the 45 at
 
 ## 4. CharLib comparison
 
-`make JOBS=6 charlib` (which runs `python -m uvula -j 6 charlib`) at commit ccdb137 ran apart from CI on this machine and took 1,833 s wall (30.6 minutes) with six runs at once, against the plan's 70 minutes on three cores. Table 6 sets the two tools side by side on the same 27 table points (three flip-flops, a 3 by 3 subset of each CLK to Q grid, both output edges per point), as reports/charlib_tt.md gives them.
+`make JOBS=6 charlib` (which runs `python -m uvula -j 6 charlib`) at commit dc8b239 ran apart from CI on this machine and took 1,622 s wall (27.0 minutes) with six runs at once. Table 6 sets the two tools side by side on the same 27 table points (three flip-flops, a 3 by 3 subset of each CLK to Q grid, both output edges per point), as reports/charlib_tt.md, section 7, gives them.
 
-| tool | CPU s | points per CPU s | note |
-|---|---:|---:|---|
-| uvula-ladder | 73.6 | 0.367 | three ngspice sessions, one per cell, and the driver |
-| CharLib 1.0.0 | 9,591 | 0.0028 | 27 processes of one point each, 6 or 7 simulations each |
+| tool | work counted | CPU s | points per CPU s | ratio |
+|---|---|---:|---:|---:|
+| uvula-ladder | three ngspice sessions, one per cell, and the driver | 62.6 | 0.431 | 1 |
+| CharLib 1.0.0 | 27 processes, 171 simulations, as measured | 8,317 | 0.0032 | 133 |
+| CharLib 1.0.0 | the 108 transients alone, the 63 AC sweeps of the pin capacitance counted apart | 7,317 | 0.0037 | 117 |
+| CharLib 1.0.0 | the 108 transients, each at the cost of its process's first simulation | 695 | 0.0388 | 11.1 |
+| CharLib 1.0.0 | all 171 simulations, each at the cost of its process's first simulation | 1,103 | 0.0245 | 17.6 |
 
-The ratio of throughput is 130 to 1 in the project's favour. A CharLib simulation costs 6.8 CPU s when it is the first in its process, at the median, and each later one costs more (115 CPU s for the seventh), so CharLib's cost per point grows with the number of points it is given in one process. The plan's figure of about 38 simulations per point assumed that CharLib's setup and hold search simulates, which it does not (reports/charlib_tt.md, section 6).
+On the same work, the transients of the delay tables alone, the project simulates 117 times as many points per CPU s as CharLib. A CharLib simulation costs 6.5 CPU s when it is the first in its process, at the median, and each later one costs more (109 CPU s for the seventh), so most of the ratio comes from that growth within one process, an effect of its host library. At the cost of each process's first simulation the ratio is 11.1 on the transients and 17.6 on everything. The figure of about 38 simulations per point that the plan assumed counted a setup and hold search that CharLib 1.0.0 never simulates (reports/charlib_tt.md, section 2). The project's values of that run equal the committed library at every one of the 27 points to 0.00 ps (reports/charlib_tt.md, Table 8).
 
 ## 5. Wire study
 
-`python -m uvula -j 4 study` at commit ba070a6 made the full sweep of reports/wires_study.md, 1,920 ladder runs, in 179 s wall on four cores and 628 CPU s (601 s of them in ngspice). A driven line costs under 2 CPU s and a 5 mm step line with a 2 ps ramp 5 to 8 CPU s. The default study of `make`, met5 at 4 um alone, is 320 of those runs, about a sixth of the sweep.
+`python -m uvula -j 6 study` at commit dc8b239 made the full sweep of reports/wires_study.md, 1,920 ladder runs at the ladder's relative tolerance of 1e-5, in 85 s wall on six cores and 446 CPU s (429 s of them in ngspice). The run at ba070a6 before that tolerance took 179 s wall on four cores and 628 CPU s. A driven line costs under 2 CPU s and a 5 mm step line with a 2 ps ramp 5 to 8 CPU s. The default study of `make`, met5 at 4 um alone, is 320 of those runs, about a sixth of the sweep.
 
 ## 6. CI after the wire stage
 
@@ -94,3 +97,40 @@ A clean-clone CI run of commit 372fa80 on two cores (`taskset -c 0,1 env -i PATH
 | whole .ci/run | 2,294 | 2,875 | |
 
 The sample is the step that sets the CI time, and its cost is cut by method as section 2 names (shorter hold windows), not by dropping points. No step of the wire stage runs in the sample.
+
+## 7. Constraint runs from a stored state
+
+The build of commit 1ec219d changed two things of every session and none of the points, grids, states or bounds. A deck loads only the files of the tt section that its netlist's device types need (*Characterisation method*, section 2), and a constraint run starts from the cell's stored state and ends at its last edge plus the settle window (section 9.9 of the same note). The full build is `make JOBS=8 library` (which runs `python -m uvula -j 8 library`) in a clean clone of 1ec219d on eight cores. It took 3,431 s wall (57.2 min) and 25,640 CPU s (24,347 s user, 1,293 s system), against 9,598 s and 72,113 CPU s at fb97867. Every one of the 52 constraint tables and the 8 arcs at each corner was written, and no ECSM waveform missed in playback (worst ratio 0.365 and 0.372). Table 8 gives the figures per corner, read from build/cells/CORNER/summary.json of that run, beside those of the build at fb97867 and the budgets of *Characterisation method*, section 12.
+
+| item | tt_025C_1v80 at fb97867 | tt_025C_1v80 at 1ec219d | tt_125C_1v80 at fb97867 | tt_125C_1v80 at 1ec219d | budget |
+|---|---:|---:|---:|---:|---|
+| ngspice CPU s, all sessions | 36,000 | 13,088 | 37,073 | 12,410 | |
+| sessions | 707 | 10,941 (5,025 settling) | 699 | 9,979 (4,572 settling) | |
+| delay, transition and capacitance tables, CPU s | 3,160 | 1,693 | 3,393 | 1,599 | 3,000 per corner |
+| constraint tables with their settling runs, CPU s | 32,017 | 10,906 | 32,796 | 10,313 | 12,000 per corner |
+| leakage and input pin energy, CPU s | 823 | 490 | 884 | 499 | 1,000 per corner |
+| searches with an intended output edge, median transients | 5,565, 4 | 5,611, 6 | 5,212, 4 | 5,230, 6 | |
+| searches with no intended output edge, median transients | 3,870, 7 | 3,947, 7 | 3,695, 7 | 3,704, 7 | |
+| CPU s per search transient, with an edge | about 0.48 | 0.115 | about 0.48 | 0.118 | |
+| CPU s per search transient, with no edge | about 0.48 | 0.108 | about 0.48 | 0.111 | |
+| CPU s per settling session | none | 0.40 | none | 0.39 | |
+| whole build, both corners | 72,113 CPU s, 160 min | 25,640 CPU s, 57.2 min | | | 32,000 CPU s, 70 min on 8 cores |
+
+The CPU s per transient divide each kind's session time by its transients: every search run, each point's relaxed run and the stored-level check. They include the model load of each session, which costs 0.11 to 0.17 CPU s with the subset and 5.6 to 6.2 CPU s with the whole section, measured by running `op` on dfrtp_2 three times with each header on this machine. A transient costs a quarter of what it did, because each run now ends where its outcome is decided and idles at most about 1 ns before its first edge. The sessions are many more, because the points of a table are cut into sessions whose stored states are read within 1 ns of each other, and each such session has a settling session of its own (section 9.9 of the method note). The settling sessions took 1,987 and 1,805 CPU s, most of it in model loads, and the session's first point, which has no neighbour to start from, raised the median transients of a search with an intended edge from 4 to 6. Settling runs of one table round could share one session, as the constraint bench's already do, which would take about 700 CPU s per corner off the build.
+
+A first build at e136cc0 read one stored state per table and state, 8,901 and 10,891 CPU s per corner, but the slow-slew holds then moved by up to 2.5 ps against the library of fb97867, because a state read early for the fastest point of a table was too young for the slowest (section 9.9 of the method note). Its refined grids also placed one midpoint more or less than before in seven of the 104 constraint tables, so signoff's rebuilt check, which holds a table only on equal grids, could not compare the two libraries.
+
+The values held. The six cells were characterised again at both corners on the grids of the library of fb97867, without refinement, by tests/cases/probes/fixed_grid_build.py at 1ec219d (10,424 s user, 470 s system, 23.7 min wall on eight cores), which takes the path of make sample for all six cells. `signoff run signoff/uvula.toml --only rebuilt` with the library of fb97867 as committed and that build as built passed at both corners: no value moved by more than 1% or 0.5 ps. The largest move was 0.32 ps in a constraint table and 0.002 ps in a delay or transition table. The committed library is the refined build of 1ec219d, written again by `python -m uvula rewrite` at 1792fdf, which adds the groups without when and the variants for reading beside the kit's library and changes no table.
+
+## 8. CI with the driver-into-line benches
+
+A clean-clone CI run of commit dc8b239 on two cores (`taskset -c 0,1 env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=EMPTY CI=true bash .ci/run`, with HOME an empty folder) ended SIGNOFF PASS in 1,575 s (26.3 minutes), within the 40 minutes allowed with the driver-into-line benches. The clone lay in /tmp, where no ../shared/lock exists, so signoff's lock check had nothing to compare there. Table 9 sets its steps beside the run of 071a3d4 and the budgets of *Characterisation method*, section 12.
+
+| step | 071a3d4: wall (s) | dc8b239: wall (s) | dc8b239: user CPU (s) | budget | what changed |
+|---|---:|---:|---:|---|---|
+| make test | 338 | 575 | 651 | 4 min | about 600 more tests; the slowest are the coupled-line uncertainty runs with their ladder halvings (72 s), the halving check of the drive cases' ladders (70 s) and the 82 constraint searches held to the deck before stored states (47 s) |
+| make sample | 2,059 | 613 | 1,150 | 2,000 CPU s, 17 min | constraint runs from stored states and the model subset |
+| signoff run | 640 | 386 | 717 | 11 min, and 500 CPU s for the drive and path benches | the drive bench (49 and 46 CPU s at the two corners) and the path bench (53 and 44 CPU s) added; the constraint bench's transients shortened |
+| whole .ci/run | 3,039 | 1,575 | | 35 min, 40 with the driver-into-line benches | |
+
+make test misses its budget of 4 minutes by 335 s. Of that, the three slowest setups above take 189 s, and each of them is a check that the plan puts in make test (the ladder's halving per tree, and the equality of the constraint decks) or a simulation that the uncertainty tests need. The whole run stays within its budget by 13.7 minutes.
