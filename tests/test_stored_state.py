@@ -155,3 +155,40 @@ def test_larger_requirement_is_kept_in_either_order():
     C.keep_larger(found, (0.5, 0.5), {"rise_constraint": 0.12})
     C.keep_larger(found, (0.5, 0.5), {"rise_constraint": 0.10})
     assert found[(0.5, 0.5)]["rise_constraint"] == 0.12
+
+
+# ---------------------------------------------------------------------------
+# sessions by state time
+# ---------------------------------------------------------------------------
+
+def test_points_within_the_band_share_a_session():
+    points = ["a", "b", "c"]
+    assert C.bands(points, [2.0, 2.0 + C.BAND_NS, 2.5], 40) == [points]
+    # just past the band in either direction
+    assert C.bands(points, [2.0, 2.0 + C.BAND_NS + 1e-9, 2.5], 40) == [["a"], ["b", "c"]]
+    assert C.bands(points, [3.0 + C.BAND_NS + 1e-9, 3.0, 3.5], 40) == [["a"], ["b", "c"]]
+
+
+def test_session_size_is_a_limit_of_its_own():
+    assert C.bands(list("abcde"), [2.0] * 5, 2) == [["a", "b"], ["c", "d"], ["e"]]
+
+
+def test_state_time_is_the_earliest_of_its_points(dfrtp, kit_liberty):
+    c = _constraint(dfrtp, "D_hold_rising")
+    fast = C.scenario(dfrtp, c, "fall_constraint", 0.01, 0.01, kit_liberty.thresholds, {"stored": "other"})
+    slow = C.scenario(dfrtp, c, "fall_constraint", 1.5, 1.5, kit_liberty.thresholds, {"stored": "other"})
+    assert C.point_time(slow) - C.point_time(fast) > 5.0
+    assert C.settle_until([fast, slow]) == C.settle_until([slow, fast]) == C.point_time(fast)
+    # a prediction moves the time with the run's first edge, and one past the range is held to it
+    assert C.point_time(fast, -0.2) == pytest.approx(C.point_time(fast, fast.x_min) - fast.x_min - 0.2)
+    assert C.point_time(fast, fast.x_min - 5) == C.point_time(fast, fast.x_min)
+
+
+def test_runs_idle_from_the_state_time_to_their_first_edge(dfrtp, kit_liberty):
+    c = _constraint(dfrtp, "D_setup_rising")
+    s = C.scenario(dfrtp, c, "rise_constraint", 0.5, 0.5, kit_liberty.thresholds)
+    lines = C._bound_lines(s, start=3.25)
+    at = lines.index(f"  let t0 = t0 - {C.LEAD_NS * 1e-9:.6e}")
+    start = f"{3.25 * 1e-9:.17g}"
+    assert lines[at + 1:at + 4] == [f"  if t0 > {start}", f"    let t0 = {start}", "  end"]
+    assert "  if t0 >" not in "\n".join(C._bound_lines(s))

@@ -420,12 +420,13 @@ def _bound_lines(s, start=None):
     lines += [f"  let tlast = {lasts[0]}"]
     for term in lasts[1:]:
         lines += [f"  if {term} > tlast", f"    let tlast = {term}", "  end"]
-    # The end is rounded up to a whole picosecond, so that the tran line gets it exactly. A settling run
-    # of sdfxtp_1 ending at 3.289166667 ns stopped with timestep too small at its very end, and the same
-    # deck ran through with the end at 3.289 ns, 3.29 ns or at full precision.
     lines += [f"  let t0 = t0 - {LEAD_NS * 1e-9:.6e}"]
     if start is not None:
         lines += [f"  if t0 > {start * 1e-9:.17g}", f"    let t0 = {start * 1e-9:.17g}", "  end"]
+
+    # The end is rounded up to a whole picosecond, so that the tran line gets it exactly. A settling run
+    # of sdfxtp_1 ending at 3.289166667 ns stopped with timestep too small at its very end, and the same
+    # deck ran through with the end at 3.289 ns, 3.29 ns or at full precision.
     lines += [f"  let tstop = tlast + {s.window * 1e-9:.9e} - t0",
               "  let tstop = ceil(tstop / 1e-12) * 1e-12"]
     return lines
