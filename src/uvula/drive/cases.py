@@ -3,12 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import math
-import tomllib
 from dataclasses import dataclass, replace
-from functools import lru_cache
 from pathlib import Path
 
 from ..corners import corner as find_corner
+from ..kit.liberty import parsed_library
 from ..kit.paths import Kit, KitError
 from ..wires import inductance, trees
 from ..wires.trees import FF, UM, TreeError
@@ -72,12 +71,7 @@ def _unknown(table, known, where):
 def read(path):
     """A drive case: its own fields, checked here; the tree's fields are checked as `tree` builds it."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CaseError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CaseError(f"{path}: {error}") from None
+    data = trees.load_toml(path, CaseError)
     where = str(path)
     _unknown(data, TOP_KEYS, where)
     name, why = _text(data, "name", where), _text(data, "why", where)
@@ -126,17 +120,11 @@ def library_path(corner_name, folder=LIBRARIES):
     return Path(folder) / corner.name / f"uvula_ladder__{corner.name}.lib"
 
 
-@lru_cache(maxsize=8)
-def _parsed(path, _mtime):
-    from liberty.parser import parse_liberty
-    return parse_liberty(Path(path).read_text())
-
-
 def _cell(library, cell, where):
     path = Path(library)
     if not path.is_file():
         raise CaseError(f"{where}: library {path} missing")
-    for group in _parsed(str(path), path.stat().st_mtime).get_groups("cell"):
+    for group in parsed_library(path).get_groups("cell"):
         if str(group.args[0]).strip('"') == cell:
             return group
     raise CaseError(f"{where}: {path} has no cell {cell}")
@@ -271,12 +259,7 @@ def from_tree(path, slew):
     """A case of any tree description whose driver is a cell, at an input slew of `slew` ns; its inductance
     and sinks stay as the description gives them."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CaseError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CaseError(f"{path}: {error}") from None
+    data = trees.load_toml(path, CaseError)
     driver = data.get("driver")
     if not isinstance(driver, dict):
         raise CaseError(f"{path}: [driver] missing")

@@ -4,7 +4,6 @@
 
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +14,7 @@ from ..liberty.table import lookup
 from ..spice.pool import Runner
 from ..spice.session import Session, SpiceError
 from ..wires import ladder
-from ..wires.trees import TreeError
+from ..wires.trees import TreeError, load_toml
 from . import cases, reference
 from .cases import CELL_SPECS, EDGES, PREFIX, Case, CaseError
 
@@ -109,12 +108,7 @@ def read(path, specs=CELL_SPECS):
     """A timed path: a drive case's gate and tree, the Q load, and a flop on every sink. The tree's own fields
     are checked as it is built."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise PathError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PathError(f"{path}: {error}") from None
+    data = load_toml(path, PathError)
     where = str(path)
     _unknown(data, TOP_KEYS, where)
     name, why = _text(data, "name", where), _text(data, "why", where)

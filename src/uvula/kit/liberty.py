@@ -4,6 +4,8 @@
 
 import re
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
@@ -55,6 +57,18 @@ class Thresholds:
 
 
 _LIBRARY = re.compile(r"\s*(?:/\*.*?\*/\s*|//[^\n]*\n\s*)*library\s*\(", re.S)
+
+
+def parsed_library(path):
+    """A written library, parsed once per file and modification time; callers only read it."""
+    path = Path(path).resolve()
+    stat = path.stat()
+    return _parsed(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+@lru_cache(maxsize=8)
+def _parsed(path, _mtime, _size):
+    return parse_liberty(Path(path).read_text())
 
 
 def subgroup(parent, name, argument=None):

@@ -115,6 +115,20 @@ def ramp_wave(time, ramp, vdd, t0=T0):
     return vdd * np.clip((np.asarray(time) - t0) / ramp, 0.0, 1.0)
 
 
+def trapezoid(reduced, step):
+    """M and b of the trapezoidal rule, x(n+1) = M x(n) + b (u(n) + u(n+1)) / 2, at a fixed step."""
+    left = reduced.C / step + reduced.G / 2
+    try:
+        factor = linalg.lu_factor(left)
+    except (linalg.LinAlgError, ValueError) as error:
+        raise ModelError(f"trapezoidal matrix at step {step:.3e} s: {error}") from None
+    M = linalg.lu_solve(factor, reduced.C / step - reduced.G / 2)
+    b = linalg.lu_solve(factor, reduced.B[:, 0])
+    if not (np.all(np.isfinite(M)) and np.all(np.isfinite(b))):
+        raise ModelError(f"trapezoidal matrix at step {step:.3e} s is singular")
+    return M, b
+
+
 def simulate(reduced, outputs, ramp, vdd, t0, step, stop, resistance):
     """Trapezoidal rule at a fixed step on the reduced model driven by the ramp through the Norton source
     `resistance`; returns the time points, the input and {sink: node voltage}."""
@@ -128,16 +142,7 @@ def simulate(reduced, outputs, ramp, vdd, t0, step, stop, resistance):
     vin = ramp_wave(time, ramp, vdd, t0)
     u = vin / resistance
 
-    # x(n+1) = M x(n) + b (u(n) + u(n+1)) / 2
-    left = reduced.C / step + reduced.G / 2
-    try:
-        factor = linalg.lu_factor(left)
-    except (linalg.LinAlgError, ValueError) as error:
-        raise ModelError(f"trapezoidal matrix at step {step:.3e} s: {error}") from None
-    M = linalg.lu_solve(factor, reduced.C / step - reduced.G / 2)
-    b = linalg.lu_solve(factor, reduced.B[:, 0])
-    if not (np.all(np.isfinite(M)) and np.all(np.isfinite(b))):
-        raise ModelError(f"trapezoidal matrix at step {step:.3e} s is singular")
+    M, b = trapezoid(reduced, step)
     names = list(outputs)
     rows = reduced.V[[outputs[name] for name in names], :]
 
@@ -216,16 +221,7 @@ def simulate_sampled(reduced, outputs, samples, resistance, step, stop, start=0.
             raise ModelError(f"{vin.shape} source values for {time.size} time points, or one not finite")
     u = vin / resistance
 
-    # x(n+1) = M x(n) + b (u(n) + u(n+1)) / 2
-    left = reduced.C / step + reduced.G / 2
-    try:
-        factor = linalg.lu_factor(left)
-    except (linalg.LinAlgError, ValueError) as error:
-        raise ModelError(f"trapezoidal matrix at step {step:.3e} s: {error}") from None
-    M = linalg.lu_solve(factor, reduced.C / step - reduced.G / 2)
-    b = linalg.lu_solve(factor, reduced.B[:, 0])
-    if not (np.all(np.isfinite(M)) and np.all(np.isfinite(b))):
-        raise ModelError(f"trapezoidal matrix at step {step:.3e} s is singular")
+    M, b = trapezoid(reduced, step)
 
     # march
     names = list(outputs)

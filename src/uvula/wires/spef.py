@@ -81,12 +81,11 @@ def _library(tree):
 
 def cell_pins(library, cells, where):
     """{cell: {pin: direction}} of the named cells, internal pins left out."""
-    from liberty.parser import parse_liberty
-    from ..kit.liberty import subgroup
+    from ..kit.liberty import parsed_library, subgroup
     path = Path(library)
     if not path.is_file():
         raise TreeError(f"{where}: library {path} missing")
-    parsed = parse_liberty(path.read_text())
+    parsed = parsed_library(path)
     found = {}
     for cell in cells:
         group = subgroup(parsed, "cell", cell)

@@ -143,12 +143,11 @@ def _driver(table, source, library):
 # ---------------------------------------------------------------------------
 
 def _cell_group(library, cell, where):
-    from liberty.parser import parse_liberty
-    from ..kit.liberty import subgroup
+    from ..kit.liberty import parsed_library, subgroup
     path = Path(library)
     if not path.is_file():
         raise TreeError(f"{where}: library {path} missing")
-    group = subgroup(parse_liberty(path.read_text()), "cell", cell)
+    group = subgroup(parsed_library(path), "cell", cell)
     if group is None:
         raise TreeError(f"{where}: {path} has no cell {cell}")
     return {str(p.args[0]).strip('"'): p for p in group.get_groups("pin")}
@@ -187,16 +186,22 @@ def pin_capacitance(library, cell, pin, where="tree"):
     return float(pins[pin]["capacitance"]) * 1e-12
 
 
+def load_toml(path, error=TreeError):
+    """The table of a TOML description; a file that cannot be read or parsed raises `error` naming it."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as caught:
+        raise error(f"{path}: {caught.strerror}") from None
+    except tomllib.TOMLDecodeError as caught:
+        raise error(f"{path}: {caught}") from None
+
+
 def read(path, library=None, temperature=None, inductance_choice=None):
     """A tree description; each garbled field stops with the file and field named. `library` and
     `temperature` replace the description's, as a bench run at another corner needs."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise TreeError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TreeError(f"{path}: {error}") from None
+    data = load_toml(path)
     source = str(path)
     name = _field(data, "name", source, str)
     temperature_field = _field(data, "temperature", source, positive=False, required=False)
