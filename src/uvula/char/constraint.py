@@ -932,13 +932,14 @@ def prepare(setup, points, runner, label, guesses=None):
 
 
 def settle_ahead(searches, runner, label):
-    """Runs the settling runs of many (setup, points) searches together, one session per cell, so that a
-    bench under a model header that costs seconds to load pays it once per cell for them all."""
+    """Runs the settling runs of many (setup, points[, guesses]) searches together, one session per cell,
+    so that their model load is paid once rather than once per search session."""
     requests = []
-    for setup, points in searches:
+    for setup, points, *guesses in searches:
         scenarios = [scenario(setup.spec, setup.c, setup.table, p.related, p.constrained, setup.thresholds,
                               setup.state) for p in points]
-        requests.append((setup, stored_prefix(scenarios[0]), settle_until(scenarios), scenarios[0].stored_output))
+        requests.append((setup, stored_prefix(scenarios[0]), settle_until(scenarios, *guesses),
+                         scenarios[0].stored_output))
     return settle_many(requests, runner, label)
 
 
@@ -1143,18 +1144,24 @@ def constraint_flow(spec, c, table, corner, kit, thresholds, index_1, index_2, r
 
     def simulate(points):
         wanted = snake({(s, None if one_axis else load) for s, load in points} - set(searched))
-        sessions = []
+        searches = []
         for k, setup in enumerate(setups):
             ordered = [Point(*p) for p in wanted]
             predicted = {(p.related, p.constrained): between(by_state[k], (p.related, p.constrained)) for p in ordered}
             times = [point_time(scenario(spec, c, table, p.related, p.constrained, thresholds, setup.state),
                                 predicted[(p.related, p.constrained)]) for p in ordered]
             for chunk in bands(ordered, times, CHUNK):
-                guesses = [predicted[(p.related, p.constrained)] for p in chunk]
-                label = f"{base}__{next(numbers)}"
-                session = table_session(setup, chunk, label, prepare(setup, chunk, runner, label, guesses), guesses)
-                session.state_number = k
-                sessions.append(session)
+                searches.append((k, setup, chunk, [predicted[(p.related, p.constrained)] for p in chunk]))
+        # every settling run of the round in one session, so that each chunk's session finds its state made
+        if searches:
+            settle_ahead([(setup, chunk, guesses) for _, setup, chunk, guesses in searches], runner,
+                         f"{base}__{next(numbers)}")
+        sessions = []
+        for k, setup, chunk, guesses in searches:
+            label = f"{base}__{next(numbers)}"
+            session = table_session(setup, chunk, label, prepare(setup, chunk, runner, label, guesses), guesses)
+            session.state_number = k
+            sessions.append(session)
         if sessions:
             runner.run_many(sessions)
         # every state must be served, so the largest requirement is written

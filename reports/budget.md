@@ -116,7 +116,7 @@ The build of commit 1ec219d changed two things of every session and none of the 
 | CPU s per settling session | none | 0.40 | none | 0.39 | |
 | whole build, both corners | 72,113 CPU s, 160 min | 25,640 CPU s, 57.2 min | | | 32,000 CPU s, 70 min on 8 cores |
 
-The CPU s per transient divide each kind's session time by its transients: every search run, each point's relaxed run and the stored-level check. They include the model load of each session, which costs 0.11 to 0.17 CPU s with the subset and 5.6 to 6.2 CPU s with the whole section, measured by running `op` on dfrtp_2 three times with each header on this machine. A transient costs a quarter of what it did, because each run now ends where its outcome is decided and idles at most about 1 ns before its first edge. The sessions are many more, because the points of a table are cut into sessions whose stored states are read within 1 ns of each other, and each such session has a settling session of its own (section 9.9 of the method note). The settling sessions took 1,987 and 1,805 CPU s, most of it in model loads, and the session's first point, which has no neighbour to start from, raised the median transients of a search with an intended edge from 4 to 6. Settling runs of one table round could share one session, as the constraint bench's already do, which would take about 700 CPU s per corner off the build.
+The CPU s per transient divide each kind's session time by its transients: every search run, each point's relaxed run and the stored-level check. They include the model load of each session, which costs 0.11 to 0.17 CPU s with the subset and 5.6 to 6.2 CPU s with the whole section, measured by running `op` on dfrtp_2 three times with each header on this machine. A transient costs a quarter of what it did, because each run now ends where its outcome is decided and idles at most about 1 ns before its first edge. The sessions are many more, because the points of a table are cut into sessions whose stored states are read within 1 ns of each other, and each such session has a settling session of its own (section 9.9 of the method note). The settling sessions took 1,987 and 1,805 CPU s, most of it in model loads, and the session's first point, which has no neighbour to start from, raised the median transients of a search with an intended edge from 4 to 6. Since that build, the settling runs of one table round share one session, as the constraint bench's already did, and give the same node voltages to the last digit (12 states of sdfxtp_1 SCE hold fall compared). In `python -m uvula -j 8 sample` on this machine the sample's settling sessions went from 224 and 82 to 9 and 5, and their CPU time from 94 and 23 s to 47 and 10 s; about 700 CPU s per corner of the full build's settling time is model loads of that kind.
 
 A first build at e136cc0 read one stored state per table and state, 8,901 and 10,891 CPU s per corner, but the slow-slew holds then moved by up to 2.5 ps against the library of fb97867, because a state read early for the fastest point of a table was too young for the slowest (section 9.9 of the method note). Its refined grids also placed one midpoint more or less than before in seven of the 104 constraint tables, so signoff's rebuilt check, which holds a table only on equal grids, could not compare the two libraries.
 
