@@ -564,6 +564,66 @@ def test_bench_refuses_a_missing_library(tmp_path, dfrtp):
         bench.read_tables(tmp_path / "none.lib", [dfrtp.cell])
 
 
+POINTS = Path(__file__).resolve().parent / "cases" / "constraint" / "bench_points.toml"
+
+POINT = """[[point]]
+cell        = "sky130_fd_sc_hd__dfrtp_2"
+constraint  = "D_setup_rising"
+table       = "rise_constraint"
+corner      = "tt_025C_1v80"
+related     = 0.3
+constrained = 0.2
+about       = "a point"
+"""
+
+
+def test_bench_reads_the_committed_fixed_points():
+    assert bench.fixed_points(POINTS, "tt_125C_1v80") == [
+        ("sky130_fd_sc_hd__edfxtp_1", "DE_setup_rising", "rise_constraint", 1.25, 1.0)]
+    assert bench.fixed_points(POINTS, "tt_025C_1v80") == []
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("[[point]\ncell = 1", "does not read as TOML"),
+    ("", "holds no \\[\\[point\\]\\] entries"),
+    ("extra = 1\n" + POINT, "holds no \\[\\[point\\]\\] entries, or keys beside them"),
+    (POINT.replace('table       = "rise_constraint"\n', ""), "point 1: missing table"),
+    (POINT.replace("about", "reason"), "point 1: unknown reason; missing about"),
+    (POINT.replace("tt_025C_1v80", "nokit_025C"), "point 1: unknown corner 'nokit_025C'"),
+    (POINT.replace("0.3\n", "0\n"), "slews must be positive numbers in ns"),
+    (POINT.replace("0.2\n", "true\n"), "slews must be positive numbers in ns"),
+    (POINT.replace("0.2\n", '"0.2"\n'), "slews must be positive numbers in ns")],
+    ids=["garbled", "empty", "key beside", "missing key", "unknown key", "wrong corner", "zero slew", "boolean slew",
+         "quoted slew"])
+def test_bench_refuses_bad_fixed_points(tmp_path, text, reason):
+    path = tmp_path / "points.toml"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.fixed_points(path, "tt_025C_1v80")
+
+
+def test_bench_refuses_missing_fixed_points(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.fixed_points(tmp_path / "none.toml", "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("point, reason", [
+    (("sky130_fd_sc_hd__dfrtp_2", "D_setup_rising", "rise_constraint", 0.51, 0.2), "lies off the written grid"),
+    (("sky130_fd_sc_hd__dfrtp_2", "D_setup_rising", "rise_constraint", 0.3, 1.51), "lies off the written grid"),
+    (("sky130_fd_sc_hd__dfrtp_2", "D_setup_rising", "rise_constraint", 0.3, None), "names an axis the table lacks"),
+    (("sky130_fd_sc_hd__dfrtp_2", "D_setup_falling", "rise_constraint", 0.3, 0.2), "no cell specification given"),
+    (("sky130_fd_sc_hd__edfxtp_1", "D_setup_rising", "rise_constraint", 0.3, 0.2), "no cell specification given")],
+    ids=["related past the last index", "constrained past the last index", "no constrained slew",
+         "unknown constraint", "cell not given"])
+def test_bench_refuses_a_fixed_point_it_cannot_judge(tmp_path, dfrtp, point, reason):
+    # fixed points are judged first, so the small library's missing tables are never reached
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL_LIBRARY.replace("ROW_ONE", "0.011, 0.012, 0.013"))
+    with pytest.raises(bench.BenchError, match=reason):
+        bench.run_bench(path, [CELLS / "dfrtp_2.toml"], "tt_025C_1v80", tmp_path / "run", "models.sp",
+                        "netlist.sp", 1, [point])
+
+
 def test_bench_needs_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert bench.main(["cells/dfrtp_2.toml"]) == 2

@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -89,6 +91,48 @@ def read_tables(path, cells):
     return found
 
 
+POINT_KEYS = {"cell", "constraint", "table", "corner", "related", "constrained", "about"}
+
+
+def fixed_points(path, corner_name):
+    """[(cell, constraint, table, related, constrained or None)] of a points file, at one corner."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: does not read as TOML ({error})") from None
+    entries = data.get("point")
+    if set(data) != {"point"} or not isinstance(entries, list) or not entries:
+        raise BenchError(f"{path}: holds no [[point]] entries, or keys beside them")
+    found = []
+    for n, entry in enumerate(entries, 1):
+        where = f"{path}: point {n}"
+        unknown = set(entry) - POINT_KEYS
+        missing = POINT_KEYS - {"constrained"} - set(entry)
+        if unknown or missing:
+            raise BenchError(f"{where}: " + "; ".join(
+                part for part in (f"unknown {', '.join(sorted(unknown))}" if unknown else "",
+                                  f"missing {', '.join(sorted(missing))}" if missing else "") if part))
+        try:
+            find_corner(entry["corner"])
+        except ValueError as error:
+            raise BenchError(f"{where}: {error}") from None
+        slews = [entry["related"]] + ([entry["constrained"]] if "constrained" in entry else [])
+        if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+                   for x in slews):
+            raise BenchError(f"{where}: slews must be positive numbers in ns")
+        if entry["corner"] == corner_name:
+            found.append((entry["cell"], entry["constraint"], entry["table"], float(entry["related"]),
+                          float(entry["constrained"]) if "constrained" in entry else None))
+    return found
+
+
+def _inside(axis, x):
+    return axis[0] <= x <= axis[-1]
+
+
 def listed_misses(pending=Path("signoff/pending")):
     """Keys of the pending list's rows, which name the tables left out of the library."""
     if not pending.is_file():
@@ -97,8 +141,9 @@ def listed_misses(pending=Path("signoff/pending")):
             if line.strip() and not line.lstrip().startswith("#")}
 
 
-def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers=None):
-    """Worst error of every constraint table at one off-grid point, as (ratio, percent, ps, rows, left out)."""
+def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers=None, points=()):
+    """Worst error of every constraint table at one off-grid point, and at the fixed `points` of this corner,
+    as (ratio, percent, ps, rows, left out); each row ends with its ratio and whether its point was fixed."""
     corner = find_corner(corner_name)
     specs = [load(path) for path in spec_paths]
     specs = [spec for spec in specs if spec.constraints]
@@ -109,30 +154,48 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
     tables = read_tables(library, [spec.cell for spec in specs])
     runner = Runner(Path(folder), workers)
     jobs, left_out, listed = [], [], listed_misses()
+
+    def judge(spec, c, table, point=None, fixed=False):
+        key = (spec.cell, c.pin, c.related_pin, c.timing_type, table)
+        if key not in tables:
+            # a table left out of the library must stand in the pending list by name
+            miss = miss_key(spec.cell, c.name, table)
+            if miss not in listed:
+                raise BenchError(f"{library}: {spec.cell} has no {table} of {c.name}, and signoff/pending "
+                                 f"has no row {miss}")
+            left_out.append(miss)
+            return
+        index_1, index_2, values = tables[key]
+        if point is None:
+            point = C.Point(off_grid(index_1), off_grid(index_2) if index_2 is not None else None)
+        elif (point.constrained is None) != (index_2 is None) or not _inside(index_1, point.related) or \
+                (index_2 is not None and not _inside(index_2, point.constrained)):
+            at = f"related {point.related:g} ns" + ("" if point.constrained is None else
+                                                    f", constrained {point.constrained:g} ns")
+            raise BenchError(f"{library}: {spec.cell} {c.name} {table}: the fixed point at {at} lies off the "
+                             "written grid, or names an axis the table lacks")
+        stated = lookup(index_1, index_2, values, point.related, point.constrained) if index_2 else \
+            lookup(index_1, [0.0, 1.0], [[v, v] for v in values], point.related, 0.0)
+        # every state the table must serve, as the characteriser searches them
+        setups = [C.setup_for(spec, c, table, corner, kit, thresholds, state, models=f'.include "{header}"',
+                              netlist=netlist) for state in C.search_states(c)]
+        jobs.append((spec, c, table, point, stated, setups, fixed))
+
+    # fixed points first, so that a bad one stops the bench before anything else is set up
+    for cell, name, table, related, constrained in points:
+        spec = next((spec for spec in specs if spec.cell == cell), None)
+        c = None if spec is None else next((c for c in spec.constraints if c.name == name), None)
+        if c is None or table not in c.tables:
+            raise BenchError(f"fixed point: no cell specification given holds {cell} {name} {table}")
+        judge(spec, c, table, C.Point(related, constrained), fixed=True)
     for spec in specs:
         for c in spec.constraints:
             for table in c.tables:
-                key = (spec.cell, c.pin, c.related_pin, c.timing_type, table)
-                if key not in tables:
-                    # a table left out of the library must stand in the pending list by name
-                    miss = miss_key(spec.cell, c.name, table)
-                    if miss not in listed:
-                        raise BenchError(f"{library}: {spec.cell} has no {table} of {c.name}, and signoff/pending "
-                                         f"has no row {miss}")
-                    left_out.append(miss)
-                    continue
-                index_1, index_2, values = tables[key]
-                point = C.Point(off_grid(index_1), off_grid(index_2) if index_2 is not None else None)
-                stated = lookup(index_1, index_2, values, point.related, point.constrained) if index_2 else \
-                    lookup(index_1, [0.0, 1.0], [[v, v] for v in values], point.related, 0.0)
-                # every state the table must serve, as the characteriser searches them
-                setups = [C.setup_for(spec, c, table, corner, kit, thresholds, state, models=f'.include "{header}"',
-                                      netlist=netlist) for state in C.search_states(c)]
-                jobs.append((spec, c, table, point, stated, setups))
+                judge(spec, c, table)
     if not jobs:
         raise BenchError(f"{library}: no constraint table to judge")
-    searches = [(setup, f"bench__{spec.short}__{c.name}__{table}__{k}", point)
-                for spec, c, table, point, _, setups in jobs for k, setup in enumerate(setups)]
+    searches = [(setup, f"bench__{spec.short}__{c.name}__{table}__{f'fixed{n}__' if fixed else ''}{k}", point)
+                for n, (spec, c, table, point, _, setups, fixed) in enumerate(jobs) for k, setup in enumerate(setups)]
     C.settle_ahead([(setup, [point]) for setup, _, point in searches], runner, "bench")
     with ThreadPoolExecutor(max_workers=len(searches)) as executor:
         futures = [executor.submit(C.search, setup, [point], runner, label) for setup, label, point in searches]
@@ -141,15 +204,15 @@ def run_bench(library, spec_paths, corner_name, folder, header, netlist, workers
         raise next((e for e in errors if not isinstance(e, RuntimeError)), errors[0])
     sessions = iter(f.result() for f in futures)
     rows = []
-    for spec, c, table, point, stated, setups in jobs:
+    for spec, c, table, point, stated, setups, fixed in jobs:
         direct = max(C.table_values(setup, next(sessions))[(point.related, point.constrained)][table]
                      for setup in setups)
         error = abs(stated - direct)
-        rows.append((spec.cell, c.name, table, point, stated, direct, error / bound(direct)))
-    worst = max(rows, key=lambda row: row[-1])
-    _, _, _, _, stated, direct, ratio = worst
+        rows.append((spec.cell, c.name, table, point, stated, direct, error / bound(direct), fixed))
+    worst = max(rows, key=lambda row: row[6])
+    _, _, _, _, stated, direct, ratio, _ = worst
     percent = abs(stated - direct) / abs(direct) * 100 if direct else float("inf")
-    return ratio, percent, abs(stated - direct) * 1e3, rows, left_out
+    return ratio, percent, abs(stated - direct) * 1e3, rows, list(dict.fromkeys(left_out))
 
 
 def main(argv=None):
@@ -157,6 +220,7 @@ def main(argv=None):
                                      description="constraint tables against direct ngspice searches off grid")
     parser.add_argument("specs", nargs="+", help="cell specifications")
     parser.add_argument("--library", help="Liberty file (default: build/lib/CORNER/uvula_ladder__CORNER.lib)")
+    parser.add_argument("--points", type=Path, help="TOML file of fixed points judged beside the off-grid ones")
     parser.add_argument("-j", "--jobs", type=int, default=None)
     args = parser.parse_args(argv)
     try:
@@ -167,16 +231,18 @@ def main(argv=None):
         return 2
     library = args.library or f"build/lib/{corner_name}/uvula_ladder__{corner_name}.lib"
     try:
+        points = fixed_points(args.points, corner_name) if args.points else []
         ratio, percent, picoseconds, rows, left_out = run_bench(library, args.specs, corner_name, folder, header,
-                                                                netlist, args.jobs)
+                                                                netlist, args.jobs, points)
     except (BenchError, KitError, SpecError, SpiceError, C.ConstraintError, ValueError) as error:
         print(f"constraint bench: error: {error}", file=sys.stderr)
         return 1
-    for cell, name, table, point, stated, direct, row_ratio in rows:
+    for cell, name, table, point, stated, direct, row_ratio, fixed in rows:
         at = f"related {point.related:.4g} ns" + (f", constrained {point.constrained:.4g} ns"
                                                   if point.constrained is not None else "")
-        print(f"* {cell} {name} {table} at {at}: table {stated * 1e3:.2f} ps, ngspice {direct * 1e3:.2f} ps, "
-              f"ratio {row_ratio:.3f}")
+        # a fixed point's line differs at its start, so that a report reads it apart from the off-grid row
+        print(f"{'fixed point' if fixed else '*'} {cell} {name} {table} at {at}: table {stated * 1e3:.2f} ps, "
+              f"ngspice {direct * 1e3:.2f} ps, ratio {row_ratio:.3f}")
     for miss in left_out:
         print(f"* {miss} left out of the library and listed in signoff/pending; not judged here")
     print(f"worst_ratio = {ratio:.6g}")
