@@ -71,9 +71,9 @@ def test_smooth_gains_nothing():
     assert (result.index_1, result.index_2) == (AXIS_1, AXIS_2)
     assert result.added_1 == [] and result.added_2 == []
     assert result.passed
-    # the grid, then every interval midpoint at every grid value of the other axis, once
-    assert [len(call) for call in model.calls] == [16, 3 * 4 + 4 * 3]
-    assert result.simulated == 40 and len(set(model.asked)) == 40
+    # the grid, then every interval midpoint at every grid value of the other axis and every cell centre, once
+    assert [len(call) for call in model.calls] == [16, 3 * 4 + 4 * 3 + 3 * 3]
+    assert result.simulated == 49 and len(set(model.asked)) == 49
     assert all(miss.ratio < 1e-9 for miss in result.worst.values())
 
 
@@ -96,9 +96,10 @@ def test_bend_gains_its_midpoint_only(axis, low, high, k, middle):
     assert added == [pytest.approx(middle)] and other == []
     assert result.passed
     assert all(miss.ratio < 1e-9 for miss in result.worst.values())
-    # grid, midpoints (the new grid line is among them), then the two new halves' midpoints at the four
-    # values of the other axis and the other axis's three midpoints along the new line
-    assert [len(call) for call in model.calls] == [16, 24, 8 + 3]
+    # grid, midpoints and centres (the new grid line is among them), then the two new halves' midpoints at
+    # the four values of the other axis and the centres of their six cells; the other axis's midpoints
+    # along the new line are the old centres
+    assert [len(call) for call in model.calls] == [16, 33, 8 + 3 + 3]
     axis_values = result.index_1 if axis == 1 else result.index_2
     assert len(axis_values) == 5 and axis_values[2] == pytest.approx(middle)
 
@@ -226,6 +227,105 @@ def test_final_grid_holds_bound_where_passed():
 
 
 # ---------------------------------------------------------------------------
+# cell centres
+# ---------------------------------------------------------------------------
+
+def tent(t, low, high):
+    # zero outside [low, high] and on both ends, one at the middle
+    middle = 0.5 * (low + high)
+    return max(0.0, 1.0 - abs(t - middle) / (middle - low))
+
+
+CENTRE = (0.3, 0.03)     # centre of the cell 0.1 to 0.5 by 0.01 to 0.05
+
+
+def hidden(k, c=0.0, along=None):
+    """plane with a bump of k at CENTRE that vanishes on every grid line and midpoint of the cell's edges,
+    and a ridge of c through CENTRE along one axis that stays under half the bound on the grid lines."""
+    def f(x, y):
+        bump = k * tent(x, 0.1, 0.5) * tent(y, 0.01, 0.05)
+        ridge = 0.0 if along is None else c * (tent(y, 0.01, 0.05) if along == "load" else tent(x, 0.1, 0.5))
+        return plane(x, y) + bump + ridge
+    return f
+
+
+def test_centre_miss_seen_nowhere_on_the_grid_lines():
+    # hand values: the bump lifts the centre by k and nothing else that the midpoint checks see
+    k = 0.03
+    model = Model(hidden(k))
+    result = refine(AXIS_1, AXIS_2, model, TABLES, rounds=0)
+    assert result.added_1 == [] and result.added_2 == [] and not result.passed
+    miss = result.worst["cell_rise"]
+    assert miss.point == pytest.approx(CENTRE) and miss.error_ns == pytest.approx(k, rel=1e-9)
+    assert miss.ratio == pytest.approx(k / (0.05 * (plane(*CENTRE) + k)), rel=1e-9)
+    # every other point asked for, grid and midpoints alike, lies on the plane
+    others = [p for p in model.asked if p != pytest.approx(CENTRE)]
+    assert len(others) == len(model.asked) - 1
+    assert all(hidden(k)(*p) == pytest.approx(plane(*p), abs=1e-15) for p in others)
+
+
+def test_centre_miss_gains_both_lines_and_passes():
+    # equal bends along both axes: the slew line first, then the load line along which the centre still misses
+    model = Model(hidden(0.03))
+    result = refine(AXIS_1, AXIS_2, model, TABLES)
+    assert result.added_1 == [pytest.approx(0.3)] and result.added_2 == [pytest.approx(0.03)]
+    assert result.passed and result.worst["cell_rise"].ratio <= 0.5
+
+
+@pytest.mark.parametrize("along, slews, loads", [("load", [], [0.03]), ("slew", [0.3], [])],
+                         ids=["bends more along the load axis", "bends more along the slew axis"])
+def test_centre_miss_adds_the_line_it_calls_for(along, slews, loads):
+    # the centre leaves its edges' straight line by k + c along the ridge's axis and by k across it; only
+    # the line through the centre across the ridge leaves k, within the bound, where k + c is past it
+    k, c = 0.0135, 0.006
+    centre = plane(*CENTRE) + k + c
+    assert (k + c) / (0.05 * centre) > 1.0 > k / (0.05 * centre)
+    result = refine(AXIS_1, AXIS_2, Model(hidden(k, c, along)), TABLES, rounds=1)
+    assert result.added_1 == [pytest.approx(x) for x in slews] and result.added_2 == [pytest.approx(y) for y in loads]
+    assert result.passed
+    assert result.worst["cell_rise"].ratio == pytest.approx(k / (0.05 * centre), rel=1e-9)
+    assert result.worst["cell_rise"].point == pytest.approx(CENTRE)
+
+
+@pytest.mark.parametrize("ratio, gained", [(0.51, True), (0.49, False)])
+def test_centre_just_past_half_bound(ratio, gained):
+    # the bump's ratio at the centre is k / (0.05 (plane + k)), so k = 0.05 r plane / (1 - 0.05 r)
+    k = 0.05 * ratio * plane(*CENTRE) / (1.0 - 0.05 * ratio)
+    result = refine(AXIS_1, AXIS_2, Model(hidden(k)), TABLES, rounds=1)
+    assert bool(result.added_1 or result.added_2) is gained
+    assert result.passed
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.01, False), (0.99, True)])
+def test_centre_just_past_bound_with_full_axes(ratio, passed):
+    k = 0.05 * ratio * plane(*CENTRE) / (1.0 - 0.05 * ratio)
+    result = refine(AXIS_1, AXIS_2, Model(hidden(k)), TABLES, cap=4)
+    assert result.added_1 == result.added_2 == []
+    assert result.passed is passed
+    assert result.worst["cell_rise"].ratio == pytest.approx(ratio, rel=1e-9)
+
+
+def test_final_grid_holds_bound_at_every_centre_where_passed():
+    def f(x, y):
+        return hidden(0.03)(x, y) + max(0.0, x - 0.16) + 10.0 * max(0.0, y - 0.017)
+    result = refine(AXIS_1, AXIS_2, Model(f), TABLES)
+    assert result.passed
+    table = result.table("cell_rise")
+    for a in zip(result.index_1, result.index_1[1:]):
+        for b in zip(result.index_2, result.index_2[1:]):
+            x, y = 0.5 * sum(a), 0.5 * sum(b)
+            assert abs(lookup(result.index_1, result.index_2, table, x, y) - f(x, y)) <= bound(f(x, y)), (x, y)
+
+
+def test_one_axis_stand_in_gains_no_second_axis_line():
+    # a pulse width's stand-in axis maps both of its ends onto one value, as the constraint flow does
+    def simulate(points):
+        return {p: {t: plane(p[0], 0.0) + max(0.0, p[0] - 0.16) for t in TABLES} for p in points}
+    result = refine(AXIS_1, [0.0, 1.0], simulate, TABLES)
+    assert result.added_1 and result.added_2 == [] and result.index_2 == [0.0, 1.0]
+
+
+# ---------------------------------------------------------------------------
 # rounds and the point cap
 # ---------------------------------------------------------------------------
 
@@ -246,8 +346,9 @@ def test_three_rounds_end_within_bound():
     result = refine(AXIS_1, AXIS_2, model, TABLES)
     assert result.added_1 == [pytest.approx(0.3), pytest.approx(0.2), pytest.approx(0.15)] and result.added_2 == []
     assert result.passed and all(miss.ratio < 1e-9 for miss in result.worst.values())
-    # grid, midpoints, then per round the new halves' midpoints at four loads and three along the new line
-    assert [len(call) for call in model.calls] == [16, 24, 11, 11, 11]
+    # grid, midpoints and centres, then per round the new halves' midpoints at four loads and the centres of
+    # their six cells
+    assert [len(call) for call in model.calls] == [16, 33, 14, 14, 14]
 
 
 @pytest.mark.parametrize("rounds, passed", [(4, True), (3, False)])
@@ -486,8 +587,8 @@ def test_arc_flow_writes_every_state(tmp_path, corner, kit, kit_liberty):
         ("GATE=0 SCE=1", "!GATE&SCE", "GATE == 1'b0 && SCE == 1'b1", True),
         ("GATE=1 SCE=1", "GATE&SCE", "GATE == 1'b1 && SCE == 1'b1", True)]
     assert all(sorted(g["worst"]) == sorted(arc.tables) for g in refinement["groups"])
-    # the grid and its midpoints, each in every state
-    assert refinement["simulated"] == 9 + 12 and refinement["runs"] == (9 + 12) * 3
+    # the grid, its midpoints and its centres, each in every state
+    assert refinement["simulated"] == 9 + 12 + 4 and refinement["runs"] == (9 + 12 + 4) * 3
     assert miss_of(result, corner.name) is None
     # one run folder per session, and every session in one state
     assert len(set(runner.labels)) == len(runner.labels)

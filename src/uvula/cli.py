@@ -212,6 +212,18 @@ def _charlib(args):
     return 0
 
 
+def _tables(args):
+    from .char.table import TableError, characterise_tables
+    command = " ".join(["python -m uvula", *(["-j", str(args.jobs)] if args.jobs else []), "table", args.corner,
+                        *args.keys])
+    try:
+        characterise_tables(args.keys, args.corner, "lib", args.build, args.jobs, command)
+    except (TableError, KitError, SpecError, SpiceError, DeckError, ValueError) as error:
+        print(f"uvula: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uvula", description="sky130 clock-tree cell characterisation")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
@@ -242,6 +254,10 @@ def main(argv=None):
     one = commands.add_parser("cell", help="characterise given cell specifications at one corner")
     one.add_argument("corner")
     one.add_argument("specs", nargs="+")
+    tables = commands.add_parser("table", help="characterise named constraint tables again at one corner, from the "
+                                               "kit's grid with refinement, into lib/ with every other table kept")
+    tables.add_argument("corner")
+    tables.add_argument("keys", nargs="+", metavar="CELL:CONSTRAINT:TABLE")
     rewriting = commands.add_parser("rewrite", help="write libraries again from their own cell groups, each with "
                                                     "its variant for reading after the kit's library in beside_kit/")
     rewriting.add_argument("libraries", nargs="+")
@@ -273,6 +289,8 @@ def main(argv=None):
         return beside_kit.main((["--values"] if args.values else []) + ["--", *args.libraries])
     if args.command == "extract":
         return _extract(args.cells, args.to)
+    if args.command == "table":
+        return _tables(args)
     if args.command == "charlib":
         return _charlib(args)
     if args.command == "figures":

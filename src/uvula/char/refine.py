@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# refine.py: grid refinement by interval midpoints
+# refine.py: grid refinement by midpoints and cell centres
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -32,7 +32,7 @@ class Refined:
     values: dict                        # (slew, load) -> {table: ns}
     added_1: list = field(default_factory=list)
     added_2: list = field(default_factory=list)
-    worst: dict = field(default_factory=dict)   # table -> Miss at the worst midpoint of the final grid
+    worst: dict = field(default_factory=dict)   # table -> Miss at the worst midpoint or centre of the final grid
     simulated: int = 0
     fixed: bool = False                 # simulated on a given grid only, so `worst` holds nothing measured
 
@@ -55,8 +55,10 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
            fixed=False):
     """Simulates the grid, then adds each interval midpoint whose bilinear value misses by over half the bound.
 
-    `known` holds points already simulated, which are not simulated again. With `fixed` the grid alone is
-    simulated, as it stands in a committed library, and nothing is checked or added."""
+    Each cell's centre is checked too. A centre that misses adds the midpoint of the axis along which its
+    value bends more, so that the centre then lies on a grid line. `known` holds points already
+    simulated, which are not simulated again. With `fixed` the grid alone is simulated, as it stands in
+    a committed library, and nothing is checked or added."""
     axes = [sorted(float(x) for x in index_1), sorted(float(x) for x in index_2)]
     if len(axes[0]) > cap or len(axes[1]) > cap:
         raise RefineError(f"a starting axis holds more than {cap} points")
@@ -76,6 +78,25 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
             known[p] = got[p]
         result.simulated += len(todo)
 
+    def intervals(n):
+        return list(zip(axes[n], axes[n][1:]))
+
+    def misses_at(points, grids):
+        misses = {}
+        for p in points:
+            for t in tables:
+                simulated = known[p][t]
+                error = abs(lookup(axes[0], axes[1], grids[t], *p) - simulated)
+                ratio = error / bound(simulated, share, floor)
+                if t not in misses or ratio > misses[t].ratio:
+                    misses[t] = Miss(ratio, error, t, p)
+        return misses
+
+    def bend(centre, ends):
+        # the largest share of the bound by which the centre leaves the straight line between two points
+        return max(abs(0.5 * (known[ends[0]][t] + known[ends[1]][t]) - known[centre][t])
+                   / bound(known[centre][t], share, floor) for t in tables)
+
     need(list(product(*axes)))
     if fixed:
         result.index_1, result.index_2 = axes
@@ -83,51 +104,59 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
         return result
 
     checked = {}    # (axis, low, high) -> {table: Miss}
+    centres = {}    # ((low, high) of axis 0, (low, high) of axis 1) -> {table: Miss}
     for round_number in range(rounds + 1):
-        fresh = [(n, low, high) for n in (0, 1) for low, high in zip(axes[n], axes[n][1:])
-                 if (n, low, high) not in checked]
-        if not fresh:
+        fresh = [(n, low, high) for n in (0, 1) for low, high in intervals(n) if (n, low, high) not in checked]
+        cells = [(a, b) for a in intervals(0) for b in intervals(1) if (a, b) not in centres]
+        if not fresh and not cells:
             break
         points = {}
         for n, low, high in fresh:
             middle = 0.5 * (low + high)
             points[(n, low, high)] = [(middle, x) if n == 0 else (x, middle) for x in axes[1 - n]]
-        need([p for group in points.values() for p in group])
+        middles = {(a, b): (0.5 * sum(a), 0.5 * sum(b)) for a, b in cells}
+        need([p for group in points.values() for p in group] + list(middles.values()))
         grids = {t: np.array([[known[(a, b)][t] for b in axes[1]] for a in axes[0]]) for t in tables}
-        candidates = []
+        candidates = {}
         for key, group in points.items():
-            misses = {}
-            for p in group:
-                for t in tables:
-                    simulated = known[p][t]
-                    error = abs(lookup(axes[0], axes[1], grids[t], *p) - simulated)
-                    ratio = error / bound(simulated, share, floor)
-                    if t not in misses or ratio > misses[t].ratio:
-                        misses[t] = Miss(ratio, error, t, p)
-            checked[key] = misses
-            worst = max(m.ratio for m in misses.values())
+            checked[key] = misses_at(group, grids)
+            worst = max(m.ratio for m in checked[key].values())
             if round_number < rounds and worst > 0.5:
-                candidates.append((worst, key))
+                candidates[key] = worst
+        for (a, b), centre in middles.items():
+            centres[(a, b)] = misses_at([centre], grids)
+            worst = max(m.ratio for m in centres[(a, b)].values())
+            if round_number < rounds and worst > 0.5:
+                # the centre's neighbours on the cell's edges are midpoints of this round or of earlier ones
+                edges = [(a[0], centre[1]), (a[1], centre[1]), (centre[0], b[0]), (centre[0], b[1])]
+                need(edges)
+                along_0, along_1 = bend(centre, edges[:2]), bend(centre, edges[2:])
+                key = (0, *a) if along_0 >= along_1 else (1, *b)
+                candidates[key] = max(worst, candidates.get(key, 0.0))
         if not candidates:
             break
         added = False
-        for worst, (n, low, high) in sorted(candidates, reverse=True):
+        for (n, low, high), worst in sorted(candidates.items(), key=lambda item: (item[1], item[0]), reverse=True):
             if len(axes[n]) >= cap:
                 continue
             middle = 0.5 * (low + high)
             axes[n] = sorted(axes[n] + [middle])
             (result.added_1 if n == 0 else result.added_2).append(middle)
-            del checked[(n, low, high)]
             added = True
         if added:
             need(list(product(*axes)))
-            # every interval is checked again along the new grid lines; known points are reused
+            # every interval and cell is checked again along the new grid lines; known points are reused
             checked.clear()
+            centres.clear()
     for n in (0, 1):
-        for low, high in zip(axes[n], axes[n][1:]):
+        for low, high in intervals(n):
             if (n, low, high) not in checked:
                 raise RefineError("an interval of the final grid was never checked")
-    for misses in checked.values():
+    for a in intervals(0):
+        for b in intervals(1):
+            if (a, b) not in centres:
+                raise RefineError("a cell of the final grid was never checked at its centre")
+    for misses in [*checked.values(), *centres.values()]:
         for t, miss in misses.items():
             if t not in result.worst or miss.ratio > result.worst[t].ratio:
                 result.worst[t] = miss

@@ -19,7 +19,7 @@ def template_name(n1, n2=None):
     return f"constraint_template_{n1}x{n2}" if n2 else f"pulse_template_{n1}"
 
 
-def _table(result, indent):
+def table_lines(result, indent):
     pad = " " * indent
     n2 = len(result.index_2) if result.index_2 is not None else None
     lines = [f'{pad}{result.table} ("{template_name(len(result.index_1), n2)}") {{',
@@ -48,7 +48,7 @@ def pin_lines(pin, results):
             lines.append(f'                related_output_pin : "{output}";')
         lines.append(f'                timing_type : "{timing_type}";')
         for result in sorted(members, key=lambda r: ORDER.index(r.table)):
-            lines += _table(result, 16)
+            lines += table_lines(result, 16)
         lines.append("            }")
     return lines
 
