@@ -8,7 +8,8 @@ import pytest
 
 from uvula.report import constraints, kit, power, states
 from uvula.report.command import run_report
-from uvula.report.constraints import ReportError as ConstraintsError, bench_rows, constraints_report
+from uvula.report.constraints import (ReportError as ConstraintsError, bench_rows, constraints_report,
+                                      constraints_report_over)
 from uvula.report.kit import ReportError, kit_report, relative_errors
 from uvula.report.states import ReportError as StatesError, states_report
 
@@ -304,6 +305,109 @@ def test_constraint_report_lists_tables_left_out(tmp_path):
     assert "| miss:c:D_hold_rising:rise_constraint | sky130_fd_sc_hd__c D_hold_rising misses its bound by 1.64" in text
 
 
+FIXED_LINE = ("fixed point sky130_fd_sc_hd__c D_setup_rising rise_constraint at related 0.25 ns, constrained 0.3 ns: "
+              "table 41.00 ps, ngspice 40.00 ps, ratio {ratio}\n")
+
+
+@pytest.mark.parametrize("ratio, worst", [("0.500", "0.750 (1.50 ps)"), ("0.800", "0.800 (1.00 ps)")],
+                         ids=["off-grid row worse", "fixed point worse"])
+def test_constraint_report_lists_fixed_points_apart(tmp_path, ratio, worst):
+    log = tmp_path / "bench.log"
+    log.write_text(BENCH_LINES + FIXED_LINE.format(ratio=ratio))
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    text = constraints_report(path, log, "make library", "abc")
+    # the fixed point neither replaces the table's off-grid row nor counts as a table of its own
+    assert "| related 0.19 ns, constrained 0.19 ns | 40.10 | 39.90 | 0.100 |" in text
+    assert (f"| sky130_fd_sc_hd__c | D_setup_rising | rise_constraint | related 0.25 ns, constrained 0.3 ns | 41.00 | "
+            f"40.00 | {ratio} |") in text
+    assert f"The bench's worst ratio is {worst}; 1 or less passes." in text
+
+
+def _base_report(tmp_path):
+    log = tmp_path / "bench_old.log"
+    log.write_text(BENCH_LINES)
+    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    base = tmp_path / "constraints_tt.md"
+    base.write_text(constraints_report(path, log, "make library", "abc"))
+    return base
+
+
+def _tables(tmp_path, corner="tt_025C_1v80", name="D_setup_rising"):
+    entry = {"cell": "sky130_fd_sc_hd__c", "constraint": name, "table": "rise_constraint", "kit_points": [3, 3],
+             "points": [5, 4], "added_related": [0.255, 1.25], "added_constrained": [1.0], "passed": True,
+             "worst": {"rise_constraint": {"ratio": 0.499, "error_ps": 6.5}},
+             "transients": {"edge": [4, 5, 9], "none": []}}
+    jobs = [{"label": f"{corner}__c__{name}__rise_constraint__3", "cpu_seconds": 80.4}]
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps({"corner": corner, "constraints": [entry], "jobs": jobs}))
+    return path
+
+
+NEW_BENCH = """* sky130_fd_sc_hd__c D_setup_rising rise_constraint at related 1.3 ns, constrained 0.19 ns: table 40.50 ps, ngspice 40.00 ps, ratio 0.250
+* sky130_fd_sc_hd__c CLK_min_pulse_width rise_constraint at related 0.19 ns: table 90.00 ps, ngspice 91.00 ps, ratio 0.500
+fixed point sky130_fd_sc_hd__c D_setup_rising rise_constraint at related 1.25 ns, constrained 1 ns: table 40.00 ps, ngspice 40.10 ps, ratio 0.050
+"""
+
+
+def test_constraint_report_over_an_earlier_one(tmp_path):
+    base = _base_report(tmp_path)
+    log = tmp_path / "bench.log"
+    log.write_text(NEW_BENCH)
+    text = constraints_report_over(base, _tables(tmp_path), log, "python -m uvula table", "def")
+    assert ("from the rows of the report made from summary.json of the run `make library` at commit abc, with the "
+            "rows of sky130_fd_sc_hd__c D_setup_rising rise_constraint from tables.json of the run "
+            "`python -m uvula table` at commit def") in text
+    # the table characterised again takes its new row, the other keeps its columns with the new bench's
+    assert ("| sky130_fd_sc_hd__c | D_setup_rising | rise_constraint | 3x3 | 5x4 | 0.255, 1.25 | 1 | 0.50 | yes | 5 | "
+            "80 | related 1.3 ns, constrained 0.19 ns | 40.50 | 40.00 | 0.250 |") in text
+    assert ("| sky130_fd_sc_hd__c | CLK_min_pulse_width | rise_constraint | 3 | 4 | 0.255 | none | 0.30 | no | 7.5 | "
+            "0 | related 0.19 ns | 90.00 | 91.00 | 0.500 |") in text
+    assert "| related 0.19 ns, constrained 0.19 ns | 40.10 | 39.90 | 0.100 |" not in text
+    assert "| worst checked ratio |" in text and "related 1.25 ns, constrained 1 ns | 40.00 | 40.10 | 0.050 |" in text
+    assert "The bench's worst ratio is 0.500 (1.00 ps); 1 or less passes." in text
+    # the earlier run's transient counts stay, named as that run's
+    assert "over every point searched in the build of the earlier report's run" in text
+    assert "| with an intended output edge | 3 | 6 | 5 | 9 |" in text
+    assert text.count("## 1. Tables") == 1 and text.count("The bench's worst ratio") == 1
+
+
+def test_constraint_report_over_a_report_written_over_fails(tmp_path):
+    base = _base_report(tmp_path)
+    log = tmp_path / "bench.log"
+    log.write_text(NEW_BENCH)
+    base.write_text(constraints_report_over(base, _tables(tmp_path), log, "python -m uvula table", "def"))
+    with pytest.raises(ConstraintsError, match="was itself written over an earlier report"):
+        constraints_report_over(base, _tables(tmp_path), log, "python -m uvula table", "ghi")
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("no base", "constraints_tt.md missing"), ("no tables", "tables.json missing"),
+    ("not a report", "not a constraints report of this generator"),
+    ("garbled tables", "does not read as a record of python -m uvula table"),
+    ("other corner", "is not the report of tt_125C_1v80"),
+    ("unknown table", "has no row of sky130_fd_sc_hd__c D_hold_rising rise_constraint to replace"),
+    ("bench table unknown", "the bench judged tables the report lacks")])
+def test_constraint_report_over_refuses(tmp_path, case, reason):
+    base = _base_report(tmp_path)
+    tables = _tables(tmp_path, "tt_125C_1v80" if case == "other corner" else "tt_025C_1v80",
+                     "D_hold_rising" if case == "unknown table" else "D_setup_rising")
+    log = tmp_path / "bench.log"
+    log.write_text(NEW_BENCH + ("* sky130_fd_sc_hd__c D_hold_rising fall_constraint at related 0.2 ns: table 1.00 ps, "
+                                "ngspice 1.00 ps, ratio 0.000\n" if case == "bench table unknown" else ""))
+    if case == "no base":
+        base.unlink()
+    if case == "no tables":
+        tables.unlink()
+    if case == "not a report":
+        base.write_text("# Something else\n")
+    if case == "garbled tables":
+        tables.write_text("{")
+    with pytest.raises(ConstraintsError, match=reason):
+        constraints_report_over(base, tables, log, "python -m uvula table", "def")
+
+
 def test_kit_report_leaves_constraint_rows_out(tmp_path):
     rows = ROWS + ["c,D-CLK,setup_rising,rise_constraint,0 0,40,-121.3\n"]
     folder = _signoff_folder(tmp_path, rows, 25.0)
@@ -415,3 +519,10 @@ def test_constraints_module_passes_misses_after_its_output(tmp_path):
     out = tmp_path / "constraints.md"
     assert constraints.main([str(path), str(log), "make library", "abc", str(out), str(misses)]) == 0
     assert "| miss:c:D_hold_rising:rise_constraint | left out |" in out.read_text()
+
+
+def test_constraint_report_over_argument_count_just_past_the_limits(capsys):
+    for wrong in (5, 7):
+        assert constraints.main(["--over"] + ["x"] * wrong) == 2
+        assert capsys.readouterr().err == ("usage: python -m uvula.report.constraints --over REPORT TABLES_JSON "
+                                           "BENCH_LOG COMMAND COMMIT OUT\n")
