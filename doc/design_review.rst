@@ -208,10 +208,10 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - Nothing further.
      - *uvula-ladder architecture*, section 10, quotes per-table medians of 26.5 to 37.9%, the least and greatest over the CLK to Q delay tables of the three flip-flops in reports/kit_tt.md.
 
-4. Findings R20 to R24
+4. Findings R20 to R25
 ======================
 
-*Design review of the architecture*, section 5, gives five findings on the cost cuts, the coupled lines and the driver-into-line stage, R20 to R24. Table 5 gives the failing case of each in brief, its severity, the fix and the test or run that covers it.
+*Design review of the architecture*, section 5, gives five findings on the cost cuts, the coupled lines and the driver-into-line stage, R20 to R24. R25 came from a direct search of a written table. Table 5 gives the failing case of each in brief, its severity, the fix and the test or run that covers it.
 
 .. list-table:: Table 5. Findings of the review of the cost cuts, the coupled lines and the driver-into-line stage
    :header-rows: 1
@@ -253,4 +253,9 @@ Table 3 gives the probe of case 1. It was run here with ngspice on dlclkp_1 at t
      - The sample's budget is 2,000 CPU s and 17 minutes on two cores, and the CI run's 35 minutes before the driver-into-line benches and 40 with them. One corner's references run as disjoint circuits of one netlist in one ngspice session, the ladder's halving check runs in make test, and the model's step follows the shortest flight from the driver to a sink, with a halving check.
      - reports/budget.md against the budgets of *Characterisation method*, section 12, after the cost cuts and after the driver-into-line stage.
      - Built. reports/budget.md, section 7, gives the full build and the sample after the cuts, and section 8 the clean-clone CI run with the drive and path benches. The drive bench runs its references in two sessions per corner instead of one, because one session must take the smallest time step of all its circuits: the nine circuits of tt_025C_1v80 in one session cost 105 CPU s and in two sessions, grouped by step, 38 CPU s. The halving checks of the drive cases' ladders and of the path's ladder run in make test (tests/test_drive_reference.py, tests/test_drive_path.py), and the model's halving check runs at every point (src/uvula/drive/ceff.py).
-
+   * - R25
+     - edfxtp_1 DE setup rise at tt_125C_1v80 missed its bound 1.02 times at a cell centre that refinement never checked, and two dfrtp_2 tables at tt_025C_1v80 likewise.
+     - low
+     - Refinement checks cell centres.
+     - Fixed bench points, tests/test_refine.py.
+     - Built.

@@ -98,13 +98,15 @@ The clear arc of dfrtp_2 is measured with CLK both low and high, as *uvula-ladde
 6. Grid refinement
 ==================
 
-Each arc starts on the kit's 7 by 7 grid for that arc. The midpoint of every interval of one axis is simulated on every grid line of the other axis. Each simulated value is compared with the table lookup at that point. The lookup follows OpenSTA's rule of bilinear interpolation inside the grid and linear extrapolation from the end interval outside it.
+Each arc starts on the kit's 7 by 7 grid for that arc. The midpoint of every interval of one axis is simulated on every grid line of the other axis, and so is the centre of every cell of the grid. Each simulated value is compared with the table lookup at that point. The lookup follows OpenSTA's rule of bilinear interpolation inside the grid and linear extrapolation from the end interval outside it.
 
-The bound of an arc is 5% of the simulated value or 2 ps, whichever is larger. A midpoint whose lookup misses by more than half the bound in any table of the arc joins its axis, and its new grid line is simulated. Rounds continue until every checked midpoint lies within half the bound, with at most four rounds that add points. No axis grows beyond 12 points, so where an axis has room for fewer midpoints than miss, the worst are taken first. After a round adds points, every interval is checked again along every grid line, new lines included, reusing the points already simulated. The intervals made in the fourth round are checked once more without adding points. No point of an arc is simulated twice during refinement.
+The bound of an arc is 5% of the simulated value or 2 ps, whichever is larger. A midpoint whose lookup misses by more than half the bound in any table of the arc joins its axis, and its new grid line is simulated. A cell centre that misses by more than half the bound adds the midpoint of one of the cell's two intervals. The centre's value is compared with the straight line between the midpoints of the cell's two opposite edges along each axis, and the axis along which it departs further from that line gets the new grid line, so that the centre lies on it. The centre is then checked along the new line in the next round. Checking the grid lines alone can miss a table that bends only inside a cell, as where the larger of two searched states' requirements changes over from one state to the other (*Design review findings*, R25).
 
-A grid can also be simulated as it stands, which serves the CI sample on the grids of the committed library. Every point of the grid is then simulated once, and no midpoint is simulated or added. Such a table carries no measured midpoint error. It is marked as fixed in the summary and counts as holding its bound, because its grid passed the check when it was refined.
+Rounds continue until every checked midpoint and centre lies within half the bound, with at most four rounds that add points. No axis grows beyond 12 points, so where an axis has room for fewer midpoints than miss, the worst are taken first. After a round adds points, every interval and cell is checked again, new lines included, reusing the points already simulated. The intervals and cells made in the fourth round are checked once more without adding points. No point of an arc is simulated twice during refinement.
 
-An arc whose final grid misses the full bound at any checked midpoint is left out of the library. It is printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:ARC, and it must then stand in signoff/pending under that key with its measured error. The command line exits with an error while any miss lacks its row. Each table is written on its final grid, with a table template named after the grid's size (for example delay_template_8x9).
+A grid can also be simulated as it stands, which serves the CI sample on the grids of the committed library. Every point of the grid is then simulated once, and no midpoint or centre is simulated or added. Such a table carries no measured error of its checks. It is marked as fixed in the summary and counts as holding its bound, because its grid passed the check when it was refined.
+
+An arc whose final grid misses the full bound at any checked midpoint or centre is left out of the library. It is printed and listed in build/cells/CORNER/misses.txt under the key miss:CELL:ARC, and it must then stand in signoff/pending under that key with its measured error. The command line exits with an error while any miss lacks its row. Each table is written on its final grid, with a table template named after the grid's size (for example delay_template_8x9).
 
 7. Pin capacitance
 ==================
@@ -367,7 +369,9 @@ The templates are named after the final grid's size. constraint_template_NxM has
 
 The constraint bench (python -m uvula.char.constraint_bench) is a [[bench]] command of signoff, which gives it the corner, a run folder, signoff's model header and signoff's cell netlist. For every constraint table of the cells it is given, it takes one point off the grid in both axes, 37% into the widest interval of each axis, so the point is neither a grid point nor a refinement midpoint. At that point it runs a direct search by the rules of this section, with signoff's header and netlist in every state that the table serves, keeps the largest result and compares it with the table's value there by the lookup of section 6. It judges the tables that the library holds. A table that the library leaves out must have its row in signoff/pending, or the bench fails. It prints one line per table, then the worst error as a ratio to the bound of section 9.7 (worst_ratio), in percent (worst_pct) and in ps (worst_ps).
 
-The spec row constraint_offgrid in signoff/uvula.toml requires the figure constraints.worst_ratio to be at most 1. The same file gives the bench all six cells, so it runs every constraint table of the library, DE and SCE in both data states included.
+The bench also searches fixed points, given with --points as [[point]] entries of a TOML file (cell, constraint, table, corner, related and constrained slew, and a reason). Each is judged at its own corner like an off-grid point, and it counts towards worst_ratio. A fixed point off the written grid, or of a table that no given specification holds, stops the bench. tests/cases/constraint/bench_points.toml holds the three cell centres of R25 (*Design review findings*): edfxtp_1 DE setup_rising rise_constraint at tt_125C_1v80 with CLK at 1.25 ns and DE at 1.0 ns, and at tt_025C_1v80 dfrtp_2 RESET_B recovery_rising rise_constraint with CLK at 0.625 ns and RESET_B at 1.25 ns and dfrtp_2 D hold_rising fall_constraint with CLK and D at 0.07125 ns. Its line in the bench's output begins with "fixed point" instead of "*".
+
+The spec row constraint_offgrid in signoff/uvula.toml requires the figure constraints.worst_ratio to be at most 1. The same file gives the bench all six cells and the fixed points, so it runs every constraint table of the library, DE and SCE in both data states included.
 
 9.9 Stored state and run frame
 ------------------------------
@@ -385,9 +389,11 @@ tests/cases/constraint/expected_points.json holds the value of the deck before s
 10. Outputs
 ===========
 
-Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and its flag list CELL.flags. Each corner gets misses.txt and summary.json. The summary holds the CPU time and point count of every session and, for every arc, the kit and final grid sizes, the points added, the number of points simulated and, per side-state group, its when and sdf_cond, whether it holds its bound and its worst midpoint error per table. For every constraint table it holds the kit and final grid sizes, the points added on each axis, any pulse-width breakpoint, whether the table holds its bound, its worst midpoint error, whether its points intend an output edge, and the transients each searched point used after its relaxed run. The reports on side states and grids and on the error against the kit's tables are generated from the summary and from signoff's report (uvula.report.states and uvula.report.kit).
+Each cell at a corner gets a Liberty fragment build/cells/CORNER/CELL.lib and its flag list CELL.flags. Each corner gets misses.txt and summary.json. The summary holds the CPU time and point count of every session and, for every arc, the kit and final grid sizes, the points added, the number of points simulated and, per side-state group, its when and sdf_cond, whether it holds its bound and its worst error at a midpoint or centre per table. For every constraint table it holds the kit and final grid sizes, the points added on each axis, any pulse-width breakpoint, whether the table holds its bound, its worst error at a midpoint or centre, whether its points intend an output edge, and the transients each searched point used after its relaxed run. The reports on side states and grids and on the error against the kit's tables are generated from the summary and from signoff's report (uvula.report.states and uvula.report.kit).
 
 The fragments are merged into build/lib/CORNER/uvula_ladder__CORNER.lib, whose header repeats the kit header's attributes with the corner's operating conditions. Its first lines name the generator, the command and the commit. make sample keeps the cells of the committed library and replaces those of the sample. It simulates every table of the sample on the grid that lib/ holds for it, with no midpoint checks and no points added. A table that lib/ leaves out and signoff/pending lists under its miss key is passed over, and a table in neither stops the run.
+
+`python -m uvula table CORNER CELL:CONSTRAINT:TABLE ...` characterises the named constraint tables again, each from the kit's grid with the refinement of section 6, and writes lib/CORNER/uvula_ladder__CORNER.lib and its variant with those tables in their places and every other group as it was. Nothing is written unless every named table holds its bound. The header keeps the run that characterised the other cells and names this run for the tables, and the run's refinement record goes to build/cells/CORNER/tables.json. `python -m uvula.report.constraints --over` writes a corner's constraint report again from its earlier rows, with the rows of those tables from that record.
 
 Every output is written to a temporary name and renamed when complete, so an interrupted run leaves no partial file.
 

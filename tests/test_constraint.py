@@ -580,7 +580,9 @@ about       = "a point"
 def test_bench_reads_the_committed_fixed_points():
     assert bench.fixed_points(POINTS, "tt_125C_1v80") == [
         ("sky130_fd_sc_hd__edfxtp_1", "DE_setup_rising", "rise_constraint", 1.25, 1.0)]
-    assert bench.fixed_points(POINTS, "tt_025C_1v80") == []
+    assert bench.fixed_points(POINTS, "tt_025C_1v80") == [
+        ("sky130_fd_sc_hd__dfrtp_2", "RESET_B_recovery_rising", "rise_constraint", 0.625, 1.25),
+        ("sky130_fd_sc_hd__dfrtp_2", "D_hold_rising", "fall_constraint", 0.07125, 0.07125)]
 
 
 @pytest.mark.parametrize("text, reason", [

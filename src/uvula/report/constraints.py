@@ -70,8 +70,8 @@ def _fixed_lines(bench_log):
     fixed = bench_rows(bench_log, _FIXED)
     if not fixed:
         return []
-    lines = ["", "The bench also searches the fixed points of tests/cases/constraint/bench_points.toml, each at the "
-                 "place in its table where the point's comment says why it stands:", "",
+    lines = ["", "The bench also searches the fixed points of tests/cases/constraint/bench_points.toml, which says "
+                 "why each stands where it does:", "",
              "| cell | constraint | table | point | table (ps) | ngspice (ps) | ratio |", "|---|---|---|---|---:|---:|---:|"]
     for (cell, name, table), (point, stated, direct, ratio) in fixed.items():
         lines.append(f"| {cell} | {name} | {table} | {point} | {stated:.2f} | {direct:.2f} | {ratio:.3f} |")

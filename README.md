@@ -37,7 +37,7 @@ The Makefile has the targets below.
 | `make signoff` | runs `signoff run signoff/uvula.toml` on build/lib/ as it stands                         |
 | `make clean`   | removes build/                                                                          |
 
-The number of parallel ngspice runs defaults to the number of cores. It is set with `JOBS=N` on the make command line (for example `make JOBS=4 sample`) or with `-j N` on the kit's own command line, `build/venv/bin/python -m uvula [-j N] [--build DIR] {extract CELL ... [--to DIR] | sample | library | cell CORNER SPEC ... | merge CORNER | playback CORNER SPEC ... | charlib [--report FILE] [--only-report] | figures TREE ... [--reference] | study [--default] [--report FILE] [--only-report] | uncertainty [--report FILE] | rewrite LIB ... | beside-kit [--values] LIB ... | drive TREE --slew NS [--corner NAME] [--reference] | path [TREE] [--corner NAME] [--reference]}`. `rewrite` writes a library again from its own cell groups, with its variant for reading after the kit's library (section 6), and `beside-kit` runs the OpenSTA check of such a reading. `drive` prints the driver model's delay, slew, Ceff, Rd and sensitivity to Rd at each sink of a drive case or tree, and `path` the timed path of trees/path_spine.toml, each with ngspice beside it under `--reference`. `--build` names the build folder (default build/), and `extract` takes full cell names (for example sky130_fd_sc_hd__dfrtp_2) and writes to build/extracted/ unless `--to` names another folder. The Makefile sets PDK_ROOT to /opt/pdk and FLOW_HOME to /opt/orfs/flow when they are not already set. The command line does not, and stops when either is missing where it is needed.
+The number of parallel ngspice runs defaults to the number of cores. It is set with `JOBS=N` on the make command line (for example `make JOBS=4 sample`) or with `-j N` on the kit's own command line, `build/venv/bin/python -m uvula [-j N] [--build DIR] {extract CELL ... [--to DIR] | sample | library | cell CORNER SPEC ... | merge CORNER | playback CORNER SPEC ... | charlib [--report FILE] [--only-report] | figures TREE ... [--reference] | study [--default] [--report FILE] [--only-report] | uncertainty [--report FILE] | table CORNER CELL:CONSTRAINT:TABLE ... | rewrite LIB ... | beside-kit [--values] LIB ... | drive TREE --slew NS [--corner NAME] [--reference] | path [TREE] [--corner NAME] [--reference]}`. `table` characterises the named constraint tables again at one corner, from the kit's grid with refinement, into lib/ with every other group as it was (for example `table tt_125C_1v80 edfxtp_1:DE_setup_rising:rise_constraint`). `rewrite` writes a library again from its own cell groups, with its variant for reading after the kit's library (section 6), and `beside-kit` runs the OpenSTA check of such a reading. `drive` prints the driver model's delay, slew, Ceff, Rd and sensitivity to Rd at each sink of a drive case or tree, and `path` the timed path of trees/path_spine.toml, each with ngspice beside it under `--reference`. `--build` names the build folder (default build/), and `extract` takes full cell names (for example sky130_fd_sc_hd__dfrtp_2) and writes to build/extracted/ unless `--to` names another folder. The Makefile sets PDK_ROOT to /opt/pdk and FLOW_HOME to /opt/orfs/flow when they are not already set. The command line does not, and stops when either is missing where it is needed.
 
 .ci/run is the CI entry. It checks that the tools of section 4 are on PATH, installs Python 3.11 with apt where it is missing, runs `make test` and `make sample`, runs `signoff run signoff/uvula.toml` whole, prints signoff/pending and exits with signoff's status.
 
@@ -104,7 +104,7 @@ The written arcs, constraints and power groups are listed below. Each delay tabl
 | every cell                 | every output arc above                           | the side states of the arc, one group each                                    | internal_power (rise_power, fall_power on the arc's grid) |
 | every cell                 | cell                                             | every state the function allows                                               | leakage_power per state, cell_leakage_power               |
 
-The constraint rows name what is specified and searched. At each corner all 52 constraint tables meet their bound after refinement and are written. Holds of the flip-flops are searched from either stored level, clock, enable and clear pulses for either captured level or clock level, and a clock gate's low pulse with its enable held or raised late, with the larger requirement written (*Characterisation method*, section 9.5).
+The constraint rows name what is specified and searched. At each corner all 52 constraint tables meet their bound after refinement and are written. The tables of the library build were refined with checks on their grid lines alone. tests/cases/probes/centre_probe.py searched each of their cell centres at both corners at commit 3b08502 and found two past the bound at tt_025C_1v80, both near the 2 ps floor, in dfrtp_2 RESET_B recovery rise (1.146 times) and D hold fall (1.079 times). Those two and edfxtp_1 DE setup rise at tt_125C_1v80 were characterised again with cell centres checked (*Design review findings*, R25), and every other centre lies within the bound (worst 0.849 of it at tt_125C_1v80 and 0.638 at tt_025C_1v80). Holds of the flip-flops are searched from either stored level, clock, enable and clear pulses for either captured level or clock level, and a clock gate's low pulse with its enable held or raised late, with the larger requirement written (*Characterisation method*, section 9.5).
 
 Each cell group also carries its ff, latch or statetable group, pg_pin groups and area from the kit LEF. The two clock gates carry clock_gating_integrated_cell and the clock_gate_* pin attributes, and sdfxtp_1 carries a test_cell group.
 
@@ -112,7 +112,7 @@ Every deck loads only the files of the kit's tt model section that its netlist's
 
 Every delay arc also carries an ECSM waveform per table point, in a sidecar per cell and corner, lib/CORNER/ecsm/CELL.ecsm (*Characterisation method*, section 10.1). Its 13 crossing times, at fixed shares of the output swing from the input's 50% crossing, come from the same transients as the delay and transition tables. Timing tools do not read the sidecar. It is played back in ngspice at two points per timing group off the grid in both axes, and every crossing must lie within 5% of the delay there or 2 ps (section 10.2).
 
-The committed libraries in lib/tt_025C_1v80/ and lib/tt_125C_1v80/ name the command and commit that wrote them in their first lines. Their cells are characterised from the extracted netlists by `make JOBS=8 library` at commit 1ec219d, and the files were then written again from those cell groups by `python -m uvula rewrite` at commit 1792fdf, which adds the groups without when and the variants and changes no table (reports/budget.md, section 7, gives that build's cost). The same cells characterised on the grids of the library before it (fb97867) moved by at most 0.32 ps in any constraint table and 0.002 ps in any delay or transition table, and signoff's rebuilt check of that build against the earlier library passes. The kit ships tt Liberty tables at 25 C and 100 C (tt_025C_1v80 and tt_100C_1v80) and none at 125 C, so signoff's median comparison against the kit applies at tt_025C_1v80 alone, and the hot corner is held to signoff's direct ngspice checks and the project's benches. `signoff run signoff/uvula.toml` judges both corners. Its spec row constraint_offgrid runs the off-grid constraint bench and its row ecsm_playback the ECSM playback bench, each on all six cells at both corners. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables and the hot corner as not comparable, reports/ecsm.md the playback error per arc and corner, reports/side_states_*.md the side states and grids, reports/power_*.md the leakage per state and signoff's leakage and energy items, reports/constraints_*.md the constraint tables, their grids and the bench, reports/charlib_tt.md the difference from CharLib 1.0.0 on three flip-flops with both tools' throughput, reports/mapping.md what Yosys maps the design of synth/ onto with each library, and reports/budget.md the CPU time. signoff judges only what is built.
+The committed libraries in lib/tt_025C_1v80/ and lib/tt_125C_1v80/ name the command and commit that wrote them in their first lines. Their cells are characterised from the extracted netlists by `make JOBS=8 library` at commit 1ec219d, and the files were then written again from those cell groups by `python -m uvula rewrite` at commit 1792fdf, which adds the groups without when and the variants and changes no table (reports/budget.md, section 7, gives that build's cost). Three constraint tables were then characterised again with refinement checking cell centres (*Characterisation method*, section 6), each command writing its corner's library and variant again with every other group as it was: edfxtp_1 DE setup_rising rise_constraint by `python -m uvula -j 8 table tt_125C_1v80 edfxtp_1:DE_setup_rising:rise_constraint` at commit 8dcc73c, and dfrtp_2 RESET_B recovery_rising rise_constraint and D hold_rising fall_constraint by `python -m uvula -j 8 table tt_025C_1v80 dfrtp_2:RESET_B_recovery_rising:rise_constraint dfrtp_2:D_hold_rising:fall_constraint` at commit c1257a0. The same cells characterised on the grids of the library before it (fb97867) moved by at most 0.32 ps in any constraint table and 0.002 ps in any delay or transition table, and signoff's rebuilt check of that build against the earlier library passes. The kit ships tt Liberty tables at 25 C and 100 C (tt_025C_1v80 and tt_100C_1v80) and none at 125 C, so signoff's median comparison against the kit applies at tt_025C_1v80 alone, and the hot corner is held to signoff's direct ngspice checks and the project's benches. `signoff run signoff/uvula.toml` judges both corners. Its spec row constraint_offgrid runs the off-grid constraint bench and its row ecsm_playback the ECSM playback bench, each on all six cells at both corners. The measured figures stand in reports/, each report naming the run that made it. reports/kit_tt.md gives the errors per arc against the kit's tables and the hot corner as not comparable, reports/ecsm.md the playback error per arc and corner, reports/side_states_*.md the side states and grids, reports/power_*.md the leakage per state and signoff's leakage and energy items, reports/constraints_*.md the constraint tables, their grids and the bench, reports/charlib_tt.md the difference from CharLib 1.0.0 on three flip-flops with both tools' throughput, reports/mapping.md what Yosys maps the design of synth/ onto with each library, and reports/budget.md the CPU time. signoff judges only what is built.
 
 Each arc split by side state (dfrtp_2 RESET_B to Q, sdfxtp_1 CLK to Q, sdlclkp_4 CLK to GCLK) also has one timing group without when, after its side-state groups, holding at each point the delay of the slowest state there and that same state's transition, which is what signoff's arcs check asks of a group without when. To time a design that uses these cells beside the rest of sky130_fd_sc_hd, read the kit's own tt_025C_1v80 library first and then lib/CORNER/beside_kit/uvula_ladder__CORNER.lib (in the OpenROAD flow, as ADDITIONAL_LIBS). That file holds the main library's header and cells with each split arc given only as its group without when. The library read last wins, so every delay, slew, constraint and input pin capacitance of the six cells then comes from this file, and every other cell keeps the kit's. Read in the other order, OpenSTA prints no warning and uses the kit's values throughout. The main library, read after the kit's, still gives warning 1111 for each of its 11 side-state groups at the min and the max analysis point, because the kit's cells have no groups with those conditions (signoff/pending, test:beside_kit_main). `python -m uvula beside-kit LIB` runs the check of make test, which reads the kit's library and then LIB in OpenSTA, fails on any warning, and shows with report_dcalc that every arc of the six cells takes LIB's values.
 

@@ -120,7 +120,7 @@ The CPU s per transient divide each kind's session time by its transients: every
 
 A first build at e136cc0 read one stored state per table and state, 8,901 and 10,891 CPU s per corner, but the slow-slew holds then moved by up to 2.5 ps against the library of fb97867, because a state read early for the fastest point of a table was too young for the slowest (section 9.9 of the method note). Its refined grids also placed one midpoint more or less than before in seven of the 104 constraint tables, so signoff's rebuilt check, which holds a table only on equal grids, could not compare the two libraries.
 
-The values held. The six cells were characterised again at both corners on the grids of the library of fb97867, without refinement, by tests/cases/probes/fixed_grid_build.py at 1ec219d (10,424 s user, 470 s system, 23.7 min wall on eight cores), which takes the path of make sample for all six cells. `signoff run signoff/uvula.toml --only rebuilt` with the library of fb97867 as committed and that build as built passed at both corners: no value moved by more than 1% or 0.5 ps. The largest move was 0.32 ps in a constraint table and 0.002 ps in a delay or transition table. The committed library is the refined build of 1ec219d, written again by `python -m uvula rewrite` at 1792fdf, which adds the groups without when and the variants for reading beside the kit's library and changes no table.
+The values held. The six cells were characterised again at both corners on the grids of the library of fb97867, without refinement, by tests/cases/probes/fixed_grid_build.py at 1ec219d (10,424 s user, 470 s system, 23.7 min wall on eight cores), which takes the path of make sample for all six cells. `signoff run signoff/uvula.toml --only rebuilt` with the library of fb97867 as committed and that build as built passed at both corners: no value moved by more than 1% or 0.5 ps. The largest move was 0.32 ps in a constraint table and 0.002 ps in a delay or transition table. The committed library is the refined build of 1ec219d, written again by `python -m uvula rewrite` at 1792fdf, which adds the groups without when and the variants for reading beside the kit's library and changes no table. Since then three tables were characterised again with refinement checking cell centres by `python -m uvula -j 8 table` (*Design review findings*, R25). edfxtp_1 DE setup_rising rise_constraint at tt_125C_1v80 (at 8dcc73c) took 436 CPU s for an 8 by 6 grid, against 247 CPU s for its 7 by 5 grid in the build of 1ec219d. At tt_025C_1v80 (at c1257a0) dfrtp_2 RESET_B recovery_rising rise_constraint took 285 CPU s for 12 by 6, against 179 CPU s for the same size, and dfrtp_2 D hold_rising fall_constraint 1,010 CPU s for 12 by 9, against 472 CPU s for 11 by 8. A full build with centre checks has not been run.
 
 ## 8. CI with the driver-into-line benches
 
