@@ -586,7 +586,7 @@ def test_bench_reads_the_committed_fixed_points():
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("[[point]\ncell = 1", "does not read as TOML"),
+    ("[[point]\ncell = 1", r"points\.toml: Expected"),
     ("", "holds no \\[\\[point\\]\\] entries"),
     ("extra = 1\n" + POINT, "holds no \\[\\[point\\]\\] entries, or keys beside them"),
     (POINT.replace('table       = "rise_constraint"\n', ""), "point 1: missing table"),
@@ -605,7 +605,7 @@ def test_bench_refuses_bad_fixed_points(tmp_path, text, reason):
 
 
 def test_bench_refuses_missing_fixed_points(tmp_path):
-    with pytest.raises(bench.BenchError, match="cannot read"):
+    with pytest.raises(bench.BenchError, match=r"none\.toml: No such file"):
         bench.fixed_points(tmp_path / "none.toml", "tt_025C_1v80")
 
 

@@ -144,7 +144,7 @@ def test_library_of_another_cell_fails(tmp_path):
 def test_library_not_written_here_fails(tmp_path, text):
     path = tmp_path / "uvula_ladder__tt_125C_1v80.lib"
     path.write_text(text)
-    with pytest.raises(T.TableError, match="not a library that this project wrote"):
+    with pytest.raises(T.TableError, match="not one library group named uvula_ladder__CORNER"):
         T.library_with(path, [(EDFXTP, _constraint("DE_setup_rising"), "rise_constraint", _result())], "x")
 
 

@@ -250,11 +250,16 @@ def _constraint_summary(tmp_path, tables):
     return path
 
 
+def _two_tables(tmp_path, bench=BENCH_LINES, name="bench.log"):
+    """A summary of a setup table and a pulse-width table, and a bench log."""
+    log = tmp_path / name
+    log.write_text(bench)
+    return _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
+                                          ("CLK_min_pulse_width", "rise_constraint", 0)]), log
+
+
 def test_constraint_report_rows(tmp_path):
-    log = tmp_path / "bench.log"
-    log.write_text(BENCH_LINES)
-    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
-                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    path, log = _two_tables(tmp_path)
     text = constraints_report(path, log, "make library", "abc")
     assert ("| sky130_fd_sc_hd__c | D_setup_rising | rise_constraint | 3x3 | 4x3 | 0.255 | none | 0.30 | yes | 6 | "
             "42 | ") in text
@@ -267,10 +272,7 @@ def test_constraint_report_rows(tmp_path):
 
 
 def test_constraint_report_needs_transient_counts(tmp_path):
-    log = tmp_path / "bench.log"
-    log.write_text(BENCH_LINES)
-    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
-                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    path, log = _two_tables(tmp_path)
     summary = json.loads(path.read_text())
     summary["constraints"][1]["transients"] = {"edge": [], "none": []}
     path.write_text(json.dumps(summary))
@@ -294,10 +296,7 @@ def test_bench_log_without_lines_fails(tmp_path):
 
 
 def test_constraint_report_lists_tables_left_out(tmp_path):
-    log = tmp_path / "bench.log"
-    log.write_text(BENCH_LINES)
-    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
-                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    path, log = _two_tables(tmp_path)
     misses = tmp_path / "misses.txt"
     misses.write_text("miss:c:D_hold_rising:rise_constraint  sky130_fd_sc_hd__c D_hold_rising misses its bound by 1.64 "
                       "times (3.61 ps) after refinement; left out of the library\n")
@@ -312,10 +311,7 @@ FIXED_LINE = ("fixed point sky130_fd_sc_hd__c D_setup_rising rise_constraint at 
 @pytest.mark.parametrize("ratio, worst", [("0.500", "0.750 (1.50 ps)"), ("0.800", "0.800 (1.00 ps)")],
                          ids=["off-grid row worse", "fixed point worse"])
 def test_constraint_report_lists_fixed_points_apart(tmp_path, ratio, worst):
-    log = tmp_path / "bench.log"
-    log.write_text(BENCH_LINES + FIXED_LINE.format(ratio=ratio))
-    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
-                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    path, log = _two_tables(tmp_path, BENCH_LINES + FIXED_LINE.format(ratio=ratio))
     text = constraints_report(path, log, "make library", "abc")
     # the fixed point neither replaces the table's off-grid row nor counts as a table of its own
     assert "| related 0.19 ns, constrained 0.19 ns | 40.10 | 39.90 | 0.100 |" in text
@@ -325,10 +321,7 @@ def test_constraint_report_lists_fixed_points_apart(tmp_path, ratio, worst):
 
 
 def _base_report(tmp_path):
-    log = tmp_path / "bench_old.log"
-    log.write_text(BENCH_LINES)
-    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
-                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    path, log = _two_tables(tmp_path, name="bench_old.log")
     base = tmp_path / "constraints_tt.md"
     base.write_text(constraints_report(path, log, "make library", "abc"))
     return base
@@ -510,10 +503,7 @@ def test_kit_module_writes_its_report(tmp_path):
 
 
 def test_constraints_module_passes_misses_after_its_output(tmp_path):
-    log = tmp_path / "bench.log"
-    log.write_text(BENCH_LINES)
-    path = _constraint_summary(tmp_path, [("D_setup_rising", "rise_constraint", 3),
-                                          ("CLK_min_pulse_width", "rise_constraint", 0)])
+    path, log = _two_tables(tmp_path)
     misses = tmp_path / "misses.txt"
     misses.write_text("miss:c:D_hold_rising:rise_constraint  left out\n")
     out = tmp_path / "constraints.md"

@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +18,7 @@ from ..kit.paths import Kit, KitError
 from ..liberty.table import lookup
 from ..spice.pool import Runner
 from ..spice.session import SpiceError
+from ..wires.trees import load_toml
 from . import constraint as C
 from .build import miss_key
 from .refine import bound
@@ -96,13 +96,7 @@ POINT_KEYS = {"cell", "constraint", "table", "corner", "related", "constrained",
 
 def fixed_points(path, corner_name):
     """[(cell, constraint, table, related, constrained or None)] of a points file, at one corner."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: does not read as TOML ({error})") from None
+    data = load_toml(path, BenchError)
     entries = data.get("point")
     if set(data) != {"point"} or not isinstance(entries, list) or not entries:
         raise BenchError(f"{path}: holds no [[point]] entries, or keys beside them")

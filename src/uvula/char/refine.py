@@ -115,7 +115,11 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
             middle = 0.5 * (low + high)
             points[(n, low, high)] = [(middle, x) if n == 0 else (x, middle) for x in axes[1 - n]]
         middles = {(a, b): (0.5 * sum(a), 0.5 * sum(b)) for a, b in cells}
-        need([p for group in points.values() for p in group] + list(middles.values()))
+        # a centre's neighbours on its cell's edges, which pick the line a miss adds, are midpoints of the
+        # other axis; every interval is fresh whenever a cell is, so they are in this round's batch already
+        edges = {(a, b): [(a[0], m[1]), (a[1], m[1]), (m[0], b[0]), (m[0], b[1])] for (a, b), m in middles.items()}
+        need([p for group in points.values() for p in group] + list(middles.values())
+             + [p for four in edges.values() for p in four])
         grids = {t: np.array([[known[(a, b)][t] for b in axes[1]] for a in axes[0]]) for t in tables}
         candidates = {}
         for key, group in points.items():
@@ -127,10 +131,7 @@ def refine(index_1, index_2, simulate, tables, rounds=ROUNDS, cap=CAP, share=SHA
             centres[(a, b)] = misses_at([centre], grids)
             worst = max(m.ratio for m in centres[(a, b)].values())
             if round_number < rounds and worst > 0.5:
-                # the centre's neighbours on the cell's edges are midpoints of this round or of earlier ones
-                edges = [(a[0], centre[1]), (a[1], centre[1]), (centre[0], b[0]), (centre[0], b[1])]
-                need(edges)
-                along_0, along_1 = bend(centre, edges[:2]), bend(centre, edges[2:])
+                along_0, along_1 = bend(centre, edges[(a, b)][:2]), bend(centre, edges[(a, b)][2:])
                 key = (0, *a) if along_0 >= along_1 else (1, *b)
                 candidates[key] = max(worst, candidates.get(key, 0.0))
         if not candidates:

@@ -4,14 +4,15 @@
 
 import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..corners import HEADER_TABLE, corner as find_corner
 from ..kit.liberty import KitLiberty, _block_end
 from ..kit.paths import Kit
 from ..liberty import constraints as constraint_groups
-from ..liberty.rewrite import RewriteError, origin
-from ..liberty.writer import _project, library_files, library_text, split_cells, write_atomic
+from ..liberty.rewrite import RewriteError, library_cells
+from ..liberty.writer import _project, library_files, library_text, write_atomic
 from ..spice.pool import Runner
 from .constraint import constraint_flow
 from .spec import load
@@ -67,19 +68,9 @@ def library_with(path, replaced, command):
     of `replaced` written again.
 
     The header carries the run that characterised the rest and names `command` for these tables."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read ({error.strerror})") from None
-    cells = split_cells(text)
-    name = re.search(r'^library \("uvula_ladder__([^"]+)"\) \{$', text, re.M)
-    if not cells or name is None:
-        raise TableError(f"{path}: not a library that this project wrote")
-    try:
-        corner = find_corner(name[1])
-        before = origin(text, path)
-    except (ValueError, RewriteError) as error:
+        corner, cells, before = library_cells(path)
+    except RewriteError as error:
         raise TableError(str(error)) from None
     for cell, c, table, result in replaced:
         if cell not in cells:
@@ -102,13 +93,20 @@ def characterise_tables(keys, corner_name, committed="lib", build="build", worke
     kit = Kit()
     kitlib = KitLiberty(kit.liberty(HEADER_TABLE), sorted({spec.cell for spec, _, _ in chosen}))
     runner = Runner(Path(build) / "run", workers, **({"out": out} if out else {}))
-    results = []
-    for spec, c, table in chosen:
-        index_1, index_2 = kitlib.grid(spec.cell, c.pin, c.related_pin, c.timing_type, table,
-                                       one_axis=c.kind == "pulse")
+    grids = [kitlib.grid(spec.cell, c.pin, c.related_pin, c.timing_type, table, one_axis=c.kind == "pulse")
+             for spec, c, table in chosen]
+    for (spec, c, table), (index_1, index_2) in zip(chosen, grids):
         print(f"characterising {spec.cell} {c.name} {table} at {corner.name} from the kit's "
               f"{len(index_1)}{'' if index_2 is None else f'x{len(index_2)}'} grid", flush=True)
-        results.append(constraint_flow(spec, c, table, corner, kit, kitlib.thresholds, index_1, index_2, runner))
+
+    # the tables share the runner's workers, as the build's tasks do
+    with ThreadPoolExecutor(max_workers=len(chosen)) as executor:
+        futures = [executor.submit(constraint_flow, spec, c, table, corner, kit, kitlib.thresholds, *grid, runner)
+                   for (spec, c, table), grid in zip(chosen, grids)]
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise next((e for e in errors if not isinstance(e, RuntimeError)), errors[0])
+    results = [f.result() for f in futures]
     entries = [{"cell": r.cell, "constraint": r.constraint.name, "table": r.table, "index_1": list(r.index_1),
                 "index_2": None if r.index_2 is None else list(r.index_2), **r.refinement} for r in results]
     summary = {"corner": corner.name, "cpu_seconds": round(runner.cpu_seconds, 1), "constraints": entries,

@@ -22,6 +22,13 @@ class RewriteError(Exception):
 
 def rewritten(path, kit=None):
     """The library at `path` written again by the current writer from its cell groups, with no simulation."""
+    corner, cells, carried = library_cells(path)
+    kitlib = KitLiberty((kit or Kit()).liberty(HEADER_TABLE), list(cells))
+    return library_text(kitlib, corner, cells, carried)
+
+
+def library_cells(path):
+    """(corner, {cell: group text}, the run that characterised the cells) of a main library this project wrote."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -42,8 +49,7 @@ def rewritten(path, kit=None):
     cells = split_cells(text)
     if not cells:
         raise RewriteError(f"{path}: holds no cell group")
-    kitlib = KitLiberty((kit or Kit()).liberty(HEADER_TABLE), list(cells))
-    return library_text(kitlib, corner, cells, origin(text, path))
+    return corner, cells, origin(text, path)
 
 
 def origin(text, path):

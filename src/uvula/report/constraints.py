@@ -66,8 +66,7 @@ def _row(entry, corner, jobs, bench, where):
     return line, found
 
 
-def _fixed_lines(bench_log):
-    fixed = bench_rows(bench_log, _FIXED)
+def _fixed_lines(fixed):
     if not fixed:
         return []
     lines = ["", "The bench also searches the fixed points of tests/cases/constraint/bench_points.toml, which says "
@@ -78,9 +77,8 @@ def _fixed_lines(bench_log):
     return lines
 
 
-def _worst_line(bench_log):
-    every = [*bench_rows(bench_log).values(), *bench_rows(bench_log, _FIXED).values()]
-    worst = max(every, key=lambda row: row[3])
+def _worst_line(bench, fixed):
+    worst = max([*bench.values(), *fixed.values()], key=lambda row: row[3])
     return f"The bench's worst ratio is {worst[3]:.3f} ({abs(worst[1] - worst[2]):.2f} ps); 1 or less passes."
 
 
@@ -104,12 +102,12 @@ def constraints_report(summary_path, bench_log, command, commit, misses_path=Non
         "## 1. Tables",
         "",
         "The table below gives, per constraint table, the kit's grid, the grid written after refinement, the points "
-        "added, the worst bilinear miss at the final grid's midpoints as a share of the bound (5% or 2 ps), and the "
-        "bench's result at its point off the grid in both axes. Refinement checks each interval's midpoint on every "
-        "grid line and the centre of every cell. A pulse-width table has one axis.",
+        "added, the worst bilinear miss at the final grid's interval midpoints, on every grid line, and cell centres "
+        "as a share of the bound (5% or 2 ps), and the bench's result at its point off the grid in both axes. A "
+        "pulse-width table has one axis.",
         "",
         "| cell | constraint | table | kit grid | final grid | added related (ns) | added constrained (ns) | "
-        "worst midpoint ratio | output edge | transients per point | CPU (s) | bench point | table (ps) | "
+        "worst checked ratio | output edge | transients per point | CPU (s) | bench point | table (ps) | "
         "ngspice (ps) | bench ratio |",
         "|---|---|---|---|---|---|---|---:|---|---:|---:|---|---:|---:|---:|",
     ]
@@ -123,10 +121,11 @@ def constraints_report(summary_path, bench_log, command, commit, misses_path=Non
     missing = sorted(set(bench) - {(e["cell"], e["constraint"], e["table"]) for e in entries})
     if missing:
         raise ReportError(f"the bench judged tables the build did not write: {missing}")
-    lines += _fixed_lines(bench_log)
-    lines += ["", _worst_line(bench_log)]
+    fixed = bench_rows(bench_log, _FIXED)
+    lines += _fixed_lines(fixed)
+    lines += ["", _worst_line(bench, fixed)]
     lines += ["", "Transients per searched point, after the relaxed run, over every point searched in the build "
-              "(grid points, refinement midpoints and breakpoint tests, each side state counted apart):", ""]
+              "(grid points, refinement midpoints and centres, and breakpoint tests, each side state counted apart):", ""]
     lines += ["| tables | points | median | least | most |", "|---|---:|---:|---:|---:|"]
     for edge, name in ((True, "with an intended output edge"), (False, "with no intended output edge")):
         found = counts[edge]
@@ -196,6 +195,7 @@ def constraints_report_over(base_report, tables_path, bench_log, command, commit
              "line, and their worst ratio covers those midpoints. The rows of the run above were refined with the "
              "centre of every cell checked as well, and their worst ratio covers the centres too.", ""]
     header = [line for line in text[start:end].splitlines() if line.startswith("| cell |") or line.startswith("|---")]
+    # an earlier report of a build before centre checks names the column after midpoints alone
     lines += [header[0].replace("worst midpoint ratio", "worst checked ratio"), header[1]]
     for key, line in rows.items():
         if key in again:
@@ -204,8 +204,9 @@ def constraints_report_over(base_report, tables_path, bench_log, command, commit
             # every column up to the CPU time stands as the earlier run measured it
             cells = line.split(" | ")
             lines.append(" | ".join(cells[:11]) + f" | {_bench_tail(bench, key)} |")
-    lines += _fixed_lines(bench_log)
-    lines += ["", _worst_line(bench_log), ""]
+    fixed = bench_rows(bench_log, _FIXED)
+    lines += _fixed_lines(fixed)
+    lines += ["", _worst_line(bench, fixed), ""]
     tail = text[end:].replace("over every point searched in the build", "over every point searched in the build of "
                               "the earlier report's run", 1)
     return "\n".join(lines) + "\n" + tail
